@@ -1,0 +1,60 @@
+# guetrim: build and test targets. Run from the project's root.
+#   make netlist   xschem leaf cells -> build/netlist/CELL.spice
+#   make rtl       Icarus build of the trim logic that ngspice's d_cosim loads -> build/rtl/
+#   make size      the ladder sizing run (physics-based mismatch model) -> doc/ladder_size.md
+#   make sim       the detector at tt: falling trip and hysteresis at code 32
+#   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
+#                  and the tcltest cases of every measurement the project writes
+
+SHELL   := /bin/bash
+CELLS   := bod_ref bod_div bod_ladder_ctl bod_ladder_array bod_comp bod_out
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory'
+
+RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+# trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
+RTL_WAIT := 40
+
+.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim test clean
+all: netlist rtl
+
+netlist: $(NETLIST)
+
+build/netlist/%.spice: xschem/%.sch xschem/nhv.sym xschem/phv.sym xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) $< </dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; exit 1; }
+
+rtl: build/rtl/trim_sar_cosim.vvp
+
+build/rtl/trim_sar_cosim.vvp: $(RTL_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s trim_sar_cosim -P trim_sar_cosim.WAIT=$(RTL_WAIT) -o $@ $(RTL_SRC)
+
+# lint and a synthesis read-in of the logic
+rtl-check: $(RTL_SRC)
+	verilator --lint-only -Wall --top-module trim_sar rtl/trim_sar.sv
+	verilator --lint-only -Wall --top-module trim_sar_cosim $(RTL_SRC)
+	yosys -q -p "read_slang rtl/trim_sar.sv; synth -top trim_sar; check -assert"
+
+# the d_cosim bridge on its own (a smoke deck with no kit models)
+cosim-smoke: build/rtl/trim_sar_cosim.vvp
+	ngspice -b tests/cosim_smoke.sp > build/rtl/cosim_smoke.log 2>&1 || { tail -20 build/rtl/cosim_smoke.log; exit 1; }
+	@grep -q '^smoke_ok = 1' build/rtl/cosim_smoke.log || { tail -20 build/rtl/cosim_smoke.log; exit 1; }
+	@grep -E '^(code|k|done|fail|smoke_ok) =' build/rtl/cosim_smoke.log
+
+# every tests/*.test file; a failure that tests/misses lists is reported, not fatal
+tcltest:
+	tclsh tests/all.tcl
+
+size:
+	tclsh scripts/ladder_size.tcl
+
+sim: netlist rtl
+	signoff sim signoff/guetrim.toml detect --corner tt --samples 0
+
+test: netlist rtl rtl-check cosim-smoke tcltest
+
+clean:
+	rm -rf build

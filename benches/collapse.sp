@@ -1,0 +1,69 @@
+collapse: the core rail collapses to 0 V and returns with its pins at zero, whole detector
+* The always-on rail and VREF ramp in 10 us; the core rail ramps to {vcore} from 10 to 20 us with a
+* trimmed code held on the pins: code 16 (T = 110000b, a trip about 37 mV above code 32's). The detector
+* must be released by 150 us (checked: RST_N at least 0.9 VAON from 140 to 150 us, else no figure).
+* From 150 us the core rail collapses to 0 V in 10 us, stays there 50 us, and returns to {vcore} in
+* 10 us (210 to 220 us). While it is down (185 us) the pin drivers switch to zero, as a fuse shadow
+* held in reset would: the rail returns at code 32. The pins are driven as in the fixture (from the core
+* rail, v(vcore) x v(cN)), with the control nodes c5..c0 from PWL sources here in place of the code's.
+* collapse_ok = 1 when, over every time point, RST_N <= 0.1 VAON wherever VCORE < 1.0 V and VAON >= 1.0 V,
+* and RST_N >= 0.9 VAON wherever the time is 50 us or more after VCORE is back at 1.2 V (v(vcore)
+* crossing 0.999 of its maximum after 200 us). If that crossing is not found, or a window holds no
+* time point, collapse_ok is not printed.
+* Printed for the record (not figures): worst margins, the core rail's voltage where RST_N first rises
+* through VAON/2 at start-up (code 16) and on the return (code 32).
+.include $ROOT/benches/fixture.inc
+.include $ROOT/spice/guetrim.spice
+* control nodes of the pin drivers: code 16 (c5 = c4 = 1) until 185 us, then code 32 (all 0)
+vc5 c5 0 pwl(0 1 185u 1 185.1u 0)
+vc4 c4 0 pwl(0 1 185u 1 185.1u 0)
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vcten cten 0 0
+vaon_s vaon_s 0 pwl(0 0 10u {vdd})
+vref_s vref_s 0 pwl(0 0 10u 0.6)
+vcore_s vcore_s 0 pwl(0 0 10u 0 20u {vcore} 150u {vcore} 160u 0 210u 0 220u {vcore})
+.control
+save v(vcore) v(rst_n) v(vaon) v(t5) v(t4)
+tran 0.5u 300u 0 0.5u
+meas tran vaon_pre find v(vaon) at=150u
+meas tran rst_pre min v(rst_n) from=140u to=150u
+meas tran t5_pre find v(t5) at=150u
+meas tran t4_pre find v(t4) at=150u
+meas tran t5_back find v(t5) at=280u
+meas tran vcmax max v(vcore) from=200u to=300u
+let vcv = 0.999*vcmax
+set vcv = $&vcv
+meas tran tback when v(vcore)=$vcv rise=1 from=200u
+let hold = (v(vaon) ge 1.0) and (v(vcore) lt 1.0)
+let late = time ge (tback + 50u)
+let m_hold = vecmax(hold*(v(rst_n) - 0.1*v(vaon)) - (1 - hold)*10)
+let m_late = vecmin(late*(v(rst_n) - 0.9*v(vaon)) + (1 - late)*10)
+echo "collapse: pins before the collapse T5 $&t5_pre V T4 $&t4_pre V, after T5 $&t5_back V; VCORE back at $&tback s"
+echo "collapse: worst RST_N - 0.1 VAON while held $&m_hold V; worst RST_N - 0.9 VAON when late $&m_late V"
+let up = (v(vaon) ge 1.0) and (v(rst_n) gt 0.5*v(vaon))
+if vecmax(up) gt 0
+  meas tran t_up0 when up=0.5 rise=1
+  meas tran vc_up0 find v(vcore) at=t_up0
+  echo "collapse: first release at $&t_up0 s, VCORE $&vc_up0 V"
+end
+let upb = up and (time ge 200u)
+if vecmax(upb) gt 0
+  meas tran t_upb when upb=0.5 rise=1
+  meas tran vc_upb find v(vcore) at=t_upb
+  echo "collapse: release on the return at $&t_upb s, VCORE $&vc_upb V"
+end
+if rst_pre lt 0.9*vaon_pre
+  echo "collapse: RST_N was not released before the collapse (min $&rst_pre V from 140 to 150 us); collapse_ok is not printed"
+else
+  if (vecmax(hold) eq 1) and (vecmax(late) eq 1)
+    let collapse_ok = (vecmax(hold and (v(rst_n) gt 0.1*v(vaon))) eq 0) and (vecmax(late and (v(rst_n) lt 0.9*v(vaon))) eq 0)
+    echo "collapse_ok = $&collapse_ok"
+  else
+    echo "collapse: a window holds no time point; collapse_ok is not printed"
+  end
+end
+.endc
+.end

@@ -1,0 +1,46 @@
+powerup_fast: reset through a 10 us always-on ramp, then released once the core rail is valid, code 32
+* The core rail stays at 0 V while the always-on rail ramps from 0 V to {vdd} in tr = 10 us (VREF ramps
+* to 0.6 V with it); after tw = 50 us, for the reference to start, the core rail ramps to {vcore} in
+* 10 us. The T pins are at zero (k = 32), driven from the core rail. The run ends 100 us after the core
+* rail is valid.
+* reset_ok = 1 when, over every time point, RST_N <= 0.1 VAON wherever VAON >= 1.0 V and VCORE < 1.080 V,
+* and RST_N >= 0.9 VAON wherever the time is 50 us or more after VCORE reaches 1.2 V (found from the
+* waveform: v(vcore) crossing 0.999 of its maximum). If that crossing is not found, or either window
+* holds no time point, reset_ok is not printed and the row fails.
+* Printed for the record (not figures): the worst margins of both conditions, and the core rail's
+* voltage where RST_N first rises through half the always-on rail (with VAON >= 1.0 V).
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/code.inc
+.include $ROOT/spice/guetrim.spice
+.param tr=10u tw=50u
+vaon_s vaon_s 0 pwl(0 0 {tr} {vdd})
+vref_s vref_s 0 pwl(0 0 {tr} 0.6)
+vcore_s vcore_s 0 pwl(0 0 {tr+tw} 0 {tr+tw+10u} {vcore})
+.control
+save v(vcore) v(rst_n) v(vaon)
+tran 0.5u 170u 0 0.5u
+meas tran vcmax max v(vcore)
+let vcv = 0.999*vcmax
+set vcv = $&vcv
+meas tran tvalid when v(vcore)=$vcv rise=1
+let hold = (v(vaon) ge 1.0) and (v(vcore) lt 1.080)
+let late = time ge (tvalid + 50u)
+let held = vecmax(hold and (v(rst_n) gt 0.1*v(vaon))) eq 0
+let released = vecmax(late and (v(rst_n) lt 0.9*v(vaon))) eq 0
+let m_hold = vecmax(hold*(v(rst_n) - 0.1*v(vaon)) - (1 - hold)*10)
+let m_late = vecmin(late*(v(rst_n) - 0.9*v(vaon)) + (1 - late)*10)
+echo "powerup_fast: VCORE valid at $&tvalid s; worst RST_N - 0.1 VAON while held $&m_hold V; worst RST_N - 0.9 VAON when late $&m_late V"
+let up = (v(vaon) ge 1.0) and (v(rst_n) gt 0.5*v(vaon))
+if vecmax(up) gt 0
+  meas tran t_up when up=0.5 rise=1
+  meas tran vc_up find v(vcore) at=t_up
+  echo "powerup_fast: RST_N first above VAON/2 at $&t_up s, VCORE $&vc_up V"
+end
+if (vecmax(hold) eq 1) and (vecmax(late) eq 1)
+  let reset_ok = held and released
+  echo "reset_ok = $&reset_ok"
+else
+  echo "powerup_fast: a window holds no time point; reset_ok is not printed"
+end
+.endc
+.end

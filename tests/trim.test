@@ -1,0 +1,144 @@
+# tcltest cases of scripts/trim.tcl: the pins' format, the search's decision and its replay, and the
+# parsing and checking of ngspice's log. Run from anywhere: tclsh tests/trim.test
+# The logs in tests/cases/trim_*.log are ngspice logs of the script's own deck; the way each was
+# made is in tests/cases/trim_cases.md.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts trim.tcl]
+set cases [file join $here cases]
+
+proc case {name} { return [trim::read_log [file join $::cases $name]] }
+
+# A search against a die whose kept code is kstar (DET = 1 above it), as trials {k det}.
+proc search_against {kstar} {
+    set trials {}
+    set k 0
+    for {set b 5} {$b >= 0} {incr b -1} {
+        set kt [expr {$k | (1 << $b)}]
+        set det [expr {$kt > $kstar}]
+        lappend trials [list $kt $det]
+        set k [expr {$det ? $k : $kt}]
+    }
+    lappend trials [list $k [expr {$k > $kstar}]]
+    return $trials
+}
+
+# ---- pins: T = k xor 32, T5 first ----
+test pins-mid {code 32 is all pins low} -body { trim::pins 32 } -result {0 0 0 0 0 0}
+test pins-45 {code 45 is T = 13} -body { trim::pins 45 } -result {0 0 1 1 0 1}
+test pins-0 {code 0 is T5 alone} -body { trim::pins 0 } -result {1 0 0 0 0 0}
+test pins-63 {code 63 is T = 31} -body { trim::pins 63 } -result {0 1 1 1 1 1}
+test pins-range {code 64 is refused} -body { trim::pins 64 } -returnCodes error -match glob -result {code 64*}
+
+# ---- the decision: DET = 1 (rail above the trip) clears the bit, DET = 0 keeps it ----
+test decide-clear {DET = 1 clears the bit under test} -body { trim::decide 48 4 1 } -result 32
+test decide-keep {DET = 0 keeps the bit under test} -body { trim::decide 48 4 0 } -result 48
+test decide-msb {DET = 1 on the MSB gives 0, DET = 0 keeps 32} -body {
+    list [trim::decide 32 5 1] [trim::decide 32 5 0]
+} -result {0 32}
+test decide-unset {the bit under test must be set} -body { trim::decide 32 4 1 } \
+    -returnCodes error -match glob -result {bit 4 of code 32*}
+test decide-garbled {a decision other than 0 or 1 is refused} -body { trim::decide 32 5 x } \
+    -returnCodes error -match glob -result {decision x*}
+
+# ---- replay: the search lands on the largest code whose trip lies above the rail ----
+test replay-all {every code 0..63 is found} -body {
+    set bad {}
+    for {set ks 0} {$ks < 64} {incr ks} {
+        set r [trim::replay [search_against $ks]]
+        if {[dict get $r k] != $ks || [dict get $r fail]} { lappend bad $ks }
+    }
+    set bad
+} -result {}
+test replay-45 {known sequence for code 45} -body {
+    search_against 45
+} -result {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 0}}
+test replay-stuck1 {DET stuck at 1: code 0 with fail, no wrap} -body {
+    trim::replay {{32 1} {16 1} {8 1} {4 1} {2 1} {1 1} {0 1}}
+} -result {k 0 fail 1}
+test replay-stuck0 {DET stuck at 0: code 63, no fail} -body {
+    trim::replay {{32 0} {48 0} {56 0} {60 0} {62 0} {63 0} {63 0}}
+} -result {k 63 fail 0}
+test replay-verify-steps {the verify step goes down one code at a time} -body {
+    trim::replay {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 1} {44 1} {43 0}}
+} -result {k 43 fail 0}
+test replay-swapped {a search that keeps the bit on DET = 1 is refused} -body {
+    # what a swapped sign does against code 45: 32 DET 0 is cleared, then 16 is tested
+    trim::replay {{32 0} {16 0} {8 0} {4 0} {2 0} {1 0} {0 0}}
+} -returnCodes error -match glob -result {trial 2 tests code 16, the search wants 48}
+test replay-extra {a trial after the end is refused} -body {
+    trim::replay {{32 0} {48 0} {56 0} {60 0} {62 0} {63 0} {63 0} {63 0}}
+} -returnCodes error -match glob -result {1 trial(s) after*}
+test replay-short {a search that stops early is refused} -body {
+    trim::replay {{32 0} {48 0} {56 0}}
+} -returnCodes error -match glob -result {search ends early*}
+
+# ---- logs ----
+test log-ok {known answer: code 36, trip 1.082831 V at 70 C and 3.6 V} -body {
+    set run [trim::parse_log [case trim_ok_70C_3v6.log]]
+    set r [trim::check $run 70 3.6]
+    list [dict get $r k] [dict get $r fail] [dict get $run trip_v] [dict get $run release_ok] \
+        [llength [dict get $run trials]] [lindex [dict get $run temps] end]
+} -result {36 0 1.082831 1 7 70.0}
+test log-ok-trials {the trials of the known answer} -body {
+    dict get [trim::parse_log [case trim_ok_70C_3v6.log]] trials
+} -result {{32 0} {48 1} {40 1} {36 0} {38 1} {37 1} {36 0}}
+test log-ok-wrong-temp {the same run does not pass for 27 C} -body {
+    trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 27 3.6
+} -returnCodes error -match glob -result {the measurement ran at 70.0 C, not 27 C}
+test log-ok-wrong-vdd {the same run does not pass for 3.0 V} -body {
+    trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 70 3.0
+} -returnCodes error -match glob -result {the measurement ran at VAON = 3.6 V, not 3.0 V}
+test log-stuck1 {DET stuck at 1: code 0 with fail, trip measured at 0 C and 3.0 V} -body {
+    set run [trim::parse_log [case trim_stuck1_0C_3v0.log]]
+    set r [trim::check $run 0 3.0]
+    list [dict get $r k] [dict get $r fail] [dict get $run trip_v]
+} -result {0 1 1.160359}
+test log-swapped {a run whose control section kept the bit on DET = 1 fails} -body {
+    trim::check [trim::parse_log [case trim_swapped_sign.log]] 70 3.6
+} -returnCodes error -match glob -result {trial 2 tests code 16, the search wants 48}
+test log-temp-not-applied {a measurement left at the deck's temperature fails} -body {
+    trim::check [trim::parse_log [case trim_temp_not_applied.log]] 70 3.6
+} -returnCodes error -match glob -result {the measurement ran at 27.0 C, not 70 C}
+test log-meas-failed {a failed trip measure fails} -body {
+    trim::parse_log [case trim_meas_failed.log]
+} -returnCodes error -match glob -result {ngspice: Error: measure*trip_v*}
+test log-truncated {a log cut short fails} -body {
+    trim::parse_log [case trim_truncated.log]
+} -returnCodes error -match glob -result {garbled trial line*}
+test log-garbled {a garbled number fails} -body {
+    trim::parse_log [case trim_garbled.log]
+} -returnCodes error -match glob -result {VAON is not a number*}
+test log-missing {a missing log fails} -body {
+    trim::read_log [file join $cases trim_no_such.log]
+} -returnCodes error -match glob -result {no log *}
+test log-empty {an empty log fails} -setup {
+    set f [makeFile {} trim_empty.log]
+} -body {
+    trim::read_log $f
+} -cleanup {
+    removeFile trim_empty.log
+} -returnCodes error -match glob -result {empty log *}
+test log-no-trip {a log without trip_v fails} -body {
+    set text [case trim_ok_70C_3v6.log]
+    regsub -line {^trip_v.*$} $text {} text
+    trim::parse_log $text
+} -returnCodes error -result {the log has no trip_v}
+test log-error-line {any ngspice error line fails} -body {
+    trim::parse_log "[case trim_ok_70C_3v6.log]\nError: unknown subckt: xdut\n"
+} -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
+
+# ---- the deck carries the point's temperature and supply after the search's ----
+test deck-point {the measurement's reset precedes its temperature, the supply is the point's} -body {
+    set d [trim::deck H N R 70 3.6]
+    list [regexp {alterparam code = \$&k\nalterparam ten = 0\nalterparam vdd = 3.6\nalterparam mode = 1\nreset\noption temp = 70\n} $d] \
+        [regexp {alterparam code = \$&k\nalterparam ten = 1\nalterparam vdd = 3.3\nalterparam mode = 0\nreset\noption temp = 27\ntran} $d] \
+        [regexp {if det eq 1\nlet k = k - 2 \^ bit} $d] [regexp {\.include R/spice/guetrim.spice} $d]
+} -result {1 1 1 1}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

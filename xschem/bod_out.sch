@@ -1,0 +1,393 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VAON}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=VCORE}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=PB}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=NB}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=COMP}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=VREF}
+C {ipin.sym} -400 -190 0 0 {name=p8 lab=TRIM_EN}
+C {opin.sym} -400 -160 0 0 {name=p9 lab=RST_N}
+C {opin.sym} -400 -130 0 0 {name=p10 lab=HYST}
+C {opin.sym} -400 -100 0 0 {name=p11 lab=DET}
+T {bod_out: output stage. ref_ok: an NMOS mirror of IU/8 from NB pulls node R down against a PMOS held off
+(its leakage, which does not depend on the reference and is far below IU/32 at every corner); a MIM capacitor
+from VAON makes R start high on any VAON ramp, so R low means the reference has started. vref_ok: an NMOS with
+its gate on VREF pulls node V down against IU/8 from PB once VREF is above about 0.2 to 0.45 V.
+ok = COMP and ref_ok and vref_ok; RST_N = ok and not TRIM_EN; HYST = not ok and not TRIM_EN;
+DET = ok at VCORE levels. TRIM_EN's level shifter starts low. About IU/4 (12.5 nA) from VAON at rest.} -400 -700 0 0 0.25 0.25 {}
+C {nhv.sym} 0 0 0 0 {name=MR1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=R}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=r1}
+C {lab_pin.sym} 40 0 0 0 {name=l4 lab=VSS}
+T {ref_ok sink: 8 series unit NMOS (2u/8u) of the reference mirror give IU/8} -20 45 0 0 0.12 0.12 {}
+C {nhv.sym} 260 0 0 0 {name=MR2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=r1}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=NB}
+C {lab_pin.sym} 280 30 0 0 {name=l7 lab=r2}
+C {lab_pin.sym} 300 0 0 0 {name=l8 lab=VSS}
+T {ref_ok sink, series unit} 240 45 0 0 0.12 0.12 {}
+C {nhv.sym} 520 0 0 0 {name=MR3 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=r2}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=NB}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=r3}
+C {lab_pin.sym} 560 0 0 0 {name=l12 lab=VSS}
+T {ref_ok sink, series unit} 500 45 0 0 0.12 0.12 {}
+C {nhv.sym} 780 0 0 0 {name=MR4 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=r3}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=NB}
+C {lab_pin.sym} 800 30 0 0 {name=l15 lab=r4}
+C {lab_pin.sym} 820 0 0 0 {name=l16 lab=VSS}
+T {ref_ok sink, series unit} 760 45 0 0 0.12 0.12 {}
+C {nhv.sym} 1040 0 0 0 {name=MR5 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=r4}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=NB}
+C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=r5}
+C {lab_pin.sym} 1080 0 0 0 {name=l20 lab=VSS}
+T {ref_ok sink, series unit} 1020 45 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 0 0 0 {name=MR6 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=r5}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=NB}
+C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=r6}
+C {lab_pin.sym} 1340 0 0 0 {name=l24 lab=VSS}
+T {ref_ok sink, series unit} 1280 45 0 0 0.12 0.12 {}
+C {nhv.sym} 1560 0 0 0 {name=MR7 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=r6}
+C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=NB}
+C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=r7}
+C {lab_pin.sym} 1600 0 0 0 {name=l28 lab=VSS}
+T {ref_ok sink, series unit} 1540 45 0 0 0.12 0.12 {}
+C {nhv.sym} 1820 0 0 0 {name=MR8 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=r7}
+C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=NB}
+C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1860 0 0 0 {name=l32 lab=VSS}
+T {ref_ok sink, series unit} 1800 45 0 0 0.12 0.12 {}
+C {phv.sym} 2080 0 0 0 {name=MRP w=1u l=1u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 2100 -30 0 0 {name=l33 lab=R}
+C {lab_pin.sym} 2060 0 0 0 {name=l34 lab=VAON}
+C {lab_pin.sym} 2100 30 0 0 {name=l35 lab=VAON}
+C {lab_pin.sym} 2120 0 0 0 {name=l36 lab=VAON}
+T {ref_ok pull-up: gate on source, off; leakage only (pA), independent of the reference} 2060 45 0 0 0.12 0.12 {}
+C {phv.sym} 2340 0 0 0 {name=MCR w=10u l=5u ng=1 m=1 as=2.900p ad=2.900p ps=20.58u pd=20.58u}
+C {lab_pin.sym} 2360 -30 0 0 {name=l37 lab=R}
+C {lab_pin.sym} 2320 0 0 0 {name=l38 lab=VAON}
+C {lab_pin.sym} 2360 30 0 0 {name=l39 lab=R}
+C {lab_pin.sym} 2380 0 0 0 {name=l40 lab=R}
+T {MOS capacitor, gate on VAON over its own n-well on R: in accumulation, about 110 fF; dominates R's load, so R follows a VAON ramp and starts high} 2320 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l41 lab=R}
+C {lab_pin.sym} 0 230 0 0 {name=l42 lab=VSS}
+T {wire load of R} -20 245 0 0 0.12 0.12 {}
+C {phv.sym} 260 200 0 0 {name=MI1P w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 280 170 0 0 {name=l43 lab=REFOK}
+C {lab_pin.sym} 240 200 0 0 {name=l44 lab=R}
+C {lab_pin.sym} 280 230 0 0 {name=l45 lab=VAON}
+C {lab_pin.sym} 300 200 0 0 {name=l46 lab=VAON}
+T {inverter on a slow analog node: long L limits its crossing current} 240 245 0 0 0.12 0.12 {}
+C {nhv.sym} 520 200 0 0 {name=MI1N w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 540 170 0 0 {name=l47 lab=REFOK}
+C {lab_pin.sym} 500 200 0 0 {name=l48 lab=R}
+C {lab_pin.sym} 540 230 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 560 200 0 0 {name=l50 lab=VSS}
+T {as MI1P} 500 245 0 0 0.12 0.12 {}
+C {phv.sym} 780 200 0 0 {name=MV1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 800 170 0 0 {name=l51 lab=v1}
+C {lab_pin.sym} 760 200 0 0 {name=l52 lab=PB}
+C {lab_pin.sym} 800 230 0 0 {name=l53 lab=VAON}
+C {lab_pin.sym} 820 200 0 0 {name=l54 lab=VAON}
+T {vref_ok pull-up: 8 series unit PMOS (2u/8u) of the reference mirror give IU/8} 760 245 0 0 0.12 0.12 {}
+C {phv.sym} 1040 200 0 0 {name=MV2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1060 170 0 0 {name=l55 lab=v2}
+C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=PB}
+C {lab_pin.sym} 1060 230 0 0 {name=l57 lab=v1}
+C {lab_pin.sym} 1080 200 0 0 {name=l58 lab=VAON}
+T {vref_ok pull-up, series unit} 1020 245 0 0 0.12 0.12 {}
+C {phv.sym} 1300 200 0 0 {name=MV3 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1320 170 0 0 {name=l59 lab=v3}
+C {lab_pin.sym} 1280 200 0 0 {name=l60 lab=PB}
+C {lab_pin.sym} 1320 230 0 0 {name=l61 lab=v2}
+C {lab_pin.sym} 1340 200 0 0 {name=l62 lab=VAON}
+T {vref_ok pull-up, series unit} 1280 245 0 0 0.12 0.12 {}
+C {phv.sym} 1560 200 0 0 {name=MV4 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1580 170 0 0 {name=l63 lab=v4}
+C {lab_pin.sym} 1540 200 0 0 {name=l64 lab=PB}
+C {lab_pin.sym} 1580 230 0 0 {name=l65 lab=v3}
+C {lab_pin.sym} 1600 200 0 0 {name=l66 lab=VAON}
+T {vref_ok pull-up, series unit} 1540 245 0 0 0.12 0.12 {}
+C {phv.sym} 1820 200 0 0 {name=MV5 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1840 170 0 0 {name=l67 lab=v5}
+C {lab_pin.sym} 1800 200 0 0 {name=l68 lab=PB}
+C {lab_pin.sym} 1840 230 0 0 {name=l69 lab=v4}
+C {lab_pin.sym} 1860 200 0 0 {name=l70 lab=VAON}
+T {vref_ok pull-up, series unit} 1800 245 0 0 0.12 0.12 {}
+C {phv.sym} 2080 200 0 0 {name=MV6 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 2100 170 0 0 {name=l71 lab=v6}
+C {lab_pin.sym} 2060 200 0 0 {name=l72 lab=PB}
+C {lab_pin.sym} 2100 230 0 0 {name=l73 lab=v5}
+C {lab_pin.sym} 2120 200 0 0 {name=l74 lab=VAON}
+T {vref_ok pull-up, series unit} 2060 245 0 0 0.12 0.12 {}
+C {phv.sym} 2340 200 0 0 {name=MV7 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 2360 170 0 0 {name=l75 lab=v7}
+C {lab_pin.sym} 2320 200 0 0 {name=l76 lab=PB}
+C {lab_pin.sym} 2360 230 0 0 {name=l77 lab=v6}
+C {lab_pin.sym} 2380 200 0 0 {name=l78 lab=VAON}
+T {vref_ok pull-up, series unit} 2320 245 0 0 0.12 0.12 {}
+C {phv.sym} 0 400 0 0 {name=MV8 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 20 370 0 0 {name=l79 lab=V}
+C {lab_pin.sym} -20 400 0 0 {name=l80 lab=PB}
+C {lab_pin.sym} 20 430 0 0 {name=l81 lab=v7}
+C {lab_pin.sym} 40 400 0 0 {name=l82 lab=VAON}
+T {vref_ok pull-up, series unit} -20 445 0 0 0.12 0.12 {}
+C {nhv.sym} 260 400 0 0 {name=MVN w=30u l=0.45u ng=3 m=1 as=8.700p ad=8.700p ps=61.74u pd=61.74u}
+C {lab_pin.sym} 280 370 0 0 {name=l83 lab=V}
+C {lab_pin.sym} 240 400 0 0 {name=l84 lab=VREF}
+C {lab_pin.sym} 280 430 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 300 400 0 0 {name=l86 lab=VSS}
+T {vref_ok sense: W/L 67 sinks IU/8 at VGS 0.33 V (tt, 27 C); 0.45 V ss 0 C, 0.2 V ff 70 C} 240 445 0 0 0.12 0.12 {}
+C {phv.sym} 520 400 0 0 {name=MI2P w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 540 370 0 0 {name=l87 lab=VREFOK}
+C {lab_pin.sym} 500 400 0 0 {name=l88 lab=V}
+C {lab_pin.sym} 540 430 0 0 {name=l89 lab=VAON}
+C {lab_pin.sym} 560 400 0 0 {name=l90 lab=VAON}
+T {inverter on a slow analog node, long L} 500 445 0 0 0.12 0.12 {}
+C {nhv.sym} 780 400 0 0 {name=MI2N w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 800 370 0 0 {name=l91 lab=VREFOK}
+C {lab_pin.sym} 760 400 0 0 {name=l92 lab=V}
+C {lab_pin.sym} 800 430 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 820 400 0 0 {name=l94 lab=VSS}
+T {as MI2P} 760 445 0 0 0.12 0.12 {}
+C {phv.sym} 1040 400 0 0 {name=MI3P w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1060 370 0 0 {name=l95 lab=COMPB}
+C {lab_pin.sym} 1020 400 0 0 {name=l96 lab=COMP}
+C {lab_pin.sym} 1060 430 0 0 {name=l97 lab=VAON}
+C {lab_pin.sym} 1080 400 0 0 {name=l98 lab=VAON}
+T {buffer of the comparator's slow output, long L} 1020 445 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 400 0 0 {name=MI3N w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1320 370 0 0 {name=l99 lab=COMPB}
+C {lab_pin.sym} 1280 400 0 0 {name=l100 lab=COMP}
+C {lab_pin.sym} 1320 430 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 1340 400 0 0 {name=l102 lab=VSS}
+T {as MI3P} 1280 445 0 0 0.12 0.12 {}
+C {phv.sym} 1560 400 0 0 {name=MI4P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 1580 370 0 0 {name=l103 lab=RB}
+C {lab_pin.sym} 1540 400 0 0 {name=l104 lab=REFOK}
+C {lab_pin.sym} 1580 430 0 0 {name=l105 lab=VAON}
+C {lab_pin.sym} 1600 400 0 0 {name=l106 lab=VAON}
+T {logic inverter, minimum length} 1540 445 0 0 0.12 0.12 {}
+C {nhv.sym} 1820 400 0 0 {name=MI4N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1840 370 0 0 {name=l107 lab=RB}
+C {lab_pin.sym} 1800 400 0 0 {name=l108 lab=REFOK}
+C {lab_pin.sym} 1840 430 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 1860 400 0 0 {name=l110 lab=VSS}
+T {logic inverter} 1800 445 0 0 0.12 0.12 {}
+C {phv.sym} 2080 400 0 0 {name=MI5P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 2100 370 0 0 {name=l111 lab=VB}
+C {lab_pin.sym} 2060 400 0 0 {name=l112 lab=VREFOK}
+C {lab_pin.sym} 2100 430 0 0 {name=l113 lab=VAON}
+C {lab_pin.sym} 2120 400 0 0 {name=l114 lab=VAON}
+T {logic inverter} 2060 445 0 0 0.12 0.12 {}
+C {nhv.sym} 2340 400 0 0 {name=MI5N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2360 370 0 0 {name=l115 lab=VB}
+C {lab_pin.sym} 2320 400 0 0 {name=l116 lab=VREFOK}
+C {lab_pin.sym} 2360 430 0 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 2380 400 0 0 {name=l118 lab=VSS}
+T {logic inverter} 2320 445 0 0 0.12 0.12 {}
+C {phv.sym} 0 600 0 0 {name=MO1 w=3u l=0.45u ng=1 m=1 as=0.870p ad=0.870p ps=6.58u pd=6.58u}
+C {lab_pin.sym} 20 570 0 0 {name=l119 lab=o1}
+C {lab_pin.sym} -20 600 0 0 {name=l120 lab=COMPB}
+C {lab_pin.sym} 20 630 0 0 {name=l121 lab=VAON}
+C {lab_pin.sym} 40 600 0 0 {name=l122 lab=VAON}
+T {NOR3 ok: series PMOS, 3x width for three in series} -20 645 0 0 0.12 0.12 {}
+C {phv.sym} 260 600 0 0 {name=MO2 w=3u l=0.45u ng=1 m=1 as=0.870p ad=0.870p ps=6.58u pd=6.58u}
+C {lab_pin.sym} 280 570 0 0 {name=l123 lab=o2}
+C {lab_pin.sym} 240 600 0 0 {name=l124 lab=RB}
+C {lab_pin.sym} 280 630 0 0 {name=l125 lab=o1}
+C {lab_pin.sym} 300 600 0 0 {name=l126 lab=VAON}
+T {NOR3 ok} 240 645 0 0 0.12 0.12 {}
+C {phv.sym} 520 600 0 0 {name=MO3 w=3u l=0.45u ng=1 m=1 as=0.870p ad=0.870p ps=6.58u pd=6.58u}
+C {lab_pin.sym} 540 570 0 0 {name=l127 lab=OK}
+C {lab_pin.sym} 500 600 0 0 {name=l128 lab=VB}
+C {lab_pin.sym} 540 630 0 0 {name=l129 lab=o2}
+C {lab_pin.sym} 560 600 0 0 {name=l130 lab=VAON}
+T {NOR3 ok} 500 645 0 0 0.12 0.12 {}
+C {nhv.sym} 780 600 0 0 {name=MO4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 800 570 0 0 {name=l131 lab=OK}
+C {lab_pin.sym} 760 600 0 0 {name=l132 lab=COMPB}
+C {lab_pin.sym} 800 630 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 820 600 0 0 {name=l134 lab=VSS}
+T {NOR3 ok} 760 645 0 0 0.12 0.12 {}
+C {nhv.sym} 1040 600 0 0 {name=MO5 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1060 570 0 0 {name=l135 lab=OK}
+C {lab_pin.sym} 1020 600 0 0 {name=l136 lab=RB}
+C {lab_pin.sym} 1060 630 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 1080 600 0 0 {name=l138 lab=VSS}
+T {NOR3 ok} 1020 645 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 600 0 0 {name=MO6 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1320 570 0 0 {name=l139 lab=OK}
+C {lab_pin.sym} 1280 600 0 0 {name=l140 lab=VB}
+C {lab_pin.sym} 1320 630 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 1340 600 0 0 {name=l142 lab=VSS}
+T {NOR3 ok} 1280 645 0 0 0.12 0.12 {}
+C {phv.sym} 1560 600 0 0 {name=MI6P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 1580 570 0 0 {name=l143 lab=OKB}
+C {lab_pin.sym} 1540 600 0 0 {name=l144 lab=OK}
+C {lab_pin.sym} 1580 630 0 0 {name=l145 lab=VAON}
+C {lab_pin.sym} 1600 600 0 0 {name=l146 lab=VAON}
+T {logic inverter: okb} 1540 645 0 0 0.12 0.12 {}
+C {nhv.sym} 1820 600 0 0 {name=MI6N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1840 570 0 0 {name=l147 lab=OKB}
+C {lab_pin.sym} 1800 600 0 0 {name=l148 lab=OK}
+C {lab_pin.sym} 1840 630 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 1860 600 0 0 {name=l150 lab=VSS}
+T {logic inverter} 1800 645 0 0 0.12 0.12 {}
+C {phv.sym} 2080 600 0 0 {name=ML1P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 2100 570 0 0 {name=l151 lab=TENBC}
+C {lab_pin.sym} 2060 600 0 0 {name=l152 lab=TRIM_EN}
+C {lab_pin.sym} 2100 630 0 0 {name=l153 lab=VCORE}
+C {lab_pin.sym} 2120 600 0 0 {name=l154 lab=VCORE}
+T {VCORE inverter of TRIM_EN for the shifter's other side} 2060 645 0 0 0.12 0.12 {}
+C {nhv.sym} 2340 600 0 0 {name=ML1N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2360 570 0 0 {name=l155 lab=TENBC}
+C {lab_pin.sym} 2320 600 0 0 {name=l156 lab=TRIM_EN}
+C {lab_pin.sym} 2360 630 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 2380 600 0 0 {name=l158 lab=VSS}
+T {VCORE inverter} 2320 645 0 0 0.12 0.12 {}
+C {nhv.sym} 0 800 0 0 {name=ML2 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 20 770 0 0 {name=l159 lab=LSB}
+C {lab_pin.sym} -20 800 0 0 {name=l160 lab=TRIM_EN}
+C {lab_pin.sym} 20 830 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 40 800 0 0 {name=l162 lab=VSS}
+T {shifter input: 2u/0.45u overpowers the 0.5u/4u PMOS at VCORE 1.08 V, ss 0 C} -20 845 0 0 0.12 0.12 {}
+C {nhv.sym} 260 800 0 0 {name=ML3 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 280 770 0 0 {name=l163 lab=TEN}
+C {lab_pin.sym} 240 800 0 0 {name=l164 lab=TENBC}
+C {lab_pin.sym} 280 830 0 0 {name=l165 lab=VSS}
+C {lab_pin.sym} 300 800 0 0 {name=l166 lab=VSS}
+T {shifter input, as ML2} 240 845 0 0 0.12 0.12 {}
+C {phv.sym} 520 800 0 0 {name=ML4 w=0.5u l=4u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 540 770 0 0 {name=l167 lab=LSB}
+C {lab_pin.sym} 500 800 0 0 {name=l168 lab=TEN}
+C {lab_pin.sym} 540 830 0 0 {name=l169 lab=VAON}
+C {lab_pin.sym} 560 800 0 0 {name=l170 lab=VAON}
+T {shifter latch: weak, long L; holds state while VCORE is down} 500 845 0 0 0.12 0.12 {}
+C {phv.sym} 780 800 0 0 {name=ML5 w=0.5u l=4u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 800 770 0 0 {name=l171 lab=TEN}
+C {lab_pin.sym} 760 800 0 0 {name=l172 lab=LSB}
+C {lab_pin.sym} 800 830 0 0 {name=l173 lab=VAON}
+C {lab_pin.sym} 820 800 0 0 {name=l174 lab=VAON}
+T {shifter latch, as ML4} 760 845 0 0 0.12 0.12 {}
+C {phv.sym} 1040 800 0 0 {name=MCL1 w=5u l=3u ng=1 m=1 as=1.450p ad=1.450p ps=10.58u pd=10.58u}
+C {lab_pin.sym} 1060 770 0 0 {name=l175 lab=LSB}
+C {lab_pin.sym} 1020 800 0 0 {name=l176 lab=VAON}
+C {lab_pin.sym} 1060 830 0 0 {name=l177 lab=LSB}
+C {lab_pin.sym} 1080 800 0 0 {name=l178 lab=LSB}
+T {MOS capacitor (as MCR), about 33 fF: LSB follows a VAON ramp, so TEN starts low} 1020 845 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 800 0 0 {name=MCL2 w=5u l=3u ng=1 m=1 as=1.450p ad=1.450p ps=10.58u pd=10.58u}
+C {lab_pin.sym} 1320 770 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 1280 800 0 0 {name=l180 lab=TEN}
+C {lab_pin.sym} 1320 830 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 1340 800 0 0 {name=l182 lab=VSS}
+T {MOS capacitor, gate on TEN: holds TEN low while VAON ramps (with MCL1, TEN starts low)} 1280 845 0 0 0.12 0.12 {}
+C {phv.sym} 1560 800 0 0 {name=MN1 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1580 770 0 0 {name=l183 lab=n1}
+C {lab_pin.sym} 1540 800 0 0 {name=l184 lab=OKB}
+C {lab_pin.sym} 1580 830 0 0 {name=l185 lab=VAON}
+C {lab_pin.sym} 1600 800 0 0 {name=l186 lab=VAON}
+T {NOR2 rst: series PMOS doubled} 1540 845 0 0 0.12 0.12 {}
+C {phv.sym} 1820 800 0 0 {name=MN2 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1840 770 0 0 {name=l187 lab=RST0}
+C {lab_pin.sym} 1800 800 0 0 {name=l188 lab=TEN}
+C {lab_pin.sym} 1840 830 0 0 {name=l189 lab=n1}
+C {lab_pin.sym} 1860 800 0 0 {name=l190 lab=VAON}
+T {NOR2 rst} 1800 845 0 0 0.12 0.12 {}
+C {nhv.sym} 2080 800 0 0 {name=MN3 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2100 770 0 0 {name=l191 lab=RST0}
+C {lab_pin.sym} 2060 800 0 0 {name=l192 lab=OKB}
+C {lab_pin.sym} 2100 830 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 2120 800 0 0 {name=l194 lab=VSS}
+T {NOR2 rst} 2060 845 0 0 0.12 0.12 {}
+C {nhv.sym} 2340 800 0 0 {name=MN4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2360 770 0 0 {name=l195 lab=RST0}
+C {lab_pin.sym} 2320 800 0 0 {name=l196 lab=TEN}
+C {lab_pin.sym} 2360 830 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 2380 800 0 0 {name=l198 lab=VSS}
+T {NOR2 rst} 2320 845 0 0 0.12 0.12 {}
+C {phv.sym} 0 1000 0 0 {name=MB1P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 20 970 0 0 {name=l199 lab=RSTB}
+C {lab_pin.sym} -20 1000 0 0 {name=l200 lab=RST0}
+C {lab_pin.sym} 20 1030 0 0 {name=l201 lab=VAON}
+C {lab_pin.sym} 40 1000 0 0 {name=l202 lab=VAON}
+T {buffer stage 1} -20 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 260 1000 0 0 {name=MB1N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 280 970 0 0 {name=l203 lab=RSTB}
+C {lab_pin.sym} 240 1000 0 0 {name=l204 lab=RST0}
+C {lab_pin.sym} 280 1030 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 300 1000 0 0 {name=l206 lab=VSS}
+T {buffer stage 1} 240 1045 0 0 0.12 0.12 {}
+C {phv.sym} 520 1000 0 0 {name=MB2P w=4u l=0.45u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 540 970 0 0 {name=l207 lab=RST_N}
+C {lab_pin.sym} 500 1000 0 0 {name=l208 lab=RSTB}
+C {lab_pin.sym} 540 1030 0 0 {name=l209 lab=VAON}
+C {lab_pin.sym} 560 1000 0 0 {name=l210 lab=VAON}
+T {output driver: 1 pF load in well under 1 us} 500 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 780 1000 0 0 {name=MB2N w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 800 970 0 0 {name=l211 lab=RST_N}
+C {lab_pin.sym} 760 1000 0 0 {name=l212 lab=RSTB}
+C {lab_pin.sym} 800 1030 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 820 1000 0 0 {name=l214 lab=VSS}
+T {output driver} 760 1045 0 0 0.12 0.12 {}
+C {phv.sym} 1040 1000 0 0 {name=MH1 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1060 970 0 0 {name=l215 lab=h1}
+C {lab_pin.sym} 1020 1000 0 0 {name=l216 lab=OK}
+C {lab_pin.sym} 1060 1030 0 0 {name=l217 lab=VAON}
+C {lab_pin.sym} 1080 1000 0 0 {name=l218 lab=VAON}
+T {NOR2 hyst} 1020 1045 0 0 0.12 0.12 {}
+C {phv.sym} 1300 1000 0 0 {name=MH2 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1320 970 0 0 {name=l219 lab=HYST}
+C {lab_pin.sym} 1280 1000 0 0 {name=l220 lab=TEN}
+C {lab_pin.sym} 1320 1030 0 0 {name=l221 lab=h1}
+C {lab_pin.sym} 1340 1000 0 0 {name=l222 lab=VAON}
+T {NOR2 hyst} 1280 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 1560 1000 0 0 {name=MH3 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1580 970 0 0 {name=l223 lab=HYST}
+C {lab_pin.sym} 1540 1000 0 0 {name=l224 lab=OK}
+C {lab_pin.sym} 1580 1030 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 1600 1000 0 0 {name=l226 lab=VSS}
+T {NOR2 hyst} 1540 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 1820 1000 0 0 {name=MH4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1840 970 0 0 {name=l227 lab=HYST}
+C {lab_pin.sym} 1800 1000 0 0 {name=l228 lab=TEN}
+C {lab_pin.sym} 1840 1030 0 0 {name=l229 lab=VSS}
+C {lab_pin.sym} 1860 1000 0 0 {name=l230 lab=VSS}
+T {NOR2 hyst} 1800 1045 0 0 0.12 0.12 {}
+C {phv.sym} 2080 1000 0 0 {name=MD1P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 2100 970 0 0 {name=l231 lab=DET}
+C {lab_pin.sym} 2060 1000 0 0 {name=l232 lab=OKB}
+C {lab_pin.sym} 2100 1030 0 0 {name=l233 lab=VCORE}
+C {lab_pin.sym} 2120 1000 0 0 {name=l234 lab=VCORE}
+T {VCORE inverter: DET = ok; its 3.3 V gate swing is within the hv device's rating} 2060 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 2340 1000 0 0 {name=MD1N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2360 970 0 0 {name=l235 lab=DET}
+C {lab_pin.sym} 2320 1000 0 0 {name=l236 lab=OKB}
+C {lab_pin.sym} 2360 1030 0 0 {name=l237 lab=VSS}
+C {lab_pin.sym} 2380 1000 0 0 {name=l238 lab=VSS}
+T {VCORE inverter} 2320 1045 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l239 lab=RST_N}
+C {lab_pin.sym} 0 1230 0 0 {name=l240 lab=VSS}
+T {wire load of RST_N to the macro's edge (about 200 um)} -20 1245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1200 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 260 1170 0 0 {name=l241 lab=DET}
+C {lab_pin.sym} 260 1230 0 0 {name=l242 lab=VSS}
+T {wire load of DET to the macro's edge} 240 1245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 0 {name=l243 lab=HYST}
+C {lab_pin.sym} 520 1230 0 0 {name=l244 lab=VSS}
+T {wire load of HYST to the comparator} 500 1245 0 0 0.12 0.12 {}
