@@ -7,11 +7,14 @@ collapse: the core rail collapses to 0 V and returns with its pins at zero, whol
 * held in reset would: the rail returns at code 32. The pins are driven as in the fixture (from the core
 * rail, v(vcore) x v(cN)), with the control nodes c5..c0 from PWL sources here in place of the code's.
 * collapse_ok = 1 when, over every time point, RST_N <= 0.1 VAON wherever VCORE < 1.0 V and VAON >= 1.0 V,
-* and RST_N >= 0.9 VAON wherever the time is 50 us or more after VCORE is back at 1.2 V (v(vcore)
-* crossing 0.999 of its maximum after 200 us). If that crossing is not found, or a window holds no
-* time point, collapse_ok is not printed.
-* Printed for the record (not figures): worst margins, the core rail's voltage where RST_N first rises
-* through VAON/2 at start-up (code 16) and on the return (code 32).
+* except during the detection-delay allowance: the 10 us (the delay row's limit) after VCORE falls
+* through 1.0 V on the collapse, since the collapse passes from the trip to 1.0 V in about 1 us; and
+* RST_N >= 0.9 VAON wherever the time is 50 us or more after VCORE is back at 1.2 V (v(vcore) crossing
+* 0.999 of its maximum after 200 us). If a crossing is not found, or a window holds no time point,
+* collapse_ok is not printed.
+* collapse_lag_us (for the record): from VCORE falling through 1.0 V to RST_N falling through VAON/2 on
+* the collapse (negative: RST_N fell first). Also printed (not figures): worst margins, and the core
+* rail's voltage where RST_N first rises through VAON/2 at start-up (code 16) and on the return (code 32).
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/guetrim.spice
 * control nodes of the pin drivers: code 16 (c5 = c4 = 1) until 185 us, then code 32 (all 0)
@@ -37,7 +40,18 @@ meas tran vcmax max v(vcore) from=200u to=300u
 let vcv = 0.999*vcmax
 set vcv = $&vcv
 meas tran tback when v(vcore)=$vcv rise=1 from=200u
-let hold = (v(vaon) ge 1.0) and (v(vcore) lt 1.0)
+meas tran tdn when v(vcore)=1.0 fall=1 from=150u
+let grace = (time ge tdn) and (time lt tdn + 10u)
+let hold = (v(vaon) ge 1.0) and (v(vcore) lt 1.0) and (grace eq 0)
+let dnc = (time ge 150u) and (v(rst_n) lt 0.5*v(vaon))
+if vecmax(dnc) gt 0
+  meas tran t_dn when dnc=0.5 rise=1
+  let collapse_lag_us = (t_dn - tdn)*1e6
+  echo "collapse: VCORE below 1.0 V at $&tdn s, RST_N below VAON/2 at $&t_dn s"
+  echo "collapse_lag_us = $&collapse_lag_us"
+else
+  echo "collapse: RST_N never fell below VAON/2 after 150 us"
+end
 let late = time ge (tback + 50u)
 let m_hold = vecmax(hold*(v(rst_n) - 0.1*v(vaon)) - (1 - hold)*10)
 let m_late = vecmin(late*(v(rst_n) - 0.9*v(vaon)) + (1 - late)*10)

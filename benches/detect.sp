@@ -1,35 +1,35 @@
 * detect: whole detector at code 32. Falling trip and release threshold of the core rail, at the rail.
-* Run 1 finds the falling trip: VCORE 1.2 V, a fast fall to 1.100 V, then 0.1 mV/us through 1.100..1.060 V.
-* Run 2 (same sample) asserts reset with a fast fall to 15 mV below that trip, then rises at 0.1 mV/us
-* through a +-20 mV window about trip + 30 mV, and finds the release threshold. Trip and release are the
-* core-rail voltages where RST_N crosses half the always-on rail.
+* One transient of one sample: VAON ramps in 10 us, VCORE in 10 us to 1.2 V, and the detector settles
+* until 100 us. VCORE falls fast to 1.100 V and on at 0.1 mV/us; the run stops once RST_N has fallen
+* through half the always-on rail, and the core rail at that moment is the falling trip. VCORE then rises
+* fast to 10 mV above the trip and on at 0.1 mV/us (a +-20 mV window about the expected release, trip +
+* 30 mV); the run stops once RST_N has risen, and the release threshold less the trip is the hysteresis.
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice
-.param mode=1 vt=1.080 vr={vt+0.030}
 vaon_s vaon_s 0 pwl(0 0 10u {vdd})
 vref_s vref_s 0 pwl(0 0 10u 0.6)
-vcore_s vcore_s 0 pwl(0 0 10u 0 20u {vcore} 150u {vcore}
-+ 155u {mode==1 ? 1.100 : vt-0.015} 175u {mode==1 ? 1.098 : vt-0.015}
-+ 180u {mode==1 ? 1.0975 : vr-0.020} 555u {mode==1 ? 1.060 : vr+0.0175})
+vcore_s vcore_s 0 pwl(0 0 10u 0 20u {vcore} 100u {vcore} 105u 1.100 555u 1.055)
+* half the always-on rail, the level at which RST_N is read
+vhalf half 0 {vdd/2}
 .control
-save v(vcore) v(rst_n) v(vaon)
-tran 0.5u 560u 0 0.5u
-meas tran vaon_end find v(vaon) at=550u
-let half = vaon_end/2
-set half = $&half
-meas tran tfall when v(rst_n)=$half fall=1
-meas tran trip find v(vcore) at=tfall
-let trip_v = trip
-print trip_v
-set trip = $&trip
-alterparam mode=2
-alterparam vt=$trip
-reset
-tran 0.5u 560u 0 0.5u
-meas tran trise when v(rst_n)=$half rise=1 from=160u
-meas tran rel find v(vcore) at=trise
-let hyst_mv = (rel - $trip)*1000
-print hyst_mv
+save v(vcore) v(rst_n) v(half)
+stop when time > 105u when v(rst_n) < v(half)
+tran 0.5u 2m 0 0.5u
+meas tran trip_v find v(vcore) when v(rst_n)=v(half) fall=1 from=100u
+* the rise: from where the core rail is now to 10 mV above the trip in 5 us, then 0.1 mV/us
+let tn = time[length(time)-1]
+let vn = v(vcore)[length(time)-1]
+let t1 = tn + 5u
+let v1 = trip_v + 0.010
+let t2 = t1 + 500u
+let v2 = v1 + 0.050
+alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&t1 $&v1 $&t2 $&v2 1 $&v2 ]
+delete all
+stop when time > $&t1 when v(rst_n) > v(half)
+resume
+meas tran rel find v(vcore) when v(rst_n)=v(half) rise=1 from=$&t1
+let hyst_mv = (rel - trip_v)*1000
+print trip_v hyst_mv
 .endc
 .end

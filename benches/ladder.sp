@@ -5,9 +5,14 @@
 * divider tap, here two bench sources at 0.6 V, so the array's output current is read in vout and
 * the sink in vsnk. DUMP is held by ctl's own diode. TRIM_EN low (no IR/128 offset).
 * T pins: VCORE-level drivers through 10 kohm; code k sets T = k xor 32 (bit 5 inverted, R2).
-* One mismatch sample per run: the code is changed with alter on the T drivers, never by reset,
-* and each code is an operating point. Each code's row (code, OUT current, sink current, LIN) is
-* appended to ladder_iout.txt in the run folder; the post script prints dnl_lsb.
+* One transient steps through the 64 codes (one mismatch sample, one run): after tset the T
+* drivers count in binary, one code every th = 40 us with 100 ns edges. The output current of each code is read
+* 0.5 us before its step ends (settled to about 0.005 LSB: the gate line LIN, 40 pF, takes up the
+* switch gates' charge with a time constant of about 15 us). Steps up to 5 us and trtol=20 klu keep a
+* run near a minute; they agree with 2 us steps, trtol=7 within 0.001 LSB. A row a code (code, OUT
+* current, sink current, LIN) goes to ladder_iout.txt in the run folder; the post script
+* (scripts/dnl.tcl) prints dnl_lsb. An operating point per code is not used: Newton failed at
+* some codes and ngspice's transient-op fallback left LIN uncharged.
 
 xref VAON 0 PB NB bod_ref
 xctl VAON 0 VCORE PB NB T5 T4 T3 T2 T1 T0 TEN D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 LIN SNK DUMP
@@ -19,49 +24,51 @@ vcore VCORE 0 {vcore}
 vout OUT 0 0.6
 vsnk SNK 0 0.6
 
-vt5 t5s 0 {vcore}
+* T pins: a binary counter from code 0 to 63 (T = k xor 32), VCORE-level drivers through 10 kohm
+.param th=40u tr=100n tset=800u
+vt5 t5s 0 pulse({vcore} 0 {tset+32*th} {tr} {tr} {32*th-tr} {64*th})
 rt5 t5s T5 10k
-vt4 t4s 0 0
+vt4 t4s 0 pulse(0 {vcore} {tset+16*th} {tr} {tr} {16*th-tr} {32*th})
 rt4 t4s T4 10k
-vt3 t3s 0 0
+vt3 t3s 0 pulse(0 {vcore} {tset+8*th} {tr} {tr} {8*th-tr} {16*th})
 rt3 t3s T3 10k
-vt2 t2s 0 0
+vt2 t2s 0 pulse(0 {vcore} {tset+4*th} {tr} {tr} {4*th-tr} {8*th})
 rt2 t2s T2 10k
-vt1 t1s 0 0
+vt1 t1s 0 pulse(0 {vcore} {tset+2*th} {tr} {tr} {2*th-tr} {4*th})
 rt1 t1s T1 10k
-vt0 t0s 0 0
+vt0 t0s 0 pulse(0 {vcore} {tset+th} {tr} {tr} {th-tr} {2*th})
 rt0 t0s T0 10k
 vten tens 0 0
 rten tens TEN 10k
 
-* a start for the operating point: the ladder's 40 pF gate line and the series stacks converge
-* slowly from zero (the values are only a start; the solution is the circuit's own)
-.nodeset v(LIN)=2.2 v(xarr.F5)=1.05 v(xarr.F4)=1.05 v(xarr.F3)=1.05 v(xarr.F2)=1.05
-+ v(xarr.F1)=1.05 v(xarr.F0)=1.05 v(xarr.FT)=1.05
-
-.csparam vc = {vcore}
+* Initial state (a transient from these values, uic): the reference on its working branch, the
+* ladder's gate line and feet, the level shifters' outputs on the side code 0 puts them; every
+* other node starts at 0. The circuit settles for tset = 800 us at code 0 (the reference and LIN
+* reach 1e-4 by about 600 us at ss_cold) before the first code is read. Not used, each for a reason
+* met: an initial operating point (at ss_cold gmin and source stepping failed and ngspice's
+* transient-op fallback left LIN at 1.78 V instead of 2.41 V); a power-up ramp of VAON from 0 (its
+* t = 0 point is singular, the trim stack's nodes float with NB at 0, and at ss_cold the run then
+* lost 2 nA of IR to the substrate for good: 0.10 LSB of false DNL). KLU: with the sparse solver
+* some mismatch samples stopped at their first timepoint ("timestep too small", node PB).
+.ic v(PB)={vdd-0.8} v(NB)=0.6 v(LIN)=2.2
++ v(xarr.F5)=1.05 v(xarr.F4)=1.05 v(xarr.F3)=1.05 v(xarr.F2)=1.05 v(xarr.F1)=1.05 v(xarr.F0)=1.05
++ v(xarr.FT)=1.05
++ v(D5)=0 v(DB5)={vdd} v(D4)=0 v(DB4)={vdd} v(D3)=0 v(DB3)={vdd} v(D2)=0 v(DB2)={vdd}
++ v(D1)=0 v(DB1)={vdd} v(D0)=0 v(DB0)={vdd}
+.csparam thc = {th}
+.csparam tsetc = {tset}
+.options itl1=500 method=gear reltol=1e-4 trtol=20 klu
 
 .control
-option reltol=1e-5
+save i(vout) i(vsnk) v(LIN)
+tran 2u 3360u 0 5u uic
 echo "code iout_a isnk_a vlin_v" > ladder_iout.txt
 let code = 0
 while code < 64
-  let rest = code
-  foreach bit 0 1 2 3 4 5
-    let half = floor(rest/2)
-    let kb = rest - 2*half
-    let rest = half
-    let tb = kb
-    if $bit = 5
-      let tb = 1 - kb
-    end
-    let tv = tb*vc
-    alter vt$bit dc = $&tv
-  end
-  op
-  let io = i(vout)
-  let is = i(vsnk)
-  let vl = v(LIN)
+  let t2 = tsetc + (code + 1)*thc - 0.5e-6
+  meas tran io find i(vout) at=$&t2
+  meas tran is find i(vsnk) at=$&t2
+  meas tran vl find v(LIN) at=$&t2
   echo "$&code $&io $&is $&vl" >> ladder_iout.txt
   let code = code + 1
 end

@@ -13,7 +13,6 @@ refloop: loop gain of the bod_ref beta multiplier, loop broken at the gate line 
 * Figures: loop_gain (peak |T| over 0.1 Hz .. 1 GHz), loop_gain_dc (|T| at 0.1 Hz),
 * f_peak_hz (where the peak lies). If x0 is not running (NB < 0.3 V), loop_gain is printed as 99.
 
-.options method=gear reltol=1e-4
 
 vaon vaon 0 {vdd}
 

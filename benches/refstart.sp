@@ -13,7 +13,6 @@ refstart: bod_ref start-up from the zero state, always-on ramps of 10 us and 10 
 * end of the 10 ms run); iu_v30_na, iu_v36_na and line_pct (IU from .op at VAON = 3.0 and 3.6 V,
 * at this corner's process and temperature, and their difference over IU in percent).
 
-.options method=gear reltol=1e-4
 .param tr=10u
 
 vsrc src 0 dc {vdd} pwl(0 0 {tr} {vdd})

@@ -1,10 +1,16 @@
 * trimrange: the falling trip at each of the 64 codes, whole circuit, TRIM_EN high (so RST_N is held low and
 * the trip is read on DET, the decision at core-rail levels, where it crosses half the core rail).
 * One transient of one sample: VAON ramps in 5 us and the detector settles at VCORE = 1.2 V until 80 us.
-* Then, code by code, the run stops, the code changes while VCORE is at 1.2 V (5 us), VCORE falls in 2 us
-* to the window's start and on at 0.1 mV/us until DET falls, where the run stops again and VCORE returns to
-* 1.2 V in 2 us. Code 0 first gets a coarse pass at 1 mV/us from 1.2 V; its fine window, and each later
-* code's, starts 5 mV (about 2 LSB) above the previous trip.
+* Then code 0's trip is found by a coarse pass (2 mV/us from 1.2 V) and a fine one (0.5 mV/us from 5 mV
+* above the coarse trip). From there, code by code: when DET has fallen the run stops, the code steps up
+* by one, and VCORE rises in 1 us to 5 mV (about 2 LSB) above the trip just found and falls on at
+* 0.5 mV/us; the run stops once DET has risen again and once it has fallen, and the core rail where DET
+* falls is the new code's trip. Each step of VCORE is small, so the detector is never swung far from its
+* threshold. If DET has not risen 40 us after a code change (the new trip lies 2 LSB or more above the
+* last), that code's trip is taken as the window's start, which makes its step negative and fails the row.
+* The rows are differences of trips taken at one ramp rate, so the comparator's lag behind the ramp
+* (the same at every code) cancels in them; 0.5 mV/us keeps the 64 windows within the bench's time budget
+* on the whole circuit (the absolute trip is detect's and trimsearch's, at 0.1 mV/us).
 * Higher code, lower trip: up_mv = trip(0) - trip(32), down_mv = trip(32) - trip(63), and
 * min_step_mv = the smallest trip(k) - trip(k+1) over the 63 steps. While TRIM_EN is high the sink takes
 * IR/128 more, which moves every trip up by half an LSB alike and leaves these differences as they are.
@@ -20,16 +26,12 @@ save v(vcore) v(det)
 stop when time > 80u
 tran 0.2u 30m 0 1u
 let trips = vector(64)
-let k = -1
-* k = -1 is the coarse pass of code 0
+let k = -2
+* k = -2 and -1 are the coarse and fine passes of code 0, each from 1.2 V
 while k < 64
+  let kc = k
   if k < 0
     let kc = 0
-    let rate = 1e3
-    let vs = 1.2
-  else
-    let kc = k
-    let rate = 100
   end
   let b5 = kc lt 32
   let b4 = floor(kc/16) - 2*floor(kc/32)
@@ -45,16 +47,40 @@ while k < 64
   alter @vc0[dc] = $&b0
   let tn = time[length(time)-1]
   let vn = v(vcore)[length(time)-1]
-  let t1 = tn + 2u
-  let t2 = tn + 5u
-  let t3 = tn + 7u
-  let t4 = t3 + (vs - 0.9)/rate
-  alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&t1 1.2 $&t2 1.2 $&t3 $&vs $&t4 0.9 1 0.9 ]
+  if k lt 0
+    * from 1.2 V: up in 2 us, hold 3 us, down in 2 us to the start, then the ramp
+    let rate = 2e3
+    if k eq -2
+      let vs = 1.2
+    else
+      let rate = 500
+    end
+    let t1 = tn + 2u
+    let t2 = tn + 5u
+    let t3 = tn + 7u
+    let t4 = t3 + (vs - 0.9)/rate
+    alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&t1 1.2 $&t2 1.2 $&t3 $&vs $&t4 0.9 1 0.9 ]
+  else
+    * a small step: up in 1 us to the start, then the ramp
+    let t3 = tn + 1u
+    let t4 = t3 + (vs - 0.9)/rate
+    alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&t3 $&vs $&t4 0.9 1 0.9 ]
+  end
+  let tg = tn + 40u
   delete all
-  stop when time > $&t2 when v(det) < 0.55
+  stop when v(det) > 0.55
+  stop when time > $&tg
   resume
-  meas tran tv find v(vcore) when v(det)=0.55 fall=1 from=$&t2
-  if k >= 0
+  let tr = time[length(time)-1]
+  if tr lt tg
+    delete all
+    stop when v(det) < 0.55
+    resume
+    meas tran tv find v(vcore) when v(det)=0.55 fall=1 from=$&tr
+  else
+    let tv = vs
+  end
+  if k ge 0
     let trips[k] = tv
   end
   let vs = tv + 0.005

@@ -1,16 +1,17 @@
 * trimsearch: the whole detector with the trim logic (trim_sar through d_cosim, Icarus) in the loop
 *
 * The datasheet's trim procedure: TRIM_RST_N and TRIM_EN low, VCORE forced to 1.080 V and settled
-* with CLK running, TRIM_RST_N released, TRIM_EN raised; the logic searches and raises DONE. Then
-* the code stays on the pins (the logic holds CODE, as the fuses would), TRIM_EN falls, VCORE rises
-* to 1.2 V in 10 us, RST_N is checked high 50 us later, and VCORE ramps down through the trip
-* window (fast to 1.100 V, then 0.1 mV/us to 1.060 V). Figures:
+* for 0.8 ms with CLK running, TRIM_RST_N released, TRIM_EN raised; the logic searches and raises
+* DONE. Then the code stays on the pins (the logic holds CODE, as the fuses would), TRIM_EN falls,
+* VCORE rises to 1.2 V in 10 us, RST_N is checked high 50 us later, and VCORE ramps down through
+* the trip window (fast to 1.100 V, then 0.1 mV/us to 1.060 V). Figures:
 *   trip_v      VCORE when RST_N first falls through VAON/2 after the release (V)
 *   code        CODE at the end of the search, in the pins' format T = k xor 32
 *   code_k      the ladder code k
 *   done, fail  DONE and FAIL just before TRIM_EN falls
 *   code_held   1 when CODE is unchanged from the search's end to the trip (R5)
 *   release_ok  1 when RST_N >= 0.9 VAON 50 us after VCORE reaches 1.2 V
+*   settle_drift_mv  the tap's drift in the 100 us before TRIM_RST_N is released, at the rail (mV)
 * The logic is built by `make rtl` (build/rtl/trim_sar_cosim.vvp, WAIT = 40 cycles at 1 MHz).
 * The search's length is fixed: TRIM_EN falls at toff, which leaves room for two steps of the verify;
 * done = 0 says the search had not ended by then.
@@ -24,14 +25,19 @@
 .param wait = 40
 * times (s)
 .param tramp = 10u
-.param trel = 60u
-.param ten = 70u
+* settling before the search: the ladder's gate line charges from IR for most of a millisecond
+.param trel = 0.8m
+.param ten = {trel + 10u}
 .param toff = {ten + 3u + (6 + 3) * (wait + 1) * 1u + 5u}
 .param tup = {toff + 5u}
 .param tcheck = {tup + 10u + 50u}
 .param twin = {tcheck + 10u}
 .param tlast = {twin + 400u}
 .csparam tchk_code = {toff - 1u}
+.csparam tset1 = {trel - 110u}
+.csparam tset2 = {trel - 100u}
+.csparam tset3 = {trel - 10u}
+.csparam tset4 = {trel}
 .csparam tchk_rel = {tcheck}
 .csparam tfall = {tcheck}
 .csparam tstop = {tlast + 2u}
@@ -63,21 +69,29 @@ aclk  [dosc dcken] dclk and2
 * into the logic at half the trim level (one threshold: no unknown state reaches the logic)
 ain [trst trim_en det] [dtrst dten ddet] bin
 .model bin adc_bridge(in_low = {vtrim / 2} in_high = {vtrim / 2} rise_delay = 1n fall_delay = 1n)
-* the trim logic
+* the trim logic; its outputs leave 100 ns after the clock edge. Icarus cannot step back: an
+* analog step rejected after the logic has run past it stops the run ("time reversal"), so the
+* control section restores ngspice's usual truncation-error tolerance (xtrtol), which XSPICE
+* otherwise tightens to 1 and with it rejects steps at the comparator's edges.
 alogic [dclk dtrst dten ddet] [dc5 dc4 dc3 dc2 dc1 dc0 ddone dfail] trim_logic
-.model trim_logic d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/rtl/trim_sar_cosim.vvp"])
+.model trim_logic d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/rtl/trim_sar_cosim.vvp"]
++ delay = 100n)
 * out of the logic: 0/1 V with 10 ns edges, the fixture's control nodes of the T pins
 aout [dc5 dc4 dc3 dc2 dc1 dc0 ddone dfail] [c5 c4 c3 c2 c1 c0 done fail] bout
 .model bout dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 10n t_fall = 10n)
 
-.options method = gear reltol = 1e-4 chgtol = 1e-16
-.save v(vaon) v(vcore) v(rst_n) v(det) v(trim_en) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(fail)
+* abstol: the detector's currents are nA (an LSB branch 1.6 nA); with the default 1 pA the power-up
+* at 0 C stalls. rshunt (1 pA a volt on every node) lets the comparator's regenerative edge converge.
+.options method = gear reltol = 1e-4 chgtol = 1e-16 abstol = 1e-15 rshunt = 1e12
+.save v(vaon) v(vcore) v(rst_n) v(det) v(trim_en) v(xdut.tap) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(fail)
 
 .control
+set xtrtol = 7
 * nothing after the trip is measured: stop once RST_N is low in the window
 stop when time > $&tfall when v(rst_n) < 0.2
 tran 0.1u $&tstop 0 1u
 * the code and flags at the end of the search, just before TRIM_EN falls
+* (control vectors are named apart from the nodes: a let on a node's name overwrites its vector)
 meas tran c5a find v(c5) at = $&tchk_code
 meas tran c4a find v(c4) at = $&tchk_code
 meas tran c3a find v(c3) at = $&tchk_code
@@ -86,26 +100,31 @@ meas tran c1a find v(c1) at = $&tchk_code
 meas tran c0a find v(c0) at = $&tchk_code
 meas tran donea find v(done) at = $&tchk_code
 meas tran faila find v(fail) at = $&tchk_code
-let code = 32 * (c5a gt 0.5) + 16 * (c4a gt 0.5) + 8 * (c3a gt 0.5) + 4 * (c2a gt 0.5) + 2 * (c1a gt 0.5) + (c0a gt 0.5)
-let code_k = code + 32 - 64 * (c5a gt 0.5)
-let done = donea gt 0.5
-let fail = faila gt 0.5
+let fcode = 32 * (c5a gt 0.5) + 16 * (c4a gt 0.5) + 8 * (c3a gt 0.5) + 4 * (c2a gt 0.5) + 2 * (c1a gt 0.5) + (c0a gt 0.5)
+let fcode_k = fcode + 32 - 64 * (c5a gt 0.5)
+let fdone = donea gt 0.5
+let ffail = faila gt 0.5
 * the code again at the end of the run (the trip)
 let last = length(v(c5)) - 1
-let codez = 32 * (v(c5)[last] gt 0.5) + 16 * (v(c4)[last] gt 0.5) + 8 * (v(c3)[last] gt 0.5) + 4 * (v(c2)[last] gt 0.5) + 2 * (v(c1)[last] gt 0.5) + (v(c0)[last] gt 0.5)
-let code_held = codez eq code
+let fcodez = 32 * (v(c5)[last] gt 0.5) + 16 * (v(c4)[last] gt 0.5) + 8 * (v(c3)[last] gt 0.5) + 4 * (v(c2)[last] gt 0.5) + 2 * (v(c1)[last] gt 0.5) + (v(c0)[last] gt 0.5)
+let fheld = fcodez eq fcode
 * release: RST_N high 50 us after VCORE reached 1.2 V
 meas tran rstr find v(rst_n) at = $&tchk_rel
 meas tran vaonr find v(vaon) at = $&tchk_rel
-let release_ok = rstr ge 0.9 * vaonr
+let frel = rstr ge 0.9 * vaonr
 * the falling trip after the trim
 let vhalf = vaonr / 2
 meas tran trip_v find v(vcore) when v(rst_n) = $&vhalf fall = 1 td = $&tfall
-echo "code = $&code"
-echo "code_k = $&code_k"
-echo "done = $&done"
-echo "fail = $&fail"
-echo "code_held = $&code_held"
-echo "release_ok = $&release_ok"
+* settled before the search?
+meas tran tapa avg v(xdut.tap) from = $&tset1 to = $&tset2
+meas tran tapb avg v(xdut.tap) from = $&tset3 to = $&tset4
+let fdrift = 1800 * abs(tapb - tapa)
+echo "settle_drift_mv = $&fdrift"
+echo "code = $&fcode"
+echo "code_k = $&fcode_k"
+echo "done = $&fdone"
+echo "fail = $&ffail"
+echo "code_held = $&fheld"
+echo "release_ok = $&frel"
 .endc
 .end

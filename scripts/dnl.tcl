@@ -5,8 +5,9 @@
 #
 # FILE defaults to $SIGNOFF_DIR/ladder_iout.txt (benches/ladder.sp writes it in its run folder;
 # signoff runs this as the bench's post script from the project's root). The file: a header line
-# starting with "code", then one row a code: code, output current (A), and further columns that
-# are not used here. Every code 0..63 must appear exactly once.
+# starting with "code", then one row a code: code, output current (A), sink current (A), LIN (V).
+# Every code 0..63 must appear exactly once. LIN, the ladder's input, does not depend on the code:
+# if it moves by more than 50 mV across the codes, a simulation point failed, and so does this.
 #
 # DNL(c) = (I(c) - I(c-1)) / LSB - 1 for c = 1..63, against the end-point LSB = (I(63) - I(0)) / 63.
 # Prints dnl_lsb (largest |DNL|), dnl_code (the upper code of that step), the end-point LSB and the
@@ -27,6 +28,7 @@ proc ::dnl::read_currents {file} {
         error "$file: no header line starting with 'code'"
     }
     set cur [dict create]
+    set lin {}
     foreach l [lrange $lines 1 end] {
         if {[string trim $l] eq ""} continue
         if {[llength $l] < 2} { error "$file: short row '$l'" }
@@ -35,13 +37,32 @@ proc ::dnl::read_currents {file} {
         if {![string is double -strict $i]} { error "$file: current '$i' of code $c is no number" }
         if {[dict exists $cur $c]} { error "$file: code $c appears twice" }
         dict set cur $c [expr {double($i)}]
+        if {[llength $l] >= 4} {
+            set v [lindex $l 3]
+            if {![string is double -strict $v]} { error "$file: LIN '$v' of code $c is no number" }
+            lappend lin [list $c $v]
+        }
     }
+    check_lin $file $lin
     set out {}
     for {set c 0} {$c < $ncodes} {incr c} {
         if {![dict exists $cur $c]} { error "$file: code $c missing" }
         lappend out [dict get $cur $c]
     }
     return $out
+}
+
+# LIN of every code within `tol` (V) of the others; lin: list of {code volts}.
+proc ::dnl::check_lin {file lin {tol 0.05}} {
+    if {[llength $lin] == 0} return
+    set vs [lsort -real [lmap p $lin {lindex $p 1}]]
+    set med [lindex $vs [expr {[llength $vs] / 2}]]
+    foreach p $lin {
+        lassign $p c v
+        if {abs($v - $med) > $tol} {
+            error "$file: LIN at code $c is $v V against $med V at the others: a failed simulation point"
+        }
+    }
 }
 
 # DNL list: element c-1 belongs to the step c-1 -> c.

@@ -562,49 +562,66 @@ proc ::ladsize::main {root} {
     set Ltot [expr {sqrt($A5 / $wl_n)}]
     if {$Ltot < $lmin} { set Ltot $lmin }
     set ns [expr {int(ceil($Ltot / $lu_max - 1e-9))}]
+    if {$ns % 2} { incr ns }   ;# even: a 2M element is ns/2 units in series
     set lu [expr {ceil($Ltot / $ns * 10.0) / 10.0}]
     set wu [expr {ceil($wl_n * $ns * $lu * 20.0) / 20.0}]
     set A5r [expr {$wu * $lu * $ns}]
 
     # ---------------- 5. switches: structure and area ----------------
-    # Bits 5..2: 8, 4, 2, 1 strings in parallel; bits 1, 0 and the terminator: 2, 4, 4 strings in
-    # series. A string: sp identical PMOS in series. Ratios are then structural.
+    # Every switch is made of one PMOS unit in parallel: bit b of 2^b units, the terminator's of one.
+    # Ratios are structural, and no switch has an inner node that floats while it is off (series
+    # strings did: Newton then failed in transient; see the report).
     set wl5p [expr {$I5 / $d_p}]
-    set wl_string [expr {$wl5p / 8.0}]
+    set wl_unit [expr {$wl5p / 32.0}]
     set G5 [expr {$gm_p / (2.0 / $phit0 * (sqrt(1.0 + $i_n) - 1.0)) * $i_n * $n_p}]
     # G5: the switch's source transconductance (n_p gm, well held at LIN) against the leg's, IS units
     set dPdV [expr {2.0 / $phit0 * (sqrt(1.0 + $i_n) - 1.0)}]
     set levels [element_levels $i_n $G5]
+    # Legs (shunts, terminator): one composite of ns units. A 2M (series) element: ns/2 of the same
+    # units in series, equal by the association principle to two legs in parallel, with half a
+    # leg's area: one error e on a conductance 2, entered as ea = 2e, eb = 0.
     set sig_eps {}
-    foreach lv $levels { lassign $lv ef er; lappend sig_eps [sigma_rel $a0 $b2 $A5r $ef $er] }
-    set strings {8 4 2 1 2 4}
-    set A_p 0; set sel {}
-    foreach A_try {130 160 200 250 320 400 500 640 800 1000 1300 1600} {
+    set k 0
+    foreach lv $levels {
+        lassign $lv ef er
+        if {$k < 7} {
+            lappend sig_eps [sigma_rel $a0 $b2 $A5r $ef $er]
+        } elseif {($k - 7) % 2 == 0} {
+            lappend sig_eps [expr {2.0 * [sigma_rel $a0 $b2 [expr {$A5r / 2.0}] $ef $er]}]
+        } else {
+            lappend sig_eps 0.0
+        }
+        incr k
+    }
+    set strings {32 16 8 4 2 1}
+    set A_p 0; set sel {}; set met 0
+    foreach A_try {130 160 200 250 320 400 500} {
         if {$A_try < $A_p_floor} continue
-        # string geometry for an MSB switch of A_try: 8 strings of A_try/8, W/L = wl_string
-        set Ls [expr {sqrt($A_try / 8.0 / $wl_string)}]
-        set sp [expr {int(ceil($Ls / $lu_max - 1e-9))}]
-        set lp [expr {ceil($Ls / $sp * 10.0) / 10.0}]
-        set wp [expr {ceil($wl_string * $sp * $lp * 20.0) / 20.0}]
+        # unit geometry for an MSB switch of A_try: 32 units of A_try/32, W/L = wl_unit, one device
+        set lp [expr {sqrt($A_try / 32.0 / $wl_unit)}]
+        if {$lp > $lu_max} break
+        set lp [expr {round($lp * 10.0) / 10.0}]
+        set wp [expr {round($wl_unit * $lp * 100.0) / 100.0}]
         if {$wp < 0.3} continue
-        if {$wp > 10.0} { error "switch unit wider than 10 um" }
-        set au [expr {$wp * $lp * $sp}]   ;# one string
+        set sp 1
+        set au [expr {$wp * $lp}]
+        set ioverg [expr {1.0 / $gm_p}]
         set sig_d {}
         for {set k 0} {$k < 6} {incr k} {
             set ak [expr {$au * [lindex $strings $k]}]
-            set ioverg [expr {1.0 / $gm_p}]
             set sx [expr {sqrt(($avt_p ** 2 + ($ioverg * $abeta_p) ** 2) / $ak)}]
             # a gate offset x moves the switch current as gm x = gms (x/n_p): P offset = dPdV x / n_p
             lappend sig_d [expr {$dPdV * $sx / $n_p}]
         }
-        set sx_T [expr {sqrt(($avt_p ** 2 + ($ioverg * $abeta_p) ** 2) / ($au * 4))}]
+        set sx_T [expr {sqrt(($avt_p ** 2 + ($ioverg * $abeta_p) ** 2) / $au)}]
         set sig_dT [expr {$dPdV * $sx_T / $n_p}]
         set ds [dnl_sigma $i_n $G5 $sig_eps $sig_d $sig_dT]
         set wsw [worst [bit_steps [dict get $ds sw]]]
         set allsw 0.0; foreach v [dict get $ds sw] { if {$v > $allsw} { set allsw $v } }
         set sel [list $A_try $sp $lp $wp $au $sig_d $sig_dT $ds $wsw $allsw]
-        if {$allsw <= $share} break
+        if {$allsw <= $share} { set met 1; break }
     }
+    if {$sel eq ""} { error "no switch unit fits the model's range" }
     lassign $sel A_p sp lp wp au sig_d sig_dT ds wsw allsw
     set wn [worst [bit_steps [dict get $ds nmos]]]
     set wt [worst [bit_steps [dict get $ds total]]]
@@ -704,7 +721,9 @@ proc ::ladsize::main {root} {
     lappend r "  association's total length; the area and W/L above give a longer one."
     lappend r "- Composite: L = sqrt(WL / (W/L)) = [format %.0f $Ltot] um as $ns units in series (model range: <= $lu_max um each):"
     lappend r "  **unit sg13_hv_nmos W = [format %.2f $wu] um, L = [format %.1f $lu] um; a leg = $ns units in series**, WL = [format %.0f $A5r] um^2."
-    lappend r "  Series elements (2M) are two legs in parallel, the terminator one leg: 17 legs, [expr {17*$ns}] units."
+    lappend r "  A series element (2M) is [expr {$ns/2}] of the same units in series: by the association principle (the paper's"
+    lappend r "  section II) it equals two legs in parallel, with half the devices and half a leg's area (its spread"
+    lappend r "  is in the prediction below). Six legs, the terminator and five 2M elements: [expr {7*$ns + 5*$ns/2}] units."
     lappend r ""
     lappend r "## 4. Steering pairs"
     lappend r ""
@@ -725,10 +744,12 @@ proc ::ladsize::main {root} {
     lappend r "ss_cold, 3.0 V: **[fmt $d_p 2] A per square** (switch inversion level at ss_cold [format %.1f $i_p], gm/ID [format %.1f $gm_p] /V,"
     lappend r "n = [format %.2f $n_p]); MSB switch W/L = [fmt $wl5p 3]."
     lappend r ""
-    lappend r "Structure: bits 5, 4, 3, 2 are 8, 4, 2, 1 strings in parallel; bits 1 and 0 and the terminator's switch"
-    lappend r "are 2, 4, 4 strings in series; a string is $sp sg13_hv_pmos in series, **unit W = [format %.2f $wp] um, L = [format %.1f $lp] um**"
-    lappend r "(a string [format %.1f $au] um^2). The MSB switch is then [format %.0f [expr {8*$au}]] um^2 (R6 floor: $A_p_floor um^2), picked as the smallest"
-    lappend r "MSB area on the list whose switch share of sigma(DNL) is at most $share LSB."
+    lappend r "Structure: bit b's switch is 2^b identical sg13_hv_pmos in parallel (bit 5: 32, bit 0: 1), the"
+    lappend r "terminator's one: **unit W = [format %.2f $wp] um, L = [format %.1f $lp] um** ([format %.1f $au] um^2), each its own instance."
+    lappend r "The MSB switch is then [format %.0f [expr {32*$au}]] um^2 (R6 floor: $A_p_floor um^2), picked as the smallest MSB area on the"
+    lappend r "list (one unit device, L <= $lu_max um) whose switch share of sigma(DNL) is at most $share LSB[expr {$met ? "" : " (not met on the list: the largest is used)"}]."
+    lappend r "No switch has an inner node: series strings of units (tried first, for fewer devices) leave nodes"
+    lappend r "that float while the string is off, and ngspice's transient then failed (timestep too small)."
     lappend r ""
     lappend r "## 5. Predicted sigma(DNL) at ss_cold"
     lappend r ""
@@ -767,7 +788,7 @@ proc ::ladsize::main {root} {
     puts "bisq2_um2 = $b2_fit (used: $b2)"
     puts "msb_area_um2 = $A5r"
     puts "nmos_unit = W [format %.2f $wu] um L [format %.1f $lu] um x $ns in series"
-    puts "pmos_unit = W [format %.2f $wp] um L [format %.1f $lp] um x $sp in series a string"
+    puts "pmos_unit = W [format %.2f $wp] um L [format %.1f $lp] um, 2^b in parallel"
     puts "sigma_dnl_lsb = $maxt"
 }
 

@@ -3,36 +3,49 @@
 #
 # signoff runs this once per corner and sample (command bench), from the project's root, with
 # SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP and SIGNOFF_VDD set. It writes one
-# ngspice deck (the header, the cells' netlist, the top level spice/guetrim.spice and a bench) and
-# runs it once, so that one mismatch sample serves the search and the measurement:
-#   1. the search, at 27 C and 3.3 V with the corner's process: for each bit of the ladder code k,
-#      MSB first, set the bit on the T pins (parameters of the pin drivers, T = k xor 32), reset,
-#      power up with VCORE forced to 1.080 V and TRIM_EN high, and read DET after the settling time;
-#      DET = 1 (rail above the trip: code too high) clears the bit. Then the verify step: DET must be
-#      0 at the kept code, else k steps down by one, saturating at 0 with fail = 1. This is the
-#      successive approximation of the trim logic, carried in parameters, not in logic state.
-#   2. with the kept code on the pins, TRIM_EN low, at the point's temperature and supply: power up,
-#      VCORE to 1.2 V in 10 us, RST_N checked high 50 us later, then VCORE fast to 1.100 V and
-#      0.1 mV/us to 1.060 V; the falling trip is VCORE when RST_N falls through VAON/2.
-# The script checks the ngspice log: each analysis ran at the temperature and supply meant, the
-# search's trials follow the successive approximation step by step (replayed here), no error, and
-# every measure present. It prints trip_v, code (pins' format), code_k, fail and release_ok, and
-# exits 1 on any failure.
+# ngspice deck (the header, the cells' netlist, benches/fixture.inc, the top level
+# spice/guetrim.spice and a bench) and runs it once, so that one mismatch sample serves the search
+# and the measurement:
+#   1. the search, at 27 C and 3.3 V with the corner's process: power up with VCORE forced to
+#      1.080 V and TRIM_EN high, and let the detector settle (the ladder's gate line charges from IR
+#      for most of a millisecond). Then, in the same transient, paused and resumed: for each bit of
+#      the ladder code k, MSB first, set the bit on the T pins (the DC values of the pin drivers'
+#      sources, T = k xor 32), run on for the logic's wait, and read DET; DET = 1 (rail above the
+#      trip: code too high) clears the bit. Then the verify step: DET must be 0 at the kept code,
+#      else k steps down by one, saturating at 0 with fail = 1. This is the successive approximation
+#      of the trim logic with the code carried in parameters, not in logic state.
+#   2. reset, with the kept code as the pin drivers' parameter, TRIM_EN low, at the point's
+#      temperature and supply: power up, VCORE to 1.2 V in 10 us, RST_N checked high 50 us later,
+#      VCORE held until the detector has settled, then fast to 1.100 V and 0.1 mV/us to 1.060 V; the
+#      falling trip is VCORE when RST_N falls through VAON/2.
+# The script checks the ngspice log: the tap had settled before the search and before the window,
+# each analysis ran at the temperature and supply meant, the search's trials follow the successive
+# approximation step by step (replayed here), no error, and every measure present. It prints
+# trip_v, hyst_mv (release less trip at the kept code), code (pins' format), code_k, fail, release_ok and
+# settle_drift_mv, and exits 1 on any
+# failure.
 
 namespace eval trim {
-    # Trim conditions and timing (s). The trial must outlast the reference's start-up and the
-    # comparator's delay at half an LSB of overdrive.
+    # Trim conditions and timing (s).
     variable vtrim 1.080
     variable vdd_trim 3.3
     variable temp_trim 27
     variable tramp 10e-6
-    variable ttrial 100e-6
-    variable tavg 5e-6
-    # measurement: VCORE at 1.2 V from 2 tramp, RST_N checked 50 us later at tcheck, the window
-    # from twin (1.100 V) to tlast (1.060 V) at 0.1 mV/us
+    # settling after power-up, before the search and before the trip window
+    variable tsettle 0.8e-3
+    # a trial: the logic's wait (WAIT + 1 = 41 cycles at 1 MHz), DET averaged over its last 2 us
+    variable twait 41e-6
+    variable tavg 2e-6
+    # measurement: VCORE at 1.2 V from 2 tramp, RST_N checked 50 us later at tcheck, held to
+    # tsettle, then the window from twin (1.100 V) to tlast (1.060 V) at 0.1 mV/us
     variable tcheck 70e-6
-    variable twin 80e-6
-    variable tlast 480e-6
+    variable twin [expr {$tsettle + 10e-6}]
+    variable tlast [expr {$tsettle + 410e-6}]
+    # largest time step
+    variable tmax 0.5e-6
+    # the tap may drift by this much (mV at the rail) over the 100 us before the search and before
+    # the trip window
+    variable drift_max 0.3
 }
 
 # Pin levels T5..T0 (0 or 1) of ladder code k: T = k xor 32.
@@ -92,9 +105,11 @@ proc trim::number {what s} {
     return [expr {double($s)}]
 }
 
-# Parse the ngspice log. Returns a dict: trials ({k det} list), temps (analysis temperatures in
-# order), vaon_trials (VAON at each trial's end), k, fail (the search's own result), vaon, trip_v,
-# release_ok. Errors on an ngspice error, a failed measure, or anything missing or garbled.
+# Parse the ngspice log. Returns a dict: drifts (the tap's drift before the search and before the
+# trip window, at the rail), drift_mv (the larger),
+# trials ({k det} list), temps (analysis temperatures in order), vaon_trials (VAON at each trial's
+# end), k, fail (the search's own result), vaon, trip_v, release_ok, and hyst_mv where the log has the
+# release (main requires it). Errors on an ngspice error, a failed measure, or anything missing or garbled.
 proc trim::parse_log {text} {
     set trials {}
     set vaons {}
@@ -125,20 +140,30 @@ proc trim::parse_log {text} {
             }
             dict set got k $k
             dict set got fail $f
+        } elseif {[string match "settle *" $line]} {
+            if {![regexp {^settle drift_mv=(\S+)$} $line -> dr]} { error "garbled settle line: $line" }
+            dict lappend got drifts [number "drift" $dr]
         } elseif {[string match "measure *" $line]} {
             if {![regexp {^measure vaon=(\S+) release_ok=(\S+)$} $line -> va rel] || $rel ni {0 1}} {
                 error "garbled measure line: $line"
             }
             dict set got vaon [number "VAON" $va]
             dict set got release_ok $rel
+        } elseif {[string match "hysteresis *" $line]} {
+            if {![regexp {^hysteresis hyst_mv=(\S+)$} $line -> h]} { error "garbled hysteresis line: $line" }
+            dict set got hyst_mv [number "hysteresis" $h]
         } elseif {[regexp {^trip_v\s*=\s*(\S+)} $line -> v]} {
             if {[dict exists $got trip_v]} { error "trip_v measured twice" }
             dict set got trip_v [number "trip_v" $v]
         }
     }
-    foreach key {k fail vaon release_ok trip_v} {
+    foreach key {drifts k fail vaon release_ok trip_v} {
         if {![dict exists $got $key]} { error "the log has no $key" }
     }
+    if {[llength [dict get $got drifts]] != 2} {
+        error "[llength [dict get $got drifts]] settling checks, not the search's and the measurement's"
+    }
+    dict set got drift_mv [tcl::mathfunc::max {*}[dict get $got drifts]]
     if {[llength $trials] == 0} { error "the log has no search trials" }
     dict set got trials $trials
     dict set got vaon_trials $vaons
@@ -156,25 +181,33 @@ proc trim::read_log {path} {
     return $text
 }
 
-# Check a parsed run: the search replays, and every analysis ran where it was meant to.
+# Check a parsed run: the detector had settled, the search replays, and every analysis ran where it
+# was meant to.
 proc trim::check {run temp vdd} {
     variable temp_trim
     variable vdd_trim
+    variable drift_max
+    if {[dict get $run drift_mv] > $drift_max} {
+        error "the detector had not settled before the search or the window:\
+               the tap drifted [dict get $run drift_mv] mV (at the rail) in 100 us"
+    }
     set r [replay [dict get $run trials]]
     if {[dict get $r k] != [dict get $run k] || [dict get $r fail] != [dict get $run fail]} {
         error "the search ended at code [dict get $run k] fail [dict get $run fail],\
                its trials lead to [dict get $r k] fail [dict get $r fail]"
     }
+    # the search's transient reports once at its start and once at each resumption (a trial); the
+    # measurement once, and once more where it resumes for the release
     set temps [dict get $run temps]
     set n [llength [dict get $run trials]]
-    if {[llength $temps] != $n + 1} {
-        error "[llength $temps] analyses for $n trials and one measurement"
+    if {[llength $temps] != $n + 2 && [llength $temps] != $n + 3} {
+        error "[llength $temps] analyses for the search's start, $n trials and the measurement"
     }
-    foreach t [lrange $temps 0 end-1] {
-        if {abs($t - $temp_trim) > 1e-6} { error "a search trial ran at $t C, not $temp_trim C" }
+    foreach t [lrange $temps 0 $n] {
+        if {abs($t - $temp_trim) > 1e-6} { error "the search ran at $t C, not $temp_trim C" }
     }
-    if {abs([lindex $temps end] - $temp) > 1e-6} {
-        error "the measurement ran at [lindex $temps end] C, not $temp C"
+    foreach t [lrange $temps [expr {$n + 1}] end] {
+        if {abs($t - $temp) > 1e-6} { error "the measurement ran at $t C, not $temp C" }
     }
     foreach va [dict get $run vaon_trials] {
         if {abs($va - $vdd_trim) > 1e-3} { error "a search trial ran at VAON = $va V, not $vdd_trim V" }
@@ -185,57 +218,90 @@ proc trim::check {run temp vdd} {
     return $r
 }
 
-# The control lines of one trial at code vector k (pins from k, power-up, DET read). The loop's
-# vectors live in the plot const: the decision crosses over from the trial's plot in a variable,
-# and each trial's plot is destroyed.
+# The control lines of one trial at code vector k: the pins from k, the transient resumed for the
+# wait, DET read over the wait's last tavg against half the core rail. Control vectors must not
+# take a node's name (det, t1, ...): a let would overwrite the node's vector in the plot.
 proc trim::trial_lines {} {
-    variable vdd_trim
-    variable temp_trim
-    variable ttrial
+    variable twait
     variable tavg
-    set t1 [expr {$ttrial - $tavg}]
-    return [string map [list @VDD@ $vdd_trim @TEMP@ $temp_trim @T1@ $t1 @T2@ $ttrial] {
-alterparam code = $&k
-alterparam ten = 1
-alterparam vdd = @VDD@
-alterparam mode = 0
-reset
-option temp = @TEMP@
-tran 0.1u @T2@ 0 1u uic
-meas tran vdet avg v(det) from = @T1@ to = @T2@
-meas tran vcd avg v(vcore) from = @T1@ to = @T2@
-meas tran vaont avg v(vaon) from = @T1@ to = @T2@
-let dett = vdet gt (vcd / 2)
-set detv = "$&dett"
-set vdetv = "$&vdet"
-set vaonv = "$&vaont"
-setplot const
-destroy all
-let det = $detv
-echo "trial k=$&k det=$&det vdet=$vdetv vaon=$vaonv"
+    return [string map [list @TWAIT@ $twait @TAVG@ $tavg] {
+let p5 = 1 - floor(k / 32)
+let p4 = floor(k / 16) - 2 * floor(k / 32)
+let p3 = floor(k / 8) - 2 * floor(k / 16)
+let p2 = floor(k / 4) - 2 * floor(k / 8)
+let p1 = floor(k / 2) - 2 * floor(k / 4)
+let p0 = k - 2 * floor(k / 2)
+alter vc5 dc = $&p5
+alter vc4 dc = $&p4
+alter vc3 dc = $&p3
+alter vc2 dc = $&p2
+alter vc1 dc = $&p1
+alter vc0 dc = $&p0
+let tnow = tnow + @TWAIT@
+let tfrom = tnow - @TAVG@
+delete all
+stop when time > $&tnow
+resume
+meas tran vdet avg v(det) from = $&tfrom to = $&tnow
+meas tran vcd avg v(vcore) from = $&tfrom to = $&tnow
+meas tran vaont avg v(vaon) from = $&tfrom to = $&tnow
+let decision = vdet gt (vcd / 2)
+echo "trial k=$&k det=$&decision vdet=$&vdet vaon=$&vaont"
 }]
 }
 
 # The whole deck.
 proc trim::deck {header netlist root temp vdd} {
     variable vtrim
+    variable vdd_trim
+    variable temp_trim
     variable tramp
+    variable tsettle
+    variable twait
     variable tcheck
     variable twin
     variable tlast
+    variable tmax
     set trial [trial_lines]
-    set stop [expr {$tlast + 2e-6}]
-    set tfall $tcheck
+    # the search's transient is paused after each trial; its end leaves room for 64 trials
+    set search_stop [expr {$tsettle + 70 * $twait}]
+    # after the trip: the release window (5 us up, then up to 500 us at 0.1 mV/us)
+    set stop [expr {$tlast + 520e-6}]
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VTRIM@ $vtrim \
-        @TRAMP@ $tramp @TCHECK@ $tcheck @TWIN@ $twin @TLAST@ $tlast @TRIAL@ $trial \
-        @TEMP@ $temp @VDD@ $vdd @STOP@ $stop @TFALL@ $tfall] {* trim: search at 27 C and 3.3 V on the transistors, then the trimmed falling trip
+        @VDDTRIM@ $vdd_trim @TEMPTRIM@ $temp_trim @TRAMP@ $tramp @TSETTLE@ $tsettle \
+        @SEARCHSTOP@ $search_stop @TCHECK@ $tcheck @TWIN@ $twin @TLAST@ $tlast @TRIAL@ $trial \
+        @TEMP@ $temp @VDD@ $vdd @STOP@ $stop @TMAX@ $tmax] {* trim: search at 27 C and 3.3 V on the transistors, then the trimmed falling trip
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/fixture.inc
-.include @ROOT@/benches/code.inc
 .include @ROOT@/spice/guetrim.spice
 
-* the phase: mode 0 search, 1 measurement; the pins and TRIM_EN are code.inc's code and ten
+* the fixture's control nodes c5..c0 (T pins) and cten (TRIM_EN), 0 or 1 V, from the ladder code
+* k = code (T = k xor 32) and ten. The search alters the DC values of vc5..vc0 between trials: the
+* 10 kohm and 100 pF give each change a 1 us edge, as a tester's driver would (a step in a paused
+* transient stalls the solver).
+.param code = 32 ten = 0
+vc5 c5s 0 {code < 32 ? 1 : 0}
+vc4 c4s 0 {floor(code / 16) - 2 * floor(code / 32)}
+vc3 c3s 0 {floor(code / 8) - 2 * floor(code / 16)}
+vc2 c2s 0 {floor(code / 4) - 2 * floor(code / 8)}
+vc1 c1s 0 {floor(code / 2) - 2 * floor(code / 4)}
+vc0 c0s 0 {code - 2 * floor(code / 2)}
+rc5 c5s c5 10k
+rc4 c4s c4 10k
+rc3 c3s c3 10k
+rc2 c2s c2 10k
+rc1 c1s c1 10k
+rc0 c0s c0 10k
+cc5 c5 0 100p
+cc4 c4 0 100p
+cc3 c3 0 100p
+cc2 c2 0 100p
+cc1 c1 0 100p
+cc0 c0 0 100p
+vcten cten 0 {ten}
+
+* the phase: mode 0 search, 1 measurement
 .param mode = 0
 .param vtrim = @VTRIM@
 .param vc1 = {mode ? 1.2 : vtrim}
@@ -246,20 +312,40 @@ proc trim::deck {header netlist root temp vdd} {
 vaon_s vaon_s 0 pwl(0 0 @TRAMP@ {vdd})
 vref_s vref_s 0 pwl(0 0 @TRAMP@ 0.6)
 * core rail: up in 10 us to vc1, then (measurement) down through the trip window
-vcore_s vcore_s 0 pwl(0 0 @TRAMP@ 0 {2 * @TRAMP@} {vc1} @TCHECK@ {vc1} @TWIN@ {vc2} @TLAST@ {vc3})
+vcore_s vcore_s 0 pwl(0 0 @TRAMP@ 0 {2 * @TRAMP@} {vc1} @TWIN@ {vc1} {@TWIN@ + 10u} {vc2} @TLAST@ {vc3})
 
-.options method = gear reltol = 1e-4 chgtol = 1e-16
-.save v(vaon) v(vcore) v(rst_n) v(det)
+* abstol: the detector's currents are nA (an LSB branch 1.6 nA); with the default 1 pA the power-up
+* at 0 C stalls. rshunt (1 pA a volt on every node) lets the comparator's regenerative edge converge.
+.options method = gear reltol = 1e-4 chgtol = 1e-16 abstol = 1e-15 rshunt = 1e12
+.save v(vaon) v(vcore) v(rst_n) v(det) v(xdut.tap)
 
 .control
 set noinit
+* the search: power up at 27 C and 3.3 V with pins at k = 32 and TRIM_EN high, settle
+alterparam vdd = @VDDTRIM@
+alterparam mode = 0
+alterparam code = 32
+alterparam ten = 1
+reset
+option temp = @TEMPTRIM@
+stop when time > @TSETTLE@
+tran 0.1u @SEARCHSTOP@ 0 @TMAX@
+let tnow = @TSETTLE@
+* settled? the tap's drift over the last 100 us, at the rail (x 1.8), in mV
+let tq1 = tnow - 110u
+let tq2 = tnow - 100u
+let tq3 = tnow - 10u
+meas tran tapa avg v(xdut.tap) from = $&tq1 to = $&tq2
+meas tran tapb avg v(xdut.tap) from = $&tq3 to = $&tnow
+let drift = 1800 * abs(tapb - tapa)
+echo "settle drift_mv=$&drift"
 * successive approximation, MSB first
 let k = 0
 let bit = 5
 dowhile bit >= 0
 let k = k + 2 ^ bit
 @TRIAL@
-if det eq 1
+if decision eq 1
 let k = k - 2 ^ bit
 end
 let bit = bit - 1
@@ -269,7 +355,7 @@ let fail = 0
 let vdone = 0
 dowhile vdone eq 0
 @TRIAL@
-if det eq 0
+if decision eq 0
 let vdone = 1
 else
 if k eq 0
@@ -281,22 +367,48 @@ end
 end
 end
 echo "search k=$&k fail=$&fail"
+set kept = "$&k"
+delete all
 * the kept code at the point's temperature and supply, TRIM_EN low
-alterparam code = $&k
+alterparam code = $kept
 alterparam ten = 0
 alterparam vdd = @VDD@
 alterparam mode = 1
 reset
 option temp = @TEMP@
 * nothing after the trip is measured: stop once RST_N is low in the window
-stop when time > @TFALL@ when v(rst_n) < 0.2
-tran 0.1u @STOP@ 0 1u uic
+stop when time > @TWIN@ when v(rst_n) < 0.2
+tran 0.1u @STOP@ 0 @TMAX@
+* settled? the tap's drift over the 100 us before the window, at the rail, in mV
+let tq1 = @TWIN@ - 110u
+let tq2 = @TWIN@ - 100u
+let tq3 = @TWIN@ - 10u
+let tq4 = @TWIN@
+meas tran tapa avg v(xdut.tap) from = $&tq1 to = $&tq2
+meas tran tapb avg v(xdut.tap) from = $&tq3 to = $&tq4
+let drift = 1800 * abs(tapb - tapa)
+echo "settle drift_mv=$&drift"
 meas tran vaonm find v(vaon) at = @TCHECK@
 meas tran rstm find v(rst_n) at = @TCHECK@
 let release_ok = rstm ge 0.9 * vaonm
 echo "measure vaon=$&vaonm release_ok=$&release_ok"
 let vhalf = vaonm / 2
-meas tran trip_v find v(vcore) when v(rst_n) = $&vhalf fall = 1 td = @TFALL@
+meas tran trip_v find v(vcore) when v(rst_n) = $&vhalf fall = 1 td = @TWIN@
+* the release at the kept code: VCORE up in 5 us to 10 mV above the trip, then 0.1 mV/us through a
+* +-20 mV window about the expected release (trip + 30 mV); stop once RST_N has risen
+let tn = time[length(time) - 1]
+let vn = v(vcore)[length(time) - 1]
+let th1 = tn + 5u
+let vh1 = trip_v + 0.010
+let th2 = th1 + 500u
+let vh2 = vh1 + 0.050
+alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&th1 $&vh1 $&th2 $&vh2 1 $&vh2 ]
+delete all
+stop when time > $&th1 when v(rst_n) > $&vhalf
+resume
+meas tran rel_v find v(vcore) when v(rst_n) = $&vhalf rise = 1 td = $&th1
+let hyst = (rel_v - trip_v) * 1000
+echo "hysteresis hyst_mv=$&hyst"
 .endc
 .end
 }]
@@ -312,7 +424,7 @@ proc trim::main {} {
     }
     set dir $::env(SIGNOFF_DIR)
     set root [pwd]
-    foreach f {spice/guetrim.spice benches/fixture.inc benches/code.inc} {
+    foreach f {spice/guetrim.spice benches/fixture.inc} {
         if {![file exists [file join $root $f]]} {
             puts stderr "trim: no $f in [pwd]"
             return 1
@@ -343,7 +455,13 @@ proc trim::main {} {
     puts "code_k = $k"
     puts "fail = [dict get $r fail]"
     puts "release_ok = [dict get $run release_ok]"
+    puts "settle_drift_mv = [format %.4f [dict get $run drift_mv]]"
     puts "trip_v = [format %.6f [dict get $run trip_v]]"
+    if {![dict exists $run hyst_mv]} {
+        puts stderr "trim: the log has no hysteresis at the kept code; see $log"
+        return 1
+    }
+    puts "hyst_mv = [format %.3f [dict get $run hyst_mv]]"
     return 0
 }
 

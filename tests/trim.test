@@ -77,12 +77,12 @@ test replay-short {a search that stops early is refused} -body {
 } -returnCodes error -match glob -result {search ends early*}
 
 # ---- logs ----
-test log-ok {known answer: code 36, trip 1.082831 V at 70 C and 3.6 V} -body {
+test log-ok {known answer: code 36, trip 1.082829 V at 70 C and 3.6 V} -body {
     set run [trim::parse_log [case trim_ok_70C_3v6.log]]
     set r [trim::check $run 70 3.6]
     list [dict get $r k] [dict get $r fail] [dict get $run trip_v] [dict get $run release_ok] \
         [llength [dict get $run trials]] [lindex [dict get $run temps] end]
-} -result {36 0 1.082831 1 7 70.0}
+} -result {36 0 1.082829 1 7 70.0}
 test log-ok-trials {the trials of the known answer} -body {
     dict get [trim::parse_log [case trim_ok_70C_3v6.log]] trials
 } -result {{32 0} {48 1} {40 1} {36 0} {38 1} {37 1} {36 0}}
@@ -96,7 +96,7 @@ test log-stuck1 {DET stuck at 1: code 0 with fail, trip measured at 0 C and 3.0 
     set run [trim::parse_log [case trim_stuck1_0C_3v0.log]]
     set r [trim::check $run 0 3.0]
     list [dict get $r k] [dict get $r fail] [dict get $run trip_v]
-} -result {0 1 1.160359}
+} -result {0 1 1.16042}
 test log-swapped {a run whose control section kept the bit on DET = 1 fails} -body {
     trim::check [trim::parse_log [case trim_swapped_sign.log]] 70 3.6
 } -returnCodes error -match glob -result {trial 2 tests code 16, the search wants 48}
@@ -106,6 +106,18 @@ test log-temp-not-applied {a measurement left at the deck's temperature fails} -
 test log-meas-failed {a failed trip measure fails} -body {
     trim::parse_log [case trim_meas_failed.log]
 } -returnCodes error -match glob -result {ngspice: Error: measure*trip_v*}
+test log-unsettled {a detector still settling when the search starts fails} -body {
+    set run [trim::parse_log [case trim_unsettled.log]]
+    list [dict get $run drifts] [catch {trim::check $run 27 3.3} msg] $msg
+} -match glob -result {{23.5012 25.0807} 1 {the detector had not settled*25.0807 mV*}}
+test log-settled {the known answer's drifts} -body {
+    dict get [trim::parse_log [case trim_ok_70C_3v6.log]] drifts
+} -result {0.0 0.0}
+test log-one-settle {a log with one settling check fails} -body {
+    set text [case trim_ok_70C_3v6.log]
+    regsub {settle drift_mv=0\n} $text {} text
+    trim::parse_log $text
+} -returnCodes error -result {1 settling checks, not the search's and the measurement's}
 test log-truncated {a log cut short fails} -body {
     trim::parse_log [case trim_truncated.log]
 } -returnCodes error -match glob -result {garbled trial line*}
@@ -134,11 +146,32 @@ test log-error-line {any ngspice error line fails} -body {
 # ---- the deck carries the point's temperature and supply after the search's ----
 test deck-point {the measurement's reset precedes its temperature, the supply is the point's} -body {
     set d [trim::deck H N R 70 3.6]
-    list [regexp {alterparam code = \$&k\nalterparam ten = 0\nalterparam vdd = 3.6\nalterparam mode = 1\nreset\noption temp = 70\n} $d] \
-        [regexp {alterparam code = \$&k\nalterparam ten = 1\nalterparam vdd = 3.3\nalterparam mode = 0\nreset\noption temp = 27\ntran} $d] \
-        [regexp {if det eq 1\nlet k = k - 2 \^ bit} $d] [regexp {\.include R/spice/guetrim.spice} $d]
+    list [regexp {alterparam code = \$kept\nalterparam ten = 0\nalterparam vdd = 3.6\nalterparam mode = 1\nreset\noption temp = 70\n} $d] \
+        [regexp {alterparam vdd = 3.3\nalterparam mode = 0\nalterparam code = 32\nalterparam ten = 1\nreset\noption temp = 27\n} $d] \
+        [regexp {if decision eq 1\nlet k = k - 2 \^ bit} $d] [regexp {\.include R/spice/guetrim.spice} $d]
 } -result {1 1 1 1}
 
 set failed $::tcltest::numTests(Failed)
+# ---- the release at the kept code (hysteresis) ----
+test hyst-known {the hysteresis line of a log is read as its value, in mV} -body {
+    dict get [trim::parse_log [case trim_hyst_ok.log]] hyst_mv
+} -result 31.25
+test hyst-absent {a log without the release has no hyst_mv (trim::main then fails)} -body {
+    dict exists [trim::parse_log [case trim_ok_70C_3v6.log]] hyst_mv
+} -result 0
+test hyst-garbled {a garbled hysteresis line fails} -body {
+    trim::parse_log [case trim_hyst_garbled.log]
+} -returnCodes error -match glob -result {*hysteresis*}
+
+test hyst-release-temp {the release's analysis must run at the measurement's temperature too} -body {
+    set text "[case trim_ok_70C_3v6.log]\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\nhysteresis hyst_mv=30.0\n"
+    trim::check [trim::parse_log $text] 70 3.6
+} -returnCodes error -result {the measurement ran at 27.0 C, not 70 C}
+test hyst-release-ok {a release analysis at the measurement's temperature passes the check} -body {
+    set text "[case trim_ok_70C_3v6.log]\nDoing analysis at TEMP = 70.000000 and TNOM = 27.000000\nhysteresis hyst_mv=30.0\n"
+    dict get [trim::check [trim::parse_log $text] 70 3.6] k
+} -result [dict get [trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 70 3.6] k]
+
 cleanupTests
 exit [expr {$failed > 0}]
+

@@ -145,12 +145,12 @@ C {lab_pin.sym} -20 400 0 0 {name=l80 lab=PB}
 C {lab_pin.sym} 20 430 0 0 {name=l81 lab=v7}
 C {lab_pin.sym} 40 400 0 0 {name=l82 lab=VAON}
 T {vref_ok pull-up, series unit} -20 445 0 0 0.12 0.12 {}
-C {nhv.sym} 260 400 0 0 {name=MVN w=30u l=0.45u ng=3 m=1 as=8.700p ad=8.700p ps=61.74u pd=61.74u}
+C {nhv.sym} 260 400 0 0 {name=MVN w=32u l=0.45u ng=3 m=1 as=9.280p ad=9.280p ps=65.74u pd=65.74u}
 C {lab_pin.sym} 280 370 0 0 {name=l83 lab=V}
 C {lab_pin.sym} 240 400 0 0 {name=l84 lab=VREF}
 C {lab_pin.sym} 280 430 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 300 400 0 0 {name=l86 lab=VSS}
-T {vref_ok sense: W/L 67 sinks IU/8 at VGS 0.33 V (tt, 27 C); 0.45 V ss 0 C, 0.2 V ff 70 C} 240 445 0 0 0.12 0.12 {}
+T {vref_ok sense: W/L 71 sinks IU/8 at VGS 0.34 V at tt; centres the threshold in 0.2..0.45 V (0.45 at ss 0 C, 0.2 at ff 70 C)} 240 445 0 0 0.12 0.12 {}
 C {phv.sym} 520 400 0 0 {name=MI2P w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 540 370 0 0 {name=l87 lab=VREFOK}
 C {lab_pin.sym} 500 400 0 0 {name=l88 lab=V}
@@ -283,111 +283,123 @@ C {lab_pin.sym} 760 800 0 0 {name=l172 lab=LSB}
 C {lab_pin.sym} 800 830 0 0 {name=l173 lab=VAON}
 C {lab_pin.sym} 820 800 0 0 {name=l174 lab=VAON}
 T {shifter latch, as ML4} 760 845 0 0 0.12 0.12 {}
-C {phv.sym} 1040 800 0 0 {name=MCL1 w=5u l=3u ng=1 m=1 as=1.450p ad=1.450p ps=10.58u pd=10.58u}
+C {nhv.sym} 1040 800 0 0 {name=ML6 w=0.5u l=4u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 1060 770 0 0 {name=l175 lab=LSB}
-C {lab_pin.sym} 1020 800 0 0 {name=l176 lab=VAON}
-C {lab_pin.sym} 1060 830 0 0 {name=l177 lab=LSB}
-C {lab_pin.sym} 1080 800 0 0 {name=l178 lab=LSB}
-T {MOS capacitor (as MCR), about 33 fF: LSB follows a VAON ramp, so TEN starts low} 1020 845 0 0 0.12 0.12 {}
-C {nhv.sym} 1300 800 0 0 {name=MCL2 w=5u l=3u ng=1 m=1 as=1.450p ad=1.450p ps=10.58u pd=10.58u}
-C {lab_pin.sym} 1320 770 0 0 {name=l179 lab=VSS}
-C {lab_pin.sym} 1280 800 0 0 {name=l180 lab=TEN}
+C {lab_pin.sym} 1020 800 0 0 {name=l176 lab=TEN}
+C {lab_pin.sym} 1060 830 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 1080 800 0 0 {name=l178 lab=VSS}
+T {shifter latch NMOS: with ML4/ML5 two cross-coupled inverters, so the latch holds a true and a false side while VCORE is down; weak, long L, the input pair overpowers it} 1020 845 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 800 0 0 {name=ML7 w=0.5u l=4u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1320 770 0 0 {name=l179 lab=TEN}
+C {lab_pin.sym} 1280 800 0 0 {name=l180 lab=LSB}
 C {lab_pin.sym} 1320 830 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} 1340 800 0 0 {name=l182 lab=VSS}
-T {MOS capacitor, gate on TEN: holds TEN low while VAON ramps (with MCL1, TEN starts low)} 1280 845 0 0 0.12 0.12 {}
-C {phv.sym} 1560 800 0 0 {name=MN1 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1580 770 0 0 {name=l183 lab=n1}
-C {lab_pin.sym} 1540 800 0 0 {name=l184 lab=OKB}
-C {lab_pin.sym} 1580 830 0 0 {name=l185 lab=VAON}
-C {lab_pin.sym} 1600 800 0 0 {name=l186 lab=VAON}
-T {NOR2 rst: series PMOS doubled} 1540 845 0 0 0.12 0.12 {}
-C {phv.sym} 1820 800 0 0 {name=MN2 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1840 770 0 0 {name=l187 lab=RST0}
+T {shifter latch NMOS, as ML6} 1280 845 0 0 0.12 0.12 {}
+C {phv.sym} 1560 800 0 0 {name=MCL1 w=5u l=3u ng=1 m=1 as=1.450p ad=1.450p ps=10.58u pd=10.58u}
+C {lab_pin.sym} 1580 770 0 0 {name=l183 lab=LSB}
+C {lab_pin.sym} 1540 800 0 0 {name=l184 lab=VAON}
+C {lab_pin.sym} 1580 830 0 0 {name=l185 lab=LSB}
+C {lab_pin.sym} 1600 800 0 0 {name=l186 lab=LSB}
+T {MOS capacitor (as MCR), about 33 fF: LSB follows a VAON ramp, so TEN starts low} 1540 845 0 0 0.12 0.12 {}
+C {nhv.sym} 1820 800 0 0 {name=MCL2 w=5u l=3u ng=1 m=1 as=1.450p ad=1.450p ps=10.58u pd=10.58u}
+C {lab_pin.sym} 1840 770 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 1800 800 0 0 {name=l188 lab=TEN}
-C {lab_pin.sym} 1840 830 0 0 {name=l189 lab=n1}
-C {lab_pin.sym} 1860 800 0 0 {name=l190 lab=VAON}
-T {NOR2 rst} 1800 845 0 0 0.12 0.12 {}
-C {nhv.sym} 2080 800 0 0 {name=MN3 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 2100 770 0 0 {name=l191 lab=RST0}
+C {lab_pin.sym} 1840 830 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 1860 800 0 0 {name=l190 lab=VSS}
+T {MOS capacitor, gate on TEN: holds TEN low while VAON ramps (with MCL1, TEN starts low)} 1800 845 0 0 0.12 0.12 {}
+C {phv.sym} 2080 800 0 0 {name=MN1 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 2100 770 0 0 {name=l191 lab=n1}
 C {lab_pin.sym} 2060 800 0 0 {name=l192 lab=OKB}
-C {lab_pin.sym} 2100 830 0 0 {name=l193 lab=VSS}
-C {lab_pin.sym} 2120 800 0 0 {name=l194 lab=VSS}
-T {NOR2 rst} 2060 845 0 0 0.12 0.12 {}
-C {nhv.sym} 2340 800 0 0 {name=MN4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2100 830 0 0 {name=l193 lab=VAON}
+C {lab_pin.sym} 2120 800 0 0 {name=l194 lab=VAON}
+T {NOR2 rst: series PMOS doubled} 2060 845 0 0 0.12 0.12 {}
+C {phv.sym} 2340 800 0 0 {name=MN2 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 2360 770 0 0 {name=l195 lab=RST0}
 C {lab_pin.sym} 2320 800 0 0 {name=l196 lab=TEN}
-C {lab_pin.sym} 2360 830 0 0 {name=l197 lab=VSS}
-C {lab_pin.sym} 2380 800 0 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 2360 830 0 0 {name=l197 lab=n1}
+C {lab_pin.sym} 2380 800 0 0 {name=l198 lab=VAON}
 T {NOR2 rst} 2320 845 0 0 0.12 0.12 {}
-C {phv.sym} 0 1000 0 0 {name=MB1P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 20 970 0 0 {name=l199 lab=RSTB}
-C {lab_pin.sym} -20 1000 0 0 {name=l200 lab=RST0}
-C {lab_pin.sym} 20 1030 0 0 {name=l201 lab=VAON}
-C {lab_pin.sym} 40 1000 0 0 {name=l202 lab=VAON}
-T {buffer stage 1} -20 1045 0 0 0.12 0.12 {}
-C {nhv.sym} 260 1000 0 0 {name=MB1N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 280 970 0 0 {name=l203 lab=RSTB}
-C {lab_pin.sym} 240 1000 0 0 {name=l204 lab=RST0}
+C {nhv.sym} 0 1000 0 0 {name=MN3 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 20 970 0 0 {name=l199 lab=RST0}
+C {lab_pin.sym} -20 1000 0 0 {name=l200 lab=OKB}
+C {lab_pin.sym} 20 1030 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 40 1000 0 0 {name=l202 lab=VSS}
+T {NOR2 rst} -20 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 260 1000 0 0 {name=MN4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 280 970 0 0 {name=l203 lab=RST0}
+C {lab_pin.sym} 240 1000 0 0 {name=l204 lab=TEN}
 C {lab_pin.sym} 280 1030 0 0 {name=l205 lab=VSS}
 C {lab_pin.sym} 300 1000 0 0 {name=l206 lab=VSS}
-T {buffer stage 1} 240 1045 0 0 0.12 0.12 {}
-C {phv.sym} 520 1000 0 0 {name=MB2P w=4u l=0.45u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
-C {lab_pin.sym} 540 970 0 0 {name=l207 lab=RST_N}
-C {lab_pin.sym} 500 1000 0 0 {name=l208 lab=RSTB}
+T {NOR2 rst} 240 1045 0 0 0.12 0.12 {}
+C {phv.sym} 520 1000 0 0 {name=MB1P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 540 970 0 0 {name=l207 lab=RSTB}
+C {lab_pin.sym} 500 1000 0 0 {name=l208 lab=RST0}
 C {lab_pin.sym} 540 1030 0 0 {name=l209 lab=VAON}
 C {lab_pin.sym} 560 1000 0 0 {name=l210 lab=VAON}
-T {output driver: 1 pF load in well under 1 us} 500 1045 0 0 0.12 0.12 {}
-C {nhv.sym} 780 1000 0 0 {name=MB2N w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 800 970 0 0 {name=l211 lab=RST_N}
-C {lab_pin.sym} 760 1000 0 0 {name=l212 lab=RSTB}
+T {buffer stage 1} 500 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 780 1000 0 0 {name=MB1N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 800 970 0 0 {name=l211 lab=RSTB}
+C {lab_pin.sym} 760 1000 0 0 {name=l212 lab=RST0}
 C {lab_pin.sym} 800 1030 0 0 {name=l213 lab=VSS}
 C {lab_pin.sym} 820 1000 0 0 {name=l214 lab=VSS}
-T {output driver} 760 1045 0 0 0.12 0.12 {}
-C {phv.sym} 1040 1000 0 0 {name=MH1 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1060 970 0 0 {name=l215 lab=h1}
-C {lab_pin.sym} 1020 1000 0 0 {name=l216 lab=OK}
+T {buffer stage 1} 760 1045 0 0 0.12 0.12 {}
+C {phv.sym} 1040 1000 0 0 {name=MB2P w=4u l=0.45u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 1060 970 0 0 {name=l215 lab=RST_N}
+C {lab_pin.sym} 1020 1000 0 0 {name=l216 lab=RSTB}
 C {lab_pin.sym} 1060 1030 0 0 {name=l217 lab=VAON}
 C {lab_pin.sym} 1080 1000 0 0 {name=l218 lab=VAON}
-T {NOR2 hyst} 1020 1045 0 0 0.12 0.12 {}
-C {phv.sym} 1300 1000 0 0 {name=MH2 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1320 970 0 0 {name=l219 lab=HYST}
-C {lab_pin.sym} 1280 1000 0 0 {name=l220 lab=TEN}
-C {lab_pin.sym} 1320 1030 0 0 {name=l221 lab=h1}
-C {lab_pin.sym} 1340 1000 0 0 {name=l222 lab=VAON}
-T {NOR2 hyst} 1280 1045 0 0 0.12 0.12 {}
-C {nhv.sym} 1560 1000 0 0 {name=MH3 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 1580 970 0 0 {name=l223 lab=HYST}
+T {output driver: 1 pF load in well under 1 us} 1020 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 1000 0 0 {name=MB2N w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1320 970 0 0 {name=l219 lab=RST_N}
+C {lab_pin.sym} 1280 1000 0 0 {name=l220 lab=RSTB}
+C {lab_pin.sym} 1320 1030 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 1340 1000 0 0 {name=l222 lab=VSS}
+T {output driver} 1280 1045 0 0 0.12 0.12 {}
+C {phv.sym} 1560 1000 0 0 {name=MH1 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1580 970 0 0 {name=l223 lab=h1}
 C {lab_pin.sym} 1540 1000 0 0 {name=l224 lab=OK}
-C {lab_pin.sym} 1580 1030 0 0 {name=l225 lab=VSS}
-C {lab_pin.sym} 1600 1000 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 1580 1030 0 0 {name=l225 lab=VAON}
+C {lab_pin.sym} 1600 1000 0 0 {name=l226 lab=VAON}
 T {NOR2 hyst} 1540 1045 0 0 0.12 0.12 {}
-C {nhv.sym} 1820 1000 0 0 {name=MH4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {phv.sym} 1820 1000 0 0 {name=MH2 w=2u l=0.45u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 1840 970 0 0 {name=l227 lab=HYST}
 C {lab_pin.sym} 1800 1000 0 0 {name=l228 lab=TEN}
-C {lab_pin.sym} 1840 1030 0 0 {name=l229 lab=VSS}
-C {lab_pin.sym} 1860 1000 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 1840 1030 0 0 {name=l229 lab=h1}
+C {lab_pin.sym} 1860 1000 0 0 {name=l230 lab=VAON}
 T {NOR2 hyst} 1800 1045 0 0 0.12 0.12 {}
-C {phv.sym} 2080 1000 0 0 {name=MD1P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 2100 970 0 0 {name=l231 lab=DET}
-C {lab_pin.sym} 2060 1000 0 0 {name=l232 lab=OKB}
-C {lab_pin.sym} 2100 1030 0 0 {name=l233 lab=VCORE}
-C {lab_pin.sym} 2120 1000 0 0 {name=l234 lab=VCORE}
-T {VCORE inverter: DET = ok; its 3.3 V gate swing is within the hv device's rating} 2060 1045 0 0 0.12 0.12 {}
-C {nhv.sym} 2340 1000 0 0 {name=MD1N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 2360 970 0 0 {name=l235 lab=DET}
-C {lab_pin.sym} 2320 1000 0 0 {name=l236 lab=OKB}
+C {nhv.sym} 2080 1000 0 0 {name=MH3 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2100 970 0 0 {name=l231 lab=HYST}
+C {lab_pin.sym} 2060 1000 0 0 {name=l232 lab=OK}
+C {lab_pin.sym} 2100 1030 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 2120 1000 0 0 {name=l234 lab=VSS}
+T {NOR2 hyst} 2060 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 2340 1000 0 0 {name=MH4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2360 970 0 0 {name=l235 lab=HYST}
+C {lab_pin.sym} 2320 1000 0 0 {name=l236 lab=TEN}
 C {lab_pin.sym} 2360 1030 0 0 {name=l237 lab=VSS}
 C {lab_pin.sym} 2380 1000 0 0 {name=l238 lab=VSS}
-T {VCORE inverter} 2320 1045 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l239 lab=RST_N}
-C {lab_pin.sym} 0 1230 0 0 {name=l240 lab=VSS}
-T {wire load of RST_N to the macro's edge (about 200 um)} -20 1245 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1200 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 0 {name=l241 lab=DET}
-C {lab_pin.sym} 260 1230 0 0 {name=l242 lab=VSS}
-T {wire load of DET to the macro's edge} 240 1245 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 0 {name=l243 lab=HYST}
-C {lab_pin.sym} 520 1230 0 0 {name=l244 lab=VSS}
-T {wire load of HYST to the comparator} 500 1245 0 0 0.12 0.12 {}
+T {NOR2 hyst} 2320 1045 0 0 0.12 0.12 {}
+C {phv.sym} 0 1200 0 0 {name=MD1P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 20 1170 0 0 {name=l239 lab=DET}
+C {lab_pin.sym} -20 1200 0 0 {name=l240 lab=OKB}
+C {lab_pin.sym} 20 1230 0 0 {name=l241 lab=VCORE}
+C {lab_pin.sym} 40 1200 0 0 {name=l242 lab=VCORE}
+T {VCORE inverter: DET = ok; its 3.3 V gate swing is within the hv device's rating} -20 1245 0 0 0.12 0.12 {}
+C {nhv.sym} 260 1200 0 0 {name=MD1N w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 280 1170 0 0 {name=l243 lab=DET}
+C {lab_pin.sym} 240 1200 0 0 {name=l244 lab=OKB}
+C {lab_pin.sym} 280 1230 0 0 {name=l245 lab=VSS}
+C {lab_pin.sym} 300 1200 0 0 {name=l246 lab=VSS}
+T {VCORE inverter} 240 1245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 0 {name=l247 lab=RST_N}
+C {lab_pin.sym} 520 1230 0 0 {name=l248 lab=VSS}
+T {wire load of RST_N to the macro's edge (about 200 um)} 500 1245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1200 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 780 1170 0 0 {name=l249 lab=DET}
+C {lab_pin.sym} 780 1230 0 0 {name=l250 lab=VSS}
+T {wire load of DET to the macro's edge} 760 1245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 1200 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1040 1170 0 0 {name=l251 lab=HYST}
+C {lab_pin.sym} 1040 1230 0 0 {name=l252 lab=VSS}
+T {wire load of HYST to the comparator} 1020 1245 0 0 0.12 0.12 {}

@@ -1,0 +1,82 @@
+# tests/dnl.test: tcltest cases for scripts/dnl.tcl (the ladder bench's DNL measurement).
+# Run: tclsh tests/dnl.test
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set script [file join $here .. scripts dnl.tcl]
+namespace eval ::dnl { variable no_main 1 }
+source $script
+
+proc near {x y tol} { expr {abs($x - $y) <= $tol} }
+
+# A 64-code ladder of 1.5 nA steps with the step 31 -> 32 planted at 1.4 LSB: end-point LSB =
+# 1.5 nA (1 + 0.4/63), DNL(32) = 1.4/(1 + 0.4/63) - 1 = +0.3912, every other step -0.0063.
+test planted-1 {planted +0.4 LSB at the MSB step: size, sign and edge} -body {
+    set cur [::dnl::read_currents [file join $cases dnl_planted_up.txt]]
+    lassign [::dnl::worst [::dnl::dnl $cur]] c v
+    list $c [near $v 0.39117 0.0005] [near [lindex [::dnl::dnl $cur] 0] -0.00631 0.0001]
+} -result {32 1 1}
+
+# Planted -0.3 LSB at the step 15 -> 16, rows written from code 63 down to 0:
+# LSB = 1.5 nA (1 - 0.3/63), DNL(16) = 0.7/(1 - 0.3/63) - 1 = -0.2967.
+test planted-2 {planted -0.3 LSB at step 15 -> 16, rows in reverse order: sign kept} -body {
+    set cur [::dnl::read_currents [file join $cases dnl_planted_down_reversed.txt]]
+    lassign [::dnl::worst [::dnl::dnl $cur]] c v
+    list $c [near $v -0.29665 0.0005]
+} -result {16 1}
+
+test planted-3 {the script prints dnl_lsb = |DNL| and the code} -body {
+    exec [info nameofexecutable] $script [file join $cases dnl_planted_up.txt]
+} -match glob -result {dnl_lsb = 0.3912*dnl_code = 32*lsb_na = 1.50952*iout32_na = 48.6000*}
+
+test lsb-1 {end-point LSB} -body {
+    format %.6e [::dnl::lsb [::dnl::read_currents [file join $cases dnl_planted_up.txt]]]
+} -result 1.509524e-09
+
+test worst-1 {worst |DNL| with unequal values, one order} -body {
+    ::dnl::worst {0.1 -0.3 0.2}
+} -result {2 -0.3}
+
+test worst-2 {the same values in the other order} -body {
+    ::dnl::worst {0.2 -0.3 0.1}
+} -result {2 -0.3}
+
+test worst-3 {a positive worst against a smaller negative, both orders} -body {
+    list [::dnl::worst {-0.25 0.35}] [::dnl::worst {0.35 -0.25}]
+} -result {{2 0.35} {1 0.35}}
+
+test fail-1 {a missing file fails} -body {
+    ::dnl::read_currents [file join $cases no_such_ladder_file.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test fail-2 {a garbled current fails} -body {
+    ::dnl::read_currents [file join $cases dnl_garbled.txt]
+} -returnCodes error -match glob -result {*no number*}
+
+test fail-3 {a missing code fails} -body {
+    ::dnl::read_currents [file join $cases dnl_missing_code.txt]
+} -returnCodes error -match glob -result {*code 40 missing*}
+
+test fail-4 {a failed simulation point (LIN off by 1.1 V at one code) fails} -body {
+    ::dnl::read_currents [file join $cases dnl_lin_failed.txt]
+} -returnCodes error -match glob -result {*LIN at code 29*}
+
+test fail-5 {the script exits non-zero on a garbled file} -body {
+    catch {exec [info nameofexecutable] $script [file join $cases dnl_garbled.txt]}
+} -result 1
+
+test fail-6 {the script exits non-zero with no file and no SIGNOFF_DIR} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set rc [catch {exec [info nameofexecutable] $script}]
+    array set ::env $saved
+    set rc
+} -result 1
+
+test fail-7 {a flat ladder (no output current range) fails} -body {
+    ::dnl::dnl [lrepeat 64 1e-9]
+} -returnCodes error -match glob -result {*not positive*}
+
+cleanupTests

@@ -59,3 +59,23 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Cause: each restart repeated the start-up, whose first 7 us alone took 1,700 time points.
 - Fix: one transient for all codes: the run stops when DET falls, the code and the core rail's next
   window are set with `alter`, and the run resumes. 2 minutes at tt.
+
+## trimrange: still over its time budget (open)
+- Symptom: with the real ladder, the single-transient trimrange takes 15 minutes at tt (14.5 with a swing
+  to 1.2 V between codes, 15 with small steps about each trip), against the 3 core-minute budget.
+- Cause: each of the 65 code changes costs about 13 s of simulation: the ladder (423 devices, LIN loaded by
+  some 20 pF of gates) settles again after every change on nA currents. The whole circuit runs at about
+  2 minutes a millisecond of simulated time, against 8 s with an ideal ladder.
+- State: open. The bench keeps a 60-minute limit in signoff/guetrim.toml so that it finishes; its rows are
+  met at tt. Next: fewer, larger ladder units (the sizing trades units against length), or a faster
+  settling of LIN after a code change.
+
+## bod_ladder_ctl: the pin level shifters held no state from a first power-up
+- Symptom: powerup_slow (10 ms VAON ramp, VCORE at 0) released RST_N at VCORE = 0.88 V (tt) and 1.01 V
+  (ss_cold), below the 1.080 V trip.
+- Cause: each shifter's latch was a cross-coupled PMOS pair alone. With VCORE dead both input NMOS are
+  off, and both sides rested high: every steering switch off, so the IR source drove LIN to VAON. When
+  VCORE came up the shifters resolved, but LIN (some 20 pF of ladder gates on 100 nA) took hundreds of us
+  to come back, and the ladder poured current into the tap meanwhile, lifting it above VREF early.
+- Fix: a weak cross-coupled NMOS pair in each shifter (and in TRIM_EN's), making two cross-coupled
+  inverters that always hold one true and one false side. powerup_slow at tt then met reset_ok = 1.

@@ -1,0 +1,24 @@
+# Review table
+
+The plan's design review (findings R1 to R13) and the cases of a second review (S1 to S3, in
+doc/design_review.rst), each with the test or row that covers it and its state. "Met" means the row or
+test passed in the run named in the README's table of results; rows not met stand in signoff/pending.
+
+| finding | what | covered by | state |
+|---|---|---|---|
+| R1 | ref_ok senses the reference through NB: an IU/8 NMOS mirror against a leak | refstart, powerup_fast, powerup_slow, coreup_ramp_10us/10ms | built; see the rows' states in the README; no bench yet holds bod_ref in its zero state on its own |
+| R2 | pins in two's complement, T = k xor 32: zero pins give k = 32 | powerup_* (pins at zero), core_collapse | built; the shifters hold no state from a first power-up with VCORE dead (reset_ramp_10ms, pending) |
+| R3 | vref_ok gates the release | vref_zero, vref_late, vref_threshold | built |
+| R4 | the verify step saturates at code 0 with FAIL | trim_sar.sv; the d_cosim smoke deck's stuck cases | built; the logic bench with DET stuck at 0 and 1 is not built yet (pending) |
+| R5 | trim_sar reset only by TRIM_RST_N; RST_N held low in trim | trim_code_held, trim_done (trimsearch) | built |
+| R6 | DNL budget includes the steering pairs; the sizing script sizes the MSB pair | doc/ladder_size.md, ladder_dnl | built |
+| R7 | DUMP held near 0.6 V by a diode-connected NMOS | bod_ladder_ctl; ladder_dnl | built |
+| R8 | ladder diode-connected on its input, no replica | bod_ladder_array; ladder, detect | built |
+| R9 | IR/128 more in the sink while TRIM_EN is high | bod_ladder_ctl; trimsearch, trim, trip_trimmed_stretch | built |
+| R10 | trim range's worst case is res bcs at 0 C | trimrange at the crossing runs | the crossing runs are not made yet (pending) |
+| R11 | MSB leg sized at ss_cold from the fitted model | scripts/ladder_size.tcl, doc/ladder_size.md, ladder_dnl | built |
+| R12 | slow ramps only inside +-20 mV windows | every bench; CI's time printed by .ci/run | built; trimrange uses 0.5 mV/us (its rows are differences of trips, where the lag cancels) |
+| R13 | after DONE: code held on the pins, TRIM_EN low, VCORE to 1.2 V, then the trip window | trimsearch (main_corners, trim_release), trim | built |
+| S1 | trim procedure resets the logic after its supply is up | doc/datasheet.md's procedure; trimsearch follows it | fixed in the procedure |
+| S2 | RST_N must not reset the fuse shadow | doc/datasheet.md; hysteresis_trimmed | fixed in the rules of use; row added |
+| S3 | ref_ok node started at "running" | MOS capacitor to VAON in bod_out; coreup_ramp_10us/10ms | fixed for the node's start; see the rows' states |
