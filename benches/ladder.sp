@@ -8,8 +8,10 @@
 * One transient steps through the 64 codes (one mismatch sample, one run): after tset the T
 * drivers count in binary, one code every th = 40 us with 100 ns edges. The output current of each code is read
 * 0.5 us before its step ends (settled to about 0.005 LSB: the gate line LIN, 40 pF, takes up the
-* switch gates' charge with a time constant of about 15 us). Steps up to 5 us and trtol=20 klu keep a
-* run near a minute; they agree with 2 us steps, trtol=7 within 0.001 LSB. A row a code (code, OUT
+* switch gates' charge with a time constant of about 15 us). Steps up to 5 us and trtol=7: about 3
+* minutes a run. Steps up to 5 us with trtol=20 (near a minute) agreed with 2 us steps and trtol=7
+* within 0.001 LSB, but one of 20 mismatch samples at ff_hot stopped on "timestep too small" at a code
+* change. A row a code (code, OUT
 * current, sink current, LIN) goes to ladder_iout.txt in the run folder; the post script
 * (scripts/dnl.tcl) prints dnl_lsb. An operating point per code is not used: Newton failed at
 * some codes and ngspice's transient-op fallback left LIN uncharged.
@@ -41,27 +43,35 @@ rt0 t0s T0 10k
 vten tens 0 0
 rten tens TEN 10k
 
-* Initial state (a transient from these values, uic): the reference on its working branch, the
-* ladder's gate line and feet, the level shifters' outputs on the side code 0 puts them; every
-* other node starts at 0. The circuit settles for tset = 800 us at code 0 (the reference and LIN
-* reach 1e-4 by about 600 us at ss_cold) before the first code is read. Not used, each for a reason
-* met: an initial operating point (at ss_cold gmin and source stepping failed and ngspice's
-* transient-op fallback left LIN at 1.78 V instead of 2.41 V); a power-up ramp of VAON from 0 (its
-* t = 0 point is singular, the trim stack's nodes float with NB at 0, and at ss_cold the run then
-* lost 2 nA of IR to the substrate for good: 0.10 LSB of false DNL). KLU: with the sparse solver
-* some mismatch samples stopped at their first timepoint ("timestep too small", node PB).
-.ic v(PB)={vdd-0.8} v(NB)=0.6 v(LIN)=2.2
+* Initial state: .ic holds the reference near its operating point (the values of the nominal runs at
+* tt; ss_cold and ff_hot differ by 0.15 V at most), the ladder's gate line and feet, and the level
+* shifters' outputs on the side code 0 puts them, while ngspice solves the operating point; the
+* transient starts from it and settles for tset = 800 us at code 0 (the reference and LIN reach 1e-4
+* by about 600 us at ss_cold) before the first code is read. Not used, each for a reason met: a free
+* operating point (at ss_cold gmin and source stepping failed and ngspice's transient-op fallback left
+* LIN at 1.78 V instead of 2.41 V); a power-up ramp of VAON from 0 (its t = 0 point is singular, the
+* trim stack's nodes float with NB at 0, and at ss_cold the run then lost 2 nA of IR to the substrate
+* for good: 0.10 LSB of false DNL); the same .ic with uic (no operating point): the reference's
+* start-up capacitor then starts uncharged, its start-up device kicks PB to 0.15 V in the first ns,
+* and 3 to 4 of 20 mismatch samples at tt stopped on "timestep too small" at node PB within the first
+* 30 us, with KLU or Sparse. The solver is Sparse 1.3 (this line overrides the configuration's KLU:
+* KLU cannot hold .ic nodes through the operating point, "the needed element doesn't exist").
+.ic v(PB)={vdd-0.75} v(NB)=0.59 v(LIN)=2.2 v(DUMP)=0.63
++ v(xref.NC)=1.35 v(xref.ND)=0.59 v(xref.NS)=0.070 v(xref.X)=0
++ v(xref.NR1)=0.065 v(xref.NR2)=0.060 v(xref.NR3)=0.055 v(xref.NR4)=0.050 v(xref.NR5)=0.045
++ v(xref.NR6)=0.040 v(xref.NR7)=0.035 v(xref.NR8)=0.030 v(xref.NR9)=0.025 v(xref.NR10)=0.020
++ v(xref.NR11)=0.015 v(xref.NR12)=0.010 v(xref.NR13)=0.005
 + v(xarr.F5)=1.05 v(xarr.F4)=1.05 v(xarr.F3)=1.05 v(xarr.F2)=1.05 v(xarr.F1)=1.05 v(xarr.F0)=1.05
 + v(xarr.FT)=1.05
 + v(D5)=0 v(DB5)={vdd} v(D4)=0 v(DB4)={vdd} v(D3)=0 v(DB3)={vdd} v(D2)=0 v(DB2)={vdd}
 + v(D1)=0 v(DB1)={vdd} v(D0)=0 v(DB0)={vdd}
 .csparam thc = {th}
 .csparam tsetc = {tset}
-.options itl1=500 method=gear reltol=1e-4 trtol=20 klu
+.options itl1=500 method=gear reltol=1e-4 trtol=7 sparse
 
 .control
 save i(vout) i(vsnk) v(LIN)
-tran 2u 3360u 0 5u uic
+tran 2u 3360u 0 5u
 echo "code iout_a isnk_a vlin_v" > ladder_iout.txt
 let code = 0
 while code < 64

@@ -42,3 +42,9 @@ A MOS capacitor from VAON to the node (about 110 fF, far above the node's other 
 always-on ramp and start high; only the reference's mirror current brings it down. The project's rows
 coreup_ramp_10us and coreup_ramp_10ms ramp VAON with VCORE and VREF already valid and check that RST_N
 stays low until the reference's gate line has reached its running level.
+
+The first of those rows held at every corner; the 10 ms ramp showed a second way through: below about
+1.4 V of VAON the reference runs starved of headroom at a fraction of IU, which still reads as started,
+and RST_N rose at VAON = 1.19 V (tt). bod_out now also gates ok on the always-on rail itself (aon_ok:
+two PMOS diodes read against the reference's mirror currents, released between 1.5 and 2.0 V over the
+corners); doc/failures.md has the runs.

@@ -16,11 +16,15 @@ C {opin.sym} -400 -160 0 0 {name=p9 lab=RST_N}
 C {opin.sym} -400 -130 0 0 {name=p10 lab=HYST}
 C {opin.sym} -400 -100 0 0 {name=p11 lab=DET}
 T {bod_out: output stage. ref_ok: an NMOS mirror of IU/8 from NB pulls node R down against a PMOS held off
-(its leakage, which does not depend on the reference and is far below IU/32 at every corner); a MIM capacitor
-from VAON makes R start high on any VAON ramp, so R low means the reference has started. vref_ok: an NMOS with
+(its leakage, which does not depend on the reference and is far below IU/32 at every corner); a MOS capacitor
+to VAON makes R start high on any VAON ramp, so R low means the reference has started. vref_ok: an NMOS with
 its gate on VREF pulls node V down against IU/8 from PB once VREF is above about 0.2 to 0.45 V.
-ok = COMP and ref_ok and vref_ok; RST_N = ok and not TRIM_EN; HYST = not ok and not TRIM_EN;
-DET = ok at VCORE levels. TRIM_EN's level shifter starts low. About IU/4 (12.5 nA) from VAON at rest.} -400 -700 0 0 0.25 0.25 {}
+aon_ok: two PMOS diodes from VAON feed node A against IU/4 from NB; an NMOS on A pulls node AONB down
+against IU/4 from PB, so AONB falls once VAON exceeds about 2 Vsg + Vgs (1.5 V ff_hot to 2.0 V ss_cold),
+above the VAON at which the reference has started (1.2 to 1.5 V) and below the rail's 3.0 V minimum; a MOS
+capacitor makes AONB start high. ok = COMP and ref_ok and vref_ok and aon_ok; RST_N = ok and not TRIM_EN;
+HYST = not ok and not TRIM_EN; DET = ok at VCORE levels. TRIM_EN's level shifter starts low.
+About IU/4 + IU/2 (37 nA) from VAON at rest.} -400 -700 0 0 0.25 0.25 {}
 C {nhv.sym} 0 0 0 0 {name=MR1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=R}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
@@ -199,42 +203,42 @@ C {lab_pin.sym} 2320 400 0 0 {name=l116 lab=VREFOK}
 C {lab_pin.sym} 2360 430 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 2380 400 0 0 {name=l118 lab=VSS}
 T {logic inverter} 2320 445 0 0 0.12 0.12 {}
-C {phv.sym} 0 600 0 0 {name=MO1 w=3u l=0.45u ng=1 m=1 as=0.870p ad=0.870p ps=6.58u pd=6.58u}
+C {phv.sym} 0 600 0 0 {name=MO1 w=4u l=0.45u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
 C {lab_pin.sym} 20 570 0 0 {name=l119 lab=o1}
 C {lab_pin.sym} -20 600 0 0 {name=l120 lab=COMPB}
-C {lab_pin.sym} 20 630 0 0 {name=l121 lab=VAON}
+C {lab_pin.sym} 20 630 0 0 {name=l121 lab=o0}
 C {lab_pin.sym} 40 600 0 0 {name=l122 lab=VAON}
-T {NOR3 ok: series PMOS, 3x width for three in series} -20 645 0 0 0.12 0.12 {}
-C {phv.sym} 260 600 0 0 {name=MO2 w=3u l=0.45u ng=1 m=1 as=0.870p ad=0.870p ps=6.58u pd=6.58u}
+T {NOR4 ok: series PMOS, 4x width for four in series} -20 645 0 0 0.12 0.12 {}
+C {phv.sym} 260 600 0 0 {name=MO2 w=4u l=0.45u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
 C {lab_pin.sym} 280 570 0 0 {name=l123 lab=o2}
 C {lab_pin.sym} 240 600 0 0 {name=l124 lab=RB}
 C {lab_pin.sym} 280 630 0 0 {name=l125 lab=o1}
 C {lab_pin.sym} 300 600 0 0 {name=l126 lab=VAON}
-T {NOR3 ok} 240 645 0 0 0.12 0.12 {}
-C {phv.sym} 520 600 0 0 {name=MO3 w=3u l=0.45u ng=1 m=1 as=0.870p ad=0.870p ps=6.58u pd=6.58u}
+T {NOR4 ok} 240 645 0 0 0.12 0.12 {}
+C {phv.sym} 520 600 0 0 {name=MO3 w=4u l=0.45u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
 C {lab_pin.sym} 540 570 0 0 {name=l127 lab=OK}
 C {lab_pin.sym} 500 600 0 0 {name=l128 lab=VB}
 C {lab_pin.sym} 540 630 0 0 {name=l129 lab=o2}
 C {lab_pin.sym} 560 600 0 0 {name=l130 lab=VAON}
-T {NOR3 ok} 500 645 0 0 0.12 0.12 {}
+T {NOR4 ok} 500 645 0 0 0.12 0.12 {}
 C {nhv.sym} 780 600 0 0 {name=MO4 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 800 570 0 0 {name=l131 lab=OK}
 C {lab_pin.sym} 760 600 0 0 {name=l132 lab=COMPB}
 C {lab_pin.sym} 800 630 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l134 lab=VSS}
-T {NOR3 ok} 760 645 0 0 0.12 0.12 {}
+T {NOR4 ok} 760 645 0 0 0.12 0.12 {}
 C {nhv.sym} 1040 600 0 0 {name=MO5 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 1060 570 0 0 {name=l135 lab=OK}
 C {lab_pin.sym} 1020 600 0 0 {name=l136 lab=RB}
 C {lab_pin.sym} 1060 630 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1080 600 0 0 {name=l138 lab=VSS}
-T {NOR3 ok} 1020 645 0 0 0.12 0.12 {}
+T {NOR4 ok} 1020 645 0 0 0.12 0.12 {}
 C {nhv.sym} 1300 600 0 0 {name=MO6 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 1320 570 0 0 {name=l139 lab=OK}
 C {lab_pin.sym} 1280 600 0 0 {name=l140 lab=VB}
 C {lab_pin.sym} 1320 630 0 0 {name=l141 lab=VSS}
 C {lab_pin.sym} 1340 600 0 0 {name=l142 lab=VSS}
-T {NOR3 ok} 1280 645 0 0 0.12 0.12 {}
+T {NOR4 ok} 1280 645 0 0 0.12 0.12 {}
 C {phv.sym} 1560 600 0 0 {name=MI6P w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 1580 570 0 0 {name=l143 lab=OKB}
 C {lab_pin.sym} 1540 600 0 0 {name=l144 lab=OK}
@@ -403,3 +407,91 @@ C {sg13g2_pr/cap_cpara.sym} 1040 1200 0 0 {name=CW4 model=cparasitic C=10f spice
 C {lab_pin.sym} 1040 1170 0 0 {name=l251 lab=HYST}
 C {lab_pin.sym} 1040 1230 0 0 {name=l252 lab=VSS}
 T {wire load of HYST to the comparator} 1020 1245 0 0 0.12 0.12 {}
+C {phv.sym} 0 1400 0 0 {name=MO0 w=4u l=0.45u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 20 1370 0 0 {name=l901 lab=o0}
+C {lab_pin.sym} -20 1400 0 0 {name=l902 lab=AONB}
+C {lab_pin.sym} 20 1430 0 0 {name=l903 lab=VAON}
+C {lab_pin.sym} 40 1400 0 0 {name=l904 lab=VAON}
+T {NOR4 ok: series PMOS on aon_ok} -20 1445 0 0 0.12 0.12 {}
+C {nhv.sym} 260 1400 0 0 {name=MO7 w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 280 1370 0 0 {name=l905 lab=OK}
+C {lab_pin.sym} 240 1400 0 0 {name=l906 lab=AONB}
+C {lab_pin.sym} 280 1430 0 0 {name=l907 lab=VSS}
+C {lab_pin.sym} 300 1400 0 0 {name=l908 lab=VSS}
+T {NOR4 ok} 240 1445 0 0 0.12 0.12 {}
+C {phv.sym} 520 1400 0 0 {name=MA1 w=1u l=4u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 540 1370 0 0 {name=l909 lab=a1}
+C {lab_pin.sym} 500 1400 0 0 {name=l910 lab=a1}
+C {lab_pin.sym} 540 1430 0 0 {name=l911 lab=VAON}
+C {lab_pin.sym} 560 1400 0 0 {name=l912 lab=VAON}
+T {aon_ok: PMOS diode, long L for nA in weak inversion; one of two (two set the threshold between the reference start and 3.0 V at every corner)} 500 1445 0 0 0.12 0.12 {}
+C {phv.sym} 780 1400 0 0 {name=MA2 w=1u l=4u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 800 1370 0 0 {name=l913 lab=A}
+C {lab_pin.sym} 760 1400 0 0 {name=l914 lab=A}
+C {lab_pin.sym} 800 1430 0 0 {name=l915 lab=a1}
+C {lab_pin.sym} 820 1400 0 0 {name=l916 lab=a1}
+T {aon_ok: second PMOS diode, in its own n-well on a1 (no body effect: the threshold is 2 Vsg, 1.5 to 2.0 V over the corners)} 760 1445 0 0 0.12 0.12 {}
+C {nhv.sym} 1040 1400 0 0 {name=MAS1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1060 1370 0 0 {name=l917 lab=A}
+C {lab_pin.sym} 1020 1400 0 0 {name=l918 lab=NB}
+C {lab_pin.sym} 1060 1430 0 0 {name=l919 lab=a2}
+C {lab_pin.sym} 1080 1400 0 0 {name=l920 lab=VSS}
+T {aon_ok sink: 4 series units of the reference mirror give IU/4} 1020 1445 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 1400 0 0 {name=MAS2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1320 1370 0 0 {name=l921 lab=a2}
+C {lab_pin.sym} 1280 1400 0 0 {name=l922 lab=NB}
+C {lab_pin.sym} 1320 1430 0 0 {name=l923 lab=a3}
+C {lab_pin.sym} 1340 1400 0 0 {name=l924 lab=VSS}
+T {aon_ok sink, series unit} 1280 1445 0 0 0.12 0.12 {}
+C {nhv.sym} 1560 1400 0 0 {name=MAS3 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1580 1370 0 0 {name=l925 lab=a3}
+C {lab_pin.sym} 1540 1400 0 0 {name=l926 lab=NB}
+C {lab_pin.sym} 1580 1430 0 0 {name=l927 lab=a4}
+C {lab_pin.sym} 1600 1400 0 0 {name=l928 lab=VSS}
+T {aon_ok sink, series unit} 1540 1445 0 0 0.12 0.12 {}
+C {nhv.sym} 1820 1400 0 0 {name=MAS4 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1840 1370 0 0 {name=l929 lab=a4}
+C {lab_pin.sym} 1800 1400 0 0 {name=l930 lab=NB}
+C {lab_pin.sym} 1840 1430 0 0 {name=l931 lab=VSS}
+C {lab_pin.sym} 1860 1400 0 0 {name=l932 lab=VSS}
+T {aon_ok sink, series unit} 1800 1445 0 0 0.12 0.12 {}
+C {nhv.sym} 0 1700 0 0 {name=MAD w=1u l=2u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 20 1670 0 0 {name=l933 lab=AONB}
+C {lab_pin.sym} -20 1700 0 0 {name=l934 lab=A}
+C {lab_pin.sym} 20 1730 0 0 {name=l935 lab=VSS}
+C {lab_pin.sym} 40 1700 0 0 {name=l936 lab=VSS}
+T {aon_ok detector: pulls AONB down once A passes its Vgs at IU/4} -20 1745 0 0 0.12 0.12 {}
+C {phv.sym} 260 1700 0 0 {name=MAL1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 280 1670 0 0 {name=l937 lab=AONB}
+C {lab_pin.sym} 240 1700 0 0 {name=l938 lab=PB}
+C {lab_pin.sym} 280 1730 0 0 {name=l939 lab=b2}
+C {lab_pin.sym} 300 1700 0 0 {name=l940 lab=VAON}
+T {aon_ok load: 4 series units of the PB mirror give IU/4} 240 1745 0 0 0.12 0.12 {}
+C {phv.sym} 520 1700 0 0 {name=MAL2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 540 1670 0 0 {name=l941 lab=b2}
+C {lab_pin.sym} 500 1700 0 0 {name=l942 lab=PB}
+C {lab_pin.sym} 540 1730 0 0 {name=l943 lab=b3}
+C {lab_pin.sym} 560 1700 0 0 {name=l944 lab=VAON}
+T {aon_ok load, series unit} 500 1745 0 0 0.12 0.12 {}
+C {phv.sym} 780 1700 0 0 {name=MAL3 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 800 1670 0 0 {name=l945 lab=b3}
+C {lab_pin.sym} 760 1700 0 0 {name=l946 lab=PB}
+C {lab_pin.sym} 800 1730 0 0 {name=l947 lab=b4}
+C {lab_pin.sym} 820 1700 0 0 {name=l948 lab=VAON}
+T {aon_ok load, series unit} 760 1745 0 0 0.12 0.12 {}
+C {phv.sym} 1040 1700 0 0 {name=MAL4 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1060 1670 0 0 {name=l949 lab=b4}
+C {lab_pin.sym} 1020 1700 0 0 {name=l950 lab=PB}
+C {lab_pin.sym} 1060 1730 0 0 {name=l951 lab=VAON}
+C {lab_pin.sym} 1080 1700 0 0 {name=l952 lab=VAON}
+T {aon_ok load, series unit} 1020 1745 0 0 0.12 0.12 {}
+C {phv.sym} 1300 1700 0 0 {name=MCA w=10u l=5u ng=1 m=1 as=2.900p ad=2.900p ps=20.58u pd=20.58u}
+C {lab_pin.sym} 1320 1670 0 0 {name=l953 lab=AONB}
+C {lab_pin.sym} 1280 1700 0 0 {name=l954 lab=VAON}
+C {lab_pin.sym} 1320 1730 0 0 {name=l955 lab=AONB}
+C {lab_pin.sym} 1340 1700 0 0 {name=l956 lab=AONB}
+T {MOS capacitor (as MCR), about 110 fF: AONB follows a VAON ramp and starts high (VAON too low)} 1280 1745 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 1700 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 1670 0 0 {name=l957 lab=A}
+C {lab_pin.sym} 1560 1730 0 0 {name=l958 lab=VSS}
+T {wire load of A} 1540 1745 0 0 0.12 0.12 {}

@@ -32,7 +32,7 @@ Rt = 1.5 Mohm, IR = 100 nA): higher code, lower trip, about 2.3 mV a code.
 | bod_ladder_ctl | xschem/bod_ladder_ctl.sch | pin level shifters, IR source, IR/2 (+IR/128) sink, DUMP clamp |
 | bod_ladder_array | xschem/bod_ladder_array.sch | the M-2M NMOS ladder and its PMOS steering pairs |
 | bod_comp | xschem/bod_comp.sch | three-stage comparator with switched-current hysteresis |
-| bod_out | xschem/bod_out.sch | ref_ok, vref_ok, RST_N, HYST, DET, TRIM_EN's shifter |
+| bod_out | xschem/bod_out.sch | ref_ok, vref_ok, aon_ok (VAON level), RST_N, HYST, DET, TRIM_EN's shifter |
 | guetrim | spice/guetrim.spice | the top level |
 | trim_sar | rtl/trim_sar.sv | the successive-approximation trim search (d_cosim wrapper rtl/trim_sar_cosim.sv) |
 

@@ -27,7 +27,8 @@ Logic block trim_sar (rtl/trim_sar.sv, on VCORE): CLK (1 MHz), TRIM_RST_N, TRIM_
 Falling trip: VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt, 1.080 V at k = 32 with Rt/Rb = 0.8.
 Higher code, lower trip; one LSB is about 2.3 mV at the rail, the full range about +-75 mV. The release
 threshold is about 30 mV above the falling trip (hysteresis acts only while reset is asserted).
-RST_N is released only when VCORE is above the trip, the reference has started and VREF is present.
+RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and VAON
+is above about 2 V (1.5 V to 2.0 V over the corners, in simulation of the schematic).
 
 ## Trim procedure
 

@@ -79,3 +79,43 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   to come back, and the ladder poured current into the tap meanwhile, lifting it above VREF early.
 - Fix: a weak cross-coupled NMOS pair in each shifter (and in TRIM_EN's), making two cross-coupled
   inverters that always hold one true and one false side. powerup_slow at tt then met reset_ok = 1.
+  Later runs: met at ss_cold and ff_hot too (`signoff sim ... powerup_slow`, one run at each corner).
+
+## bod_out: RST_N released before the reference had started on a slow always-on ramp
+- Symptom: coreup_ramp_10ms (VCORE and VREF already valid, VAON ramped in 10 ms) missed at every corner:
+  at tt RST_N rose at VAON = 1.19 V, 0.52 ms before NB reached its final value less 25 mV (at VAON =
+  1.36 V); refok_first_slow_us = -524.
+- Cause: below about 1.4 V the reference is starved of headroom and runs at a fraction of IU (some 16 %
+  at 1.2 V), which is still far above ref_ok's leakage threshold; COMP and vref_ok agree, and nothing in
+  ok watched the always-on rail itself.
+- Fix: an always-on level gate, aon_ok, in bod_out's NOR (now NOR4): two PMOS diodes against IU/4 from NB,
+  read by an NMOS against IU/4 from PB, with a MOS capacitor so that its output starts at "too low". A
+  stand-alone run of bod_ref with the gate (10 ms ramp, by hand at the three corners) put its threshold at
+  1.82 V (tt), 2.04 V (ss_cold) and 1.54 V (ff_hot), against the reference's start at 1.36, 1.49 and
+  1.20 V; one diode was too low (0.87 V at tt) and three too high at ss_cold (2.76 V against a 3.0 V
+  rail). coreup then released RST_N at VAON = 1.83 V (tt) and 2.05 V (ss_cold): coreup_slow_ok = 1.
+
+## ladder bench: mismatch samples stopped at the start
+- Symptom: `signoff sim ... ladder --corner tt --samples 20` gave no value on 4 of 20 samples with KLU
+  ("timestep too small" at node PB at the first timepoint) and on 3 of 20 with Sparse (at 12 to 27 us).
+- Cause: the bench started from .ic with uic. Without an operating point the reference's start-up MIM
+  capacitor starts uncharged, so its start-up device kicks PB from 2.5 V to 0.15 V in the first ns
+  (a saved run of sample 6), and the reference swings through a stiff excursion before settling.
+- Fix: the same .ic (now on every node of the reference, from the nominal run's operating point) without
+  uic: ngspice solves the operating point with those nodes held. Samples 6, 7 and 8, which had stopped,
+  ran through with the DNL that the earlier runs of the same samples gave (0.1551, 0.1107, 0.1568 LSB).
+  The 20 samples then ran at tt and ss_cold (DNL at most 0.247 and 0.272 LSB), but one at ff_hot (sample
+  10) stopped on "timestep too small" at node PB at a code change (3.2 ms). With trtol=7 in place of 20
+  it ran through (0.148 LSB), at about 3 minutes a run against 1 to 2.5 before: over the bench budget of
+  3 core-minutes at tt by a little (open, as for trimrange). KLU is no way out: it cannot hold .ic nodes
+  through an operating point.
+
+## coreup bench: the 10 ms ramp overran its 30 minutes at ff_hot
+- Symptom: `signoff sim ... coreup --corner ff_hot` ran out of time (30 minutes) on the loaded machine.
+- Cause: its 10 ms run took steps of at most 2 us; the first 2.5 ms alone took 270 s of CPU at ff_hot,
+  with or without the aon_ok gate (265 s without it, a hand run of the same deck).
+- Fix: steps of at most 10 us for the 10 ms ramp (3.6 mV of VAON): the same 2.5 ms took 6 s at ff_hot,
+  but tt and ss_cold then stopped on "timestep too small" at node PB (at VAON = 0.57 V at tt, in the
+  reference's start). Hand runs of the 10 ms ramp alone to 3 ms at tt: steps of at most 5 or 10 us with
+  a 2 us print step stopped the same way; at most 5 us with a 10 us print step ran through (36 s). The
+  bench uses the latter.

@@ -7,7 +7,7 @@ test passed in the run named in the README's table of results; rows not met stan
 | finding | what | covered by | state |
 |---|---|---|---|
 | R1 | ref_ok senses the reference through NB: an IU/8 NMOS mirror against a leak | refstart, powerup_fast, powerup_slow, coreup_ramp_10us/10ms | built; see the rows' states in the README; no bench yet holds bod_ref in its zero state on its own |
-| R2 | pins in two's complement, T = k xor 32: zero pins give k = 32 | powerup_* (pins at zero), core_collapse | built; the shifters hold no state from a first power-up with VCORE dead (reset_ramp_10ms, pending) |
+| R2 | pins in two's complement, T = k xor 32: zero pins give k = 32 | powerup_* (pins at zero), core_collapse | built; the shifters now latch from a first power-up with VCORE dead (doc/failures.md) |
 | R3 | vref_ok gates the release | vref_zero, vref_late, vref_threshold | built |
 | R4 | the verify step saturates at code 0 with FAIL | trim_sar.sv; the d_cosim smoke deck's stuck cases | built; the logic bench with DET stuck at 0 and 1 is not built yet (pending) |
 | R5 | trim_sar reset only by TRIM_RST_N; RST_N held low in trim | trim_code_held, trim_done (trimsearch) | built |
@@ -21,4 +21,4 @@ test passed in the run named in the README's table of results; rows not met stan
 | R13 | after DONE: code held on the pins, TRIM_EN low, VCORE to 1.2 V, then the trip window | trimsearch (main_corners, trim_release), trim | built |
 | S1 | trim procedure resets the logic after its supply is up | doc/datasheet.md's procedure; trimsearch follows it | fixed in the procedure |
 | S2 | RST_N must not reset the fuse shadow | doc/datasheet.md; hysteresis_trimmed | fixed in the rules of use; row added |
-| S3 | ref_ok node started at "running" | MOS capacitor to VAON in bod_out; coreup_ramp_10us/10ms | fixed for the node's start; see the rows' states |
+| S3 | ref_ok node started at "running" | MOS capacitor to VAON in bod_out, and aon_ok (the VAON level gate); coreup_ramp_10us/10ms | fixed: the node starts high, and RST_N waits for VAON above about 2 V |
