@@ -2,10 +2,9 @@ coreup: the always-on rail ramps with the core rail already valid, whole detecto
 * The core rail is at {vcore} and VREF at 0.6 V from the start; the always-on rail ramps from 0 V to {vdd}
 * in tr = 10 us (run 1) and 10 ms (run 2); "the end" is 100 us after the ramp (the runs go on 1 and 2 us
 * more). RST_N must stay low until the reference has started, and be released at the end.
-* Run 2 takes steps of at most 5 us (1.8 mV of VAON at most), with a 10 us print step: with 2 us steps
-* its first 2.5 ms took 270 s of CPU at ff_hot, and the whole run overran the 30-minute limit; with
-* steps of at most 10 us (or 5 us with a 2 us print step) tt stopped on "timestep too small" at node
-* PB at VAON = 0.57 V, in the reference's start.
+* Run 2 takes steps of at most 2 us. At ff_hot it is slow (its first 2.5 ms took 270 s of CPU; the
+* configuration gives the bench 60 minutes), but every coarser setting tried (5 or 10 us, a 10 us print
+* step, trtol=7) stopped on "timestep too small" at node PB at one corner or another (doc/failures.md).
 * "Reference started" is read from the reference's own NMOS gate line NB (v(xdut.nb)): NB within 25 mV of
 * its final value (its value at the end of the run), i.e. IU within about half of its final value.
 * coreup_fast_ok (run 1), coreup_slow_ok (run 2) = 1 when, over every time point, RST_N <= 0.1 VAON
@@ -33,7 +32,7 @@ foreach k 1 2
     set r = slow
     alterparam tr=10m
     reset
-    tran 10u 10.102m 0 5u
+    tran 2u 10.102m 0 2u
     set tend = 10.1m
   end
   meas tran nbf find v(xdut.nb) at=$tend

@@ -110,12 +110,15 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   3 core-minutes at tt by a little (open, as for trimrange). KLU is no way out: it cannot hold .ic nodes
   through an operating point.
 
-## coreup bench: the 10 ms ramp overran its 30 minutes at ff_hot
+## coreup bench: the 10 ms ramp overran its 30 minutes at ff_hot (open)
 - Symptom: `signoff sim ... coreup --corner ff_hot` ran out of time (30 minutes) on the loaded machine.
-- Cause: its 10 ms run took steps of at most 2 us; the first 2.5 ms alone took 270 s of CPU at ff_hot,
+- Cause: its 10 ms run takes steps of at most 2 us; the first 2.5 ms alone took 270 s of CPU at ff_hot,
   with or without the aon_ok gate (265 s without it, a hand run of the same deck).
-- Fix: steps of at most 10 us for the 10 ms ramp (3.6 mV of VAON): the same 2.5 ms took 6 s at ff_hot,
-  but tt and ss_cold then stopped on "timestep too small" at node PB (at VAON = 0.57 V at tt, in the
-  reference's start). Hand runs of the 10 ms ramp alone to 3 ms at tt: steps of at most 5 or 10 us with
-  a 2 us print step stopped the same way; at most 5 us with a 10 us print step ran through (36 s). The
-  bench uses the latter.
+- Tried, each a full hand run of the bench's deck at tt, ss_cold and ff_hot: steps of at most 10 us (6 s
+  for the first 2.5 ms at ff_hot), at most 5 us with a 10 us print step, 5 us, 10 us with trtol=7, and
+  2 us with trtol=7. Each stopped on "timestep too small" at node PB at one corner at least, near a
+  logic transition of the slow ramp (tt at 1.74 ms and 3.59 ms, ss_cold at 2.23 ms and 6.82 ms, ff_hot
+  at 3.10 ms); 2 us with trtol=7 ran through at ff_hot only, in 1,630 s of CPU. A MOS capacitor in place
+  of the reference's start-up MIM did not help either (hand runs, reverted).
+- State: the bench keeps 2 us steps and the configuration's trtol=1 (met at tt and ss_cold in signoff sim runs) and
+  has 60 minutes in signoff/guetrim.toml. Open: a bench that runs the slow ramp in minutes.
