@@ -8,7 +8,9 @@ collapse: the core rail collapses to 0 V and returns with its pins at zero, whol
 * rail, v(vcore) x v(cN)), with the control nodes c5..c0 from PWL sources here in place of the code's.
 * collapse_ok = 1 when, over every time point, RST_N <= 0.1 VAON wherever VCORE < 1.0 V and VAON >= 1.0 V,
 * except during the detection-delay allowance: the 10 us (the delay row's limit) after VCORE falls
-* through 1.0 V on the collapse, since the collapse passes from the trip to 1.0 V in about 1 us; and
+* through 1.0 V on the collapse, since the collapse passes from the trip to 1.0 V in about 1 us (the
+* window opens 0.1 us before the interpolated crossing, where VCORE is still above 1.0 V, so that the
+* first time point past the crossing is inside it); and
 * RST_N >= 0.9 VAON wherever the time is 50 us or more after VCORE is back at 1.2 V (v(vcore) crossing
 * 0.999 of its maximum after 200 us). If a crossing is not found, or a window holds no time point,
 * collapse_ok is not printed.
@@ -41,7 +43,7 @@ let vcv = 0.999*vcmax
 set vcv = $&vcv
 meas tran tback when v(vcore)=$vcv rise=1 from=200u
 meas tran tdn when v(vcore)=1.0 fall=1 from=150u
-let grace = (time ge tdn) and (time lt tdn + 10u)
+let grace = (time ge tdn - 0.1u) and (time lt tdn + 10u)
 let hold = (v(vaon) ge 1.0) and (v(vcore) lt 1.0) and (grace eq 0)
 let dnc = (time ge 150u) and (v(rst_n) lt 0.5*v(vaon))
 if vecmax(dnc) gt 0

@@ -122,3 +122,14 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   of the reference's start-up MIM did not help either (hand runs, reverted).
 - State: the bench keeps 2 us steps and the configuration's trtol=1 (met at tt and ss_cold in signoff sim runs) and
   has 60 minutes in signoff/guetrim.toml. Open: a bench that runs the slow ramp in minutes.
+
+## collapse bench: its first time point past the 1.0 V crossing counted as "held"
+- Symptom: the clean-clone CI run (commit 6db9363) gave core_collapse 0 at ss_cold: "worst RST_N - 0.1
+  VAON while held 2.7 V", with RST_N at 3.0 V.
+- Cause: a measurement fault, not the circuit's. The only point in breach (a hand run of the CI's deck
+  with the waveform written out) was the first time point past VCORE's fall through 1.0 V (VCORE =
+  0.999996 V at 151.6667 us), where the 10 us detection allowance should already apply; ngspice's
+  interpolated crossing time did not place that point inside the window. At tt and ff_hot no point
+  fell so close to the crossing. RST_N fell 0.04 us after the crossing at ss_cold.
+- Fix: the allowance window opens 0.1 us before the crossing. Before the crossing VCORE is above 1.0 V,
+  where nothing is held, so no time point that was judged before is excused now.
