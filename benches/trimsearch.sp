@@ -87,9 +87,11 @@ aout [dc5 dc4 dc3 dc2 dc1 dc0 ddone dfail] [c5 c4 c3 c2 c1 c0 done fail] bout
 
 .control
 set xtrtol = 7
+* steps of at most 0.5 us: with 1 us the run stopped on "timestep too small" at the last bit decision
+* (1.018 ms) at every corner (doc/failures.md)
 * nothing after the trip is measured: stop once RST_N is low in the window
 stop when time > $&tfall when v(rst_n) < 0.2
-tran 0.1u $&tstop 0 1u
+tran 0.1u $&tstop 0 0.5u
 * the code and flags at the end of the search, just before TRIM_EN falls
 * (control vectors are named apart from the nodes: a let on a node's name overwrites its vector)
 meas tran c5a find v(c5) at = $&tchk_code

@@ -7,8 +7,9 @@ M-2M MOS ladder, sized with a physics-based mismatch model; the macro is meant t
 VAON. The circuit is xschem leaf cells with hand-written SPICE above them, simulated in ngspice 45; the
 trim-search logic is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim (Icarus).
 
-State: first cut of the whole circuit on transistors at the typical corner, every bench in CI, figures at
-all three corners. Rows not met, and parts not built yet, stand in signoff/pending.
+State: first cut of the whole circuit on transistors, every bench in CI, figures at all three corners.
+Rows not met, and parts not built yet, stand in signoff/pending. The last whole CI run ended in SIGNOFF
+FAIL (see Results).
 
 ## Block diagram
 
@@ -64,4 +65,54 @@ design failure met, its cause and fix), doc/ladder_size.md (generated sizing rep
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from one run: `.ci/run` on a clean
+clone of commit 6db9363, 2026-12-24, which ran `signoff run signoff/guetrim.toml` whole in 3,875 s and
+ended in **SIGNOFF FAIL**. Two things failed that were not on the pending list: trimsearch stopped on
+"timestep too small" at every corner (its four rows have no figure and now stand in signoff/pending),
+and core_collapse missed at ss_cold through a fault in the bench's window, fixed since (doc/failures.md;
+its figure after the fix is from `signoff sim` runs, as the row says). The whole of CI has not been run
+again on the commits after 6db9363. The planted fault ref_startup_open was caught (faults: 1 of 1).
+Worst is the worst value over the row's corners, conditions and samples; range is least to greatest.
+The figures are copied from the run's spec/table.md.
+
+| row | figure | limit | worst | where | range | state |
+|---|---|---|---|---|---|---|
+| main_typical | detect.trip_v | at least 1.065, at most 1.095 | 1.0813 V | tt |  | met on the schematic |
+| main_corners | trimsearch.trip_v | at least 1.065, at most 1.095 |  V |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
+| trip_trimmed | trim.trip_v | at least 1.065, at most 1.095 | 1.081 V | ff_hot temp=70 vdd=3.6 | 1.0796 to 1.081 | met on the schematic |
+| trip_trimmed_mismatch | trim.trip_v | at least 1.065, at most 1.095 | 1.0778 V | tt temp=0 vdd=3.0 sample 7 | 1.0778 to 1.0812 | met on the schematic |
+| trip_trimmed_stretch | trim.trip_v | at least 1.072, at most 1.088 | 1.081 V | ff_hot temp=70 vdd=3.6 | 1.0796 to 1.081 | met on the schematic (stretch) |
+| trim_range_up | trimrange.up_mv | at least 50 | 75.041 mV | ff_hot | 75.041 to 94.692 | met on the schematic |
+| trim_range_down | trimrange.down_mv | at least 50 | 67.953 mV | ff_hot | 67.953 to 87.352 | met on the schematic |
+| trim_monotonic | trimrange.min_step_mv | at least 0 | 2.121 mV | ff_hot | 2.121 to 2.711 | met on the schematic |
+| ladder_dnl | ladder.dnl_lsb | at most 0.5 | 0.2723 LSB | ss_cold sample 16 | 0.0667 to 0.2723 (60 samples, 3 corners) | met on the schematic |
+| hysteresis | detect.hyst_mv | at least 20, at most 40 | 34.744 mV | ff_hot | 28.036 to 34.744 | met on the schematic |
+| hysteresis_mismatch | detect.hyst_mv | at least 20, at most 40 | 31.685 mV | tt sample 3 | 28.968 to 31.685 | met on the schematic |
+| delay | delay.delay_us | at most 10 | 1.1649 us | ss_cold | 0.8785 to 1.1649 | met on the schematic |
+| iq_aon | iq.iaon_ua | at most 1 | 0.48766 uA | tt |  | met on the schematic |
+| reset_ramp_10us | powerup_fast.reset_ok | at least 1 | 1  | tt |  | met on the schematic |
+| reset_ramp_10ms | powerup_slow.reset_ok | at least 1 | 1 | tt |  | met on the schematic |
+| ref_startup | refstart.iref_ratio | at least 0.95, at most 1.05 | 1  | ff_hot |  | met on the schematic |
+| ref_loop | refloop.loop_gain | at most 1 | 0.42558  | ss_cold | 0.42438 to 0.42558 | met on the schematic |
+| model_agreement | model.trip_err_mv | at most 3 |  |  |  | not built (pending) |
+| logic_bench | logic_tb.failures | at most 0 |   |  |  | not built (pending) |
+| logic_checks | logic_tb.checks | at least 64 |   |  |  | not built (pending) |
+| logic_reset | logic_tb.reset_unknowns | at most 0 |   |  |  | not built (pending) |
+| flow_routed | flow.route_violations | at most 0 |   |  |  | not built (pending) |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 |  ns |  |  | not built (pending) |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 |  ns |  |  | not built (pending) |
+| trim_done | trimsearch.done | at least 1 |   |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
+| trim_code_held | trimsearch.code_held | at least 1 |   |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
+| trim_release | trimsearch.release_ok | at least 1 |   |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
+| hysteresis_trimmed | trim.hyst_mv | at least 20, at most 40 | 36.179 mV | tt temp=70 vdd=3.6 sample 3 | 27.252 to 36.179 | met on the schematic |
+| vref_zero | vref.vref_zero_ok | at least 1 | 1  | tt |  | met on the schematic |
+| vref_late | vref.vref_late_ok | at least 1 | 1  | tt |  | met on the schematic |
+| vref_threshold | vrefth.vref_th_v | at least 0.2, at most 0.45 | 0.44959 V | ss_cold | 0.2013 to 0.44959 | met on the schematic |
+| core_collapse | collapse.collapse_ok | at least 1 | 0 | ss_cold | 0 to 1 | missed on the schematic in this run: a fault of the bench's window (doc/failures.md); after its fix, 1 at tt, ss_cold and ff_hot (`signoff sim` runs of commit 5f20107) |
+| coreup_ramp_10us | coreup.coreup_fast_ok | at least 1 | 1  | tt |  | met on the schematic |
+| coreup_ramp_10ms | coreup.coreup_slow_ok | at least 1 | 1  | tt |  | met on the schematic |
+
+
+Not met or not built: every row and part in signoff/pending. Benches over the 3 core-minute budget at tt:
+trimrange (about 15 minutes) and ladder (about 3 minutes a sample); coreup at ff_hot takes some 30
+minutes (doc/failures.md).

@@ -133,3 +133,15 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   fell so close to the crossing. RST_N fell 0.04 us after the crossing at ss_cold.
 - Fix: the allowance window opens 0.1 us before the crossing. Before the crossing VCORE is above 1.0 V,
   where nothing is held, so no time point that was judged before is excused now.
+
+## trimsearch bench: stopped at the search's last bit decision
+- Symptom: in the clean-clone CI run of commit 6db9363, trimsearch stopped on "timestep too small"
+  (cause unrecorded) at 1.0181 ms at tt, ss_cold and ff_hot: the last bit decision of the search, so
+  main_corners, trim_done, trim_code_held and trim_release had no figure.
+- Cause: not found. The time step collapsed where a code change of the logic (through d_cosim and its
+  10 ns bridges) meets the ladder and the comparator; the bench's steps could grow to 1 us in between.
+- Tried (hand runs of the CI's deck at tt): trtol=7, and chgtol=1e-15, both stopped at the same point;
+  steps of at most 0.5 us ran through (k = 33, DONE, code held, released, trip 1.07996 V).
+- Fix: steps of at most 0.5 us. `signoff sim signoff/guetrim.toml trimsearch` at tt, ss_cold and ff_hot
+  (schematic) then ran through: trip 1.07996, 1.0796 and 1.0789 V, k = 33, 33 and 34, DONE set, code
+  held and released at each.
