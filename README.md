@@ -8,8 +8,9 @@ VAON. The circuit is xschem leaf cells with hand-written SPICE above them, simul
 trim-search logic is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim (Icarus).
 
 State: first cut of the whole circuit on transistors, every bench in CI, figures at all three corners.
-Rows not met, and parts not built yet, stand in signoff/pending. The last whole CI run ended in SIGNOFF
-FAIL (see Results).
+Every transistor row is met on the schematic; the rows whose benches are not built yet (the model, the
+logic bench, the flow), and the parts not built yet, stand in signoff/pending. The last whole CI run
+ended in SIGNOFF OPEN (see Results): not signed off.
 
 ## Block diagram
 
@@ -66,19 +67,18 @@ design failure met, its cause and fix), doc/ladder_size.md (generated sizing rep
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from one run: `.ci/run` on a clean
-clone of commit 6db9363, 2026-12-24, which ran `signoff run signoff/guetrim.toml` whole in 3,875 s and
-ended in **SIGNOFF FAIL**. Two things failed that were not on the pending list: trimsearch stopped on
-"timestep too small" at every corner (its four rows have no figure and now stand in signoff/pending),
-and core_collapse missed at ss_cold through a fault in the bench's window, fixed since (doc/failures.md;
-its figure after the fix is from `signoff sim` runs, as the row says). The whole of CI has not been run
-again on the commits after 6db9363. The planted fault ref_startup_open was caught (faults: 1 of 1).
-Worst is the worst value over the row's corners, conditions and samples; range is least to greatest.
-The figures are copied from the run's spec/table.md.
+clone of commit c409161, 2026-12-24, with an empty HOME, which ran `make test` (tcltest: 84 cases
+passed) and `signoff run signoff/guetrim.toml` whole; CI took 3,499 s and ended in **SIGNOFF OPEN**:
+every failure is a row whose bench is not built yet, listed in signoff/pending. The planted fault
+ref_startup_open was caught (faults: 1 of 1). Worst is the worst value over the row's corners,
+conditions and samples (where every value is the same, it names the first corner); range is least to
+greatest. The figures are copied from the run's
+spec/table.md (build/signoff/guetrim/spec/, not committed).
 
 | row | figure | limit | worst | where | range | state |
 |---|---|---|---|---|---|---|
 | main_typical | detect.trip_v | at least 1.065, at most 1.095 | 1.0813 V | tt |  | met on the schematic |
-| main_corners | trimsearch.trip_v | at least 1.065, at most 1.095 |  V |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
+| main_corners | trimsearch.trip_v | at least 1.065, at most 1.095 | 1.0789 V | ff_hot | 1.0789 to 1.08 | met on the schematic |
 | trip_trimmed | trim.trip_v | at least 1.065, at most 1.095 | 1.081 V | ff_hot temp=70 vdd=3.6 | 1.0796 to 1.081 | met on the schematic |
 | trip_trimmed_mismatch | trim.trip_v | at least 1.065, at most 1.095 | 1.0778 V | tt temp=0 vdd=3.0 sample 7 | 1.0778 to 1.0812 | met on the schematic |
 | trip_trimmed_stretch | trim.trip_v | at least 1.072, at most 1.088 | 1.081 V | ff_hot temp=70 vdd=3.6 | 1.0796 to 1.081 | met on the schematic (stretch) |
@@ -101,18 +101,21 @@ The figures are copied from the run's spec/table.md.
 | flow_routed | flow.route_violations | at most 0 |   |  |  | not built (pending) |
 | flow_slack_slow | flow.slack_slow_ns | at least 0 |  ns |  |  | not built (pending) |
 | flow_slack_fast | flow.slack_fast_ns | at least 0 |  ns |  |  | not built (pending) |
-| trim_done | trimsearch.done | at least 1 |   |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
-| trim_code_held | trimsearch.code_held | at least 1 |   |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
-| trim_release | trimsearch.release_ok | at least 1 |   |  |  | no figure: trimsearch stopped on "timestep too small" (pending) |
+| trim_done | trimsearch.done | at least 1 | 1  | tt |  | met on the schematic |
+| trim_code_held | trimsearch.code_held | at least 1 | 1  | tt |  | met on the schematic |
+| trim_release | trimsearch.release_ok | at least 1 | 1  | tt |  | met on the schematic |
 | hysteresis_trimmed | trim.hyst_mv | at least 20, at most 40 | 36.179 mV | tt temp=70 vdd=3.6 sample 3 | 27.252 to 36.179 | met on the schematic |
 | vref_zero | vref.vref_zero_ok | at least 1 | 1  | tt |  | met on the schematic |
 | vref_late | vref.vref_late_ok | at least 1 | 1  | tt |  | met on the schematic |
 | vref_threshold | vrefth.vref_th_v | at least 0.2, at most 0.45 | 0.44959 V | ss_cold | 0.2013 to 0.44959 | met on the schematic |
-| core_collapse | collapse.collapse_ok | at least 1 | 0 | ss_cold | 0 to 1 | missed on the schematic in this run: a fault of the bench's window (doc/failures.md); after its fix, 1 at tt, ss_cold and ff_hot (`signoff sim` runs of commit 5f20107) |
+| core_collapse | collapse.collapse_ok | at least 1 | 1  | tt |  | met on the schematic |
 | coreup_ramp_10us | coreup.coreup_fast_ok | at least 1 | 1  | tt |  | met on the schematic |
 | coreup_ramp_10ms | coreup.coreup_slow_ok | at least 1 | 1  | tt |  | met on the schematic |
 
-
-Not met or not built: every row and part in signoff/pending. Benches over the 3 core-minute budget at tt:
-trimrange (about 15 minutes) and ladder (about 3 minutes a sample); coreup at ff_hot takes some 30
-minutes (doc/failures.md).
+Not met or not built: every row and part in signoff/pending. signoff noted that the operating points
+of the ladder and coreup benches converged only through ngspice's transient fallback, so a node may
+float or be unsettled there; this has not been looked into yet. Bench times in this run, each run on one
+thread with 8 runs sharing the cores, against the review's budget of 3 core-minutes a run at tt (R12):
+trimrange about 11.5 minutes a corner (over, listed in signoff/pending as bench_budget), ladder about 2
+minutes a sample (60 samples), trimsearch about 2 minutes a corner, coreup 95 s at tt and 16.5 minutes
+at ff_hot (doc/failures.md). CI's 3,499 s is over the 30 minutes it aims at.

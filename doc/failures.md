@@ -144,4 +144,4 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   steps of at most 0.5 us ran through (k = 33, DONE, code held, released, trip 1.07996 V).
 - Fix: steps of at most 0.5 us. `signoff sim signoff/guetrim.toml trimsearch` at tt, ss_cold and ff_hot
   (schematic) then ran through: trip 1.07996, 1.0796 and 1.0789 V, k = 33, 33 and 34, DONE set, code
-  held and released at each.
+  held and released at each; the clean-clone CI run of commit c409161 gave the same at all three.
