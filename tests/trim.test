@@ -1,7 +1,7 @@
 # tcltest cases of scripts/trim.tcl: the pins' format, the search's decision and its replay, and the
 # parsing and checking of ngspice's log. Run from anywhere: tclsh tests/trim.test
-# The logs in tests/cases/trim_*.log are ngspice logs of the script's own deck; the way each was
-# made is in tests/cases/trim_cases.md.
+# The logs in tests/cases/trim_*.log are cut-down ngspice logs of the script's own deck; the way each
+# was made is in tests/cases/trim_cases.md.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -151,7 +151,6 @@ test deck-point {the measurement's reset precedes its temperature, the supply is
         [regexp {if decision eq 1\nlet k = k - 2 \^ bit} $d] [regexp {\.include R/spice/guetrim.spice} $d]
 } -result {1 1 1 1}
 
-set failed $::tcltest::numTests(Failed)
 # ---- the release at the kept code (hysteresis) ----
 test hyst-known {the hysteresis line of a log is read as its value, in mV} -body {
     dict get [trim::parse_log [case trim_hyst_ok.log]] hyst_mv
@@ -172,6 +171,8 @@ test hyst-release-ok {a release analysis at the measurement's temperature passes
     dict get [trim::check [trim::parse_log $text] 70 3.6] k
 } -result [dict get [trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 70 3.6] k]
 
+# cleanupTests clears the counts: read them first
+set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
 

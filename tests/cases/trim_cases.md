@@ -1,10 +1,13 @@
 # Logs for tests/trim.test
 
-Each trim_*.log is the ngspice log of the deck that scripts/trim.tcl writes, run at the tt
-corner's header. The top level in these runs is a behavioural stand-in of spice/guetrim.spice
-(B-sources: trip(k) = 1.0923 V - (k - 32) x 2.344 mV, less half an LSB while TRIM_EN is high),
-and a resistive tap (1.5 and 1.875 Mohm) for the settling check, so the logs have a known answer;
-the stand-in is a test input, not the IP, and is not kept.
+Each trim_*.log is a test input in the form of ngspice's log of the deck that scripts/trim.tcl
+writes: the lines the script reads (analysis temperatures, settling checks, trials, the search's end,
+the measure lines, trip_v, error lines) and a few measure prints it must skip. The texts were taken
+from runs of that deck at the tt corner's header, then cut down to those lines; they are kept as fixed
+text and are not regenerated. In those runs the top level was a behavioural stand-in of
+spice/guetrim.spice (B-sources: trip(k) = 1.0923 V - (k - 32) x 2.344 mV, less half an LSB while
+TRIM_EN is high) with a resistive tap (1.5 and 1.875 Mohm) for the settling check, so the logs have a
+known answer; the stand-in is a test input, not the IP, and is not kept.
 
 | file | run | expected |
 |---|---|---|
