@@ -5,6 +5,7 @@
 #   make sim       the detector at tt: falling trip and hysteresis at code 32
 #   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
 #                  and the tcltest cases of every measurement the project writes
+#   make crossings each block's shortest bench at the crossing corners (outside CI) -> build/crossings/
 
 SHELL   := /bin/bash
 CELLS   := bod_ref bod_div bod_ladder_ctl bod_ladder_array bod_comp bod_out
@@ -15,7 +16,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 # trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
 RTL_WAIT := 40
 
-.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim test clean
+.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim test crossings clean
 all: netlist rtl
 
 netlist: $(NETLIST)
@@ -55,6 +56,21 @@ sim: netlist rtl
 	signoff sim signoff/guetrim.toml detect --corner tt --samples 0
 
 test: netlist rtl rtl-check cosim-smoke tcltest
+
+# crossing corners: one bench a job, its corners in turn (a bench's run folder is emptied by each run)
+CROSS_CORNERS := x_ss_3v0_0c x_ff_3v0_70c x_ss_rcbcs_0c x_ff_rcbcs_0c x_ff_rcwcs_70c
+CROSS_BENCHES := refloop refstart ladder delay powerup_fast detect trimrange
+crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
+
+build/crossings/%.done: netlist rtl
+	@mkdir -p build/crossings
+	@for c in $(CROSS_CORNERS); do \
+	  echo "crossings: $* at $$c"; \
+	  signoff sim signoff/crossings/crossings.toml $* --corner $$c --samples 0 > build/crossings/$*_$$c.log 2>&1; \
+	  cp build/signoff/crossings.sim.$*/spec/values.csv build/crossings/$*_$$c.csv 2>/dev/null || \
+	    echo "crossings: $* at $$c gave no values" | tee -a build/crossings/$*_$$c.log; \
+	done
+	@touch $@
 
 clean:
 	rm -rf build

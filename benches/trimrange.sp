@@ -15,9 +15,16 @@
 * min_step_mv = the smallest trip(k) - trip(k+1) over the 63 steps. While TRIM_EN is high the sink takes
 * IR/128 more, which moves every trip up by half an LSB alike and leaves these differences as they are.
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice
-.param code=0 ten=1
+* the fixture's control nodes: code 0 (T = 100000b), TRIM_EN high; each code change is a 1 us ramp of
+* these sources (one breakpoint a change), not a step of a DC value
+vc5 c5 0 pwl(0 1)
+vc4 c4 0 pwl(0 0)
+vc3 c3 0 pwl(0 0)
+vc2 c2 0 pwl(0 0)
+vc1 c1 0 pwl(0 0)
+vc0 c0 0 pwl(0 0)
+vcten cten 0 1
 vaon_s vaon_s 0 pwl(0 0 5u {vdd})
 vref_s vref_s 0 pwl(0 0 5u 0.6)
 vcore_s vcore_s 0 pwl(0 0 5u 0 10u {vcore} 1 {vcore})
@@ -26,6 +33,12 @@ save v(vcore) v(det)
 stop when time > 80u
 tran 0.2u 30m 0 1u
 let trips = vector(64)
+let o5 = 1
+let o4 = 0
+let o3 = 0
+let o2 = 0
+let o1 = 0
+let o0 = 0
 let k = -2
 * k = -2 and -1 are the coarse and fine passes of code 0, each from 1.2 V
 while k < 64
@@ -39,14 +52,21 @@ while k < 64
   let b2 = floor(kc/4) - 2*floor(kc/8)
   let b1 = floor(kc/2) - 2*floor(kc/4)
   let b0 = kc - 2*floor(kc/2)
-  alter @vc5[dc] = $&b5
-  alter @vc4[dc] = $&b4
-  alter @vc3[dc] = $&b3
-  alter @vc2[dc] = $&b2
-  alter @vc1[dc] = $&b1
-  alter @vc0[dc] = $&b0
   let tn = time[length(time)-1]
   let vn = v(vcore)[length(time)-1]
+  let te = tn + 1u
+  alter @vc5[pwl] = [ 0 $&o5 $&tn $&o5 $&te $&b5 ]
+  alter @vc4[pwl] = [ 0 $&o4 $&tn $&o4 $&te $&b4 ]
+  alter @vc3[pwl] = [ 0 $&o3 $&tn $&o3 $&te $&b3 ]
+  alter @vc2[pwl] = [ 0 $&o2 $&tn $&o2 $&te $&b2 ]
+  alter @vc1[pwl] = [ 0 $&o1 $&tn $&o1 $&te $&b1 ]
+  alter @vc0[pwl] = [ 0 $&o0 $&tn $&o0 $&te $&b0 ]
+  let o5 = b5
+  let o4 = b4
+  let o3 = b3
+  let o2 = b2
+  let o1 = b1
+  let o0 = b0
   if k lt 0
     * from 1.2 V: up in 2 us, hold 3 us, down in 2 us to the start, then the ramp
     let rate = 2e3

@@ -1,55 +1,72 @@
 #!/usr/bin/env tclsh
-# dnl.tcl: DNL of guetrim's M-2M ladder from the ladder bench's output currents.
-#
-#   tclsh scripts/dnl.tcl [FILE]
-#
-# FILE defaults to $SIGNOFF_DIR/ladder_iout.txt (benches/ladder.sp writes it in its run folder;
-# signoff runs this as the bench's post script from the project's root). The file: a header line
-# starting with "code", then one row a code: code, output current (A), sink current (A), LIN (V).
-# Every code 0..63 must appear exactly once. LIN, the ladder's input, does not depend on the code:
-# if it moves by more than 50 mV across the codes, a simulation point failed, and so does this.
-#
-# DNL(c) = (I(c) - I(c-1)) / LSB - 1 for c = 1..63, against the end-point LSB = (I(63) - I(0)) / 63.
-# Prints dnl_lsb (largest |DNL|), dnl_code (the upper code of that step), the end-point LSB and the
-# output current at codes 0, 32 and 63. Exits non-zero on a missing or garbled file.
+# Ladder DNL and current balance
+
+# Usage: tclsh scripts/dnl.tcl [FILE], FILE by default $SIGNOFF_DIR/ladder_iout.txt. The end-point LSB
+# is (I(63) - I(0))/63; a LIN that moves by over 50 mV across the codes marks a failed point.
 package require Tcl 8.6
 
 namespace eval ::dnl {
     variable ncodes 64
 }
 
-# Reads the bench file; returns the 64 output currents in code order.
-proc ::dnl::read_currents {file} {
+# Reads the bench file; returns a dict of column name -> 64 values in code order. The header names
+# the columns; code and iout_a must be there, vlin_v, idump_a and iin_a may be.
+proc ::dnl::read_table {file} {
     variable ncodes
     if {![file exists $file]} { error "no such file: $file" }
     set f [open $file r]; set text [read $f]; close $f
     set lines [split [string trim $text] \n]
-    if {[llength $lines] == 0 || [lindex [lindex $lines 0] 0] ne "code"} {
+    set head [lindex $lines 0]
+    if {[llength $lines] == 0 || [lindex $head 0] ne "code"} {
         error "$file: no header line starting with 'code'"
     }
-    set cur [dict create]
-    set lin {}
+    if {[lsearch -exact $head iout_a] < 0} { error "$file: no column iout_a" }
+    set rows [dict create]
     foreach l [lrange $lines 1 end] {
         if {[string trim $l] eq ""} continue
-        if {[llength $l] < 2} { error "$file: short row '$l'" }
-        lassign $l c i
+        if {[llength $l] != [llength $head]} { error "$file: short row '$l'" }
+        set c [lindex $l 0]
+        if {[string is double -strict $c] && $c == round($c)} { set c [expr {int(round($c))}] }
         if {![string is integer -strict $c] || $c < 0 || $c >= $ncodes} { error "$file: bad code '$c'" }
-        if {![string is double -strict $i]} { error "$file: current '$i' of code $c is no number" }
-        if {[dict exists $cur $c]} { error "$file: code $c appears twice" }
-        dict set cur $c [expr {double($i)}]
-        if {[llength $l] >= 4} {
-            set v [lindex $l 3]
-            if {![string is double -strict $v]} { error "$file: LIN '$v' of code $c is no number" }
-            lappend lin [list $c $v]
+        if {[dict exists $rows $c]} { error "$file: code $c appears twice" }
+        foreach name [lrange $head 1 end] v [lrange $l 1 end] {
+            if {![string is double -strict $v]} { error "$file: $name '$v' of code $c is no number" }
+        }
+        dict set rows $c [lrange $l 1 end]
+    }
+    set table [dict create]
+    for {set c 0} {$c < $ncodes} {incr c} {
+        if {![dict exists $rows $c]} { error "$file: code $c missing" }
+        foreach name [lrange $head 1 end] v [dict get $rows $c] {
+            dict lappend table $name [expr {double($v)}]
         }
     }
-    check_lin $file $lin
-    set out {}
-    for {set c 0} {$c < $ncodes} {incr c} {
-        if {![dict exists $cur $c]} { error "$file: code $c missing" }
-        lappend out [dict get $cur $c]
+    if {[dict exists $table vlin_v]} {
+        set lin {}
+        set c 0
+        foreach v [dict get $table vlin_v] { lappend lin [list $c $v]; incr c }
+        check_lin $file $lin
     }
-    return $out
+    return $table
+}
+
+# The 64 output currents in code order.
+proc ::dnl::read_currents {file} {
+    return [dict get [read_table $file] iout_a]
+}
+
+# Current balance of the array: largest |iout + idump - iin| / iin over the codes, in percent.
+proc ::dnl::balance_pct {table} {
+    foreach name {iout_a idump_a iin_a} {
+        if {![dict exists $table $name]} { error "balance: no column $name" }
+    }
+    set worst 0.0
+    foreach o [dict get $table iout_a] d [dict get $table idump_a] i [dict get $table iin_a] {
+        if {$i <= 0} { error "balance: input current not positive ($i)" }
+        set b [expr {abs($o + $d - $i) / $i * 100.0}]
+        if {$b > $worst} { set worst $b }
+    }
+    return $worst
 }
 
 # LIN of every code within `tol` (V) of the others; lin: list of {code volts}.
@@ -103,12 +120,16 @@ proc ::dnl::main {argv} {
     } else {
         error "no file given and SIGNOFF_DIR not set"
     }
-    set cur [read_currents $file]
+    set table [read_table $file]
+    set cur [dict get $table iout_a]
     lassign [worst [dnl $cur]] c v
     puts [format "dnl_lsb = %.4f" [expr {abs($v)}]]
     puts "dnl_code = $c"
     puts [format "lsb_na = %.5f" [expr {[lsb $cur] * 1e9}]]
     foreach k {0 32 63} { puts [format "iout%d_na = %.4f" $k [expr {[lindex $cur $k] * 1e9}]] }
+    if {[dict exists $table idump_a]} {
+        puts [format "balance_pct = %.4f" [balance_pct $table]]
+    }
 }
 
 if {![info exists ::dnl::no_main]} {

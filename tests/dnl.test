@@ -79,4 +79,44 @@ test fail-7 {a flat ladder (no output current range) fails} -body {
     ::dnl::dnl [lrepeat 64 1e-9]
 } -returnCodes error -match glob -result {*not positive*}
 
+# Balance: 100 nA in; code 17 loses 0.2 nA (0.2 %), code 40 0.1 nA; every other code closes.
+proc balance_table {lose} {
+    set t [dict create]
+    for {set c 0} {$c < 64} {incr c} {
+        set o [expr {$c * 1.5e-9}]
+        set d [expr {1e-7 - $o}]
+        if {[dict exists $lose $c]} { set d [expr {$d - [dict get $lose $c]}] }
+        dict lappend t iout_a $o
+        dict lappend t idump_a $d
+        dict lappend t iin_a 1e-7
+    }
+    return $t
+}
+
+test balance-1 {a 0.2 % loss at one code: size and sign} -body {
+    format %.4f [::dnl::balance_pct [balance_table {17 2e-10 40 1e-10}]]
+} -result 0.2000
+
+test balance-2 {the same losses at swapped codes} -body {
+    format %.4f [::dnl::balance_pct [balance_table {17 1e-10 40 2e-10}]]
+} -result 0.2000
+
+test balance-3 {a gain counts as well as a loss} -body {
+    format %.4f [::dnl::balance_pct [balance_table {5 -3e-10}]]
+} -result 0.3000
+
+test balance-4 {a table with no dump current fails} -body {
+    ::dnl::balance_pct [dict create iout_a {1e-9} iin_a {1e-7}]
+} -returnCodes error -match glob -result {*no column idump_a*}
+
+test balance-5 {the script prints balance_pct from a file with dump and input currents} -body {
+    set t [balance_table {9 5e-10}]
+    set text "code iout_a idump_a vlin_v iin_a\n"
+    for {set c 0} {$c < 64} {incr c} {
+        append text "$c [lindex [dict get $t iout_a] $c] [lindex [dict get $t idump_a] $c] 2.2 1e-7\n"
+    }
+    set f [makeFile $text dnl_balance.txt]
+    exec [info nameofexecutable] $script $f
+} -match glob -result {*balance_pct = 0.5000}
+
 cleanupTests
