@@ -60,11 +60,13 @@ test: netlist rtl rtl-check cosim-smoke tcltest
 # crossing corners: one bench a job, its corners in turn (a bench's run folder is emptied by each run)
 CROSS_CORNERS := x_ss_3v0_0c x_ff_3v0_70c x_ss_rcbcs_0c x_ff_rcbcs_0c x_ff_rcwcs_70c
 CROSS_BENCHES := refloop refstart ladder delay powerup_fast detect trimrange
+# trimrange (some 20 minutes a run) only where the trim range is least (R10): res bcs at 0 C
+trimrange_CORNERS := x_ss_rcbcs_0c x_ff_rcbcs_0c
 crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
 
 build/crossings/%.done: netlist rtl
 	@mkdir -p build/crossings
-	@for c in $(CROSS_CORNERS); do \
+	@for c in $(or $($*_CORNERS),$(CROSS_CORNERS)); do \
 	  echo "crossings: $* at $$c"; \
 	  signoff sim signoff/crossings/crossings.toml $* --corner $$c --samples 0 > build/crossings/$*_$$c.log 2>&1; \
 	  cp build/signoff/crossings.sim.$*/spec/values.csv build/crossings/$*_$$c.csv 2>/dev/null || \

@@ -1,50 +1,152 @@
-Design review: cases from a second reading of the plan
-=======================================================
+Design review
+=============
 
-The cases below came from reading the plan and the specification, before the circuit ran. Each entry says
-what would go wrong, what the project does about it, and the run or row that shows it. Cases that did not
-hold for the plan would be entered as such; all three held.
+This is the project's one review table. It holds the findings of the review of the plan (R1 to R13),
+the cases of a second reading of the plan (S1 to S3) and the review of the first cut (R14 to R21).
+Each row gives the failing case that was shown, its severity, the fix (or the reason for none) and the
+row or test that covers it. A state of "met" refers to the run named in the README's table of results;
+a row that is not met stands in signoff/pending.
 
-1. The trim procedure reset the logic before its supply was up
---------------------------------------------------------------
-The plan's procedure pulsed TRIM_RST_N low and high while VCORE was still at 0 V, and only then forced
-VCORE to 1.080 V. trim_sar runs on VCORE and has no other reset, so its flops would wake in any state once
-VCORE came up: the edge detector of TRIM_EN could read a rising edge that never came, or the state machine
-could sit in its finished state with DONE high and any CODE, which the tester would then program. Icarus
-and d_cosim do not model the logic's supply, so no bench could see it.
+Severity: *high* means the macro fails its function in a case that can occur in use; *medium* means a
+limit is missed or a check does not see what it claims; *low* means cost or clarity.
 
-The procedure is reordered: hold TRIM_RST_N and TRIM_EN low, force VCORE to 1.080 V and let it settle with
-CLK running, release TRIM_RST_N, then raise TRIM_EN. The datasheet (doc/datasheet.md) gives this order,
-and the trimsearch bench follows it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-2. Hysteresis leaves 20 to 40 mV if RST_N resets the fuse shadow
-----------------------------------------------------------------
-The pins carry T = k xor 100000b, so pins at zero give code 32. If the system resets the fuse shadow with
-RST_N, as a processor's reset usually does, the code falls back to 32 at every brown-out: the release then
-follows the untrimmed trip, and the hysteresis seen at the rail is 30 mV plus or minus the part's whole
-offset (11 mV and 49 mV for the plan's 19 mV spread). The detect bench holds code 32 throughout, so its
-rows could not see it.
-
-The datasheet states that RST_N must not reset the fuse shadow, and that the T pins keep the trimmed code
-through a brown-out (they may read zero only while VCORE itself is down, which is the R2 case). The
-project's row hysteresis_trimmed measures the hysteresis at the code that the trim search keeps, on each
-sample of a fixed-seed mismatch run, so a trimmed offset sample is covered.
-
-3. ref_ok could read true before the reference started
-------------------------------------------------------
-ref_ok's node is pulled down by IU/8 from the reference and up by a leak far below IU/32, and "low" means
-"started". Starting from 0 V, nothing lifted it during an always-on ramp, so ref_ok read true at once;
-with VCORE and VREF already valid, COMP could be high (or undefined) and RST_N could release before the
-reference ran. The powerup benches keep VCORE at 0 V during the ramp, which holds COMP low, so they could
-not see it.
-
-A MOS capacitor from VAON to the node (about 110 fF, far above the node's other load) makes it follow an
-always-on ramp and start high; only the reference's mirror current brings it down. The project's rows
-coreup_ramp_10us and coreup_ramp_10ms ramp VAON with VCORE and VREF already valid and check that RST_N
-stays low until the reference's gate line has reached its running level.
-
-The first of those rows held at every corner; the 10 ms ramp showed a second way through: below about
-1.4 V of VAON the reference runs starved of headroom at a fraction of IU, which still reads as started,
-and RST_N rose at VAON = 1.19 V (tt). bod_out now also gates ok on the always-on rail itself (aon_ok:
-two PMOS diodes read against the reference's mirror currents, released between 1.5 and 2.0 V over the
-corners); doc/failures.md has the runs.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R1
+     - ref_ok sensed only PB, so its node sat at VAON with the reference dead or alive.
+     - high
+     - NB into bod_out; an NMOS mirror of NB pulls the node down against a pull-up that does not come
+       from the reference.
+     - refstart, powerup_fast, powerup_slow, coreup, refzero: @R1@
+   * - R2
+     - Pins at zero after a core-rail collapse gave code 0, whose release at ss_cold lay above 1.2 V.
+     - high
+     - Pins carry T = k xor 32, so zero pins give k = 32; the shifters hold their state while VCORE
+       is down.
+     - powerup_fast, powerup_slow (pins at zero), core_collapse: @R2@
+   * - R3
+     - VREF missing or late released RST_N with VCORE dead.
+     - high
+     - vref_ok gates the release.
+     - vref_zero, vref_late, vref_threshold: @R3@
+   * - R4
+     - The verify step wrapped from code 0 to 63 when the die was out of range.
+     - medium
+     - The verify step saturates at 0 and raises DONE with FAIL.
+     - trim_sar.sv, the d_cosim smoke deck's stuck cases; the logic bench with DET stuck at 0 and at 1
+       is not built yet (signoff/pending: logic_tb).
+   * - R5
+     - A trim logic reset by RST_N restarted at every kept bit.
+     - high
+     - trim_sar is reset by TRIM_RST_N alone; RST_N is held low while TRIM_EN is high.
+     - trim_done, trim_code_held (CODE and DONE), trim_release: @R5@
+   * - R6
+     - The DNL budget left out the steering pairs' mismatch.
+     - medium
+     - 0.1 LSB to the NMOS ladder and 0.1 LSB to the switches, in quadrature; the sizing script sizes
+       the MSB pair.
+     - doc/ladder_size.md, ladder_dnl, ladder_dnl_extracted: @R6@
+   * - R7
+     - OUT at 0.6 V and DUMP at 0 V gave the two switch states different VSD.
+     - medium
+     - DUMP held near 0.6 V by a diode-connected NMOS.
+     - ladder_dnl (the array bench holds DUMP with the same diode): @R7@
+   * - R8
+     - Two current sources in series on LIN left its voltage undefined.
+     - high
+     - The gate line is tied to LIN, so the ladder is diode-connected on its input.
+     - ladder, detect, trimrange: @R8@
+   * - R9
+     - The kept code's trip lay 0 to +1 LSB above 1.080 V, past the stretch band.
+     - medium
+     - The sink takes IR/128 more while TRIM_EN is high.
+     - trip_trimmed_stretch (printed), trimsearch, trim: @R9@
+   * - R10
+     - The trim range's worst case is res bcs at 0 C, not ff_hot.
+     - medium
+     - Restated; res bcs at 0 C with ss and with ff transistors are among the crossing runs.
+     - doc/crossings.md (trimrange at x_ss_rcbcs_0c and x_ff_rcbcs_0c): @R10@
+   * - R11
+     - The MSB leg areas were 2 to 5 times too small for the DNL limit.
+     - medium
+     - Sized at ss_cold from the fitted physics-based mismatch model.
+     - doc/ladder_size.md, ladder_dnl: @R11@
+   * - R12
+     - Slow ramps over 500 mV would have overrun CI.
+     - low
+     - Slow ramps only inside +-20 mV windows about the expected threshold.
+     - every bench; CI's time, printed by .ci/run: @R12@
+   * - R13
+     - After the search, RST_N had no falling edge to measure.
+     - high
+     - After DONE the code is held on the pins, TRIM_EN falls, VCORE rises to 1.2 V, then the trip
+       window.
+     - main_corners, trim_release, trip_trimmed: @R13@
+   * - S1
+     - The trim procedure reset the logic before its supply was up.
+     - high
+     - The procedure releases TRIM_RST_N after VCORE is forced and settled with CLK running.
+     - doc/datasheet.md; trimsearch follows the order; the logic's reset test is not built yet
+       (signoff/pending: logic_reset).
+   * - S2
+     - A fuse shadow reset by RST_N returns code 32 at every brown-out, so the seen hysteresis is 30 mV
+       plus or minus the part's whole offset.
+     - medium
+     - The datasheet says RST_N must not reset the fuse shadow.
+     - hysteresis_trimmed: @S2@
+   * - S3
+     - ref_ok's node started at "running" from 0 V, so RST_N could release before the reference ran.
+     - high
+     - A MOS capacitor to VAON makes the node start high; aon_ok gates the release on the VAON level.
+     - coreup_ramp_10us, coreup_ramp_10ms: @S3@
+   * - R14
+     - @R14case@
+     - high
+     - @R14fix@
+     - @R14cov@
+   * - R15
+     - bod_comp had three stages and an offset current for hysteresis, not the specified two-stage
+       comparator with a switched positive-feedback pair.
+     - medium
+     - @R15fix@
+     - hysteresis, hysteresis_mismatch, hysteresis_trimmed, delay: @R15@
+   * - R16
+     - ngspice's default gmin (1e-12 S) took about 2 % of IR out of the array.
+     - medium
+     - gmin = 1e-15 in every run ([spice] options); the ladder bench prints the array's current balance.
+     - ladder_balance (at most 0.1 %), ladder_dnl, main_typical: @R16@
+   * - R17
+     - vref_threshold was the ramp's figure: 0.195 V at 0.05 mV/us at ff_hot, below the 0.2 V floor.
+     - medium
+     - @R17fix@
+     - vref_threshold: @R17@
+   * - R18
+     - The trip, hysteresis and trim-range measurements had no executable known answer; a fall edge
+       changed to rise, a swapped sign or a factor of 2 passed every case.
+     - medium
+     - tests/benches.test runs the detect and trimrange decks and scripts/trim.tcl on a stand-in with a
+       known trip and hysteresis (tests/cases/standin_guetrim.spice), including a planted negative
+       trim step; copies of each deck with a swapped edge, a swapped sign or a factor of 2 must fail.
+     - tests/benches.test (make test): @R18@
+   * - R19
+     - @R19case@
+     - high
+     - @R19fix@
+     - @R19cov@
+   * - R20
+     - refstart and refloop loaded PB and NB nine times too lightly.
+     - medium
+     - @R20fix@
+     - ref_startup, ref_loop: @R20@
+   * - R21
+     - CI took 58 minutes against 30.
+     - low
+     - @R21fix@
+     - CI's time, printed by .ci/run; doc/benches.md: @R21@
