@@ -1,0 +1,89 @@
+compdc: bod_comp alone, its thresholds, hysteresis and output levels from DC sweeps
+* bod_ref gives PB, INN is held at 0.6 V and INP is swept; OUT drives bod_out's COMP inverter.
+* fall_mv and rise_mv are INP - INN where OUT crosses VAON/2, with HYST low and high, each the mean of
+* an upward and a downward sweep; gap_lo_mv and gap_hi_mv are the differences between the two
+* directions, which a latching pair would open. The levels and currents are read at the inputs of the
+* released (VCORE 1.2 V) and asserted (VCORE 1.0 V) detector.
+vaon vaon 0 {vdd}
+vhalf half 0 {vdd/2}
+xref vaon 0 pb nb bod_ref
+
+* own supply source, to read the comparator's current
+vcomp vaonc 0 {vdd}
+vinn inn 0 0.6
+vinp inp 0 0.6
+vhyst hyst_s 0 0
+rhyst hyst_s hyst 10k
+xcomp vaonc 0 pb inp inn hyst out bod_comp
+
+* bod_out's COMP inverter as the load
+xinvp compb out vaon vaon sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinvn compb out 0 0 sg13_hv_nmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+.control
+save v(inp) v(out) v(half) i(vcomp)
+op
+let vd = 2*v(half)
+let v10 = 0.1*vd
+let v90 = 0.9*vd
+set vd = $&vd
+set v10 = $&v10
+set v90 = $&v90
+
+* sweep with HYST low, both directions
+echo "compdc: HYST low, sweeping INP up and down"
+dc vinp 0.58 0.63 0.05m
+meas dc lo_up find v(inp) when v(out)=v(half) cross=1
+set lo_up = $&lo_up
+meas dc band_lo find v(inp) when v(out)=$v10 cross=1
+set band_lo = $&band_lo
+meas dc band_hi find v(inp) when v(out)=$v90 cross=1
+set band_hi = $&band_hi
+dc vinp 0.63 0.58 -0.05m
+meas dc lo_dn find v(inp) when v(out)=v(half) cross=1
+set lo_dn = $&lo_dn
+
+* sweep with HYST high, both directions
+echo "compdc: HYST high, sweeping INP up and down"
+alter vhyst dc = $vd
+dc vinp 0.58 0.63 0.05m
+meas dc hi_up find v(inp) when v(out)=v(half) cross=1
+set hi_up = $&hi_up
+dc vinp 0.63 0.58 -0.05m
+meas dc hi_dn find v(inp) when v(out)=v(half) cross=1
+set hi_dn = $&hi_dn
+
+let fall_mv = (($lo_up + $lo_dn)/2 - 0.6)*1000
+let rise_mv = (($hi_up + $hi_dn)/2 - 0.6)*1000
+let hyst_in_mv = rise_mv - fall_mv
+let gap_lo_mv = abs($lo_up - $lo_dn)*1000
+let gap_hi_mv = abs($hi_up - $hi_dn)*1000
+let band_mv = ($band_hi - $band_lo)*1000
+echo "fall_mv = $&fall_mv"
+echo "rise_mv = $&rise_mv"
+echo "hyst_in_mv = $&hyst_in_mv"
+echo "gap_lo_mv = $&gap_lo_mv"
+echo "gap_hi_mv = $&gap_hi_mv"
+echo "band_mv = $&band_mv"
+
+* asserted: VCORE at 1.0 V, HYST high
+echo "compdc: output levels and currents, asserted and released"
+alter vinp dc = 0.5556
+op
+let out_lo_mv = v(out)*1000
+let i_ast_na = -i(vcomp)*1e9
+set out_lo_mv = $&out_lo_mv
+set i_ast_na = $&i_ast_na
+
+* released: VCORE at 1.2 V, HYST low
+alter vinp dc = 0.6667
+alter vhyst dc = 0
+op
+let out_hi_mv = ($vd - v(out))*1000
+let i_rel_na = -i(vcomp)*1e9
+echo "out_lo_mv = $out_lo_mv"
+echo "out_hi_mv = $&out_hi_mv"
+echo "i_ast_na = $i_ast_na"
+echo "i_rel_na = $&i_rel_na"
+.endc
+.end
