@@ -11,18 +11,20 @@ C {ipin.sym} -400 -310 0 0 {name=p4 lab=INP}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=INN}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=HYST}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=OUT}
-T {bod_comp: two-stage comparator with a switched hysteresis pair} -400 -540 0 0 0.3 0.3 {}
-T {The pair is unequal on purpose and its gain product (1.05 x 0.5) stays below 1, so it sets a ratio of load currents
-instead of latching: with HYST high OUT rises only once load B carries 2.05/1.5 of load A, n UT ln 1.37 at the inputs.
-The switches sit at the drain end, so turning the pair on shares charge with node B and moves A and B only in the direction
-of the decision already held. Switched at the source end, the pair channels pulled their gates (A and B) down and sent OUT back.} -400 -500 0 0 0.2 0.2 {}
+T {bod_comp: two-stage comparator with a switched hysteresis pair} -400 -560 0 0 0.3 0.3 {}
+T {Typed out by scripts/bod_comp_sch.tcl; edit the script, not this file.} -400 -525 0 0 0.15 0.15 {}
+T {The pair is unequal on purpose and its gain product (1.05 x 0.5) stays below 1, so it sets a ratio of load
+currents instead of latching: with HYST high OUT rises only once load B carries 2.05/1.5 of load A (n UT ln 1.37 at the
+inputs). The switches sit at the drain end, so the pair's turn-on shares charge with node B and moves A and B only in the
+direction of the decision already held. Switched at the source end, the pair's channels pulled their gates A and B down
+and sent OUT back (a relaxation loop through HYST).} -400 -500 0 0 0.2 0.2 {}
 T {input stage} -20 -80 0 0 0.2 0.2 {}
 C {phv.sym} 0 0 0 0 {name=MT1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VAON}
 C {lab_pin.sym} 40 0 0 0 {name=l4 lab=VAON}
-T {tail: reference unit, IU} -20 45 0 0 0.12 0.12 {}
+T {tail 2u/8u: the reference's unit, IU} -20 45 0 0 0.12 0.12 {}
 C {phv.sym} 260 0 0 0 {name=MT2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=PB}
@@ -34,14 +36,14 @@ C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 560 0 0 0 {name=l12 lab=TAIL}
-T {input: wide, so near weak inversion and the hysteresis is n UT ln of a ratio; 1 mV sigma} 500 45 0 0 0.12 0.12 {}
+T {input 20u/2u: near weak inversion, so the hysteresis is n UT ln of a ratio; 1 mV sigma} 500 45 0 0 0.12 0.12 {}
 C {phv.sym} 780 0 0 0 {name=M2 w=20u l=2u ng=2 m=1 as=5.800p ad=2.900p ps=41.16u pd=20.58u}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=TAIL}
 T {input: as M1} 760 45 0 0 0.12 0.12 {}
-T {loads: four series units of 1u/10u, long so their gm/I is low against the input pair's} -20 120 0 0 0.2 0.2 {}
+T {loads 1u/40u, four series units: gm/I well below the input pair's, 1.1 mV sigma} -20 120 0 0 0.2 0.2 {}
 C {nhv.sym} 0 200 0 0 {name=MLA1 w=1u l=10u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=A}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=A}
@@ -90,7 +92,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l49 lab=XBD}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=A}
 C {lab_pin.sym} 20 430 0 0 {name=l51 lab=xb1}
 C {lab_pin.sym} 40 400 0 0 {name=l52 lab=VSS}
-T {pair, B side: 1.05 loads; sets the ratio (hysteresis)} -20 445 0 0 0.12 0.12 {}
+T {pair, B side 1.05u/40u: sets the ratio (hysteresis)} -20 445 0 0 0.12 0.12 {}
 C {nhv.sym} 260 400 0 0 {name=MXB2 w=1.05u l=10u ng=1 m=1 as=0.304p ad=0.304p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 280 370 0 0 {name=l53 lab=xb1}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=A}
@@ -111,7 +113,7 @@ C {lab_pin.sym} 1060 370 0 0 {name=l65 lab=XAD}
 C {lab_pin.sym} 1020 400 0 0 {name=l66 lab=B}
 C {lab_pin.sym} 1060 430 0 0 {name=l67 lab=xa1}
 C {lab_pin.sym} 1080 400 0 0 {name=l68 lab=VSS}
-T {pair, A side: half a load, the feedback half} 1020 445 0 0 0.12 0.12 {}
+T {pair, A side 0.5u/40u: the feedback half} 1020 445 0 0 0.12 0.12 {}
 C {nhv.sym} 1300 400 0 0 {name=MXA2 w=0.5u l=10u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 1320 370 0 0 {name=l69 lab=xa1}
 C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=B}
@@ -132,7 +134,7 @@ C {lab_pin.sym} 2100 370 0 0 {name=l81 lab=B}
 C {lab_pin.sym} 2060 400 0 0 {name=l82 lab=HYST}
 C {lab_pin.sym} 2100 430 0 0 {name=l83 lab=XBD}
 C {lab_pin.sym} 2120 400 0 0 {name=l84 lab=VSS}
-T {pair switches at the drain end} 2060 445 0 0 0.12 0.12 {}
+T {switches 0.5u/0.45u: small, for little charge on A and B} 2060 445 0 0 0.12 0.12 {}
 C {nhv.sym} 2340 400 0 0 {name=MSA w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 2360 370 0 0 {name=l85 lab=A}
 C {lab_pin.sym} 2320 400 0 0 {name=l86 lab=HYST}
@@ -144,7 +146,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l89 lab=E}
 C {lab_pin.sym} -20 600 0 0 {name=l90 lab=B}
 C {lab_pin.sym} 20 630 0 0 {name=l91 lab=e1}
 C {lab_pin.sym} 40 600 0 0 {name=l92 lab=VSS}
-T {copy of load B} -20 645 0 0 0.12 0.12 {}
+T {copy of load B, same unit for an exact ratio} -20 645 0 0 0.12 0.12 {}
 C {nhv.sym} 260 600 0 0 {name=ME2 w=1u l=10u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 280 570 0 0 {name=l93 lab=e1}
 C {lab_pin.sym} 240 600 0 0 {name=l94 lab=B}
@@ -165,7 +167,7 @@ C {lab_pin.sym} 1060 570 0 0 {name=l105 lab=OUT}
 C {lab_pin.sym} 1020 600 0 0 {name=l106 lab=A}
 C {lab_pin.sym} 1060 630 0 0 {name=l107 lab=f1}
 C {lab_pin.sym} 1080 600 0 0 {name=l108 lab=VSS}
-T {twice load A, two fingers of the unit; pulls OUT low} 1020 645 0 0 0.12 0.12 {}
+T {twice load A, two unit fingers: pulls OUT low} 1020 645 0 0 0.12 0.12 {}
 C {nhv.sym} 1300 600 0 0 {name=MF2 w=2u l=10u ng=2 m=1 as=0.580p ad=0.290p ps=5.16u pd=2.58u}
 C {lab_pin.sym} 1320 570 0 0 {name=l109 lab=f1}
 C {lab_pin.sym} 1280 600 0 0 {name=l110 lab=A}
@@ -186,7 +188,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l121 lab=E}
 C {lab_pin.sym} -20 800 0 0 {name=l122 lab=E}
 C {lab_pin.sym} 20 830 0 0 {name=l123 lab=p1}
 C {lab_pin.sym} 40 800 0 0 {name=l124 lab=VAON}
-T {PMOS diode, two reference units in series} -20 845 0 0 0.12 0.12 {}
+T {PMOS diode: two reference units in series} -20 845 0 0 0.12 0.12 {}
 C {phv.sym} 260 800 0 0 {name=MP2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 280 770 0 0 {name=l125 lab=p1}
 C {lab_pin.sym} 240 800 0 0 {name=l126 lab=E}
@@ -197,7 +199,7 @@ C {lab_pin.sym} 540 770 0 0 {name=l129 lab=OUT}
 C {lab_pin.sym} 500 800 0 0 {name=l130 lab=E}
 C {lab_pin.sym} 540 830 0 0 {name=l131 lab=p3}
 C {lab_pin.sym} 560 800 0 0 {name=l132 lab=VAON}
-T {mirror 1:2, two fingers of the unit; pulls OUT high} 500 845 0 0 0.12 0.12 {}
+T {1:2 mirror, two unit fingers: double current so OUT follows a slow ramp} 500 845 0 0 0.12 0.12 {}
 C {phv.sym} 780 800 0 0 {name=MP4 w=4u l=8u ng=2 m=1 as=1.160p ad=0.580p ps=9.16u pd=4.58u}
 C {lab_pin.sym} 800 770 0 0 {name=l133 lab=p3}
 C {lab_pin.sym} 760 800 0 0 {name=l134 lab=E}
@@ -222,9 +224,9 @@ C {lab_pin.sym} 1820 830 0 0 {name=l144 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2080 800 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2080 770 0 0 {name=l145 lab=XBD}
 C {lab_pin.sym} 2080 830 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2600 800 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2600 770 0 0 {name=l147 lab=XAD}
-C {lab_pin.sym} 2600 830 0 0 {name=l148 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2340 800 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2340 770 0 0 {name=l149 lab=TAIL}
-C {lab_pin.sym} 2340 830 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 2340 770 0 0 {name=l147 lab=TAIL}
+C {lab_pin.sym} 2340 830 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 800 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2600 770 0 0 {name=l149 lab=XAD}
+C {lab_pin.sym} 2600 830 0 0 {name=l150 lab=VSS}

@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# bod_comp schematic writer
+#
+# Types out xschem/bod_comp.sch, whose devices are stacks of series units in a regular grid. Edit the
+# sizes and notes here and run `tclsh scripts/bod_comp_sch.tcl` from the project's root.
+
+namespace eval sch {
+    variable lines {}
+    variable label 0
+    variable devices 0
+    variable out xschem/bod_comp.sch
+}
+
+# Junction areas and perimeters of one device: 0.29 um of diffusion beside each finger; with two
+# fingers the outer strips are the source and the shared middle strip the drain.
+proc sch::junction {w ng} {
+    set f [expr {double($w) / $ng}]
+    if {$ng == 1} {
+        set a [expr {$f * 0.29}]
+        set p [expr {2 * ($f + 0.29)}]
+        return [format "as=%.3fp ad=%.3fp ps=%.2fu pd=%.2fu" $a $a $p $p]
+    }
+    set ad [expr {$f * 0.29}]
+    set pd [expr {2 * ($f + 0.29)}]
+    return [format "as=%.3fp ad=%.3fp ps=%.2fu pd=%.2fu" [expr {2 * $ad}] $ad [expr {2 * $pd}] $pd]
+}
+
+proc sch::emit {line} {
+    variable lines
+    lappend lines $line
+}
+
+proc sch::pin {x y net} {
+    variable label
+    incr label
+    emit "C {lab_pin.sym} $x $y 0 0 {name=l$label lab=$net}"
+}
+
+proc sch::note {x y text {size 0.12}} {
+    emit "T {$text} $x $y 0 0 $size $size {}"
+}
+
+# One MOS with its four pins; type is n or p, sizes in um.
+proc sch::device {name type x y w l ng d g s b {text ""}} {
+    variable devices
+    incr devices
+    set sym [expr {$type eq "p" ? "phv.sym" : "nhv.sym"}]
+    emit "C {$sym} $x $y 0 0 {name=$name w=${w}u l=${l}u ng=$ng m=1 [junction $w $ng]}"
+    pin [expr {$x + 20}] [expr {$y - 30}] $d
+    pin [expr {$x - 20}] $y $g
+    pin [expr {$x + 20}] [expr {$y + 30}] $s
+    pin [expr {$x + 40}] $y $b
+    if {$text ne ""} {
+        note [expr {$x - 20}] [expr {$y + 45}] $text
+    }
+}
+
+# Four series NMOS units of w/10u from top to bottom, one gate; the note goes beside the first.
+proc sch::stack {prefix x y w ng top gate bottom inner text} {
+    for {set i 1} {$i <= 4} {incr i} {
+        set d [expr {$i == 1 ? $top : "$inner[expr {$i - 1}]"}]
+        set s [expr {$i == 4 ? $bottom : "$inner$i"}]
+        device $prefix$i n $x $y $w 10 $ng $d $gate $s VSS [expr {$i == 1 ? $text : ""}]
+        incr x 260
+    }
+    return $x
+}
+
+proc sch::wire {name x y net c text} {
+    emit "C {sg13g2_pr/cap_cpara.sym} $x $y 0 0 {name=$name model=cparasitic C=$c spiceprefix=X}"
+    pin $x [expr {$y - 30}] $net
+    pin $x [expr {$y + 30}] VSS
+    if {$text ne ""} {
+        note [expr {$x - 20}] [expr {$y + 45}] $text
+    }
+}
+
+# Header and ports
+sch::emit "v {xschem version=3.4.7 file_version=1.2}"
+foreach k {G K V S E} {
+    sch::emit "$k {}"
+}
+set y -400
+set n 0
+foreach {sym net} {iopin VAON iopin VSS ipin PB ipin INP ipin INN ipin HYST opin OUT} {
+    sch::emit "C {$sym.sym} -400 $y 0 0 {name=p[incr n] lab=$net}"
+    incr y 30
+}
+sch::note -400 -560 "bod_comp: two-stage comparator with a switched hysteresis pair" 0.3
+sch::note -400 -525 "Typed out by scripts/bod_comp_sch.tcl; edit the script, not this file." 0.15
+sch::note -400 -500 "The pair is unequal on purpose and its gain product (1.05 x 0.5) stays below 1, so it sets a ratio of load
+currents instead of latching: with HYST high OUT rises only once load B carries 2.05/1.5 of load A (n UT ln 1.37 at the
+inputs). The switches sit at the drain end, so the pair's turn-on shares charge with node B and moves A and B only in the
+direction of the decision already held. Switched at the source end, the pair's channels pulled their gates A and B down
+and sent OUT back (a relaxation loop through HYST)." 0.2
+
+# Input stage
+sch::note -20 -80 "input stage" 0.2
+sch::device MT1 p 0 0 2 8 1 TAIL PB VAON VAON "tail 2u/8u: the reference's unit, IU"
+sch::device MT2 p 260 0 2 8 1 TAIL PB VAON VAON "tail: second unit, own instance"
+sch::device M1 p 520 0 20 2 2 A INP TAIL TAIL "input 20u/2u: near weak inversion, so the hysteresis is n UT ln of a ratio; 1 mV sigma"
+sch::device M2 p 780 0 20 2 2 B INN TAIL TAIL "input: as M1"
+
+# Loads
+sch::note -20 120 "loads 1u/40u, four series units: gm/I well below the input pair's, 1.1 mV sigma" 0.2
+set x [sch::stack MLA 0 200 1 1 A A VSS la "load A"]
+sch::stack MLB $x 200 1 1 B B VSS lb "load B"
+
+# Hysteresis pair and its switches
+sch::note -20 320 "hysteresis pair, drains switched by HYST" 0.2
+set x [sch::stack MXB 0 400 1.05 1 XBD A VSS xb "pair, B side 1.05u/40u: sets the ratio (hysteresis)"]
+set x [sch::stack MXA $x 400 0.5 1 XAD B VSS xa "pair, A side 0.5u/40u: the feedback half"]
+sch::device MSB n $x 400 0.5 0.45 1 B HYST XBD VSS "switches 0.5u/0.45u: small, for little charge on A and B"
+sch::device MSA n [expr {$x + 260}] 400 0.5 0.45 1 A HYST XAD VSS
+
+# Second stage
+sch::note -20 520 "second stage: B's copy through a 1:2 PMOS mirror against twice A's copy" 0.2
+set x [sch::stack ME 0 600 1 1 E B VSS e "copy of load B, same unit for an exact ratio"]
+sch::stack MF $x 600 2 2 OUT A VSS f "twice load A, two unit fingers: pulls OUT low"
+sch::device MP1 p 0 800 2 8 1 E E p1 VAON "PMOS diode: two reference units in series"
+sch::device MP2 p 260 800 2 8 1 p1 E VAON VAON
+sch::device MP3 p 520 800 4 8 2 OUT E p3 VAON "1:2 mirror, two unit fingers: double current so OUT follows a slow ramp"
+sch::device MP4 p 780 800 4 8 2 p3 E VAON VAON
+
+# Wire loads
+sch::note 1020 720 "wire loads" 0.2
+sch::wire C1 1040 800 A 5f "A, about 50 um"
+sch::wire C2 1300 800 B 5f "B, about 50 um"
+sch::wire C3 1560 800 OUT 10f "OUT to bod_out, about 100 um"
+sch::wire C4 1820 800 E 3f ""
+sch::wire C5 2080 800 XBD 1f ""
+sch::wire C6 2340 800 TAIL 3f ""
+sch::wire C7 2600 800 XAD 1f ""
+
+# Write the file
+set f [open $sch::out w]
+puts $f [join $sch::lines \n]
+close $f
+puts "bod_comp_sch: wrote $sch::out ($sch::devices devices, [llength $sch::lines] lines)"

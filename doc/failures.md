@@ -31,6 +31,41 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: one PMOS switch at the source end of the current source stack (gate HYSTB): off, the stack carries
   nothing; on, its current rises smoothly into A.
 
+## bod_comp (two-stage redesign): the falling trip lagged a slow ramp by 5 mV
+- Symptom: detect at tt, schematic of the first two-stage draft (loads 2u/40u, second stage copying half of
+  each load current): trip 1.0753 V and hysteresis 36.6 mV, where a DC sweep of the comparator alone put
+  the trip 0.25 mV below VREF at its inputs (1.0795 V at the rail) and the static hysteresis at 29.5 mV.
+- Cause: the second stage's output is a current-comparing node of about 20 fF. On a ramp of 0.1 mV/us
+  at the rail the input overdrive needed to swing OUT from VAON to bod_out's inverter threshold grows as
+  the square root of (swing x ramp rate x C / gm), about 2.5 mV at the inputs with 0.6 uS of effective
+  transconductance, and the same lag adds to the release threshold.
+- Fix: the second stage takes twice load A's current against load B's through a 1:2 PMOS mirror (two
+  fingers of the unit on each side, so the ratios stay exact), and the loads are 1u/40u. A slow ramp of
+  the comparator alone then lagged 1.2 mV at the inputs in place of 2.5 mV; detect at tt gave 1.0776 V.
+  About 2.4 mV of the trip at the rail is still this lag at the benches' ramp rate; the comparator's
+  static offset is -0.16 mV at its inputs at tt (compdc).
+
+## bod_comp (two-stage redesign): RST_N chattered at the trip with the pair switched at its source
+- Symptom: a hand run of the detect deck at tt with the waveforms written out (schematic, pair sources
+  joined and switched to VSS by one NMOS): RST_N fell at 220.71 us, rose at 220.82 us, and fell and rose
+  twice more before it stayed low at VCORE = 1.0784 V. COMP sat at 1.29 V, bod_out's inverter
+  threshold, and moved by only 10 mV.
+- Cause: the first cut's relaxation loop, now with its mechanism seen. With the switch open, the pair's
+  common source floated to 0.41 V. When HYST closed it, the sources and the channels of the long pair
+  devices fell by 0.41 V and drew charge through their gate capacitance from their gates: node A (gate
+  of the larger half) fell 23 mV and node B 16 mV, so A - B went from +3.5 mV to -2.9 mV, the wrong sign
+  for about 1 us. COMP rose 10 mV, which at the inverter threshold was enough to raise OK and drop HYST.
+- Fix: one switch per half at the drain end; the pair's sources stay at VSS and their channels stay
+  formed. Turn-on now shares charge between node B and the discharged drain node of the larger half,
+  which moves A - B in the direction of the held decision (+3.3 mV to +16 mV within 2 ns in the same
+  hand run). The pair is also unequal (1.05 and 0.5 times a load) with a gain product below 1, so it
+  sets a ratio of load currents and cannot latch: its pull on B outweighs its pull on A at any state
+  near the trip, and compdc shows no gap between upward and downward sweeps with HYST high. With the
+  pair on, release needs load B at 2.05/1.5 of load A; removing it at release raises B more than A.
+  Each edge of HYST therefore pushes OUT further the way it was already going. The same hand run gave
+  one RST_N edge at each threshold. Switching HYST off still moves B down 4 mV more than A for about
+  30 ns (the switches' charge on the smaller node B), with no visible effect on COMP.
+
 ## bod_out: TRIM_EN's level shifter started high
 - Symptom: detect at tt stopped at 14 us, while VCORE ramped: TEN (TRIM_EN at VAON levels) sat at 2.2 V.
 - Cause: only one side of the shifter's latch had a start-up capacitor (LSB to VAON); the other side, TEN,
