@@ -180,3 +180,33 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: steps of at most 0.5 us. `signoff sim signoff/guetrim.toml trimsearch` at tt, ss_cold and ff_hot
   (schematic) then ran through: trip 1.07996, 1.0796 and 1.0789 V, k = 33, 33 and 34, DONE set, code
   held and released at each; the clean-clone CI run of commit c409161 gave the same at all three.
+
+## Array-alone ladder bench: no operating point at ss_cold
+- Symptom: the first form of benches/array.sp (a DC sweep of the code, then 64 operating points) ran
+  at tt in 39 s, but at ss_cold 8 of 20 mismatch samples stopped ("Transient op failed, timestep too
+  small", trouble with node LIN), and sample 1 "converged" through ngspice's transient-op fallback to
+  LIN = 0.49 V with 0.3 nA of the 100 nA leaving the array (`signoff sim ... ladder --corner ss_cold
+  --samples 20`, schematic).
+- Cause: gmin and source stepping fail on the 22-device stacks in weak inversion (singular matrix at
+  the PSP models' internal nodes with gmin = 1e-15); a nodeset on LIN, Sparse in place of KLU, itl1 of
+  1000 and gmin = 1e-14 each failed the same way on sample 2 (hand runs of its deck).
+- Fix: each code is the end of a transient with Gear steps of up to 100 us, 500 us a code; the gate
+  line's own time constant is near 10 us, so the steps act as a damped Newton solve. The 20 samples at
+  ss_cold then ran in 11 CPU-minutes with DNL 0.116 to 0.280 LSB and a current balance of 0.0003 %.
+  The bench's balance row (ladder_balance) refuses a state like sample 1's.
+
+## trim and trimrange: CPU time (R21)
+- Symptom: trim took 4.4 CPU-minutes a run (58 runs in CI) and trimrange 19 minutes at tt (`signoff
+  sim`, schematic), most of CI's time.
+- Tried: (1) trim from an operating point instead of a power-up: the whole circuit's operating point
+  failed through gmin and source stepping at tt (hand run), so no. (2) trim's settling cut from 0.8 ms
+  to 0.35 ms: the tap still drifted 0.41 mV in 100 us at ss_cold (the script's limit is 0.3 mV) and
+  the run saved only 35 s, since the settling runs on long steps and the code changes and windows take
+  the time. (3) trimrange's code changes as 1 us ramps of PWL sources (one breakpoint a change) in
+  place of steps of DC values: no saving at tt (19 minutes). (4) trtol = 7 in the two decks in place
+  of the configuration's 1: trim at ss_cold, 0 C, 3.0 V took 3.3 minutes in place of 4.4 with the same
+  code and a trip 0.001 mV apart; trimrange's first six codes at tt took 87 s in place of 135 s with
+  trips within 0.1 mV, and the whole bench took 12.5 minutes at ss_cold and 11.5 at ff_hot. (A hand run
+  with chgtol = 1e-14 as well stopped on "timestep too small" at PB during the power-up.)
+- State: trtol = 7 is kept in both decks. A code change of the whole circuit still costs some 10 s of
+  CPU, so trimrange stays the longest run of CI.
