@@ -3,20 +3,22 @@
 #   make rtl       Icarus build of the trim logic that ngspice's d_cosim loads -> build/rtl/
 #   make size      the ladder sizing run (physics-based mismatch model) -> doc/ladder_size.md
 #   make sim       the detector at tt: falling trip and hysteresis at code 32
+#   make layout    the drawn ladder array (Magic) -> build/layout/bod_ladder_array.mag
 #   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
 #                  and the tcltest cases of every measurement the project writes
 
 SHELL   := /bin/bash
 CELLS   := bod_ref bod_div bod_ladder_ctl bod_ladder_array bod_comp bod_out
 NETLIST := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory'
 
 RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 # trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
 RTL_WAIT := 40
 
-.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim test clean
-all: netlist rtl
+.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim layout test clean
+all: netlist rtl layout
 
 netlist: $(NETLIST)
 
@@ -25,6 +27,16 @@ build/netlist/%.spice: xschem/%.sch xschem/nhv.sym xschem/phv.sym xschem/xschemr
 	$(XSCHEM) $< </dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; exit 1; }
+
+layout: build/layout/bod_ladder_array.mag
+
+build/layout/bod_ladder_array.mag: layout/bod_ladder_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/bod_ladder_array.log 2>&1 || { tail -20 build/layout/bod_ladder_array.log; exit 1; }
+	@! grep -n -i 'error\|invalid\|no such' build/layout/bod_ladder_array.log || { echo "Magic reported an error drawing bod_ladder_array"; exit 1; }
+	@test -f $@ || { echo "Magic wrote no $@"; exit 1; }
+	@grep 'bod_ladder_array:' build/layout/bod_ladder_array.log
 
 rtl: build/rtl/trim_sar_cosim.vvp
 
