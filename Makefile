@@ -3,7 +3,8 @@
 #   make rtl       Icarus build of the trim logic that ngspice's d_cosim loads -> build/rtl/
 #   make size      the ladder sizing run (physics-based mismatch model) -> doc/ladder_size.md
 #   make sim       the detector at tt: falling trip and hysteresis at code 32
-#   make layout    the drawn ladder array (Magic) -> build/layout/bod_ladder_array.mag
+#   make layout    the drawn ladder array (Magic) -> build/layout/bod_ladder_array.mag and .gds
+#   make png       the picture of the drawn array -> doc/bod_ladder_array.png
 #   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
 #                  and the tcltest cases of every measurement the project writes
 
@@ -17,7 +18,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 # trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
 RTL_WAIT := 40
 
-.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim layout test clean
+.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim layout png test clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -37,6 +38,11 @@ build/layout/bod_ladder_array.mag: layout/bod_ladder_array.tcl
 	@! grep -n -i 'error\|invalid\|no such' build/layout/bod_ladder_array.log || { echo "Magic reported an error drawing bod_ladder_array"; exit 1; }
 	@test -f $@ || { echo "Magic wrote no $@"; exit 1; }
 	@grep 'bod_ladder_array:' build/layout/bod_ladder_array.log
+
+png: doc/bod_ladder_array.png
+
+doc/bod_ladder_array.png: build/layout/bod_ladder_array.mag scripts/layout_png.py
+	klayout -zz -rd gds=build/layout/bod_ladder_array.gds -rd png=$@ -r scripts/layout_png.py
 
 rtl: build/rtl/trim_sar_cosim.vvp
 

@@ -370,5 +370,7 @@ foreach port {LIN D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 OUT DUMP VAON VSS} {
 select top cell
 puts "bod_ladder_array: [box values] (um)"
 file mkdir build/layout
-save build/layout/bod_ladder_array
+cd build/layout
+save bod_ladder_array
+gds write bod_ladder_array.gds
 quit -noprompt

@@ -145,3 +145,33 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: steps of at most 0.5 us. `signoff sim signoff/guetrim.toml trimsearch` at tt, ss_cold and ff_hot
   (schematic) then ran through: trip 1.07996, 1.0796 and 1.0789 V, k = 33, 33 and 34, DONE set, code
   held and released at each; the clean-clone CI run of commit c409161 gave the same at all three.
+
+## bod_ladder_array layout: Metal2 area and space errors in the first drawing
+- Symptom: the first `signoff run signoff/ladder.toml --only drc,lvs` found two M2.d (Metal2 area below
+  0.144 um2) and one M2.b (Metal2 space below 0.21 um) in the channel below the NMOS columns.
+- Cause: the layout script gave the NMOS columns' lower channel and the upper PMOS row's channel one name,
+  so the foot nets F5 to FT were listed twice in it. The PMOS source stubs then climbed to the NMOS's foot
+  tracks, where they met the NMOS stubs coming down, and the joiner of a net listed twice in one channel
+  was a lone 0.3 um square.
+- Fix: two channels (B1 for the NMOS feet, B2 for the PMOS row below), joined net by net right of the
+  array. DRC then found nothing.
+
+## bod_ladder_array layout: LVS refused the schematic's wire loads
+- Symptom: the same run failed lvs with "the schematic holds ideal elements": XC1, XC2, XC3.
+- Cause: the array's estimated wire loads (cparasitic on LIN, OUT and DUMP) can't be drawn.
+- Fix: removed from xschem/bod_ladder_array.sch; the extracted netlist now carries the wiring
+  (1,412 fF in all, 647 fF of it from LIN to VSS).
+
+## detect bench on the extracted array: "Timestep too small" at node PB during the always-on ramp
+- Symptom: `signoff sim signoff/guetrim.toml detect --corner tt --samples 0` with the array's layout key
+  stopped at 5.77 us (VAON still ramping) with "Timestep too small ... trouble with node xdut.pb"; no trip
+  or hysteresis. The same bench on the schematic (`--schematic`, without the estimated loads) gave trip
+  1.0813 V and hysteresis 30.56 mV.
+- Cause: not found. Hand runs of signoff's deck to 40 us, with the extracted array's capacitors cut
+  down: none, LIN to VSS only, all but those on the D and DB nets, only those between D and DB nets,
+  only those from D and DB to LIN, or only those from D and DB to other nets all ran through; all
+  capacitors at a third of their value stopped at the same place. Nothing switches at that moment
+  (D5, DB5, D0, DB0 static, PB at 1.58 V, VAON at 2.5 V). With the same deck and KLU left out of the
+  options, the run went through: trip 1.0815 V, hysteresis 30.35 mV (hand run, extracted array, tt,
+  70 s of CPU); trtol=7 with KLU stopped at the same place.
+- State: open. The solver options of signoff/guetrim.toml decide it; the array's layout is unchanged.
