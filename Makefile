@@ -5,8 +5,9 @@
 #   make sim       the detector at tt: falling trip and hysteresis at code 32
 #   make layout    the drawn ladder array (Magic) -> build/layout/bod_ladder_array.mag and .gds
 #   make png       the picture of the drawn array -> doc/bod_ladder_array.png
+#   make kit-rules LU.b and the wide-metal spacing rules measured on the drawn array (scripts/kit_rules.tcl)
 #   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
-#                  and the tcltest cases of every measurement the project writes
+#                  the tcltest cases of every measurement the project writes, and make kit-rules
 #   make crossings each block's shortest bench at the crossing corners (outside CI) -> build/crossings/
 
 SHELL   := /bin/bash
@@ -19,7 +20,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 # trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
 RTL_WAIT := 40
 
-.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim layout png test crossings clean
+.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -41,6 +42,9 @@ build/layout/bod_ladder_array.mag: layout/bod_ladder_array.tcl
 	@grep 'bod_ladder_array:' build/layout/bod_ladder_array.log
 
 png: doc/bod_ladder_array.png
+
+kit-rules: build/layout/bod_ladder_array.mag
+	tclsh scripts/kit_rules.tcl $<
 
 doc/bod_ladder_array.png: build/layout/bod_ladder_array.mag scripts/layout_png.py
 	klayout -zz -rd gds=build/layout/bod_ladder_array.gds -rd png=$@ -r scripts/layout_png.py
@@ -73,7 +77,7 @@ size:
 sim: netlist rtl
 	signoff sim signoff/guetrim.toml detect --corner tt --samples 0
 
-test: netlist rtl rtl-check cosim-smoke tcltest
+test: netlist rtl rtl-check cosim-smoke tcltest kit-rules
 
 # crossing corners: one bench a job, its corners in turn (a bench's run folder is emptied by each run)
 CROSS_CORNERS := x_ss_3v0_0c x_ff_3v0_70c x_ss_rcbcs_0c x_ff_rcbcs_0c x_ff_rcwcs_70c
