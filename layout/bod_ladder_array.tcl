@@ -1,16 +1,4 @@
 # bod_ladder_array layout
-#
-# Run in Magic with the kit's magicrc (make layout). Units are microns.
-#
-# Centroid arrangement. Every NMOS column is a chain of 11 units in series, and every column spans all
-# 11 gate rows, so all units share one centroid in y. A leg (22 units) is folded into two columns that
-# sit mirrored about the centre column, so each leg's centroid is the array's centre in x as well. A
-# series element (11 units) is one column and can't be split evenly; the five series columns sit at the
-# centre (S0, which sets the MSB's split, exactly on it) where a gradient moves them least.
-# The PMOS steering pairs fill 2 rows of 32 slots with point symmetry: slot (row, column) and
-# (1 - row, 31 - column) hold the same bit, and a ruler sequence spreads each bit along the row, so
-# bits 5 to 1 share the array's centre. Bit 0 and the terminator, one slot each, sit side by side at it.
-# Dummy columns and pairs, shorted to VSS, close each row; the end gates of every column are alike.
 
 drc off
 cellname rename (UNNAMED) bod_ladder_array
@@ -27,7 +15,6 @@ proc cut {type x y} {
 # a metal2 line from a pad at (x, y) to its net's track, drawn once the channels are placed
 proc stub {channel net x y} {
     lappend ::stubs [list $channel $net $x $y]
-    dict lappend ::uses $channel $net
 }
 
 # ---- NMOS unit and array sizes ----
@@ -39,7 +26,12 @@ set pitch 3.0
 set spine 2.5
 set height [expr {2 * $gap + $rows * $ln + ($rows - 1) * $gap}]
 
-# columns left to right as {bottom top}; | is a tie spine; dummies are added at both ends
+# Columns left to right as {bottom net, top net}; | is a tie spine, and a dummy closes each end.
+# Every column is a chain of 11 units across all 11 gate rows, so all units share one centroid in y.
+# A leg (22 units) is folded into two columns mirrored about the centre column, which puts each leg's
+# centroid on the array's centre. A series element (11 units) is one column and can't be split evenly,
+# so the five series columns sit at the centre (S0, which sets the MSB's split, exactly on it), where a
+# gradient moves them least. Every column has the same end units, so the edge rows cancel in the ratios.
 set columns {
     {N5 JT} {N5 J0} {J1 N4} {N3 J2} {J3 N2} |
     {N1 J4} {LIN J5} {N3 N4} {N1 N2} {N1 LIN} {N3 N2} {N5 N4} {F5 J5} {F4 J4} |
@@ -52,7 +44,9 @@ set lp 5.1
 set slot 1.8
 set pair [expr {3 * $gap + 2 * $lp}]
 
-# bit of a slot: the ruler sequence along row 0, mirrored through the centre in row 1
+# Bit of a PMOS slot. Slot (row, column) and (1 - row, 31 - column) hold the same bit, and a ruler
+# sequence spreads each bit along the row, so bits 5 to 1 share the array's centre; bit 0 and the
+# terminator, one slot each, sit side by side at it.
 proc bit {row column} {
     if {$row == 1} { set column [expr {31 - $column}] }
     set position [expr {($column + 16) % 32 + 1}]
@@ -64,7 +58,6 @@ proc bit {row column} {
 
 # ---- channel contents ----
 set stubs {}
-set uses [dict create]
 set track 0.6
 
 # gather the nets of each channel before placing anything

@@ -1,13 +1,8 @@
 #!/usr/bin/env tclsh
 # Kit rules LU.b and wide-metal spacing
 
-# Usage: tclsh scripts/kit_rules.tcl LAYOUT.mag
-# Reads a flat Magic layout of ihp-sg13g2 and measures two of the kit's rules on it:
-#   LU.b: every part of an N+ area outside NWell lies within 20 um of a contacted substrate tie;
-#   wide-metal spacing: the space beside the part of a line that is wider than a width, over a
-#   parallel run longer than a length (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
-# Prints its progress and each breach; the last line is "kit_rules: PASS" or "kit_rules: FAIL ...",
-# and the exit status is 0 only on PASS. A file that can't be read is a failure.
+# Usage: tclsh scripts/kit_rules.tcl LAYOUT.mag (a flat Magic layout). The last line is
+# "kit_rules: PASS" or "kit_rules: FAIL ...", and the exit status is 0 only on PASS.
 package require Tcl 8.6
 
 namespace eval ::kitrules {

@@ -175,3 +175,21 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   options, the run went through: trip 1.0815 V, hysteresis 30.35 mV (hand run, extracted array, tt,
   70 s of CPU); trtol=7 with KLU stopped at the same place.
 - State: open. The solver options of signoff/guetrim.toml decide it; the array's layout is unchanged.
+
+## array bench on the extracted array: some samples stop at the initial time point
+- Symptom: `signoff sim signoff/ladder.toml array --corner tt` (20 fixed-seed samples, extracted) gave
+  a figure for 18 samples; samples 16 and 17 stopped on "Timestep too small; initial timepoint: trouble
+  with node xarr.s4_8". With KLU left out of the options, 6 of the 20 stopped the same way (sample 2
+  among them, which had run with KLU).
+- Cause: the bench's start, not the array. It starts with uic, LIN at 2.3 V and every other node at 0 V,
+  so the first time point must jump every chain node at once; whether Newton succeeds there turns on
+  small changes. Hand runs of signoff's deck (to 1.2 ms) for sample 2 without KLU ran through without
+  the extracted capacitors, and without the 30 shorted dummies; sample 16 with KLU ran through without
+  KLU or without the capacitors, and stopped without the dummies. The schematic with seed 16 and KLU
+  stopped too, at 56 us on node LIN. No node of the array is special: s4_8 is the first node of
+  Magic's netlist and has no wiring capacitance.
+- Tried: the options without KLU (worse, above); itl4=100 (sample 2 ran with KLU, stopped without).
+- Fix proposed for benches/array.sp (not changed here): start from rest, with VAON, the current into
+  LIN and OUT ramping from 0 in 20 us and no .ic, so the first time point is the trivial all-zero state.
+  Hand runs of that start with KLU ran through for samples 2 and 16 (to 1.2 ms), and for the full 64
+  codes of samples 1, 16 and 17 (results in the report of this change).
