@@ -191,5 +191,6 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Tried: the options without KLU (worse, above); itl4=100 (sample 2 ran with KLU, stopped without).
 - Fix proposed for benches/array.sp (not changed here): start from rest, with VAON, the current into
   LIN and OUT ramping from 0 in 20 us and no .ic, so the first time point is the trivial all-zero state.
-  Hand runs of that start with KLU ran through for samples 2 and 16 (to 1.2 ms), and for the full 64
-  codes of samples 1, 16 and 17 (results in the report of this change).
+  Hand runs of that start with KLU ran through for samples 2 and 16 (to 1.2 ms), and over all 64 codes
+  for samples 1, 16 and 17 (extracted, tt): DNL 0.3356, 0.1930 and 0.0735 LSB, sample 1 the same as
+  with the uic start, about 45 s of CPU each.
