@@ -210,3 +210,52 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   with chgtol = 1e-14 as well stopped on "timestep too small" at PB during the power-up.)
 - State: trtol = 7 is kept in both decks. A code change of the whole circuit still costs some 10 s of
   CPU, so trimrange stays the longest run of CI.
+
+## bod_ladder_array layout: Metal2 area and space errors in the first drawing
+- Symptom: the first `signoff run signoff/ladder.toml --only drc,lvs` found two M2.d (Metal2 area below
+  0.144 um2) and one M2.b (Metal2 space below 0.21 um) in the channel below the NMOS columns.
+- Cause: the layout script gave the NMOS columns' lower channel and the upper PMOS row's channel one name,
+  so the foot nets F5 to FT were listed twice in it. The PMOS source stubs then climbed to the NMOS's foot
+  tracks, where they met the NMOS stubs coming down, and the joiner of a net listed twice in one channel
+  was a lone 0.3 um square.
+- Fix: two channels (B1 for the NMOS feet, B2 for the PMOS row below), joined net by net right of the
+  array. DRC then found nothing.
+
+## bod_ladder_array layout: LVS refused the schematic's wire loads
+- Symptom: the same run failed lvs with "the schematic holds ideal elements": XC1, XC2, XC3.
+- Cause: the array's estimated wire loads (cparasitic on LIN, OUT and DUMP) can't be drawn.
+- Fix: removed from xschem/bod_ladder_array.sch; the extracted netlist now carries the wiring
+  (1,412 fF in all, 647 fF of it from LIN to VSS).
+
+## detect bench on the extracted array: "Timestep too small" at node PB during the always-on ramp
+- Symptom: `signoff sim signoff/guetrim.toml detect --corner tt --samples 0` with the array's layout key
+  stopped at 5.77 us (VAON still ramping) with "Timestep too small ... trouble with node xdut.pb"; no trip
+  or hysteresis. The same bench on the schematic (`--schematic`, without the estimated loads) gave trip
+  1.0813 V and hysteresis 30.56 mV.
+- Cause: not found. Hand runs of signoff's deck to 40 us, with the extracted array's capacitors cut
+  down: none, LIN to VSS only, all but those on the D and DB nets, only those between D and DB nets,
+  only those from D and DB to LIN, or only those from D and DB to other nets all ran through; all
+  capacitors at a third of their value stopped at the same place. Nothing switches at that moment
+  (D5, DB5, D0, DB0 static, PB at 1.58 V, VAON at 2.5 V). With the same deck and KLU left out of the
+  options, the run went through: trip 1.0815 V, hysteresis 30.35 mV (hand run, extracted array, tt,
+  70 s of CPU); trtol=7 with KLU stopped at the same place.
+- State: open. The solver options of signoff/guetrim.toml decide it; the array's layout is unchanged.
+
+## array bench on the extracted array: some samples stop at the initial time point
+- Symptom: `signoff sim signoff/ladder.toml array --corner tt` (20 fixed-seed samples, extracted) gave
+  a figure for 18 samples; samples 16 and 17 stopped on "Timestep too small; initial timepoint: trouble
+  with node xarr.s4_8". With KLU left out of the options, 6 of the 20 stopped the same way (sample 2
+  among them, which had run with KLU).
+- Cause: the bench's start, not the array. It starts with uic, LIN at 2.3 V and every other node at 0 V,
+  so the first time point must jump every chain node at once; whether Newton succeeds there turns on
+  small changes. Hand runs of signoff's deck (to 1.2 ms) for sample 2 without KLU ran through without
+  the extracted capacitors, and without the 30 shorted dummies; sample 16 with KLU ran through without
+  KLU or without the capacitors, and stopped without the dummies. The schematic with seed 16 and KLU
+  stopped too, at 56 us on node LIN. No node of the array is special: s4_8 is the first node of
+  Magic's netlist and has no wiring capacitance.
+- Tried: the options without KLU (worse, above); itl4=100 (sample 2 ran with KLU, stopped without).
+- Fix proposed for benches/array.sp (not changed here): start from rest, with VAON, the current into
+  LIN and OUT ramping from 0 in 20 us and no .ic, so the first time point is the trivial all-zero state.
+  Hand runs of that start with KLU ran through for samples 2 and 16 (to 1.2 ms), and over all 64 codes
+  for samples 1, 16 and 17 (extracted, tt): DNL 0.3356, 0.1930 and 0.0735 LSB, sample 1 the same as
+  with the uic start, about 45 s of CPU each.
