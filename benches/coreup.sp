@@ -1,14 +1,23 @@
 coreup: the always-on rail ramps with the core rail already valid, whole detector at code 32
-* The core rail is at {vcore} and VREF at 0.6 V from the start; the always-on rail ramps from 0 V to {vdd}
-* in tr = 10 us (run 1) and 10 ms (run 2); "the end" is 100 us after the ramp (the runs go on 1 and 2 us
-* more). RST_N must stay low until the reference has started, and be released at the end.
-* Run 2 takes steps of at most 2 us. At ff_hot it is slow (its first 2.5 ms took 270 s of CPU; the
-* configuration gives the bench 60 minutes), but every coarser setting tried (5 or 10 us, a 10 us print
-* step, trtol=7) stopped on "timestep too small" at node PB at one corner or another (doc/failures.md).
+* The core rail is at {vcore} and VREF at 0.6 V from the start. Three runs.
+* Run 1 (fast): VAON ramps from 0 V to {vdd} in 10 us; "the end" is 100 us after the ramp.
+* Run 2 (slow): VAON rises at the slope of a 10 ms ramp to {vdd} wherever something happens, and fast where
+*   nothing does: 0 to 0.9 V in 20 us (all is off), 0.9 to 2.0 V at the 10 ms slope (the reference starts),
+*   then ten times that slope until RST_N releases (a coarse release level). VAON then falls 0.15 V in 10 us,
+*   holds for 40 us (RST_N is held again), and rises at the 10 ms slope until RST_N releases again:
+*   aon_release_v is VAON there. Then VAON goes to {vdd} in 20 us; "the end" is 150 us later.
+* Run 3 (trip search): TRIM_EN high, so that HYST stays off while RST_N is held and the comparator's own
+*   falling trip can be read on COMP (v(xdut.comp)); trim mode adds IR/128 to the sink, which raises the trip
+*   by about 1.2 mV and so makes the check stricter on the side where a starved ladder fails. At each VAON
+*   level the core rail steps from {vcore} to 1.0955 V for 10 us and to 1.0645 V for 10 us, 40 us after VAON
+*   has moved: the code-32 trip is within its limits (1.065 to 1.095 V) when COMP is high at the first and
+*   low at the second. The first level is {vdd}, which must pass; then six bisection steps between 1.8 V and
+*   {vdd} (about 23 mV at the end). aon_tripok_v is the lowest level that passed.
 * "Reference started" is read from the reference's own NMOS gate line NB (v(xdut.nb)): NB within 25 mV of
-* its final value (its value at the end of the run), i.e. IU within about half of its final value.
+* its value at the end of the run, i.e. IU within about half of its final value.
 * coreup_fast_ok (run 1), coreup_slow_ok (run 2) = 1 when, over every time point, RST_N <= 0.1 VAON
 * wherever VAON >= 1.0 V and NB < final - 25 mV, and RST_N >= 0.9 VAON at the end of the run.
+* aon_margin_v = aon_release_v - aon_tripok_v: RST_N must not release where the trip is still out of limits.
 * refok_first_fast_us, refok_first_slow_us (for the record): the time at which RST_N first exceeds
 * 0.5 VAON (with VAON >= 1.0 V), less the time at which NB first reached final - 25 mV; negative means
 * released before the reference had started. Not printed when RST_N never exceeds 0.5 VAON.
@@ -19,46 +28,170 @@ coreup: the always-on rail ramps with the core rail already valid, whole detecto
 .param tr=10u
 vaon_s vaon_s 0 pwl(0 0 {tr} {vdd})
 vref_s vref_s 0 dc 0.6
-vcore_s vcore_s 0 dc {vcore}
+vcore_s vcore_s 0 pwl(0 {vcore} 1 {vcore})
+* the corner's rails as nodes, for the control block
+vvdd vddn 0 {vdd}
+vvcore vcoren 0 {vcore}
+ehalf vhalfa 0 vaon 0 0.5
 .control
-save v(vcore) v(rst_n) v(vaon) v(xdut.nb)
-* ---- run 1: 10 us ramp; run 2: 10 ms ramp
-foreach k 1 2
-  if $k = 1
-    set r = fast
-    tran 0.5u 111u 0 0.5u
-    set tend = 110u
+save v(vcore) v(rst_n) v(vaon) v(xdut.nb) v(xdut.comp) v(vddn) v(vcoren) v(vhalfa)
+
+* ---- run 1: 10 us ramp
+tran 0.5u 111u 0 0.5u
+let vdd = v(vddn)[0]
+let vcn = v(vcoren)[0]
+set vdds = "$&vdd"
+set vcns = "$&vcn"
+set r = fast
+set tend = 110u
+meas tran nbf find v(xdut.nb) at=$tend
+meas tran rst_end find v(rst_n) at=$tend
+meas tran vaon_end find v(vaon) at=$tend
+let nbth = nbf - 0.025
+set nbth = $&nbth
+meas tran tnb when v(xdut.nb)=$nbth rise=1
+let hold = (v(vaon) ge 1.0) and (v(xdut.nb) lt nbf - 0.025)
+let m_hold = vecmax(hold*(v(rst_n) - 0.1*v(vaon)) - (1 - hold)*10)
+echo "coreup $r: NB final $&nbf V, reached final - 25 mV at $&tnb s; worst RST_N - 0.1 VAON while held $&m_hold V; RST_N at the end $&rst_end V (VAON $&vaon_end V)"
+let up = (v(vaon) ge 1.0) and (v(rst_n) gt 0.5*v(vaon))
+if vecmax(up) gt 0
+  meas tran t_up when up=0.5 rise=1
+  let refok_first_us = (t_up - tnb)*1e6
+  echo "coreup $r: RST_N first above VAON/2 at $&t_up s"
+  echo "refok_first_fast_us = $&refok_first_us"
+else
+  echo "coreup $r: RST_N never above VAON/2; refok_first_fast_us is not printed"
+end
+if vecmax(hold) eq 1
+  let coreup_ok = (vecmax(hold and (v(rst_n) gt 0.1*v(vaon))) eq 0) and (rst_end ge 0.9*vaon_end)
+  echo "coreup_fast_ok = $&coreup_ok"
+else
+  echo "coreup $r: the hold window holds no time point; coreup_fast_ok is not printed"
+end
+
+* ---- run 2: slow ramp, slow through the reference's start and the release
+let slope = vdd/10m
+let sa = 20u
+let sb = sa + (2.0 - 0.9)/slope
+let sc = sb + (vdd - 2.0)/(10*slope)
+reset
+alter @vaon_s[pwl] = [ 0 0 $&sa 0.9 $&sb 2.0 $&sc $&vdd 1 $&vdd ]
+echo "coreup slow: 0.9 V at $&sa s, 2.0 V at $&sb s, then ten times the slope"
+stop when time > 30u when v(rst_n) > v(vhalfa)
+tran 2u 1 0 2u
+let vdd = v(vddn)[0]
+let slope = vdd/10m
+let tn = time[length(time)-1]
+let vcoarse = v(vaon)[length(time)-1]
+echo "coreup slow: coarse release at VAON $&vcoarse V ($&tn s)"
+let u1 = tn + 10u
+let v1 = vcoarse - 0.15
+let u2 = u1 + 40u
+let u3 = u2 + 0.25/slope
+let v3 = v1 + 0.25
+let u4 = u3 + 20u
+let tend2 = u4 + 150u
+alter @vaon_s[pwl] = [ 0 0 $&tn $&vcoarse $&u1 $&v1 $&u2 $&v1 $&u3 $&v3 $&u4 $&vdd 1 $&vdd ]
+delete all
+stop when time > $&tend2
+resume
+set r = slow
+set tend = $&tend2
+meas tran nbf find v(xdut.nb) at=$tend
+meas tran rst_end find v(rst_n) at=$tend
+meas tran vaon_end find v(vaon) at=$tend
+meas tran rst_dip find v(rst_n) at=$&u2
+let nbth = nbf - 0.025
+set nbth = $&nbth
+meas tran tnb when v(xdut.nb)=$nbth rise=1
+let hold = (v(vaon) ge 1.0) and (v(xdut.nb) lt nbf - 0.025)
+let m_hold = vecmax(hold*(v(rst_n) - 0.1*v(vaon)) - (1 - hold)*10)
+echo "coreup $r: NB final $&nbf V, reached final - 25 mV at $&tnb s; worst RST_N - 0.1 VAON while held $&m_hold V; RST_N at the end $&rst_end V (VAON $&vaon_end V); RST_N in the dip $&rst_dip V"
+let up = (v(vaon) ge 1.0) and (v(rst_n) gt 0.5*v(vaon))
+meas tran t_up when up=0.5 rise=1
+let refok_first_us = (t_up - tnb)*1e6
+echo "coreup $r: RST_N first above VAON/2 at $&t_up s"
+echo "refok_first_slow_us = $&refok_first_us"
+if vecmax(hold) eq 1
+  let coreup_ok = (vecmax(hold and (v(rst_n) gt 0.1*v(vaon))) eq 0) and (rst_end ge 0.9*vaon_end)
+  echo "coreup_slow_ok = $&coreup_ok"
+else
+  echo "coreup $r: the hold window holds no time point; coreup_slow_ok is not printed"
+end
+set relok = 0
+if rst_dip lt 0.1*v1
+  meas tran t_rel when v(rst_n)=v(vhalfa) rise=1 from=$&u2
+  meas tran aon_release_v find v(vaon) at=t_rel
+  echo "aon_release_v = $&aon_release_v"
+  set relok = 1
+  set relv = "$&aon_release_v"
+else
+  echo "coreup slow: RST_N was not held in the dip; aon_release_v is not printed"
+end
+
+* ---- run 3: the lowest VAON at which the code-32 trip is within its limits
+alterparam ten=1
+reset
+alter @vaon_s[pwl] = [ 0 0 10u $vdds 1 $vdds ]
+stop when time > 100u
+tran 0.5u 1 0 0.5u
+let vdd = v(vddn)[0]
+let vcn = v(vcoren)[0]
+let s0 = 100u
+let vprev = vdd
+let lo = 1.8
+let hi = vdd
+let passed = 0
+let k = 0
+while k lt 7
+  if k eq 0
+    let vk = vdd
   else
-    set r = slow
-    alterparam tr=10m
-    reset
-    tran 2u 10.102m 0 2u
-    set tend = 10.1m
+    let vk = (lo + hi)/2
   end
-  meas tran nbf find v(xdut.nb) at=$tend
-  meas tran rst_end find v(rst_n) at=$tend
-  meas tran vaon_end find v(vaon) at=$tend
-  let nbth = nbf - 0.025
-  set nbth = $&nbth
-  meas tran tnb when v(xdut.nb)=$nbth rise=1
-  let hold = (v(vaon) ge 1.0) and (v(xdut.nb) lt nbf - 0.025)
-  let m_hold = vecmax(hold*(v(rst_n) - 0.1*v(vaon)) - (1 - hold)*10)
-  echo "coreup $r: NB final $&nbf V, reached final - 25 mV at $&tnb s; worst RST_N - 0.1 VAON while held $&m_hold V; RST_N at the end $&rst_end V (VAON $&vaon_end V)"
-  let up = (v(vaon) ge 1.0) and (v(rst_n) gt 0.5*v(vaon))
-  if vecmax(up) gt 0
-    meas tran t_up when up=0.5 rise=1
-    let refok_first_us = (t_up - tnb)*1e6
-    echo "coreup $r: RST_N first above VAON/2 at $&t_up s"
-    echo "refok_first_{$r}_us = $&refok_first_us"
+  let sa = s0 + 2u
+  let sb = s0 + 40u
+  let sc = sb + 2u
+  let sd = sc + 10u
+  let se = sd + 2u
+  let sf = se + 10u
+  let sg = sf + 2u
+  alter @vaon_s[pwl] = [ 0 $&vprev $&s0 $&vprev $&sa $&vk 1 $&vk ]
+  alter @vcore_s[pwl] = [ 0 $&vcn $&sb $&vcn $&sc 1.0955 $&sd 1.0955 $&se 1.0645 $&sf 1.0645 $&sg $&vcn 1 $&vcn ]
+  delete all
+  stop when time > $&sg
+  resume
+  let tm1 = sd - 1u
+  let tm2 = sf - 1u
+  meas tran comp_hi avg v(xdut.comp) from=$&tm1 to=$&sd
+  meas tran comp_lo avg v(xdut.comp) from=$&tm2 to=$&sf
+  let okk = (comp_hi gt vk/2) and (comp_lo lt vk/2)
+  echo "coreup trip search: VAON $&vk V, COMP $&comp_hi V at 1.0955 V and $&comp_lo V at 1.0645 V, within limits $&okk"
+  if k eq 0
+    let passed = okk
+    if okk eq 0
+      break
+    end
   else
-    echo "coreup $r: RST_N never above VAON/2; refok_first_{$r}_us is not printed"
+    if okk eq 1
+      let hi = vk
+    else
+      let lo = vk
+    end
   end
-  if vecmax(hold) eq 1
-    let coreup_ok = (vecmax(hold and (v(rst_n) gt 0.1*v(vaon))) eq 0) and (rst_end ge 0.9*vaon_end)
-    echo "coreup_{$r}_ok = $&coreup_ok"
-  else
-    echo "coreup $r: the hold window holds no time point; coreup_{$r}_ok is not printed"
+  let vprev = vk
+  let s0 = sg
+  let k = k + 1
+end
+if passed eq 1
+  let aon_tripok_v = hi
+  echo "aon_tripok_v = $&aon_tripok_v"
+  if $relok eq 1
+    let aon_margin_v = $relv - aon_tripok_v
+    echo "aon_margin_v = $&aon_margin_v"
   end
+else
+  echo "coreup trip search: the trip is out of limits at VAON = {vdd}; aon_tripok_v is not printed"
 end
 .endc
 .end

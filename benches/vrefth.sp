@@ -1,20 +1,66 @@
-* vrefth: the VREF level above which vref_ok lets RST_N release (whole circuit, code 32).
-* VAON and VCORE valid, VREF at 0 V until the detector has settled; then VREF (through its 10 kohm) rises
-* at 1 mV/us from 0.15 V to 0.55 V. With VCORE at 1.2 V the tap (0.667 V) is above VREF all the way, so
-* COMP is high and ref_ok true: RST_N rises when vref_ok does. vref_th_v is VREF there.
+* vrefth: the static VREF level at which vref_ok switches RST_N, rising and falling (whole circuit, code 32)
+* VAON and VCORE valid, VREF at 0.1 V until the detector has settled (100 us). With VCORE at 1.2 V the tap
+* (0.667 V) is above VREF all the way, so COMP is high and ref_ok true: RST_N follows vref_ok.
+* Four legs, each stopped where RST_N crosses VAON/2:
+*   find: VREF rises at 2 mV/us from 0.1 V; its crossing lies above the static level by the lag.
+*   approach: from there VREF falls at 0.2 mV/us; its crossing lies a little below the static level.
+*   rise: from that crossing VREF rises at 0.05 mV/us; vref_th_v (rising) is VREF at its crossing.
+*   fall: from 3 mV above the rising level VREF falls at 0.05 mV/us; vref_th_v (falling) is VREF there.
+* At 0.05 mV/us VREF moves 1 mV in 20 us, against about 50 us for vref_ok's node to swing at ss_cold with
+* 10 mV of overdrive, so the two figures bracket the static level within a few mV.
+* vref_th_v is printed twice (rising, then falling), and the row judges both.
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice
 vaon_s vaon_s 0 pwl(0 0 10u {vdd})
 vcore_s vcore_s 0 pwl(0 0 10u 0 20u {vcore})
-vref_s vref_s 0 pwl(0 0 150u 0 155u 0.15 555u 0.55)
+vref_s vref_s 0 pwl(0 0.1 100u 0.1 300u 0.5)
+vhalf half 0 {vdd/2}
 .control
-save v(vref) v(rst_n) v(vaon)
-tran 0.5u 560u 0 1u
-meas tran vaon_end find v(vaon) at=550u
-let half = vaon_end/2
-set half = $&half
-meas tran trel when v(rst_n)=$half rise=1
-meas tran vref_th_v find v(vref) at=trel
+save v(vref) v(rst_n) v(half)
+
+* find: coarse rise at 2 mV/us
+stop when time > 100u when v(rst_n) > v(half)
+tran 0.5u 5m 0 0.5u
+let tn = time[length(time)-1]
+let vn = v(vref)[length(time)-1]
+echo "vrefth: coarse rising crossing at $&vn V"
+
+* approach: fall at 0.2 mV/us for up to 100 mV
+let ta = tn + 500u
+let va = vn - 0.100
+alter @vref_s[pwl] = [ 0 0.1 $&tn $&vn $&ta $&va 1 $&va ]
+delete all
+stop when time > $&tn when v(rst_n) < v(half)
+resume
+let tn = time[length(time)-1]
+let vn = v(vref)[length(time)-1]
+echo "vrefth: approach falling crossing at $&vn V"
+
+* rise at 0.05 mV/us for up to 50 mV
+let ta = tn + 1m
+let va = vn + 0.050
+alter @vref_s[pwl] = [ 0 0.1 $&tn $&vn $&ta $&va 1 $&va ]
+delete all
+stop when time > $&tn when v(rst_n) > v(half)
+resume
+meas tran vth_rise find v(vref) when v(rst_n)=v(half) rise=1 from=$&tn
+echo "vref_th_v = $&vth_rise"
+let tn = time[length(time)-1]
+let vn = v(vref)[length(time)-1]
+
+* fall: 3 mV above, then 0.05 mV/us for up to 50 mV
+let ta = tn + 3u
+let va = vn + 0.003
+let tb = ta + 1m
+let vb = va - 0.050
+alter @vref_s[pwl] = [ 0 0.1 $&tn $&vn $&ta $&va $&tb $&vb 1 $&vb ]
+delete all
+stop when time > $&ta when v(rst_n) < v(half)
+resume
+meas tran vth_fall find v(vref) when v(rst_n)=v(half) fall=1 from=$&ta
+echo "vref_th_v = $&vth_fall"
+let vref_hyst_mv = (vth_rise - vth_fall)*1000
+echo "vrefth: rising less falling $&vref_hyst_mv mV"
 .endc
 .end

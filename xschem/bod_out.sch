@@ -15,153 +15,70 @@ C {ipin.sym} -400 -190 0 0 {name=p8 lab=TRIM_EN}
 C {opin.sym} -400 -160 0 0 {name=p9 lab=RST_N}
 C {opin.sym} -400 -130 0 0 {name=p10 lab=HYST}
 C {opin.sym} -400 -100 0 0 {name=p11 lab=DET}
-T {bod_out: output stage. ref_ok: an NMOS mirror of IU/8 from NB pulls node R down against a PMOS held off
-(its leakage, which does not depend on the reference and is far below IU/32 at every corner); a MOS capacitor
-to VAON makes R start high on any VAON ramp, so R low means the reference has started. vref_ok: an NMOS with
-its gate on VREF pulls node V down against IU/8 from PB once VREF is above about 0.2 to 0.45 V.
-aon_ok: two PMOS diodes from VAON feed node A against IU/4 from NB; an NMOS on A pulls node AONB down
-against IU/4 from PB, so AONB falls once VAON exceeds about 2 Vsg + Vgs (1.5 V ff_hot to 2.0 V ss_cold),
-above the VAON at which the reference has started (1.2 to 1.5 V) and below the rail's 3.0 V minimum; a MOS
-capacitor makes AONB start high. ok = COMP and ref_ok and vref_ok and aon_ok; RST_N = ok and not TRIM_EN;
-HYST = not ok and not TRIM_EN; DET = ok at VCORE levels. TRIM_EN's level shifter starts low.
-About IU/4 + IU/2 (37 nA) from VAON at rest.} -400 -700 0 0 0.25 0.25 {}
+T {bod_out: output stage. A bias chain of four PMOS diodes from VAON to VSS (MK1..MK4) gives a current that does
+not come from the reference (3 nA at ss_cold, 3.0 V, to 55 nA at ff_hot, 3.6 V). ref_ok: four NB units in parallel
+(up to 4 IU) pull node R down against a copy of the chain's current, so R rises within a few us whenever the
+reference is dead, at power-up or later; R low means the reference runs. vref_ok: an NMOS with its gate on VREF
+pulls node V down against a quarter of the chain's current once VREF is above about 0.25 to 0.40 V.
+aon_ok: three PMOS diodes from VAON feed node A against IU/4 from NB; an NMOS on A pulls node AONB down
+against IU/4 from PB, so AONB falls once VAON exceeds about 3 Vsg + Vgs (2.5 V at tt), above the VAON at which
+the code-32 trip holds and below the rail's 3.0 V minimum; a MOS capacitor makes AONB start high.
+ok = COMP and ref_ok and vref_ok and aon_ok; RST_N = ok and not TRIM_EN; HYST = not ok and not TRIM_EN;
+DET = ok at VCORE levels. TRIM_EN's level shifter starts low. About IU/2 and twice the chain's current
+(80 nA at tt) from VAON at rest.} -400 -700 0 0 0.25 0.25 {}
 C {nhv.sym} 0 0 0 0 {name=MR1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=R}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=r1}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 40 0 0 0 {name=l4 lab=VSS}
-T {ref_ok sink: 8 series unit NMOS (2u/8u) of the reference mirror give IU/8} -20 45 0 0 0.12 0.12 {}
+T {ref_ok sink: one of four NB units in parallel (up to 4 IU), own instance} -20 45 0 0 0.12 0.12 {}
 C {nhv.sym} 260 0 0 0 {name=MR2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=r1}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=R}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=NB}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=r2}
+C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 300 0 0 0 {name=l8 lab=VSS}
-T {ref_ok sink, series unit} 240 45 0 0 0.12 0.12 {}
+T {ref_ok sink: one of four NB units in parallel (up to 4 IU), own instance} 240 45 0 0 0.12 0.12 {}
 C {nhv.sym} 520 0 0 0 {name=MR3 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=r2}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=R}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=NB}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=r3}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 560 0 0 0 {name=l12 lab=VSS}
-T {ref_ok sink, series unit} 500 45 0 0 0.12 0.12 {}
+T {ref_ok sink: one of four NB units in parallel (up to 4 IU), own instance} 500 45 0 0 0.12 0.12 {}
 C {nhv.sym} 780 0 0 0 {name=MR4 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=r3}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=R}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=NB}
-C {lab_pin.sym} 800 30 0 0 {name=l15 lab=r4}
+C {lab_pin.sym} 800 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=VSS}
-T {ref_ok sink, series unit} 760 45 0 0 0.12 0.12 {}
-C {nhv.sym} 1040 0 0 0 {name=MR5 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=r4}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=NB}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=r5}
-C {lab_pin.sym} 1080 0 0 0 {name=l20 lab=VSS}
-T {ref_ok sink, series unit} 1020 45 0 0 0.12 0.12 {}
-C {nhv.sym} 1300 0 0 0 {name=MR6 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=r5}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=NB}
-C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=r6}
-C {lab_pin.sym} 1340 0 0 0 {name=l24 lab=VSS}
-T {ref_ok sink, series unit} 1280 45 0 0 0.12 0.12 {}
-C {nhv.sym} 1560 0 0 0 {name=MR7 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=r6}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=NB}
-C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=r7}
-C {lab_pin.sym} 1600 0 0 0 {name=l28 lab=VSS}
-T {ref_ok sink, series unit} 1540 45 0 0 0.12 0.12 {}
-C {nhv.sym} 1820 0 0 0 {name=MR8 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=r7}
-C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=NB}
-C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 1860 0 0 0 {name=l32 lab=VSS}
-T {ref_ok sink, series unit} 1800 45 0 0 0.12 0.12 {}
-C {phv.sym} 2080 0 0 0 {name=MRP w=1u l=1u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 2100 -30 0 0 {name=l33 lab=R}
-C {lab_pin.sym} 2060 0 0 0 {name=l34 lab=VAON}
-C {lab_pin.sym} 2100 30 0 0 {name=l35 lab=VAON}
-C {lab_pin.sym} 2120 0 0 0 {name=l36 lab=VAON}
-T {ref_ok pull-up: gate on source, off; leakage only (pA), independent of the reference} 2060 45 0 0 0.12 0.12 {}
-C {phv.sym} 2340 0 0 0 {name=MCR w=10u l=5u ng=1 m=1 as=2.900p ad=2.900p ps=20.58u pd=20.58u}
-C {lab_pin.sym} 2360 -30 0 0 {name=l37 lab=R}
-C {lab_pin.sym} 2320 0 0 0 {name=l38 lab=VAON}
-C {lab_pin.sym} 2360 30 0 0 {name=l39 lab=R}
-C {lab_pin.sym} 2380 0 0 0 {name=l40 lab=R}
-T {MOS capacitor, gate on VAON over its own n-well on R: in accumulation, about 110 fF; dominates R's load, so R follows a VAON ramp and starts high} 2320 45 0 0 0.12 0.12 {}
+T {ref_ok sink: one of four NB units in parallel (up to 4 IU), own instance} 760 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l41 lab=R}
 C {lab_pin.sym} 0 230 0 0 {name=l42 lab=VSS}
 T {wire load of R} -20 245 0 0 0.12 0.12 {}
-C {phv.sym} 260 200 0 0 {name=MI1P w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {phv.sym} 260 200 0 0 {name=MI1P w=0.3u l=4u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {lab_pin.sym} 280 170 0 0 {name=l43 lab=REFOK}
 C {lab_pin.sym} 240 200 0 0 {name=l44 lab=R}
 C {lab_pin.sym} 280 230 0 0 {name=l45 lab=VAON}
 C {lab_pin.sym} 300 200 0 0 {name=l46 lab=VAON}
-T {inverter on a slow analog node: long L limits its crossing current} 240 245 0 0 0.12 0.12 {}
-C {nhv.sym} 520 200 0 0 {name=MI1N w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+T {ref_ok inverter: weak PMOS against a short NMOS puts its threshold near 0.8 V, so R is read within a few us of the sink dying} 240 245 0 0 0.12 0.12 {}
+C {nhv.sym} 520 200 0 0 {name=MI1N w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 540 170 0 0 {name=l47 lab=REFOK}
 C {lab_pin.sym} 500 200 0 0 {name=l48 lab=R}
 C {lab_pin.sym} 540 230 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 560 200 0 0 {name=l50 lab=VSS}
 T {as MI1P} 500 245 0 0 0.12 0.12 {}
-C {phv.sym} 780 200 0 0 {name=MV1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 800 170 0 0 {name=l51 lab=v1}
-C {lab_pin.sym} 760 200 0 0 {name=l52 lab=PB}
-C {lab_pin.sym} 800 230 0 0 {name=l53 lab=VAON}
-C {lab_pin.sym} 820 200 0 0 {name=l54 lab=VAON}
-T {vref_ok pull-up: 8 series unit PMOS (2u/8u) of the reference mirror give IU/8} 760 245 0 0 0.12 0.12 {}
-C {phv.sym} 1040 200 0 0 {name=MV2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1060 170 0 0 {name=l55 lab=v2}
-C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=PB}
-C {lab_pin.sym} 1060 230 0 0 {name=l57 lab=v1}
-C {lab_pin.sym} 1080 200 0 0 {name=l58 lab=VAON}
-T {vref_ok pull-up, series unit} 1020 245 0 0 0.12 0.12 {}
-C {phv.sym} 1300 200 0 0 {name=MV3 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1320 170 0 0 {name=l59 lab=v3}
-C {lab_pin.sym} 1280 200 0 0 {name=l60 lab=PB}
-C {lab_pin.sym} 1320 230 0 0 {name=l61 lab=v2}
-C {lab_pin.sym} 1340 200 0 0 {name=l62 lab=VAON}
-T {vref_ok pull-up, series unit} 1280 245 0 0 0.12 0.12 {}
-C {phv.sym} 1560 200 0 0 {name=MV4 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1580 170 0 0 {name=l63 lab=v4}
-C {lab_pin.sym} 1540 200 0 0 {name=l64 lab=PB}
-C {lab_pin.sym} 1580 230 0 0 {name=l65 lab=v3}
-C {lab_pin.sym} 1600 200 0 0 {name=l66 lab=VAON}
-T {vref_ok pull-up, series unit} 1540 245 0 0 0.12 0.12 {}
-C {phv.sym} 1820 200 0 0 {name=MV5 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1840 170 0 0 {name=l67 lab=v5}
-C {lab_pin.sym} 1800 200 0 0 {name=l68 lab=PB}
-C {lab_pin.sym} 1840 230 0 0 {name=l69 lab=v4}
-C {lab_pin.sym} 1860 200 0 0 {name=l70 lab=VAON}
-T {vref_ok pull-up, series unit} 1800 245 0 0 0.12 0.12 {}
-C {phv.sym} 2080 200 0 0 {name=MV6 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 2100 170 0 0 {name=l71 lab=v6}
-C {lab_pin.sym} 2060 200 0 0 {name=l72 lab=PB}
-C {lab_pin.sym} 2100 230 0 0 {name=l73 lab=v5}
-C {lab_pin.sym} 2120 200 0 0 {name=l74 lab=VAON}
-T {vref_ok pull-up, series unit} 2060 245 0 0 0.12 0.12 {}
-C {phv.sym} 2340 200 0 0 {name=MV7 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 2360 170 0 0 {name=l75 lab=v7}
-C {lab_pin.sym} 2320 200 0 0 {name=l76 lab=PB}
-C {lab_pin.sym} 2360 230 0 0 {name=l77 lab=v6}
-C {lab_pin.sym} 2380 200 0 0 {name=l78 lab=VAON}
-T {vref_ok pull-up, series unit} 2320 245 0 0 0.12 0.12 {}
-C {phv.sym} 0 400 0 0 {name=MV8 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 20 370 0 0 {name=l79 lab=V}
-C {lab_pin.sym} -20 400 0 0 {name=l80 lab=PB}
-C {lab_pin.sym} 20 430 0 0 {name=l81 lab=v7}
-C {lab_pin.sym} 40 400 0 0 {name=l82 lab=VAON}
-T {vref_ok pull-up, series unit} -20 445 0 0 0.12 0.12 {}
-C {nhv.sym} 260 400 0 0 {name=MVN w=32u l=0.45u ng=3 m=1 as=9.280p ad=9.280p ps=65.74u pd=65.74u}
+C {nhv.sym} 260 400 0 0 {name=MVN w=20u l=0.45u ng=2 m=1 as=5.800p ad=5.800p ps=40.58u pd=40.58u}
 C {lab_pin.sym} 280 370 0 0 {name=l83 lab=V}
 C {lab_pin.sym} 240 400 0 0 {name=l84 lab=VREF}
 C {lab_pin.sym} 280 430 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 300 400 0 0 {name=l86 lab=VSS}
-T {vref_ok sense: W/L 71 sinks IU/8 at VGS 0.34 V at tt; centres the threshold in 0.2..0.45 V (0.45 at ss 0 C, 0.2 at ff 70 C)} 240 445 0 0 0.12 0.12 {}
-C {phv.sym} 520 400 0 0 {name=MI2P w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+T {vref_ok sense: 20u/0.45u; its threshold against the chain's quarter current lies at 0.25 V (ff_hot) to 0.40 V (ss_cold)} 240 445 0 0 0.12 0.12 {}
+C {phv.sym} 520 400 0 0 {name=MI2P w=0.3u l=4u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {lab_pin.sym} 540 370 0 0 {name=l87 lab=VREFOK}
 C {lab_pin.sym} 500 400 0 0 {name=l88 lab=V}
 C {lab_pin.sym} 540 430 0 0 {name=l89 lab=VAON}
 C {lab_pin.sym} 560 400 0 0 {name=l90 lab=VAON}
-T {inverter on a slow analog node, long L} 500 445 0 0 0.12 0.12 {}
-C {nhv.sym} 780 400 0 0 {name=MI2N w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+T {vref_ok inverter, skewed as MI1P} 500 445 0 0 0.12 0.12 {}
+C {nhv.sym} 780 400 0 0 {name=MI2N w=1u l=0.45u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 800 370 0 0 {name=l91 lab=VREFOK}
 C {lab_pin.sym} 760 400 0 0 {name=l92 lab=V}
 C {lab_pin.sym} 800 430 0 0 {name=l93 lab=VSS}
@@ -426,11 +343,11 @@ C {lab_pin.sym} 540 1430 0 0 {name=l911 lab=VAON}
 C {lab_pin.sym} 560 1400 0 0 {name=l912 lab=VAON}
 T {aon_ok: PMOS diode, long L for nA in weak inversion; one of two (two set the threshold between the reference start and 3.0 V at every corner)} 500 1445 0 0 0.12 0.12 {}
 C {phv.sym} 780 1400 0 0 {name=MA2 w=1u l=4u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 800 1370 0 0 {name=l913 lab=A}
-C {lab_pin.sym} 760 1400 0 0 {name=l914 lab=A}
+C {lab_pin.sym} 800 1370 0 0 {name=l913 lab=a0}
+C {lab_pin.sym} 760 1400 0 0 {name=l914 lab=a0}
 C {lab_pin.sym} 800 1430 0 0 {name=l915 lab=a1}
 C {lab_pin.sym} 820 1400 0 0 {name=l916 lab=a1}
-T {aon_ok: second PMOS diode, in its own n-well on a1 (no body effect: the threshold is 2 Vsg, 1.5 to 2.0 V over the corners)} 760 1445 0 0 0.12 0.12 {}
+T {aon_ok: second PMOS diode, in its own n-well} 760 1445 0 0 0.12 0.12 {}
 C {nhv.sym} 1040 1400 0 0 {name=MAS1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 1060 1370 0 0 {name=l917 lab=A}
 C {lab_pin.sym} 1020 1400 0 0 {name=l918 lab=NB}
@@ -495,3 +412,64 @@ C {sg13g2_pr/cap_cpara.sym} 1560 1700 0 0 {name=CW5 model=cparasitic C=3f spicep
 C {lab_pin.sym} 1560 1670 0 0 {name=l957 lab=A}
 C {lab_pin.sym} 1560 1730 0 0 {name=l958 lab=VSS}
 T {wire load of A} 1540 1745 0 0 0.12 0.12 {}
+C {phv.sym} 0 2000 0 0 {name=MK1 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 20 1970 0 0 {name=l5001 lab=k1}
+C {lab_pin.sym} -20 2000 0 0 {name=l5002 lab=k1}
+C {lab_pin.sym} 20 2030 0 0 {name=l5003 lab=VAON}
+C {lab_pin.sym} 40 2000 0 0 {name=l5004 lab=VAON}
+T {bias chain: four PMOS diodes in series from VAON to VSS, each in its own n-well; 3 to 55 nA over the corners (ss_cold 3.0 V to ff_hot 3.6 V), independent of the reference} -20 2045 0 0 0.12 0.12 {}
+C {phv.sym} 260 2000 0 0 {name=MK2 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 280 1970 0 0 {name=l5005 lab=k2}
+C {lab_pin.sym} 240 2000 0 0 {name=l5006 lab=k2}
+C {lab_pin.sym} 280 2030 0 0 {name=l5007 lab=k1}
+C {lab_pin.sym} 300 2000 0 0 {name=l5008 lab=k1}
+T {ref_ok pull-up diode} 240 2045 0 0 0.12 0.12 {}
+C {phv.sym} 520 2000 0 0 {name=MK3 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 540 1970 0 0 {name=l5009 lab=k3}
+C {lab_pin.sym} 500 2000 0 0 {name=l5010 lab=k3}
+C {lab_pin.sym} 540 2030 0 0 {name=l5011 lab=k2}
+C {lab_pin.sym} 560 2000 0 0 {name=l5012 lab=k2}
+T {ref_ok pull-up diode} 500 2045 0 0 0.12 0.12 {}
+C {phv.sym} 780 2000 0 0 {name=MK4 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 800 1970 0 0 {name=l5013 lab=VSS}
+C {lab_pin.sym} 760 2000 0 0 {name=l5014 lab=VSS}
+C {lab_pin.sym} 800 2030 0 0 {name=l5015 lab=k3}
+C {lab_pin.sym} 820 2000 0 0 {name=l5016 lab=k3}
+T {bias chain diode, gate and drain on VSS} 760 2045 0 0 0.12 0.12 {}
+C {phv.sym} 1040 2200 0 0 {name=MA3 w=1u l=4u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
+C {lab_pin.sym} 1060 2170 0 0 {name=l5033 lab=A}
+C {lab_pin.sym} 1020 2200 0 0 {name=l5034 lab=A}
+C {lab_pin.sym} 1060 2230 0 0 {name=l5035 lab=a0}
+C {lab_pin.sym} 1080 2200 0 0 {name=l5036 lab=a0}
+T {aon_ok: third PMOS diode, in its own n-well; three diodes and MAD's VGS put the threshold above the VAON at which the code-32 trip holds (2.3 V tt, 2.45 V ss_cold) and below 3.0 V} 1020 2245 0 0 0.12 0.12 {}
+C {phv.sym} 1040 2000 0 0 {name=MKR w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 1060 1970 0 0 {name=l5001 lab=R}
+C {lab_pin.sym} 1020 2000 0 0 {name=l5002 lab=k1}
+C {lab_pin.sym} 1060 2030 0 0 {name=l5003 lab=VAON}
+C {lab_pin.sym} 1080 2000 0 0 {name=l5004 lab=VAON}
+T {ref_ok pull-up: copy of MK1, the chain's current into R} 1020 2045 0 0 0.12 0.12 {}
+C {phv.sym} 0 2200 0 0 {name=MKV1 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 20 2170 0 0 {name=l5005 lab=kv1}
+C {lab_pin.sym} -20 2200 0 0 {name=l5006 lab=k1}
+C {lab_pin.sym} 20 2230 0 0 {name=l5007 lab=VAON}
+C {lab_pin.sym} 40 2200 0 0 {name=l5008 lab=VAON}
+T {vref_ok pull-up: four series copies of MK1, about a quarter of the chain's current into V; it rises at fast, hot corners as MVN's VGS falls, which narrows the threshold's spread} -20 2245 0 0 0.12 0.12 {}
+C {phv.sym} 260 2200 0 0 {name=MKV2 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 280 2170 0 0 {name=l5009 lab=kv2}
+C {lab_pin.sym} 240 2200 0 0 {name=l5010 lab=k1}
+C {lab_pin.sym} 280 2230 0 0 {name=l5011 lab=kv1}
+C {lab_pin.sym} 300 2200 0 0 {name=l5012 lab=VAON}
+T {vref_ok pull-up, series unit} 240 2245 0 0 0.12 0.12 {}
+C {phv.sym} 520 2200 0 0 {name=MKV3 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 540 2170 0 0 {name=l5013 lab=kv3}
+C {lab_pin.sym} 500 2200 0 0 {name=l5014 lab=k1}
+C {lab_pin.sym} 540 2230 0 0 {name=l5015 lab=kv2}
+C {lab_pin.sym} 560 2200 0 0 {name=l5016 lab=VAON}
+T {vref_ok pull-up, series unit} 500 2245 0 0 0.12 0.12 {}
+C {phv.sym} 780 2200 0 0 {name=MKV4 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 800 2170 0 0 {name=l5017 lab=V}
+C {lab_pin.sym} 760 2200 0 0 {name=l5018 lab=k1}
+C {lab_pin.sym} 800 2230 0 0 {name=l5019 lab=kv3}
+C {lab_pin.sym} 820 2200 0 0 {name=l5020 lab=VAON}
+T {vref_ok pull-up, series unit} 760 2245 0 0 0.12 0.12 {}
+

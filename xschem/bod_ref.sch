@@ -11,7 +11,7 @@ C {iopin.sym} -600 -310 0 0 {name=p4 lab=NB}
 T {bod_ref: self-biased beta multiplier in weak inversion, IU = 50 nA at tt (27 C, VAON = 3.3 V).} -600 -560 0 0 0.2 0.2 {}
 T {IU = dVGS/R: dVGS of the unit M1 (i about 1) against the 8 units M2A..M2H (i about 0.2) across R1..R14 (rppd).} -600 -535 0 0 0.2 0.2 {}
 T {PB, NB: gates of the interface units (2u/8u, source at the rail) M3 and M1, each carrying IU; no output branch of its own.} -600 -510 0 0 0.2 0.2 {}
-T {Current from VAON: 2 IU (about 100 nA at tt); the start-up (CS, MS, MR) draws none once the loop runs.} -600 -485 0 0 0.2 0.2 {}
+T {Current from VAON: 2 IU (about 100 nA at tt); the start-up (CS, chain MC1..MC3 and MG, MS, MR) draws under 0.1 nA at tt once the loop runs.} -600 -485 0 0 0.2 0.2 {}
 C {phv.sym} 0 -250 0 0 {name=M3 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -280 0 1 {name=l1 lab=PB}
 C {lab_pin.sym} -20 -250 0 0 {name=l2 lab=PB}
@@ -144,16 +144,40 @@ C {lab_pin.sym} 1520 -130 0 1 {name=l85 lab=X}
 C {lab_pin.sym} 1480 -100 0 0 {name=l86 lab=NB}
 C {lab_pin.sym} 1520 -70 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1540 -100 0 1 {name=l88 lab=VSS}
-T {2u/8u: NB copy, sinks about IU from X once the loop runs (more than CS pushes in a 10 us ramp, 33 nA); holds X at VSS} 1560 -125 0 0 0.2 0.2 {}
+T {2u/8u: NB copy, sinks about IU from X once the loop runs, far more than the starved chain gives; holds X at VSS} 1560 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 50 0 0 {name=CS model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 20 0 0 {name=l89 lab=X}
 C {lab_pin.sym} 1500 80 0 0 {name=l90 lab=VAON}
-T {cap_cmim 8u x 8u (about 97 fF), top plate on X: lifts X to about 0.9 VAON from the zero state; no DC path} 1520 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+T {cap_cmim 8u x 8u (about 97 fF), top plate on X: on a VAON ramp lifts X to about 0.9 VAON, so MS pulls PB hard and the IR source precharges the ladder's gate line; no DC path} 1520 25 0 0 0.2 0.2 {}
+C {phv.sym} 2400 -250 0 0 {name=MC1 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 2420 -280 0 1 {name=l101 lab=SU1}
+C {lab_pin.sym} 2380 -250 0 0 {name=l102 lab=SU1}
+C {lab_pin.sym} 2420 -220 0 1 {name=l103 lab=VAON}
+C {lab_pin.sym} 2440 -250 0 1 {name=l104 lab=VAON}
+T {start-up chain: three PMOS diodes (0.3u/10u, each in its own n-well) and MG from VAON to X; about 3 nA into X at ss_cold, 3.0 V with the loop dead} 2460 -275 0 0 0.2 0.2 {}
+C {phv.sym} 2400 -100 0 0 {name=MC2 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 2420 -130 0 1 {name=l105 lab=SU2}
+C {lab_pin.sym} 2380 -100 0 0 {name=l106 lab=SU2}
+C {lab_pin.sym} 2420 -70 0 1 {name=l107 lab=SU1}
+C {lab_pin.sym} 2440 -100 0 1 {name=l108 lab=SU1}
+T {chain diode 2} 2460 -125 0 0 0.2 0.2 {}
+C {phv.sym} 2400 50 0 0 {name=MC3 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 2420 20 0 1 {name=l109 lab=SU3}
+C {lab_pin.sym} 2380 50 0 0 {name=l110 lab=SU3}
+C {lab_pin.sym} 2420 80 0 1 {name=l111 lab=SU2}
+C {lab_pin.sym} 2440 50 0 1 {name=l112 lab=SU2}
+T {chain diode 3} 2460 25 0 0 0.2 0.2 {}
+C {phv.sym} 2400 200 0 0 {name=MG w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
+C {lab_pin.sym} 2420 170 0 1 {name=l113 lab=X}
+C {lab_pin.sym} 2380 200 0 0 {name=l114 lab=NC}
+C {lab_pin.sym} 2420 230 0 1 {name=l115 lab=SU3}
+C {lab_pin.sym} 2440 200 0 1 {name=l116 lab=SU3}
+T {chain gate on NC (NB + VGS, about 1.2 V running, 0 V dead): the running loop starves the chain to 0.06 nA at tt and 5 nA at ff_hot, 3.6 V; re-arms X whenever the loop is dead} 2460 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C1 model=cparasitic C=70f spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l91 lab=PB}
 C {lab_pin.sym} 1500 230 0 0 {name=l92 lab=VSS}
-T {cparasitic 20 fF: PB line across the macro (about 200 um at 0.1 fF/um)} 1520 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 350 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+T {cparasitic 70 fF: PB line to the ladder control, comparator and output stage, about 700 um of minimum Metal2 at 0.1 fF/um} 1520 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 350 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1500 320 0 0 {name=l93 lab=NB}
 C {lab_pin.sym} 1500 380 0 0 {name=l94 lab=VSS}
-T {cparasitic 20 fF: NB line across the macro (about 200 um at 0.1 fF/um)} 1520 325 0 0 0.2 0.2 {}
+T {cparasitic 100 fF: NB line to the same blocks plus its run along the ladder control's 65 units, about 1 mm at 0.1 fF/um} 1520 325 0 0 0.2 0.2 {}

@@ -145,3 +145,30 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: steps of at most 0.5 us. `signoff sim signoff/guetrim.toml trimsearch` at tt, ss_cold and ff_hot
   (schematic) then ran through: trip 1.07996, 1.0796 and 1.0789 V, k = 33, 33 and 34, DONE set, code
   held and released at each; the clean-clone CI run of commit c409161 gave the same at all three.
+
+## bod_ref: the reference stayed dead when knocked to zero with VAON steady (R14)
+- Symptom: review of commit cdcc47c: with the loop forced to zero and VAON steady, bod_ref stayed dead (65 pA
+  after 30 ms at tt), and RST_N stayed high, because ref_ok was a power-up latch read from fA mirror currents.
+- Cause: the only start-up was the MIM capacitor CS, which lifts X on a VAON edge alone; ref_ok's pull-up was
+  the leakage of an off PMOS, with a 110 fF MOS capacitor on its node.
+- Fix: a chain of three PMOS diodes and a PMOS gated by NC feeds X from VAON, so X rises whenever the loop is
+  dead; the running loop holds NC near 1.2 V and starves the chain (under 0.1 nA at tt, 5 nA at ff_hot, hand
+  runs of bod_ref with the detector's loads). ref_ok now compares four NB units in parallel against a chain
+  of four PMOS diodes from VAON (3 to 55 nA over the corners) on a small node read by a skewed inverter.
+  refzero (new bench) at tt: RST_N asserted 3.6 us after the knock, released again after it.
+
+## bod_ref: without the MIM capacitor the detector read a trip of 1.100 V at tt
+- Symptom: detect at tt (schematic), with the chain alone as start-up: trip_v = 1.1 V and hyst_mv = 19.9.
+- Cause: the detector was released about 40 us after power-up, but the ladder's gate line LIN (about 20 pF)
+  was still charging at IR (1.37 V at 40 us, 2.0 V at 100 us, against 2.23 V settled), so the ladder's
+  current and the trip were still wrong when the bench's ramp began at 105 us. The MIM kick had pulled PB
+  hard at power-up, and the IR source's surge precharged LIN.
+- Fix: CS kept for the power-up kick, the chain added for the re-arm. detect at tt then gave 1.0813 V and
+  30.5 mV, as before.
+
+## bod_out: vref_ok with a chain pull-up read an inverter threshold at pA (R17)
+- Symptom: vrefth at tt (schematic): the rising crossing at 0.23 V, and no falling crossing down to 0.18 V.
+- Cause: the chain's current falls steeply as node V rises; at a mid-rail inverter threshold (1.65 V) it is pA,
+  so V moved only at pA and the threshold sat where the sense device carries pA.
+- Fix: the inverter on V skewed like ref_ok's (threshold near 0.8 V, where the chain gives 0.2 to 15 nA), and
+  MVN narrowed to 12u to centre the level.
