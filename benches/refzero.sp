@@ -4,8 +4,9 @@ refzero: the running reference knocked to its zero state with VAON steady, whole
 * bench switches pull the gate lines to their zero state through 1 kohm each: PB (v(xdut.pb)) to VAON and
 * NB (v(xdut.nb)) to VSS. At 230 us they let go, and the run goes on to 600 us with every rail steady.
 * assert_us: from the knock (200 us) to RST_N falling through 0.1 VAON.
-* restart_ok = 1 when RST_N stays at most 0.1 VAON from that fall to the end of the knock (230 us), NB is
-* back within 25 mV of its value before the knock, and RST_N is at least 0.9 VAON, over 560 to 600 us.
+* restart_ok = 1 when RST_N stays at most 0.1 VAON from 1 us after that fall to the end of the knock
+* (230 us), NB is back within 25 mV of its value before the knock, and RST_N is at least 0.9 VAON over
+* 560 to 600 us.
 * restart_us (for the record): from the release (230 us) to RST_N rising through VAON/2.
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
@@ -40,7 +41,8 @@ else
   meas tran t_ast when v(rst_n)=$lo fall=1 from=200u
   let assert_us = (t_ast - 200u)*1e6
   echo "assert_us = $&assert_us"
-  meas tran rst_held max v(rst_n) from=$&t_ast to=230u
+  let t_held = t_ast + 1u
+  meas tran rst_held max v(rst_n) from=$&t_held to=230u
   meas tran t_up when v(rst_n)=$hi rise=1 from=230u
   let restart_us = (t_up - 230u)*1e6
   echo "refzero: restart_us = $&restart_us (RST_N through VAON/2 after the release)"

@@ -110,7 +110,7 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   3 core-minutes at tt by a little (open, as for trimrange). KLU is no way out: it cannot hold .ic nodes
   through an operating point.
 
-## coreup bench: the 10 ms ramp overran its 30 minutes at ff_hot (open)
+## coreup bench: the 10 ms ramp overran its 30 minutes at ff_hot
 - Symptom: `signoff sim ... coreup --corner ff_hot` ran out of time (30 minutes) on the loaded machine.
 - Cause: its 10 ms run takes steps of at most 2 us; the first 2.5 ms alone took 270 s of CPU at ff_hot,
   with or without the aon_ok gate (265 s without it, a hand run of the same deck).
@@ -153,9 +153,10 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   the leakage of an off PMOS, with a 110 fF MOS capacitor on its node.
 - Fix: a chain of three PMOS diodes and a PMOS gated by NC feeds X from VAON, so X rises whenever the loop is
   dead; the running loop holds NC near 1.2 V and starves the chain (under 0.1 nA at tt, 5 nA at ff_hot, hand
-  runs of bod_ref with the detector's loads). ref_ok now compares four NB units in parallel against a chain
-  of four PMOS diodes from VAON (3 to 55 nA over the corners) on a small node read by a skewed inverter.
-  refzero (new bench) at tt: RST_N asserted 3.6 us after the knock, released again after it.
+  runs of bod_ref with the detector's loads). ref_ok now compares four NB units in parallel against a copy
+  of a bias chain's current (four PMOS diodes from VAON to VSS, 3 to 55 nA over the corners) on a small node
+  read by a skewed inverter. refzero (new bench, schematic): RST_N asserted 3.6 us (tt), 6.2 us (ss_cold)
+  and 0.44 us (ff_hot) after the knock, and released again once the loop had restarted.
 
 ## bod_ref: without the MIM capacitor the detector read a trip of 1.100 V at tt
 - Symptom: detect at tt (schematic), with the chain alone as start-up: trip_v = 1.1 V and hyst_mv = 19.9.
@@ -170,5 +171,26 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Symptom: vrefth at tt (schematic): the rising crossing at 0.23 V, and no falling crossing down to 0.18 V.
 - Cause: the chain's current falls steeply as node V rises; at a mid-rail inverter threshold (1.65 V) it is pA,
   so V moved only at pA and the threshold sat where the sense device carries pA.
-- Fix: the inverter on V skewed like ref_ok's (threshold near 0.8 V, where the chain gives 0.2 to 15 nA), and
-  MVN narrowed to 12u to centre the level.
+- Fix, first try: the inverter on V skewed like ref_ok's (threshold near 0.8 V) and MVN narrowed to 12u. vrefth
+  at tt then gave 0.339 V falling and 0.340 V rising, but at ss_cold the chain still gave well under 1 nA at
+  0.8 V: the falling crossing lagged the 2 mV/us coarse one by more than 40 mV.
+- Fix: the chain now runs from VAON to VSS on its own (MK1..MK4), and V and R take copies of its top diode's
+  current, which do not depend on their own voltage: R one copy, V four series copies (a quarter); MVN 20u.
+  vrefth (schematic): tt 0.3549 V rising, 0.3532 V falling; ss_cold 0.4088, 0.4039; ff_hot 0.2528, 0.2521.
+
+## bod_out: RST_N released at VAON = 1.83 V (tt), below the supply at which the trip holds (R19)
+- Symptom: review of commit cdcc47c: with VCORE valid and VAON ramping, RST_N released at 1.83 V (tt) and
+  2.05 V (ss_cold), while the ladder's IR source needs more headroom.
+- Measured (hand runs of a VAON step sweep with TRIM_EN high, COMP read directly, schematic): the code-32
+  trip holds (1.0787 V at ss_cold, 1.0792 V at tt) down to 2.45 V at ss_cold and 2.40 V at tt, and leaves
+  its limits below 2.40 and 2.25 V as LIN (2.40 V at ss_cold, 2.23 V at tt) loses the IR source's headroom.
+- Fix: a third PMOS diode in aon_ok. coreup (schematic): release 2.478 V against a trip floor of 2.269 V at
+  tt, 2.774 V against 2.438 V at ss_cold, both under the 3.0 V rail.
+
+## coreup bench: the 10 ms ramp took 16.5 minutes at ff_hot (was open)
+- Cause: 5,000 steps of at most 2 us on the whole circuit, most of them where nothing happens; the first 2.5 ms
+  (0 to 0.8 V) alone took 270 s at ff_hot.
+- Fix: the slow run keeps the 10 ms slope only from 0.9 to 2.0 V (the reference starts near 1.36 V at tt)
+  and through the release, which it finds on a ten-times-faster ramp, then measures again at the 10 ms slope
+  after a 0.15 V dip. The trip-floor search is a third run in the same deck (seven VAON levels, bisection).
+  coreup with all three runs: 233 s of CPU at tt, 303 s at ss_cold.
