@@ -7,10 +7,10 @@
 .param ir=100n
 xarr LIN D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 OUT DUMP VAON 0 bod_ladder_array
 
-* supplies and the tap
-vaon VAON 0 {vdd}
-iin VAON LIN {ir}
-vout OUT 0 0.6
+* supplies and the tap, ramped from rest in 20 us
+vaon VAON 0 pwl(0 0 20u {vdd})
+iin VAON LIN pwl(0 0 20u {ir})
+vout OUT 0 pwl(0 0 20u 0.6)
 
 * DUMP clamp, as in bod_ladder_ctl
 vdump DUMP DUMPM 0
@@ -47,14 +47,14 @@ virf irf 0 {ir}
 .csparam thc = {th}
 .csparam tsetc = {tset}
 
-* The array's operating point does not converge from scratch at ss_cold (gmin and source stepping
-* fail on its 22-device stacks in weak inversion), so each code is solved as the end of a transient
-* with steps of up to 100 us: the gate line settles with a time constant near 10 us, so every
-* Gear step damps what is left twentyfold, and a code's 500 us leave it settled far below 1e-6.
-.ic v(LIN)=2.3
+* The array's operating point does not converge at ss_cold (gmin and source stepping fail on its
+* 22-device stacks in weak inversion), so the bench starts from rest and each code is solved as the
+* end of a transient with steps of up to 100 us: the gate line settles with a time constant near
+* 10 us, so every Gear step damps what is left twentyfold, and a code's 500 us leave it settled far
+* below 1e-6.
 .control
 save i(vout) i(vdump) v(LIN) v(irf)
-tran 10u 33m 0 100u uic
+tran 10u 33m 0 100u
 echo "code iout_a idump_a vlin_v iin_a" > ladder_iout.txt
 let code = 0
 while code < 64

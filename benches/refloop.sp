@@ -9,8 +9,7 @@ refloop: loop gain of the bod_ref beta multiplier, loop broken at the gate line 
 * Y is the whole admittance of the NB node with its real loads (M1's diode, the M2 gates, MR, the
 * NB wire, the external unit gates) as the closed loop presents it, and ir the returned current, so
 * the loop gain is T = ir/(Y*v) = 1 - i1/i2 (positive at DC: positive feedback). Each instance has
-* the detector's loads (counted from build/netlist): 73 unit NMOS gates on NB; 11 unit PMOS gates and 2
-* of 2u/10u on PB.
+* the detector's loads (counted from build/netlist): 73 unit NMOS gates on NB; 8 unit PMOS gates on PB.
 * Figures: loop_gain (peak |T| over 0.1 Hz .. 1 GHz), loop_gain_dc (|T| at 0.1 Hz),
 * f_peak_hz (where the peak lies). If x0 is not running (NB < 0.3 V), loop_gain is printed as 99.
 
@@ -26,11 +25,6 @@ xlp5 0 PB VAON VAON sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u p
 xlp6 0 PB VAON VAON sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xlp7 0 PB VAON VAON sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xlp8 0 PB VAON VAON sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp9 0 PB VAON VAON sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp10 0 PB VAON VAON sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp11 0 PB VAON VAON sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp12 0 PB VAON VAON sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp13 0 PB VAON VAON sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln1 VAON NB 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln2 VAON NB 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln3 VAON NB 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -22,8 +22,8 @@ vdut vaon vaon_r 0
 xref vaon_r 0 pb nb bod_ref
 
 * loads as the detector has them (counted from build/netlist): NB drives 73 unit NMOS gates (2u/8u) in the
-* ladder control and the output stage, PB 11 unit PMOS gates (2u/8u) and 2 of 2u/10u in the control,
-* comparator and output stage. One of each count is the measuring copy below; the rest are here, PMOS
+* ladder control and the output stage, PB 8 unit PMOS gates (2u/8u) in the control, comparator and
+* output stage. One of each count is the measuring copy below; the rest are here, PMOS
 * drains at VSS and NMOS drains at VAON.
 xlp1 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xlp2 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -32,11 +32,6 @@ xlp4 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u p
 xlp5 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xlp6 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xlp7 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp8 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp9 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp10 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp11 0 pb vaon vaon sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlp12 0 pb vaon vaon sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln1 vaon nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln2 vaon nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln3 vaon nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -107,15 +107,15 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - A MOS capacitor to VAON makes the node start high; aon_ok gates the release on the VAON level.
      - coreup_ramp_10us, coreup_ramp_10ms: @S3@
    * - R14
-     - @R14case@
+     - With the loop knocked to zero and VAON steady, bod_ref stayed dead (65 pA after 30 ms at tt), and ref_ok, a power-up latch read from fA mirror currents, kept RST_N high; a core-rail step to 1.0 V took 170 to 632 us to assert it.
      - high
-     - @R14fix@
-     - @R14cov@
+     - A chain of three PMOS diodes and a PMOS gated by NC lifts X whenever the loop is dead (the MIM capacitor stays for the power-up kick); ref_ok compares four NB units against a copy of a bias chain that does not come from the reference.
+     - refzero (ref_zero_assert, ref_zero_restart), fault ref_startup_open: @R14@
    * - R15
      - bod_comp had three stages and an offset current for hysteresis, not the specified two-stage
        comparator with a switched positive-feedback pair.
      - medium
-     - @R15fix@
+     - Two stages (a PMOS input pair on diode loads, a second stage that compares twice load A against load B through a 1:2 mirror), and an unequal cross-coupled pair switched in at its drains while reset is asserted, so it moves only the release threshold and cannot latch (doc/failures.md).
      - hysteresis, hysteresis_mismatch, hysteresis_trimmed, delay: @R15@
    * - R16
      - ngspice's default gmin (1e-12 S) took about 2 % of IR out of the array.
@@ -125,7 +125,7 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
    * - R17
      - vref_threshold was the ramp's figure: 0.195 V at 0.05 mV/us at ff_hot, below the 0.2 V floor.
      - medium
-     - @R17fix@
+     - vrefth finds the static level from slow ramps in both directions; vref_ok reads V, pulled up by a quarter copy of a bias chain that does not depend on its own voltage, against a 20u sense device; 10 fixed-seed mismatch samples on the row.
      - vref_threshold: @R17@
    * - R18
      - The trip, hysteresis and trim-range measurements had no executable known answer; a fall edge
@@ -136,17 +136,17 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
        trim step; copies of each deck with a swapped edge, a swapped sign or a factor of 2 must fail.
      - tests/benches.test (make test): @R18@
    * - R19
-     - @R19case@
+     - With VCORE valid and VAON ramping, RST_N released at VAON = 1.83 V (tt) and 2.05 V (ss_cold), below the level at which the IR source has headroom and the code-32 trip holds.
      - high
-     - @R19fix@
-     - @R19cov@
+     - A third PMOS diode in aon_ok raises the release level above the trip floor at every corner.
+     - coreup (coreup_aon_margin: release level minus trip floor, printed with both levels): @R19@
    * - R20
      - refstart and refloop loaded PB and NB nine times too lightly.
      - medium
-     - @R20fix@
+     - refstart and refloop load PB and NB with the detector's own gates, counted from the netlists (73 unit NMOS gates on NB; 11 unit and 2 longer PMOS gates on PB), one of each being the measuring copy.
      - ref_startup, ref_loop: @R20@
    * - R21
      - CI took 58 minutes against 30.
      - low
-     - @R21fix@
+     - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim and trimrange; 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
      - CI's time, printed by .ci/run; doc/benches.md: @R21@

@@ -308,15 +308,19 @@ dict for {net channels} $reach {
 }
 set xvss(right) [expr {$xjoin + $k * $track + 0.6}]
 
-# tie the dummy pairs and the VSS tracks to VSS lines at both sides
-foreach side {left right} edge [list [expr {$pleft + 0.02}] [expr {$pright + 1.185}]] {
+# VSS lines at both sides for the VSS tracks
+foreach side {left right} {
     set xv $xvss($side)
     rect metal2 [expr {$xv - 0.15}] [expr {[tracky C VSS] - 0.15}] [expr {$xv + 0.15}] [expr {[tracky T VSS] + 0.15}]
     foreach channel {T C} { cut via2 $xv [tracky $channel VSS] }
-    foreach row {0 1} {
-        set y [expr {$rowy($row) + 1.5 * $gap + $lp}]
-        rect metal1 [expr {min($edge, $xv - 0.15)}] [expr {$y - 0.15}] [expr {max($edge, $xv + 0.15)}] [expr {$y + 0.15}]
-        cut via1 $xv $y
+}
+
+# dummy pairs tied to their well (LIN) at the nearest tie strip: no bias on their junctions, and no
+# PMOS diffusion on VSS, to which Magic's extraction would give the area of every substrate tie
+foreach x [list $pleft $pright] {
+    foreach row {0 1} tie {0 2} {
+        set edge [expr {$row == 0 ? $rowy(0) + $pair - 0.08 : $rowy(1) + 0.08}]
+        rect metal1 [expr {$x + 0.02}] [expr {min($edge, $tapy($tie))}] [expr {$x + 0.73}] [expr {max($edge, $tapy($tie))}]
     }
 }
 

@@ -231,34 +231,44 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Symptom: `signoff sim signoff/guetrim.toml detect --corner tt --samples 0` with the array's layout key
   stopped at 5.77 us (VAON still ramping) with "Timestep too small ... trouble with node xdut.pb"; no trip
   or hysteresis. The same bench on the schematic (`--schematic`, without the estimated loads) gave trip
-  1.0813 V and hysteresis 30.56 mV.
-- Cause: not found. Hand runs of signoff's deck to 40 us, with the extracted array's capacitors cut
-  down: none, LIN to VSS only, all but those on the D and DB nets, only those between D and DB nets,
-  only those from D and DB to LIN, or only those from D and DB to other nets all ran through; all
-  capacitors at a third of their value stopped at the same place. Nothing switches at that moment
-  (D5, DB5, D0, DB0 static, PB at 1.58 V, VAON at 2.5 V). With the same deck and KLU left out of the
-  options, the run went through: trip 1.0815 V, hysteresis 30.35 mV (hand run, extracted array, tt,
-  70 s of CPU); trtol=7 with KLU stopped at the same place.
-- State: open. The solver options of signoff/guetrim.toml decide it; the array's layout is unchanged.
+  1.0813 V and hysteresis 30.56 mV. After the reference's re-arming start-up went in, the same run (and
+  refzero, and all ten mismatch samples of detect) stopped at 16.34 us, while VCORE ramps through the pin
+  shifters' thresholds, on node xdut.pb, vaon or xdut.xref.xcs.1.
+- Cause: KLU, with the extracted array's coupling capacitors. Separate runs of signoff's tt deck to the
+  end: with KLU, the run stopped at 16.34 us with pivtol at 1e-18, 1e-15 or ngspice's default, and with
+  pivrel at 1e-6; it also stopped with the extracted capacitors below 1e-17 F left out, and ran through
+  (in 91 and 109 s of CPU) with those below 1e-16 F left out or with every coupling capacitor moved to
+  VSS. With Sparse (KLU left out of the options) it ran through in 67 s: trip 1.0778 V, hysteresis
+  29.47 mV, against 1.0776 V and 29.63 mV on the schematic with KLU (62 s; 77 s with Sparse).
+- Fix: signoff/guetrim.toml's options without KLU; the extracted capacitors stay as Magic gives them.
+  The whole-circuit runs take about a quarter more CPU. signoff/ladder.toml keeps KLU: the array alone
+  runs through with it (51 s for sample 1 at tt, 69 s with Sparse).
 
 ## array bench on the extracted array: some samples stop at the initial time point
 - Symptom: `signoff sim signoff/ladder.toml array --corner tt` (20 fixed-seed samples, extracted) gave
   a figure for 18 samples; samples 16 and 17 stopped on "Timestep too small; initial timepoint: trouble
   with node xarr.s4_8". With KLU left out of the options, 6 of the 20 stopped the same way (sample 2
   among them, which had run with KLU).
-- Cause: the bench's start, not the array. It starts with uic, LIN at 2.3 V and every other node at 0 V,
-  so the first time point must jump every chain node at once; whether Newton succeeds there turns on
-  small changes. Hand runs of signoff's deck (to 1.2 ms) for sample 2 without KLU ran through without
-  the extracted capacitors, and without the 30 shorted dummies; sample 16 with KLU ran through without
-  KLU or without the capacitors, and stopped without the dummies. The schematic with seed 16 and KLU
-  stopped too, at 56 us on node LIN. No node of the array is special: s4_8 is the first node of
-  Magic's netlist and has no wiring capacitance.
-- Tried: the options without KLU (worse, above); itl4=100 (sample 2 ran with KLU, stopped without).
-- Fix proposed for benches/array.sp (not changed here): start from rest, with VAON, the current into
-  LIN and OUT ramping from 0 in 20 us and no .ic, so the first time point is the trivial all-zero state.
-  Hand runs of that start with KLU ran through for samples 2 and 16 (to 1.2 ms), and over all 64 codes
-  for samples 1, 16 and 17 (extracted, tt): DNL 0.3356, 0.1930 and 0.0735 LSB, sample 1 the same as
-  with the uic start, about 45 s of CPU each.
+- Cause, first part: the bench's start. It started with uic, LIN at 2.3 V and every other node at 0 V,
+  so the first time point had to jump every chain node at once. Fix: it starts from rest, VAON, the
+  current into LIN and OUT ramping from 0 in 20 us, with no .ic, so the first time point is the trivial
+  all-zero state. Separate runs of that start with KLU ran over all 64 codes for samples 1, 16 and 17
+  (extracted, tt): DNL 0.3356, 0.1930 and 0.0735 LSB, sample 1 the same as with the uic start, about
+  45 s of CPU each.
+- Symptom, again: with that start, `signoff sim signoff/guetrim.toml ladder --corner tt` (20 samples,
+  extracted, KLU) stopped on 6 of 20 samples at 77 us, node xarr.s4_8.
+- Cause, second part: the layout. The PMOS dummy pairs at the row ends were tied to VSS in the LIN
+  well, and Magic's extraction gives the whole p-type diffusion area of a node (here every substrate
+  tie of VSS: 1,074 um2, 1.10 mm of edge) to one device terminal of that type on the node, the source
+  of one dummy: a junction from VSS to the LIN well of that size, which no drawn diode has. A copy of
+  sample 1's deck with that junction set to one dummy's own area ran through (49 s); with Sparse and the
+  junction as extracted, it stopped at the same 77 us.
+- Fix: the PMOS dummies are tied to their well (LIN): no bias on their junctions, and no PMOS diffusion
+  on VSS. The extraction now gives the VSS ties' area to an NMOS dummy with every terminal on VSS, and
+  the LIN ties' to a PMOS dummy with every terminal on LIN, where neither carries current. DRC and LVS
+  still pass (`signoff run signoff/ladder.toml --only drc,lvs,pex`); sample 1 ran through with KLU
+  (51 s) and with Sparse (69 s).
+
 ## bod_ref: the reference stayed dead when knocked to zero with VAON steady (R14)
 - Symptom: review of commit cdcc47c: with the loop forced to zero and VAON steady, bod_ref stayed dead (65 pA
   after 30 ms at tt), and RST_N stayed high, because ref_ok was a power-up latch read from fA mirror currents.
