@@ -1,5 +1,6 @@
 # guetrim: build and test targets. Run from the project's root.
 #   make netlist   xschem leaf cells -> build/netlist/CELL.spice
+#   make schematics the schematics typed out by scripts (bod_comp, bod_ladder_ctl, bod_ladder_array)
 #   make rtl       Icarus build of the trim logic that ngspice's d_cosim loads -> build/rtl/
 #   make size      the ladder sizing run (physics-based mismatch model) -> doc/ladder_size.md
 #   make sim       the detector at tt: falling trip and hysteresis at code 32
@@ -20,7 +21,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 # trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
 RTL_WAIT := 40
 
-.PHONY: all netlist rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings clean
+.PHONY: all netlist schematics rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -30,6 +31,11 @@ build/netlist/%.spice: xschem/%.sch xschem/nhv.sym xschem/phv.sym xschem/xschemr
 	$(XSCHEM) $< </dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; exit 1; }
+
+# rewrite the scripted schematics; their outputs are committed, so netlist never runs this
+SCHEMATICS := bod_comp bod_ladder_ctl bod_ladder_array
+schematics:
+	for s in $(SCHEMATICS); do tclsh scripts/$${s}_sch.tcl || exit 1; done
 
 layout: build/layout/bod_ladder_array.mag
 
