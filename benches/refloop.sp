@@ -115,8 +115,8 @@ e2 e2o 0 nb0 0 1
 vt2 e2o nb2 dc 0 ac 1
 e2p pb2 0 pb0 0 1
 
-* start-up hint for x0's operating point
-.nodeset v(pb0)={vdd-0.8} v(nb0)=0.6 v(x0.nc)=1.3
+* start-up hints for the operating point, on all three copies: with x0's alone it failed at ss, 3.0 V, 0 C
+.nodeset v(pb0)={vdd-0.8} v(nb0)=0.6 v(x0.nc)=1.3 v(pb1)={vdd-0.8} v(x1.nc)=1.3 v(x2.nc)=1.3
 
 .control
 save v(nb0) v(pb0) v(pb1) i(vt1) i(vt2)

@@ -24,18 +24,18 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - high
      - NB into bod_out; an NMOS mirror of NB pulls the node down against a pull-up that does not come
        from the reference.
-     - refstart, powerup_fast, powerup_slow, coreup, refzero: @R1@
+     - refstart, powerup_fast, powerup_slow, coreup, refzero: met at tt, ss_cold and ff_hot
    * - R2
      - Pins at zero after a core-rail collapse gave code 0, whose release at ss_cold lay above 1.2 V.
      - high
      - Pins carry T = k xor 32, so zero pins give k = 32; the shifters hold their state while VCORE
        is down.
-     - powerup_fast, powerup_slow (pins at zero), core_collapse: @R2@
+     - powerup_fast, powerup_slow (pins at zero), core_collapse: met; the shifters latch from a first power-up with VCORE dead (doc/failures.md)
    * - R3
      - VREF missing or late released RST_N with VCORE dead.
      - high
      - vref_ok gates the release.
-     - vref_zero, vref_late, vref_threshold: @R3@
+     - vref_zero, vref_late, vref_threshold: met
    * - R4
      - The verify step wrapped from code 0 to 63 when the die was out of range.
      - medium
@@ -46,49 +46,49 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - A trim logic reset by RST_N restarted at every kept bit.
      - high
      - trim_sar is reset by TRIM_RST_N alone; RST_N is held low while TRIM_EN is high.
-     - trim_done, trim_code_held (CODE and DONE), trim_release: @R5@
+     - trim_done, trim_code_held (CODE and DONE), trim_release: met at tt, ss_cold and ff_hot
    * - R6
      - The DNL budget left out the steering pairs' mismatch.
      - medium
      - 0.1 LSB to the NMOS ladder and 0.1 LSB to the switches, in quadrature; the sizing script sizes
        the MSB pair.
-     - doc/ladder_size.md, ladder_dnl, ladder_dnl_extracted: @R6@
+     - doc/ladder_size.md, ladder_dnl, ladder_dnl_extracted: met on the extracted array
    * - R7
      - OUT at 0.6 V and DUMP at 0 V gave the two switch states different VSD.
      - medium
      - DUMP held near 0.6 V by a diode-connected NMOS.
-     - ladder_dnl (the array bench holds DUMP with the same diode): @R7@
+     - ladder_dnl (the array bench holds DUMP with the same diode): met
    * - R8
      - Two current sources in series on LIN left its voltage undefined.
      - high
      - The gate line is tied to LIN, so the ladder is diode-connected on its input.
-     - ladder, detect, trimrange: @R8@
+     - ladder, detect, trimrange: met
    * - R9
      - The kept code's trip lay 0 to +1 LSB above 1.080 V, past the stretch band.
      - medium
      - The sink takes IR/128 more while TRIM_EN is high.
-     - trip_trimmed_stretch (printed), trimsearch, trim: @R9@
+     - trip_trimmed_stretch (printed), trimsearch, trim: met
    * - R10
      - The trim range's worst case is res bcs at 0 C, not ff_hot.
      - medium
      - Restated; res bcs at 0 C with ss and with ff transistors are among the crossing runs.
-     - doc/crossings.md (trimrange at x_ss_rcbcs_0c and x_ff_rcbcs_0c): @R10@
+     - doc/crossings.md (trimrange at x_ss_rcbcs_0c and x_ff_rcbcs_0c): run (doc/crossings.md)
    * - R11
      - The MSB leg areas were 2 to 5 times too small for the DNL limit.
      - medium
      - Sized at ss_cold from the fitted physics-based mismatch model.
-     - doc/ladder_size.md, ladder_dnl: @R11@
+     - doc/ladder_size.md, ladder_dnl: met
    * - R12
      - Slow ramps over 500 mV would have overrun CI.
      - low
      - Slow ramps only inside +-20 mV windows about the expected threshold.
-     - every bench; CI's time, printed by .ci/run: @R12@
+     - every bench; CI's time, printed by .ci/run: windows built; trimrange uses 0.5 mV/us, its rows being differences of trips where the lag cancels; the 3 core-minute budget a run is missed (signoff/pending: bench_budget)
    * - R13
      - After the search, RST_N had no falling edge to measure.
      - high
      - After DONE the code is held on the pins, TRIM_EN falls, VCORE rises to 1.2 V, then the trip
        window.
-     - main_corners, trim_release, trip_trimmed: @R13@
+     - main_corners, trim_release, trip_trimmed: met at tt, ss_cold and ff_hot
    * - S1
      - The trim procedure reset the logic before its supply was up.
      - high
@@ -100,33 +100,33 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
        plus or minus the part's whole offset.
      - medium
      - The datasheet says RST_N must not reset the fuse shadow.
-     - hysteresis_trimmed: @S2@
+     - hysteresis_trimmed: met
    * - S3
      - ref_ok's node started at "running" from 0 V, so RST_N could release before the reference ran.
      - high
      - A MOS capacitor to VAON makes the node start high; aon_ok gates the release on the VAON level.
-     - coreup_ramp_10us, coreup_ramp_10ms: @S3@
+     - coreup_ramp_10us, coreup_ramp_10ms: met at tt, ss_cold and ff_hot
    * - R14
      - With the loop knocked to zero and VAON steady, bod_ref stayed dead (65 pA after 30 ms at tt), and ref_ok, a power-up latch read from fA mirror currents, kept RST_N high; a core-rail step to 1.0 V took 170 to 632 us to assert it.
      - high
      - A chain of three PMOS diodes and a PMOS gated by NC lifts X whenever the loop is dead (the MIM capacitor stays for the power-up kick); ref_ok compares four NB units against a copy of a bias chain that does not come from the reference.
-     - refzero (ref_zero_assert, ref_zero_restart), fault ref_startup_open: @R14@
+     - refzero (ref_zero_assert, ref_zero_restart), fault ref_startup_open: met at tt, ss_cold and ff_hot; the fault is caught
    * - R15
      - bod_comp had three stages and an offset current for hysteresis, not the specified two-stage
        comparator with a switched positive-feedback pair.
      - medium
      - Two stages (a PMOS input pair on diode loads, a second stage that compares twice load A against load B through a 1:2 mirror), and an unequal cross-coupled pair switched in at its drains while reset is asserted, so it moves only the release threshold and cannot latch (doc/failures.md).
-     - hysteresis, hysteresis_mismatch, hysteresis_trimmed, delay: @R15@
+     - hysteresis, hysteresis_mismatch, hysteresis_trimmed, delay: met at tt, ss_cold and ff_hot and over mismatch
    * - R16
      - ngspice's default gmin (1e-12 S) took about 2 % of IR out of the array.
      - medium
      - gmin = 1e-15 in every run ([spice] options); the ladder bench prints the array's current balance.
-     - ladder_balance (at most 0.1 %), ladder_dnl, main_typical: @R16@
+     - ladder_balance (at most 0.1 %), ladder_dnl, main_typical: met (at most 0.001 % at tt, ss_cold and ff_hot, 20 samples each)
    * - R17
      - vref_threshold was the ramp's figure: 0.195 V at 0.05 mV/us at ff_hot, below the 0.2 V floor.
      - medium
      - vrefth finds the static level from slow ramps in both directions; vref_ok reads V, pulled up by a quarter copy of a bias chain that does not depend on its own voltage, against a 20u sense device; 10 fixed-seed mismatch samples on the row.
-     - vref_threshold: @R17@
+     - vref_threshold: met
    * - R18
      - The trip, hysteresis and trim-range measurements had no executable known answer; a fall edge
        changed to rise, a swapped sign or a factor of 2 passed every case.
@@ -134,19 +134,19 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - tests/benches.test runs the detect and trimrange decks and scripts/trim.tcl on a stand-in with a
        known trip and hysteresis (tests/cases/standin_guetrim.spice), including a planted negative
        trim step; copies of each deck with a swapped edge, a swapped sign or a factor of 2 must fail.
-     - tests/benches.test (make test): @R18@
+     - tests/benches.test (make test): passes
    * - R19
      - With VCORE valid and VAON ramping, RST_N released at VAON = 1.83 V (tt) and 2.05 V (ss_cold), below the level at which the IR source has headroom and the code-32 trip holds.
      - high
      - A third PMOS diode in aon_ok raises the release level above the trip floor at every corner.
-     - coreup (coreup_aon_margin: release level minus trip floor, printed with both levels): @R19@
+     - coreup (coreup_aon_margin: release level minus trip floor, printed with both levels): met at tt, ss_cold and ff_hot
    * - R20
      - refstart and refloop loaded PB and NB nine times too lightly.
      - medium
      - refstart and refloop load PB and NB with the detector's own gates, counted from the netlists (73 unit NMOS gates on NB; 11 unit and 2 longer PMOS gates on PB), one of each being the measuring copy.
-     - ref_startup, ref_loop: @R20@
+     - ref_startup, ref_loop: met at tt, ss_cold and ff_hot
    * - R21
      - CI took 58 minutes against 30.
      - low
      - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim and trimrange; 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
-     - CI's time, printed by .ci/run; doc/benches.md: @R21@
+     - CI's time, printed by .ci/run; doc/benches.md: missed (signoff/pending: bench_budget)
