@@ -268,6 +268,21 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   the LIN ties' to a PMOS dummy with every terminal on LIN, where neither carries current. DRC and LVS
   still pass (`signoff run signoff/ladder.toml --only drc,lvs,pex`); sample 1 ran through with KLU
   (51 s) and with Sparse (69 s).
+- Symptom, third time: `signoff sim signoff/ladder.toml array --corner tt` (20 samples, extracted, new
+  layout) still stopped on 5 samples (5, 6, 10, 14, 18) and `signoff sim signoff/guetrim.toml ladder
+  --corner tt` on 3, at 61 to 75 us, while LIN charged through 0.3 to 0.4 V.
+- Cause, third part: the bench's steps of up to 100 us. Copies of the decks of samples 5 and 6 stopped
+  at the same time with steps of up to 25 us, and ran through with steps of up to 10 us (69 s each on
+  a loaded machine; balance 0.0004 %).
+- Fix: steps of at most 10 us in benches/array.sp.
+
+## refloop: no operating point at ss, 3.0 V, 0 C (crossing run)
+- Symptom: `make crossings` gave no loop gain for refloop at x_ss_3v0_0c: gmin and source stepping and
+  the transient fallback all failed (singular matrix at x2.nr9 and x2.nr12).
+- Cause: the bench's start-up hint (.nodeset) was given only to the closed-loop copy x0; the copies x1
+  and x2, whose NB is forced from x0's, were left to find PB and NC on their own.
+- Fix: the same hints on all three copies. refloop then gave 0.431 at x_ss_3v0_0c, and the same figures
+  as before at tt, ss_cold, ff_hot and the other four crossing corners (0.413 to 0.437).
 
 ## bod_ref: the reference stayed dead when knocked to zero with VAON steady (R14)
 - Symptom: review of commit cdcc47c: with the loop forced to zero and VAON steady, bod_ref stayed dead (65 pA
