@@ -1,6 +1,6 @@
 * mc_nmos: Monte Carlo and characterisation deck for the ladder sizing (scripts/ladder_size.tcl)
 *
-* Not a signoff bench: scripts/ladder_size.tcl (make size) runs it by hand in build/size/ with the
+* Not a signoff bench: scripts/ladder_size.tcl (make size) runs it on its own in build/size/ with the
 * kit's .spiceinit beside it. The script writes mc_params.inc there: the kit's cornerMOShv.lib section,
 * .temp, .option seed and the parameters below. The deck writes three files in the run folder:
 *   nmos_sweep.dat  one nominal sg13_hv NMOS (mm_ok=0: no mismatch draw), gate swept, source at {vsn}

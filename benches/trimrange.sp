@@ -1,15 +1,17 @@
 * trimrange: the falling trip at each of the 64 codes, whole circuit, TRIM_EN high (so RST_N is held low and
 * the trip is read on DET, the decision at core-rail levels, where it crosses half the core rail).
 * One transient of one sample: VAON ramps in 5 us and the detector settles at VCORE = 1.2 V until 80 us.
-* Then code 0's trip is found by a coarse pass (2 mV/us from 1.2 V) and a fine one (0.5 mV/us from 5 mV
+* Then code 0's trip is found by a coarse pass (2 mV/us from 1.2 V) and a fine one (0.5 mV/us from 25 mV
 * above the coarse trip). From there, code by code: when DET has fallen the run stops, the code steps up
-* by one, and VCORE rises in 1 us to 5 mV (about 2 LSB) above the trip just found and falls on at
-* 0.5 mV/us; the run stops once DET has risen again and once it has fallen, and the core rail where DET
-* falls is the new code's trip. Each step of VCORE is small, so the detector is never swung far from its
-* threshold. If DET has not risen 40 us after a code change (the new trip lies 2 LSB or more above the
-* last), that code's trip is taken as the window's start, which makes its step negative and fails the row.
+* by one, and VCORE rises in 1 us to 25 mV above the trip just found and falls on at 0.5 mV/us; the run
+* stops once DET has risen again and once it has fallen, and the core rail where DET falls is the new
+* code's trip. The step must clear the comparator's lag at 0.5 mV/us, which reached 10 mV at the crossing
+* corners with res bcs at 0 C (doc/failures.md); 25 mV (about 11 LSB) still keeps the detector near its
+* threshold. If DET has not risen 40 us after a code change (the new trip lies some 25 mV less the lag
+* above the last), that code's trip is taken as the window's start, which makes its step negative and
+* fails the row.
 * The rows are differences of trips taken at one ramp rate, so the comparator's lag behind the ramp
-* (the same at every code) cancels in them; 0.5 mV/us keeps the 64 windows within the bench's time budget
+* (the same at every code) cancels in them; 0.5 mV/us keeps the 64 windows short (some 4 ms in all)
 * on the whole circuit (the absolute trip is detect's and trimsearch's, at 0.1 mV/us).
 * Higher code, lower trip: up_mv = trip(0) - trip(32), down_mv = trip(32) - trip(63), and
 * min_step_mv = the smallest trip(k) - trip(k+1) over the 63 steps. While TRIM_EN is high the sink takes
@@ -29,7 +31,7 @@ vaon_s vaon_s 0 pwl(0 0 5u {vdd})
 vref_s vref_s 0 pwl(0 0 5u 0.6)
 vcore_s vcore_s 0 pwl(0 0 5u 0 10u {vcore} 1 {vcore})
 * trtol=7 (the configuration has 1): a third fewer time points at the code changes, with trips within
-* 0.1 mV of trtol=1 (hand runs of the first six codes at tt)
+* 0.1 mV of trtol=1 (separate runs of the first six codes at tt)
 .options trtol=7
 .control
 save v(vcore) v(det)
@@ -106,7 +108,7 @@ while k < 64
   if k ge 0
     let trips[k] = tv
   end
-  let vs = tv + 0.005
+  let vs = tv + 0.025
   let k = k + 1
 end
 let up_mv = (trips[0] - trips[32])*1000

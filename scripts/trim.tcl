@@ -316,7 +316,7 @@ vcore_s vcore_s 0 pwl(0 0 @TRAMP@ 0 {2 * @TRAMP@} {vc1} @TWIN@ {vc1} {@TWIN@ + 1
 
 * abstol: the detector's currents are nA (an LSB branch 1.6 nA); with the default 1 pA the power-up
 * at 0 C stalls. trtol = 7 (the configuration has 1) takes a quarter fewer time points for the same
-* code and trip within 0.01 mV (hand runs at ss_cold, 0 C, 3.0 V).
+* code and trip within 0.01 mV (separate runs at ss_cold, 0 C, 3.0 V).
 .options method = gear reltol = 1e-4 chgtol = 1e-16 abstol = 1e-15 trtol = 7
 .save v(vaon) v(vcore) v(rst_n) v(det) v(xdut.tap)
 

@@ -1,4 +1,4 @@
-* guetrim: trimmed brown-out detector macro, top level (hand-written SPICE above the xschem leaf cells).
+* guetrim: trimmed brown-out detector macro, top level (SPICE above the xschem leaf cells).
 * VAON   always-on rail, 3.0 to 3.6 V          VCORE  watched core rail, 1.2 V nominal
 * VREF   0.6 V threshold from outside (10 kohm) T5..T0 trim pins at VCORE levels, k = T xor 100000b
 * TRIM_EN  trim mode (VCORE level)              RST_N  reset out, VAON levels, low = reset asserted

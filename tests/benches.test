@@ -15,6 +15,7 @@ proc standin_file {dir params} {
     set f [open $::standin]; set text [read $f]; close $f
     set line ".param sioff = [dict get $params sioff] silsb = [dict get $params silsb]"
     append line " sihyst = [dict get $params sihyst] sikbad = [dict get $params sikbad]"
+    append line " sitau = [expr {[dict exists $params sitau] ? [dict get $params sitau] : {1u}}]"
     if {![regsub -line {^\.param sioff = .*$} $text $line text]} { error "stand-in has no .param line" }
     set path [file join $dir standin.spice]
     set f [open $path w]; puts -nonewline $f $text; close $f
@@ -130,6 +131,10 @@ test trimrange-known {trimrange: 32 and 31 LSB of 2.344 mV, smallest step one LS
 test trimrange-planted {a planted step back up by one LSB at code 40 -> 41 gives -2.344 mV} -body {
     known [run_deck trimrange {sioff 0 silsb 2.344m sihyst 30m sikbad 40}] \
         {up_mv 75.008 0.5 down_mv 67.976 0.5 min_step_mv -2.344 0.5}
+} -result 1
+
+test trimrange-lag {a decision 20 us late (some 6 mV of lag at 0.5 mV/us) leaves the differences as they are} -body {
+    known [run_deck trimrange {sioff 0 silsb 2.344m sihyst 30m sikbad 99 sitau 20u}] $range_answer
 } -result 1
 
 test trimrange-sign {the known answer refuses steps taken the wrong way round} -body {

@@ -46,7 +46,7 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   static offset is -0.16 mV at its inputs at tt (compdc).
 
 ## bod_comp (two-stage redesign): RST_N chattered at the trip with the pair switched at its source
-- Symptom: a hand run of the detect deck at tt with the waveforms written out (schematic, pair sources
+- Symptom: a separate run of the detect deck at tt with the waveforms written out (schematic, pair sources
   joined and switched to VSS by one NMOS): RST_N fell at 220.71 us, rose at 220.82 us, and fell and rose
   twice more before it stayed low at VCORE = 1.0784 V. COMP sat at 1.29 V, bod_out's inverter
   threshold, and moved by only 10 mV.
@@ -58,11 +58,11 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: one switch per half at the drain end; the pair's sources stay at VSS and their channels stay
   formed. Turn-on now shares charge between node B and the discharged drain node of the larger half,
   which moves A - B in the direction of the held decision (+3.3 mV to +16 mV within 2 ns in the same
-  hand run). The pair is also unequal (1.05 and 0.5 times a load) with a gain product below 1, so it
+  run). The pair is also unequal (1.05 and 0.5 times a load) with a gain product below 1, so it
   sets a ratio of load currents and cannot latch: its pull on B outweighs its pull on A at any state
   near the trip, and compdc shows no gap between upward and downward sweeps with HYST high. With the
   pair on, release needs load B at 2.05/1.5 of load A; removing it at release raises B more than A.
-  Each edge of HYST therefore pushes OUT further the way it was already going. The same hand run gave
+  Each edge of HYST therefore pushes OUT further the way it was already going. The same run gave
   one RST_N edge at each threshold. Switching HYST off still moves B down 4 mV more than A for about
   30 ns (the switches' charge on the smaller node B), with no visible effect on COMP.
 
@@ -125,7 +125,7 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   ok watched the always-on rail itself.
 - Fix: an always-on level gate, aon_ok, in bod_out's NOR (now NOR4): two PMOS diodes against IU/4 from NB,
   read by an NMOS against IU/4 from PB, with a MOS capacitor so that its output starts at "too low". A
-  stand-alone run of bod_ref with the gate (10 ms ramp, by hand at the three corners) put its threshold at
+  stand-alone run of bod_ref with the gate (10 ms ramp, separate runs at the three corners) put its threshold at
   1.82 V (tt), 2.04 V (ss_cold) and 1.54 V (ff_hot), against the reference's start at 1.36, 1.49 and
   1.20 V; one diode was too low (0.87 V at tt) and three too high at ss_cold (2.76 V against a 3.0 V
   rail). coreup then released RST_N at VAON = 1.83 V (tt) and 2.05 V (ss_cold): coreup_slow_ok = 1.
@@ -148,20 +148,20 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 ## coreup bench: the 10 ms ramp overran its 30 minutes at ff_hot
 - Symptom: `signoff sim ... coreup --corner ff_hot` ran out of time (30 minutes) on the loaded machine.
 - Cause: its 10 ms run takes steps of at most 2 us; the first 2.5 ms alone took 270 s of CPU at ff_hot,
-  with or without the aon_ok gate (265 s without it, a hand run of the same deck).
-- Tried, each a full hand run of the bench's deck at tt, ss_cold and ff_hot: steps of at most 10 us (6 s
+  with or without the aon_ok gate (265 s without it, a separate run of the same deck).
+- Tried, each a full separate run of the bench's deck at tt, ss_cold and ff_hot: steps of at most 10 us (6 s
   for the first 2.5 ms at ff_hot), at most 5 us with a 10 us print step, 5 us, 10 us with trtol=7, and
   2 us with trtol=7. Each stopped on "timestep too small" at node PB at one corner at least, near a
   logic transition of the slow ramp (tt at 1.74 ms and 3.59 ms, ss_cold at 2.23 ms and 6.82 ms, ff_hot
   at 3.10 ms); 2 us with trtol=7 ran through at ff_hot only, in 1,630 s of CPU. A MOS capacitor in place
-  of the reference's start-up MIM did not help either (hand runs, reverted).
+  of the reference's start-up MIM did not help either (separate runs, reverted).
 - State: the bench keeps 2 us steps and the configuration's trtol=1 (met at tt and ss_cold in signoff sim runs) and
   has 60 minutes in signoff/guetrim.toml. Open: a bench that runs the slow ramp in minutes.
 
 ## collapse bench: its first time point past the 1.0 V crossing counted as "held"
 - Symptom: the clean-clone CI run (commit 6db9363) gave core_collapse 0 at ss_cold: "worst RST_N - 0.1
   VAON while held 2.7 V", with RST_N at 3.0 V.
-- Cause: a measurement fault, not the circuit's. The only point in breach (a hand run of the CI's deck
+- Cause: a measurement fault, not the circuit's. The only point in breach (a separate run of the CI's deck
   with the waveform written out) was the first time point past VCORE's fall through 1.0 V (VCORE =
   0.999996 V at 151.6667 us), where the 10 us detection allowance should already apply; ngspice's
   interpolated crossing time did not place that point inside the window. At tt and ff_hot no point
@@ -175,7 +175,7 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   main_corners, trim_done, trim_code_held and trim_release had no figure.
 - Cause: not found. The time step collapsed where a code change of the logic (through d_cosim and its
   10 ns bridges) meets the ladder and the comparator; the bench's steps could grow to 1 us in between.
-- Tried (hand runs of the CI's deck at tt): trtol=7, and chgtol=1e-15, both stopped at the same point;
+- Tried (separate runs of the CI's deck at tt): trtol=7, and chgtol=1e-15, both stopped at the same point;
   steps of at most 0.5 us ran through (k = 33, DONE, code held, released, trip 1.07996 V).
 - Fix: steps of at most 0.5 us. `signoff sim signoff/guetrim.toml trimsearch` at tt, ss_cold and ff_hot
   (schematic) then ran through: trip 1.07996, 1.0796 and 1.0789 V, k = 33, 33 and 34, DONE set, code
@@ -189,7 +189,7 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   --samples 20`, schematic).
 - Cause: gmin and source stepping fail on the 22-device stacks in weak inversion (singular matrix at
   the PSP models' internal nodes with gmin = 1e-15); a nodeset on LIN, Sparse in place of KLU, itl1 of
-  1000 and gmin = 1e-14 each failed the same way on sample 2 (hand runs of its deck).
+  1000 and gmin = 1e-14 each failed the same way on sample 2 (separate runs of its deck).
 - Fix: each code is the end of a transient with Gear steps of up to 100 us, 500 us a code; the gate
   line's own time constant is near 10 us, so the steps act as a damped Newton solve. The 20 samples at
   ss_cold then ran in 11 CPU-minutes with DNL 0.116 to 0.280 LSB and a current balance of 0.0003 %.
@@ -199,14 +199,14 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Symptom: trim took 4.4 CPU-minutes a run (58 runs in CI) and trimrange 19 minutes at tt (`signoff
   sim`, schematic), most of CI's time.
 - Tried: (1) trim from an operating point instead of a power-up: the whole circuit's operating point
-  failed through gmin and source stepping at tt (hand run), so no. (2) trim's settling cut from 0.8 ms
+  failed through gmin and source stepping at tt (a separate run), so no. (2) trim's settling cut from 0.8 ms
   to 0.35 ms: the tap still drifted 0.41 mV in 100 us at ss_cold (the script's limit is 0.3 mV) and
   the run saved only 35 s, since the settling runs on long steps and the code changes and windows take
   the time. (3) trimrange's code changes as 1 us ramps of PWL sources (one breakpoint a change) in
   place of steps of DC values: no saving at tt (19 minutes). (4) trtol = 7 in the two decks in place
   of the configuration's 1: trim at ss_cold, 0 C, 3.0 V took 3.3 minutes in place of 4.4 with the same
   code and a trip 0.001 mV apart; trimrange's first six codes at tt took 87 s in place of 135 s with
-  trips within 0.1 mV, and the whole bench took 12.5 minutes at ss_cold and 11.5 at ff_hot. (A hand run
+  trips within 0.1 mV, and the whole bench took 12.5 minutes at ss_cold and 11.5 at ff_hot. (A separate run
   with chgtol = 1e-14 as well stopped on "timestep too small" at PB during the power-up.)
 - State: trtol = 7 is kept in both decks. A code change of the whole circuit still costs some 10 s of
   CPU, so trimrange stays the longest run of CI.
@@ -285,12 +285,12 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   as before at tt, ss_cold, ff_hot and the other four crossing corners (0.413 to 0.437).
 
 ## bod_ref: the reference stayed dead when knocked to zero with VAON steady (R14)
-- Symptom: review of commit cdcc47c: with the loop forced to zero and VAON steady, bod_ref stayed dead (65 pA
+- Symptom: the design review of the first cut (R14): with the loop forced to zero and VAON steady, bod_ref stayed dead (65 pA
   after 30 ms at tt), and RST_N stayed high, because ref_ok was a power-up latch read from fA mirror currents.
 - Cause: the only start-up was the MIM capacitor CS, which lifts X on a VAON edge alone; ref_ok's pull-up was
   the leakage of an off PMOS, with a 110 fF MOS capacitor on its node.
 - Fix: a chain of three PMOS diodes and a PMOS gated by NC feeds X from VAON, so X rises whenever the loop is
-  dead; the running loop holds NC near 1.2 V and starves the chain (under 0.1 nA at tt, 5 nA at ff_hot, hand
+  dead; the running loop holds NC near 1.2 V and starves the chain (under 0.1 nA at tt, 5 nA at ff_hot, separate
   runs of bod_ref with the detector's loads). ref_ok now compares four NB units in parallel against a copy
   of a bias chain's current (four PMOS diodes from VAON to VSS, 3 to 55 nA over the corners) on a small node
   read by a skewed inverter. refzero (new bench, schematic): RST_N asserted 3.6 us (tt), 6.2 us (ss_cold)
@@ -317,9 +317,9 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   vrefth (schematic): tt 0.3549 V rising, 0.3532 V falling; ss_cold 0.4088, 0.4039; ff_hot 0.2528, 0.2521.
 
 ## bod_out: RST_N released at VAON = 1.83 V (tt), below the supply at which the trip holds (R19)
-- Symptom: review of commit cdcc47c: with VCORE valid and VAON ramping, RST_N released at 1.83 V (tt) and
+- Symptom: the design review of the first cut (R19): with VCORE valid and VAON ramping, RST_N released at 1.83 V (tt) and
   2.05 V (ss_cold), while the ladder's IR source needs more headroom.
-- Measured (hand runs of a VAON step sweep with TRIM_EN high, COMP read directly, schematic): the code-32
+- Measured (separate runs of a VAON step sweep with TRIM_EN high, COMP read directly, schematic): the code-32
   trip holds (1.0787 V at ss_cold, 1.0792 V at tt) down to 2.45 V at ss_cold and 2.40 V at tt, and leaves
   its limits below 2.40 and 2.25 V as LIN (2.40 V at ss_cold, 2.23 V at tt) loses the IR source's headroom.
 - Fix: a third PMOS diode in aon_ok. coreup (schematic): release 2.478 V against a trip floor of 2.269 V at
