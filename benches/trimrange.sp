@@ -30,9 +30,7 @@ vcten cten 0 1
 vaon_s vaon_s 0 pwl(0 0 5u {vdd})
 vref_s vref_s 0 pwl(0 0 5u 0.6)
 vcore_s vcore_s 0 pwl(0 0 5u 0 10u {vcore} 1 {vcore})
-* trtol=7 (the configuration has 1): a third fewer time points at the code changes, with trips within
-* 0.1 mV of trtol=1 (separate runs of the first six codes at tt)
-.options trtol=7
+* the configuration's trtol=1: with trtol=7 runs stopped on "timestep too small" at node PB (doc/failures.md)
 .control
 save v(vcore) v(det)
 stop when time > 80u

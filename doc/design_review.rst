@@ -148,5 +148,5 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
    * - R21
      - CI took 58 minutes against 30.
      - low
-     - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim and trimrange; 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
+     - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim (trimrange went back to 1: doc/failures.md); 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
      - CI's time, printed by .ci/run; doc/benches.md: missed (signoff/pending: bench_budget)

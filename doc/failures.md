@@ -332,3 +332,25 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   and through the release, which it finds on a ten-times-faster ramp, then measures again at the 10 ms slope
   after a 0.15 V dip. The trip-floor search is a third run in the same deck (seven VAON levels, bisection).
   coreup with all three runs: 233 s of CPU at tt, 303 s at ss_cold.
+
+## trimrange bench: the 5 mV step did not clear the comparator's lag at res bcs, 0 C (crossing run)
+- Symptom: `make crossings` gave trim_monotonic -5 mV at x_ss_rcbcs_0c (up 70.208 mV, down 60.415 mV):
+  after each code change DET never rose again within its 40 us, so each code's trip was taken as its
+  window's start. At x_ff_rcbcs_0c DET did not rise even at code 0 after the fine pass.
+- Cause: the bench's plan (a window 2 LSB, 5 mV, above the last trip) leaves the comparator some 7.5 mV
+  of overdrive at the new code, and at res bcs and 0 C its lag behind the 0.5 mV/us ramp reaches 10 mV
+  of VCORE (about 5 mV at tt); compdc at both corners shows no static hysteresis (falling -0.12 and
+  -0.10 mV at the inputs), so the lag is the comparator's speed at its nA bias, not a fault of the
+  circuit. A separate run at tt with the 5 mV step read steps of 5 mV a code (the step itself), not
+  the 2.5 mV the 25 mV step reads there.
+- Fix: each window starts 25 mV (about 11 LSB) above the last trip, which gives the ramp 50 us, several
+  of the comparator's time constants, before the trip, so the lag is the same at every code and cancels
+  in the rows. tests/benches.test (trimrange-lag) runs the deck on the stand-in with a slow comparator.
+- Symptom, again: with the 25 mV step, `signoff sim` of trimrange stopped on "timestep too small" at node
+  xdut.pb at tt (317 us), x_ss_rcbcs_0c (377 us) and x_ff_rcbcs_0c (212 us), each where DET switched.
+- Cause: the deck's trtol=7 (taken in the first cut for CI's time). Separate runs of the same decks:
+  with trtol=7, VCORE's rise moved after the code edge stopped at tt (205 us), its rise over 5 us at tt
+  (1.23 ms), x_ss_rcbcs_0c (512 us) and x_ff_rcbcs_0c (334 us), steps of at most 0.5 us at tt (1.33 ms)
+  and x_ff_rcbcs_0c (118 us); itl4=100 stopped at the same 212 us; with trtol=1 tt ran
+  through ten codes with trips within 15 uV of the others' and x_ff_rcbcs_0c ran on past its stops.
+- Fix: the deck keeps the configuration's trtol=1. Run time: @TRTIME@.
