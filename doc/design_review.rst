@@ -72,7 +72,8 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - The trim range's worst case is res bcs at 0 C, not ff_hot.
      - medium
      - Restated; res bcs at 0 C with ss and with ff transistors are among the crossing runs.
-     - doc/crossings.md (trimrange at x_ss_rcbcs_0c and x_ff_rcbcs_0c): run (doc/crossings.md)
+     - doc/crossings.md (trimrange at x_ss_rcbcs_0c and x_ff_rcbcs_0c): met (up 69.879 and 68.63 mV,
+       down 67.698 and 66.49 mV, schematic blocks with the extracted array, commit c968b62)
    * - R11
      - The MSB leg areas were 2 to 5 times too small for the DNL limit.
      - medium

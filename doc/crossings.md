@@ -26,7 +26,7 @@ trim range is least (res bcs at 0 C, the design review's R10); trimsearch runs a
 
 Every figure below is from the schematic blocks with the extracted ladder array
 (Magic), one `signoff sim` run a bench and corner with no mismatch samples: refloop to ladder from
-`make crossings` on commit 7410732, trimsearch and trimrange from `signoff sim` on commit @COMMIT@ (the
+`make crossings` on commit 7410732, trimsearch and trimrange from `signoff sim` on commit c968b62 (the
 blocks did not change between the two). The ladder rows are of the extracted array alone; a blank is a
 bench not run at that corner.
 
@@ -42,9 +42,9 @@ bench not run at that corner.
 | ladder_balance (ladder, %) | at most 0.1 | 0.0002 | 0.0012 | 0.0002 | 0.0002 | 0.0012 |
 | main_corners (trimsearch, V) | 1.065 to 1.095 | | | 1.079067 | 1.078919 | |
 | trim_done, trim_code_held, trim_release (trimsearch) | 1 | | | 1, 1, 1 | 1, 1, 1 | |
-| trim_range_up (trimrange, mV) | at least 50 | | | @UPSS@ | @UPFF@ | |
-| trim_range_down (trimrange, mV) | at least 50 | | | @DNSS@ | @DNFF@ | |
-| trim_monotonic (trimrange, smallest step, mV) | above 0 | | | @MOSS@ | @MOFF@ | |
+| trim_range_up (trimrange, mV) | at least 50 | | | 69.879 | 68.63 | |
+| trim_range_down (trimrange, mV) | at least 50 | | | 67.698 | 66.49 | |
+| trim_monotonic (trimrange, smallest step, mV) | above 0 | | | 2.114 | 2.075 | |
 
 ## What the runs found
 
@@ -54,4 +54,6 @@ Two design failures, both in benches, each in doc/failures.md:
   copies only. With the hints on all three it gives the figures above.
 - trimrange stepped the core rail only 5 mV above the last trip at each code; at res bcs and 0 C the
   comparator lags a 0.5 mV/us ramp by up to 10 mV, so DET never rose again and the bench read a step
-  of -5 mV. It now steps 25 mV.
+  of -5 mV. It now steps 25 mV. With that step its deck's own trtol=7 stopped on "timestep too small"
+  at all three corners it was run at; it now keeps the configuration's trtol=1 and runs through (some
+  17 minutes a run).

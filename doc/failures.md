@@ -353,4 +353,4 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   (1.23 ms), x_ss_rcbcs_0c (512 us) and x_ff_rcbcs_0c (334 us), steps of at most 0.5 us at tt (1.33 ms)
   and x_ff_rcbcs_0c (118 us); itl4=100 stopped at the same 212 us; with trtol=1 tt ran
   through ten codes with trips within 15 uV of the others' and x_ff_rcbcs_0c ran on past its stops.
-- Fix: the deck keeps the configuration's trtol=1. Run time: @TRTIME@.
+- Fix: the deck keeps the configuration's trtol=1. Run time, three runs side by side on commit c968b62: 17.3 minutes at x_ss_rcbcs_0c, 17.6 at x_ff_rcbcs_0c, 18.2 at tt (all 64 codes; at tt up 82.074 mV, down 79.52 mV, smallest step 2.478 mV).
