@@ -49,12 +49,13 @@ virf irf 0 {ir}
 
 * The array's operating point does not converge at ss_cold (gmin and source stepping fail on its
 * 22-device stacks in weak inversion), so the bench starts from rest and each code is solved as the
-* end of a transient. Steps are kept to 10 us: with 25 us or more, some mismatch samples stopped while
-* LIN charged through 0.3 to 0.4 V. The gate line settles with a time constant near 10 us, so a
-* code's 500 us leave it settled far below 1e-6.
+* end of a transient. Steps are kept to 5 us: with 25 us or more, some mismatch samples at tt stopped
+* while LIN charged through 0.3 to 0.4 V, and with 10 us three of twenty at ss_cold (doc/failures.md).
+* The gate line settles with a time constant near 10 us, so a code's 500 us leave it settled far below
+* 1e-6.
 .control
 save i(vout) i(vdump) v(LIN) v(irf)
-tran 10u 33m 0 10u
+tran 5u 33m 0 5u
 echo "code iout_a idump_a vlin_v iin_a" > ladder_iout.txt
 let code = 0
 while code < 64

@@ -1,5 +1,7 @@
 coreup: the always-on rail ramps with the core rail already valid, whole detector at code 32
-* The core rail is at {vcore} and VREF at 0.6 V from the start. Three runs.
+* VREF is at 0.6 V from the start and the core rail rises to {vcore} in the first 1 us, while VAON is
+* still below 0.35 V and nothing runs (each run's operating point with VAON at 0 V and the core rail up
+* found no solution at ss_cold: doc/failures.md). Three runs.
 * Run 1 (fast): VAON ramps from 0 V to {vdd} in 10 us; "the end" is 100 us after the ramp.
 * Run 2 (slow): VAON rises at the slope of a 10 ms ramp to {vdd} wherever something happens, and fast where
 *   nothing does: 0 to 0.9 V in 20 us (all is off), 0.9 to 2.0 V at the 10 ms slope (the reference starts),
@@ -28,7 +30,7 @@ coreup: the always-on rail ramps with the core rail already valid, whole detecto
 .param tr=10u
 vaon_s vaon_s 0 pwl(0 0 {tr} {vdd})
 vref_s vref_s 0 dc 0.6
-vcore_s vcore_s 0 pwl(0 {vcore} 1 {vcore})
+vcore_s vcore_s 0 pwl(0 0 1u {vcore} 1 {vcore})
 * the corner's rails as nodes, for the control block
 vvdd vddn 0 {vdd}
 vvcore vcoren 0 {vcore}

@@ -6,8 +6,9 @@
 *   approach: from there VREF falls at 0.2 mV/us; its crossing lies a little below the static level.
 *   rise: from that crossing VREF rises at 0.05 mV/us; vref_th_v (rising) is VREF at its crossing.
 *   fall: from 3 mV above the rising level VREF falls at 0.05 mV/us; vref_th_v (falling) is VREF there.
-* At 0.05 mV/us VREF moves 1 mV in 20 us, against about 50 us for vref_ok's node to swing at ss_cold with
-* 10 mV of overdrive, so the two figures bracket the static level within a few mV.
+* At 0.05 mV/us VREF moves 1 mV in 20 us. vref_ok's node V carries its start-up capacitor (about 110 fF
+* to VAON) and swings on nA, so each figure lags the static level and the two bracket it: at tt they are
+* 7 mV apart (0.3505 and 0.3577 V), against under 1 mV before that capacitor went in.
 * vref_th_v is printed twice (rising, then falling), and the row judges both.
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc

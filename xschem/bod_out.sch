@@ -19,7 +19,8 @@ T {bod_out: output stage. A bias chain of four PMOS diodes from VAON to VSS (MK1
 not come from the reference (3 nA at ss_cold, 3.0 V, to 55 nA at ff_hot, 3.6 V). ref_ok: four NB units in parallel
 (up to 4 IU) pull node R down against a copy of the chain's current, so R rises within a few us whenever the
 reference is dead, at power-up or later; R low means the reference runs. vref_ok: an NMOS with its gate on VREF
-pulls node V down against a quarter of the chain's current once VREF is above about 0.25 to 0.40 V.
+pulls node V down against a quarter of the chain's current once VREF is above about 0.25 to 0.40 V;
+a MOS capacitor makes V start high, so VREF reads missing from the first instant of a VAON ramp.
 aon_ok: three PMOS diodes from VAON feed node A against IU/4 from NB; an NMOS on A pulls node AONB down
 against IU/4 from PB, so AONB falls once VAON exceeds about 3 Vsg + Vgs (2.5 V at tt), above the VAON at which
 the code-32 trip holds and below the rail's 3.0 V minimum; a MOS capacitor makes AONB start high.
@@ -473,3 +474,9 @@ C {lab_pin.sym} 800 2230 0 0 {name=l5019 lab=kv3}
 C {lab_pin.sym} 820 2200 0 0 {name=l5020 lab=VAON}
 T {vref_ok pull-up, series unit} 760 2245 0 0 0.12 0.12 {}
 
+C {phv.sym} 1300 2200 0 0 {name=MCV w=10u l=5u ng=1 m=1 as=2.900p ad=2.900p ps=20.58u pd=20.58u}
+C {lab_pin.sym} 1320 2170 0 0 {name=l5021 lab=V}
+C {lab_pin.sym} 1280 2200 0 0 {name=l5022 lab=VAON}
+C {lab_pin.sym} 1320 2230 0 0 {name=l5023 lab=V}
+C {lab_pin.sym} 1340 2200 0 0 {name=l5024 lab=V}
+T {MOS capacitor (as MCA), about 110 fF against some 10 fF of V to VSS: V follows a VAON ramp and starts high, so vref_ok reads "missing" until VREF pulls V down (without it, V trailed the pull-up and RST_N pulsed high at the end of a 10 us ramp with VREF at 0 V)} 1280 2245 0 0 0.12 0.12 {}

@@ -208,8 +208,8 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   code and a trip 0.001 mV apart; trimrange's first six codes at tt took 87 s in place of 135 s with
   trips within 0.1 mV, and the whole bench took 12.5 minutes at ss_cold and 11.5 at ff_hot. (A separate run
   with chgtol = 1e-14 as well stopped on "timestep too small" at PB during the power-up.)
-- State: trtol = 7 is kept in both decks. A code change of the whole circuit still costs some 10 s of
-  CPU, so trimrange stays the longest run of CI.
+- State: trtol = 7 is kept in trim; trimrange went back to the configuration's 1 (its entry below). A
+  code change of the whole circuit still costs some 15 s of CPU, so trimrange stays the longest run of CI.
 
 ## bod_ladder_array layout: Metal2 area and space errors in the first drawing
 - Symptom: the first `signoff run signoff/ladder.toml --only drc,lvs` found two M2.d (Metal2 area below
@@ -354,3 +354,47 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   and x_ff_rcbcs_0c (118 us); itl4=100 stopped at the same 212 us; with trtol=1 tt ran
   through ten codes with trips within 15 uV of the others' and x_ff_rcbcs_0c ran on past its stops.
 - Fix: the deck keeps the configuration's trtol=1. Run time, three runs side by side on commit c968b62: 17.3 minutes at x_ss_rcbcs_0c, 17.6 at x_ff_rcbcs_0c, 18.2 at tt (all 64 codes; at tt up 82.074 mV, down 79.52 mV, smallest step 2.478 mV).
+
+## bod_out: RST_N pulsed high at the end of a 10 us VAON ramp with VREF at 0 V (clean-clone CI run)
+- Symptom: the CI run of commit d9222a4 failed vref_zero and vref_late at tt and ss_cold: with VREF and
+  the core rail at 0 V, RST_N rose to 2.9 V for about a microsecond at 8.9 us (tt; 12.1 us at ss_cold).
+- Cause: vref_ok's node V is charged only by its pull-up, a quarter of the bias chain's nA current, so
+  on a 10 us ramp V trailed VAON (0.71 V at 8.9 us, tt) while aon_ok had already released; for that
+  instant vref_ok read VREF as present. A separate run of the tt deck with V, vref_ok, aon_ok and ok
+  saved showed the order. The vref bench had not been run since vref_ok took its chain pull-up (R17).
+- Fix: a MOS capacitor from V to VAON (MCV, PMOS 10u/5u, about 110 fF, as aon_ok's MCA), so V follows
+  the ramp and starts high. `signoff sim signoff/guetrim.toml vref` at tt and ss_cold: vref_zero 1 and
+  vref_late 1 at both (RST_N up 0.02 us after VREF arrives at tt, 0.67 us at ss_cold); coreup at ss_cold
+  released at VAON = 2.7744 V. The capacitor slows V: vrefth at tt read 0.3505 V falling and 0.3577 V
+  rising (under 1 mV apart before), inside the row's 0.2 to 0.45 V.
+
+## coreup bench: no operating point at ss_cold on the extracted array (clean-clone CI run)
+- Symptom: the CI run of commit d9222a4 gave no coreup figure at ss_cold: "Transient op failed, timestep
+  too small" after gmin and source stepping failed (singular matrix at the divider's nodes).
+- Cause: each run's first point had VAON at 0 V and the core rail at 1.2 V: the divider, the ladder's
+  pin inverters and the extracted array powered from one side with every VAON node floating. An `op`
+  of the same deck solved at once with the core rail at 0 V and failed with it at 1.2 V.
+- Fix: the core rail rises to 1.2 V in the bench's first 1 us, while VAON is below 0.35 V and nothing
+  runs; the bench's subject (VAON ramps with the core rail valid) is unchanged. `signoff sim
+  signoff/guetrim.toml coreup --corner ss_cold`: all three rows met, aon_margin 0.3556 V.
+
+## ladder bench: three of twenty samples stopped at ss_cold (clean-clone CI run)
+- Symptom: the CI run of commit d9222a4 lost samples 1, 8 and 14 of the ladder bench at ss_cold:
+  "Timestep too small" at xarr.s4_8, 63 to 73 us, while LIN charged (the array-alone bench with
+  Sparse, as every run of signoff/guetrim.toml).
+- Cause: the bench's steps of up to 10 us, the same failure as at tt with 25 us (its entry above). With
+  KLU the three stopped at the same points; with steps of at most 5 us samples 1 and 8 ran through (64
+  and 74 s), and with 2 us sample 1 did (120 s).
+- Fix: steps of at most 5 us in benches/array.sp (both configurations use the deck).
+
+## refzero bench: "timestep too small" at RST_N's release at ss_cold (clean-clone CI run)
+- Symptom: the CI run of commit d9222a4 gave no refzero figure at ss_cold: the run stopped at 394.4 us,
+  where RST_N releases after the knock, on node xdut.xctl.ts0, and the deck then printed restart_ok = 0
+  from the part it had. tt and ff_hot ran through.
+- Cause: the step control at that edge. Separate runs of the ss_cold deck: with 2 fF or 20 fF of wire load
+  on TS0 (the trim sink's switch node, which the knock drives to -0.36 V while NB is at 0 V) it stopped at
+  the same instant (on xdut.dump with 20 fF); with gmin = 1e-13 also; with chgtol = 1e-15, or with steps of at most
+  0.1 us, it ran through, RST_N rising at 394.7 us.
+- Fix: the deck sets chgtol = 1e-15 and prints no figure when its run stops before 600 us. `signoff
+  sim signoff/guetrim.toml refzero` at tt, ss_cold and ff_hot: ref_zero_assert 1.0907, 6.1808 and
+  0.4387 us, ref_zero_restart 1 at all three.
