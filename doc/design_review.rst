@@ -122,7 +122,7 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - ngspice's default gmin (1e-12 S) took about 2 % of IR out of the array.
      - medium
      - gmin = 1e-15 in every run ([spice] options); the ladder bench prints the array's current balance.
-     - ladder_balance (at most 0.1 %), ladder_dnl, main_typical: met (at most 0.001 % at tt, ss_cold and ff_hot, 20 samples each)
+     - ladder_balance (at most 0.1 %), ladder_dnl, main_typical: met (at most 0.0013 % at tt, ss_cold and ff_hot, 20 samples each)
    * - R17
      - vref_threshold was the ramp's figure: 0.195 V at 0.05 mV/us at ff_hot, below the 0.2 V floor.
      - medium
@@ -150,4 +150,4 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - CI took 58 minutes against 30.
      - low
      - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim (trimrange went back to 1: doc/failures.md); 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
-     - CI's time, printed by .ci/run; doc/benches.md: missed (signoff/pending: bench_budget)
+     - CI's time, printed by .ci/run; doc/benches.md: missed, 62 minutes (signoff/pending: bench_budget)

@@ -12,8 +12,8 @@ its extracted netlist.
 State: the whole circuit on transistors, with the ladder core drawn and extracted; every transistor row
 is met at tt, ss_cold and ff_hot and over mismatch, and the crossing corners are run (doc/crossings.md).
 The rows whose benches are not built yet (the model, the logic bench, the flow), the parts not built yet
-and CI's time stand in signoff/pending. The last whole CI run ended in SIGNOFF OPEN (see Results): not
-signed off.
+and CI's time stand in signoff/pending. The last whole CI run ended in SIGNOFF OPEN for guetrim and
+SIGNOFF PASS for the ladder core (see Results): the macro is not signed off.
 
 ## Block diagram
 
@@ -83,4 +83,54 @@ doc/crossings.md (the crossing corners' results), doc/ladder_size.md (generated 
 
 ## Results
 
-@RESULTS@
+From the clean-clone CI run of commit e9f63db on 2026-12-25 (`.ci/run` with an empty HOME, 3,733 s):
+
+- guetrim: SIGNOFF OPEN, not signed off. 30 of its 37 rows are met; the other seven (model_agreement,
+  logic_bench, logic_checks, logic_reset, flow_routed, flow_slack_slow, flow_slack_fast) have no bench
+  yet and stand in signoff/pending with the parts not built and bench_budget.
+- ladder: SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row).
+- tcltest: 127 passed, 0 failed, no listed misses. Planted faults: ref_startup_open (bod_ref's start-up
+  branch left unconnected) is caught by ref_startup; ladder_swap (two columns of the array wired to the
+  wrong bits in the layout) by LVS.
+
+Each figure is the worst over the row's corners (tt, ss_cold, ff_hot, and the temperature and supply
+points where a row has them) and its fixed-seed mismatch samples; "where" names the run that gave it.
+The whole-circuit rows simulate the blocks' schematics with the extracted ladder array in place; the
+ladder rows simulate the extracted array alone. None is from the model, which is not built yet.
+
+| row | limit | worst | where | state | source |
+|---|---|---|---|---|---|
+| main_typical | at least 1.065, at most 1.095 V | 1.0777 | tt | met | schematic blocks, extracted array |
+| main_corners | at least 1.065, at most 1.095 V | 1.0784 | ff_hot | met | schematic blocks, extracted array |
+| trip_trimmed | at least 1.065, at most 1.095 V | 1.0771 | ss_cold temp=0 vdd=3.6 | met | schematic blocks, extracted array |
+| trip_trimmed_mismatch | at least 1.065, at most 1.095 V | 1.0775 | tt temp=0 vdd=3.6 sample 8 | met | schematic blocks, extracted array |
+| trip_trimmed_stretch | at least 1.072, at most 1.088 V | 1.0771 | ss_cold temp=0 vdd=3.6 | met (stretch row) | schematic blocks, extracted array |
+| trim_range_up | at least 50 mV | 70.432 | ff_hot | met | schematic blocks, extracted array |
+| trim_range_down | at least 50 mV | 68.228 | ff_hot | met | schematic blocks, extracted array |
+| trim_monotonic | at least 0 mV | 2.138 | ff_hot | met | schematic blocks, extracted array |
+| ladder_dnl | at most 0.5 LSB | 0.3488 | ss_cold sample 1 | met | extracted array alone |
+| hysteresis | at least 20, at most 40 mV | 32.722 | ff_hot | met | schematic blocks, extracted array |
+| hysteresis_mismatch | at least 20, at most 40 mV | 28.099 | tt sample 2 | met | schematic blocks, extracted array |
+| delay | at most 10 us | 3.0304 | ss_cold | met | schematic blocks, extracted array |
+| iq_aon | at most 1 uA | 0.48875 | tt | met | schematic blocks, extracted array |
+| reset_ramp_10us | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| reset_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| ref_startup | at least 0.95, at most 1.05 | 1 | ff_hot | met | bod_ref schematic with its loads |
+| ref_loop | at most 1 | 0.42558 | ss_cold | met | bod_ref schematic with its loads |
+| trim_done | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| trim_code_held | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| trim_release | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| hysteresis_trimmed | at least 20, at most 40 mV | 34.504 | tt temp=70 vdd=3.6 sample 9 | met | schematic blocks, extracted array |
+| ladder_balance | at most 0.1 % | 0.0013 | ff_hot sample 1 | met | extracted array alone |
+| vref_zero | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| vref_late | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| vref_threshold | at least 0.2, at most 0.45 V | 0.35891 | tt sample 8 | met | schematic blocks, extracted array |
+| ref_zero_assert | at most 10 us | 6.1808 | ss_cold | met | schematic blocks, extracted array |
+| ref_zero_restart | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| core_collapse | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| coreup_ramp_10us | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| coreup_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
+| coreup_aon_margin | at least 0 V | 0.08277 | ff_hot | met | schematic blocks, extracted array |
+| ladder_dnl_extracted | at most 0.5 LSB | 0.3356 | tt sample 1 | met | extracted array alone (ladder) |
+
+The crossing corners (outside CI) are in doc/crossings.md, each bench's run time in doc/benches.md.

@@ -21,13 +21,75 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | refstart | guetrim | bod_ref with the detector's loads on PB and NB | ref_startup | 3 corners |
 | refloop | guetrim | bod_ref, loop broken at NB | ref_loop | 3 corners |
 | vref | guetrim | whole detector, VREF missing and late | vref_zero, vref_late | 3 corners |
-| vrefth | guetrim | whole detector, slow VREF ramps both ways | vref_threshold | 3 corners, 10 samples at tt |
+| vrefth | guetrim | whole detector, slow VREF ramps both ways | vref_threshold | 10 samples at tt |
 | collapse | guetrim | whole detector, core rail to 0 V and back | core_collapse | 3 corners |
 | coreup | guetrim | whole detector, always-on ramps with the core rail valid, trip-floor search | coreup_ramp_10us, coreup_ramp_10ms, coreup_aon_margin | 3 corners |
 | refzero | guetrim | whole detector, reference knocked to zero | ref_zero_assert, ref_zero_restart | 3 corners |
 | compdc | guetrim | bod_comp alone, DC sweeps | none (its thresholds are printed for the record) | 3 corners |
-| array | ladder | bod_ladder_array alone, as ladder | ladder_dnl_extracted | 3 corners, 20 samples at tt |
+| array | ladder | bod_ladder_array alone, as ladder | ladder_dnl_extracted | 20 samples at tt |
 
 ## Run times
 
-@TIMES@
+From the clean-clone CI run of commit e9f63db (2026-12-25, schematic blocks with the extracted ladder
+array), by `tclsh scripts/bench_times.tcl build/signoff/guetrim/spec` (and `.../ladder/spec`): each run's
+wall time on its one thread, with eight runs side by side. CI took 3,733 s (62 minutes) in all; the
+guetrim configuration's 175 runs took 26,402 s of run time, the ladder configuration's 20 runs 1,853 s.
+
+signoff/guetrim.toml:
+
+| bench | corner | runs | median s | longest s |
+|---|---|---|---|---|
+| collapse | ff_hot | 1 | 82 | 82 |
+| collapse | ss_cold | 1 | 88 | 88 |
+| collapse | tt | 1 | 110 | 110 |
+| coreup | ff_hot | 1 | 239 | 239 |
+| coreup | ss_cold | 1 | 266 | 266 |
+| coreup | tt | 1 | 263 | 263 |
+| delay | ff_hot | 1 | 81 | 81 |
+| delay | ss_cold | 1 | 82 | 82 |
+| delay | tt | 1 | 77 | 77 |
+| detect | ff_hot | 1 | 85 | 85 |
+| detect | ss_cold | 1 | 105 | 105 |
+| detect | tt | 11 | 92 | 109 |
+| iq | tt | 1 | 93 | 93 |
+| ladder | ff_hot | 20 | 99.0 | 130 |
+| ladder | ss_cold | 20 | 92.0 | 107 |
+| ladder | tt | 20 | 108.5 | 118 |
+| powerup_fast | ff_hot | 1 | 71 | 71 |
+| powerup_fast | ss_cold | 1 | 69 | 69 |
+| powerup_fast | tt | 1 | 79 | 79 |
+| powerup_slow | ff_hot | 1 | 78 | 78 |
+| powerup_slow | ss_cold | 1 | 98 | 98 |
+| powerup_slow | tt | 1 | 95 | 95 |
+| refloop | ff_hot | 1 | 1 | 1 |
+| refloop | ss_cold | 1 | 6 | 6 |
+| refloop | tt | 1 | 0 | 0 |
+| refstart | ff_hot | 1 | 9 | 9 |
+| refstart | ss_cold | 1 | 11 | 11 |
+| refstart | tt | 1 | 9 | 9 |
+| refzero | ff_hot | 1 | 80 | 80 |
+| refzero | ss_cold | 1 | 79 | 79 |
+| refzero | tt | 1 | 105 | 105 |
+| trim | ff_hot | 6 | 155.0 | 166 |
+| trim | ss_cold | 6 | 175.0 | 195 |
+| trim | tt | 46 | 188.5 | 212 |
+| trimrange | ff_hot | 1 | 1336 | 1336 |
+| trimrange | ss_cold | 1 | 1472 | 1472 |
+| trimrange | tt | 1 | 1442 | 1442 |
+| trimsearch | ff_hot | 1 | 194 | 194 |
+| trimsearch | ss_cold | 1 | 206 | 206 |
+| trimsearch | tt | 1 | 230 | 230 |
+| vref | ff_hot | 1 | 109 | 109 |
+| vref | ss_cold | 1 | 139 | 139 |
+| vref | tt | 1 | 129 | 129 |
+| vrefth | tt | 10 | 108.0 | 129 |
+
+signoff/ladder.toml:
+
+| bench | corner | runs | median s | longest s |
+|---|---|---|---|---|
+| array | tt | 20 | 93.0 | 106 |
+
+The review's budget of 3 core-minutes a run at tt (R12) is missed by trimrange (1,442 s), coreup (263 s)
+and trim (up to 212 s), and CI's 30 minutes (R21) by the sum: 26,402 s of runs on eight cores is 55
+minutes at best. Both stand in signoff/pending (bench_budget).

@@ -30,6 +30,10 @@ Every figure below is from the schematic blocks with the extracted ladder array
 blocks did not change between the two). The ladder rows are of the extracted array alone; a blank is a
 bench not run at that corner.
 
+Since these runs bod_out has gained the start-up capacitor on vref_ok's node (commit e9f63db,
+doc/failures.md), which acts while VREF is absent or VAON ramps; the crossing runs were not repeated
+with it.
+
 | row (figure) | limit | x_ss_3v0_0c | x_ff_3v0_70c | x_ss_rcbcs_0c | x_ff_rcbcs_0c | x_ff_rcwcs_70c |
 |---|---|---|---|---|---|---|
 | ref_loop (refloop.loop_gain) | at most 1.0 | 0.4312 | 0.4188 | 0.4374 | 0.4323 | 0.4129 |

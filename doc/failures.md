@@ -210,6 +210,9 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   with chgtol = 1e-14 as well stopped on "timestep too small" at PB during the power-up.)
 - State: trtol = 7 is kept in trim; trimrange went back to the configuration's 1 (its entry below). A
   code change of the whole circuit still costs some 15 s of CPU, so trimrange stays the longest run of CI.
+  The clean-clone CI run of commit e9f63db took 62 minutes: 26,402 s of guetrim runs, of which trim's 58
+  runs (40 of them the locked rows' mismatch samples at tt) take 10,549 s, the ladder bench's 60 6,103 s
+  and trimrange 4,250 s; 30 minutes on eight cores holds 14,400 s (signoff/pending: bench_budget).
 
 ## bod_ladder_array layout: Metal2 area and space errors in the first drawing
 - Symptom: the first `signoff run signoff/ladder.toml --only drc,lvs` found two M2.d (Metal2 area below
