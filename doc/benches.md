@@ -28,6 +28,10 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | compdc | guetrim | bod_comp alone, DC sweeps | none (its thresholds are printed for the record) | 3 corners |
 | array | ladder | bod_ladder_array alone, as ladder | ladder_dnl_extracted | 20 samples at tt |
 
+The locked row ladder_dnl_extracted names no corners, so signoff runs its 20 samples at tt; the same
+deck on the same extracted array runs 20 samples at each of tt, ss_cold and ff_hot as guetrim's
+ladder_dnl and ladder_balance.
+
 ## Run times
 
 From the clean-clone CI run of commit e9f63db (2026-12-25, schematic blocks with the extracted ladder
