@@ -1,8 +1,8 @@
 Design review
 =============
 
-This is the project's one review table. It holds the findings of the review of the plan (R1 to R13),
-the cases of a second reading of the plan (S1 to S3) and the review of the first cut (R14 to R21).
+This is the project's one review table. It holds the design-review findings on the architecture (R1
+to R13, and S1 to S3) and on the first cut of the circuit (R14 to R21).
 Each row gives the failing case that was shown, its severity, the fix (or the reason for none) and the
 row or test that covers it. A state of "met" refers to the run named in the README's table of results;
 a row that is not met stands in signoff/pending.

@@ -479,4 +479,16 @@ C {lab_pin.sym} 1320 2170 0 0 {name=l5021 lab=V}
 C {lab_pin.sym} 1280 2200 0 0 {name=l5022 lab=VAON}
 C {lab_pin.sym} 1320 2230 0 0 {name=l5023 lab=V}
 C {lab_pin.sym} 1340 2200 0 0 {name=l5024 lab=V}
-T {MOS capacitor (as MCA), about 110 fF against some 10 fF of V to VSS: V follows a VAON ramp and starts high, so vref_ok reads "missing" until VREF pulls V down (without it, V trailed the pull-up and RST_N pulsed high at the end of a 10 us ramp with VREF at 0 V)} 1280 2245 0 0 0.12 0.12 {}
+T {MOS capacitor (as MCA), about 110 fF against some 40 fF of V to VSS (CW6 and the sense device's drain): V follows a VAON ramp and starts high, so vref_ok reads "missing" until VREF pulls V down (without it, V trailed the ramp and RST_N pulsed high at the end of a 10 us ramp with VREF at 0 V)} 1280 2245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 2200 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1560 2170 0 0 {name=l5037 lab=V}
+C {lab_pin.sym} 1560 2230 0 0 {name=l5038 lab=VSS}
+T {load of V, estimated: MCV's n-well to the substrate (some 100 um2, 40 um of edge) and the wire} 1540 2245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 2200 0 0 {name=CW7 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1820 2170 0 0 {name=l5039 lab=AONB}
+C {lab_pin.sym} 1820 2230 0 0 {name=l5040 lab=VSS}
+T {load of AONB, estimated: MCA's n-well, as CW6} 1800 2245 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 2080 2200 0 0 {name=CW8 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 2080 2170 0 0 {name=l5041 lab=LSB}
+C {lab_pin.sym} 2080 2230 0 0 {name=l5042 lab=VSS}
+T {load of LSB, estimated: MCL1's n-well (some 50 um2, 30 um of edge) and the wire} 2060 2245 0 0 0.12 0.12 {}

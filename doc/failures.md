@@ -288,8 +288,8 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   as before at tt, ss_cold, ff_hot and the other four crossing corners (0.413 to 0.437).
 
 ## bod_ref: the reference stayed dead when knocked to zero with VAON steady (R14)
-- Symptom: the design review of the first cut (R14): with the loop forced to zero and VAON steady, bod_ref stayed dead (65 pA
-  after 30 ms at tt), and RST_N stayed high, because ref_ok was a power-up latch read from fA mirror currents.
+- Symptom: the design review of the first cut (R14): with the loop forced to zero and VAON steady,
+  bod_ref stayed dead (65 pA after 30 ms at tt), and RST_N stayed high, because ref_ok was a power-up latch read from fA mirror currents.
 - Cause: the only start-up was the MIM capacitor CS, which lifts X on a VAON edge alone; ref_ok's pull-up was
   the leakage of an off PMOS, with a 110 fF MOS capacitor on its node.
 - Fix: a chain of three PMOS diodes and a PMOS gated by NC feeds X from VAON, so X rises whenever the loop is
@@ -320,8 +320,8 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   vrefth (schematic): tt 0.3549 V rising, 0.3532 V falling; ss_cold 0.4088, 0.4039; ff_hot 0.2528, 0.2521.
 
 ## bod_out: RST_N released at VAON = 1.83 V (tt), below the supply at which the trip holds (R19)
-- Symptom: the design review of the first cut (R19): with VCORE valid and VAON ramping, RST_N released at 1.83 V (tt) and
-  2.05 V (ss_cold), while the ladder's IR source needs more headroom.
+- Symptom: the design review of the first cut (R19): with VCORE valid and VAON ramping, RST_N released
+  at 1.83 V (tt) and 2.05 V (ss_cold), while the ladder's IR source needs more headroom.
 - Measured (separate runs of a VAON step sweep with TRIM_EN high, COMP read directly, schematic): the code-32
   trip holds (1.0787 V at ss_cold, 1.0792 V at tt) down to 2.45 V at ss_cold and 2.40 V at tt, and leaves
   its limits below 2.40 and 2.25 V as LIN (2.40 V at ss_cold, 2.23 V at tt) loses the IR source's headroom.
@@ -356,7 +356,9 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   (1.23 ms), x_ss_rcbcs_0c (512 us) and x_ff_rcbcs_0c (334 us), steps of at most 0.5 us at tt (1.33 ms)
   and x_ff_rcbcs_0c (118 us); itl4=100 stopped at the same 212 us; with trtol=1 tt ran
   through ten codes with trips within 15 uV of the others' and x_ff_rcbcs_0c ran on past its stops.
-- Fix: the deck keeps the configuration's trtol=1. Run time, three runs side by side on commit c968b62: 17.3 minutes at x_ss_rcbcs_0c, 17.6 at x_ff_rcbcs_0c, 18.2 at tt (all 64 codes; at tt up 82.074 mV, down 79.52 mV, smallest step 2.478 mV).
+- Fix: the deck keeps the configuration's trtol=1. Run time, three runs side by side on commit c968b62:
+  17.3 minutes at x_ss_rcbcs_0c, 17.6 at x_ff_rcbcs_0c, 18.2 at tt (all 64 codes; at tt up 82.074 mV,
+  down 79.52 mV, smallest step 2.478 mV).
 
 ## bod_out: RST_N pulsed high at the end of a 10 us VAON ramp with VREF at 0 V (clean-clone CI run)
 - Symptom: the CI run of commit d9222a4 failed vref_zero and vref_late at tt and ss_cold: with VREF and
@@ -369,7 +371,9 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   the ramp and starts high. `signoff sim signoff/guetrim.toml vref` at tt and ss_cold: vref_zero 1 and
   vref_late 1 at both (RST_N up 0.02 us after VREF arrives at tt, 0.67 us at ss_cold); coreup at ss_cold
   released at VAON = 2.7744 V. The capacitor slows V: vrefth at tt read 0.3505 V falling and 0.3577 V
-  rising (under 1 mV apart before), inside the row's 0.2 to 0.45 V.
+  rising (under 1 mV apart before), inside the row's 0.2 to 0.45 V. A later reading of the schematic
+  added the estimated load of MCV's n-well on V (CW6, 30 fF), and the same for MCA on AONB (CW7) and
+  MCL1 on LSB (CW8), which the MOS model leaves out.
 
 ## coreup bench: no operating point at ss_cold on the extracted array (clean-clone CI run)
 - Symptom: the CI run of commit d9222a4 gave no coreup figure at ss_cold: "Transient op failed, timestep
@@ -388,16 +392,18 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Cause: the bench's steps of up to 10 us, the same failure as at tt with 25 us (its entry above). With
   KLU the three stopped at the same points; with steps of at most 5 us samples 1 and 8 ran through (64
   and 74 s), and with 2 us sample 1 did (120 s).
-- Fix: steps of at most 5 us in benches/array.sp (both configurations use the deck).
+- Fix: steps of at most 5 us in benches/array.sp (both configurations use the deck). `signoff sim
+  signoff/guetrim.toml ladder --corner ss_cold` then gave all 20 samples (DNL at most 0.3488 LSB), and
+  the next CI run all 60.
 
 ## refzero bench: "timestep too small" at RST_N's release at ss_cold (clean-clone CI run)
 - Symptom: the CI run of commit d9222a4 gave no refzero figure at ss_cold: the run stopped at 394.4 us,
   where RST_N releases after the knock, on node xdut.xctl.ts0, and the deck then printed restart_ok = 0
   from the part it had. tt and ff_hot ran through.
-- Cause: the step control at that edge. Separate runs of the ss_cold deck: with 2 fF or 20 fF of wire load
-  on TS0 (the trim sink's switch node, which the knock drives to -0.36 V while NB is at 0 V) it stopped at
-  the same instant (on xdut.dump with 20 fF); with gmin = 1e-13 also; with chgtol = 1e-15, or with steps of at most
-  0.1 us, it ran through, RST_N rising at 394.7 us.
+- Cause: the step control at that edge. Separate runs of the ss_cold deck: with 2 fF or 20 fF of wire
+  load on TS0 (the trim sink's switch node, which the knock drives to -0.36 V while NB is at 0 V) it
+  stopped at the same instant (on xdut.dump with 20 fF); with gmin = 1e-13 also; with chgtol = 1e-15,
+  or with steps of at most 0.1 us, it ran through, RST_N rising at 394.7 us.
 - Fix: the deck sets chgtol = 1e-15 and prints no figure when its run stops before 600 us. `signoff
   sim signoff/guetrim.toml refzero` at tt, ss_cold and ff_hot: ref_zero_assert 1.0907, 6.1808 and
   0.4387 us, ref_zero_restart 1 at all three.
