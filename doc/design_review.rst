@@ -34,7 +34,7 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
    * - R3
      - VREF missing or late released RST_N with VCORE dead.
      - high
-     - vref_ok gates the release.
+     - vref_ok gates the release; its node starts high through a MOS capacitor to VAON, so a fast VAON ramp with VREF at 0 V cannot release RST_N before V has risen (doc/failures.md).
      - vref_zero, vref_late, vref_threshold: met
    * - R4
      - The verify step wrapped from code 0 to 63 when the die was out of range.
@@ -150,4 +150,4 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - CI took 58 minutes against 30.
      - low
      - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim (trimrange went back to 1: doc/failures.md); 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
-     - CI's time, printed by .ci/run; doc/benches.md: missed, 62 minutes (signoff/pending: bench_budget)
+     - CI's time, printed by .ci/run; doc/benches.md: missed, 56 minutes (signoff/pending: bench_budget)

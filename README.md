@@ -83,7 +83,7 @@ doc/crossings.md (the crossing corners' results), doc/ladder_size.md (generated 
 
 ## Results
 
-From the clean-clone CI run of commit e9f63db on 2026-12-25 (`.ci/run` with an empty HOME, 3,733 s):
+From the clean-clone CI run of commit 2b0be2e on 2026-12-25 (`.ci/run` with an empty HOME, 3,347 s):
 
 - guetrim: SIGNOFF OPEN, not signed off. 30 of its 37 rows are met; the other seven (model_agreement,
   logic_bench, logic_checks, logic_reset, flow_routed, flow_slack_slow, flow_slack_fast) have no bench
@@ -111,7 +111,7 @@ ladder rows simulate the extracted array alone. None is from the model, which is
 | ladder_dnl | at most 0.5 LSB | 0.3488 | ss_cold sample 1 | met | extracted array alone |
 | hysteresis | at least 20, at most 40 mV | 32.722 | ff_hot | met | schematic blocks, extracted array |
 | hysteresis_mismatch | at least 20, at most 40 mV | 28.099 | tt sample 2 | met | schematic blocks, extracted array |
-| delay | at most 10 us | 3.0304 | ss_cold | met | schematic blocks, extracted array |
+| delay | at most 10 us | 3.0302 | ss_cold | met | schematic blocks, extracted array |
 | iq_aon | at most 1 uA | 0.48875 | tt | met | schematic blocks, extracted array |
 | reset_ramp_10us | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | reset_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
@@ -124,13 +124,13 @@ ladder rows simulate the extracted array alone. None is from the model, which is
 | ladder_balance | at most 0.1 % | 0.0013 | ff_hot sample 1 | met | extracted array alone |
 | vref_zero | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | vref_late | at least 1 | 1 | tt | met | schematic blocks, extracted array |
-| vref_threshold | at least 0.2, at most 0.45 V | 0.35891 | tt sample 8 | met | schematic blocks, extracted array |
+| vref_threshold | at least 0.2, at most 0.45 V | 0.35933 | tt sample 8 | met | schematic blocks, extracted array |
 | ref_zero_assert | at most 10 us | 6.1808 | ss_cold | met | schematic blocks, extracted array |
 | ref_zero_restart | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | core_collapse | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | coreup_ramp_10us | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | coreup_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
-| coreup_aon_margin | at least 0 V | 0.08277 | ff_hot | met | schematic blocks, extracted array |
+| coreup_aon_margin | at least 0 V | 0.08397 | ff_hot | met | schematic blocks, extracted array |
 | ladder_dnl_extracted | at most 0.5 LSB | 0.3356 | tt sample 1 | met | extracted array alone (ladder) |
 
 The crossing corners (outside CI) are in doc/crossings.md, each bench's run time in doc/benches.md.

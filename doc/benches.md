@@ -34,66 +34,66 @@ ladder_dnl and ladder_balance.
 
 ## Run times
 
-From the clean-clone CI run of commit e9f63db (2026-12-25, schematic blocks with the extracted ladder
+From the clean-clone CI run of commit 2b0be2e (2026-12-25, schematic blocks with the extracted ladder
 array), by `tclsh scripts/bench_times.tcl build/signoff/guetrim/spec` (and `.../ladder/spec`): each run's
-wall time on its one thread, with eight runs side by side. CI took 3,733 s (62 minutes) in all; the
-guetrim configuration's 175 runs took 26,402 s of run time, the ladder configuration's 20 runs 1,853 s.
+wall time on its one thread, with eight runs side by side. CI took 3,347 s (56 minutes) in all; the
+guetrim configuration's 175 runs took 23,957 s of run time, the ladder configuration's 20 runs 1,577 s.
 
 signoff/guetrim.toml:
 
 | bench | corner | runs | median s | longest s |
 |---|---|---|---|---|
-| collapse | ff_hot | 1 | 82 | 82 |
-| collapse | ss_cold | 1 | 88 | 88 |
-| collapse | tt | 1 | 110 | 110 |
-| coreup | ff_hot | 1 | 239 | 239 |
-| coreup | ss_cold | 1 | 266 | 266 |
-| coreup | tt | 1 | 263 | 263 |
-| delay | ff_hot | 1 | 81 | 81 |
-| delay | ss_cold | 1 | 82 | 82 |
-| delay | tt | 1 | 77 | 77 |
-| detect | ff_hot | 1 | 85 | 85 |
-| detect | ss_cold | 1 | 105 | 105 |
-| detect | tt | 11 | 92 | 109 |
-| iq | tt | 1 | 93 | 93 |
-| ladder | ff_hot | 20 | 99.0 | 130 |
-| ladder | ss_cold | 20 | 92.0 | 107 |
-| ladder | tt | 20 | 108.5 | 118 |
-| powerup_fast | ff_hot | 1 | 71 | 71 |
-| powerup_fast | ss_cold | 1 | 69 | 69 |
-| powerup_fast | tt | 1 | 79 | 79 |
-| powerup_slow | ff_hot | 1 | 78 | 78 |
-| powerup_slow | ss_cold | 1 | 98 | 98 |
-| powerup_slow | tt | 1 | 95 | 95 |
+| collapse | ff_hot | 1 | 69 | 69 |
+| collapse | ss_cold | 1 | 77 | 77 |
+| collapse | tt | 1 | 82 | 82 |
+| coreup | ff_hot | 1 | 171 | 171 |
+| coreup | ss_cold | 1 | 194 | 194 |
+| coreup | tt | 1 | 188 | 188 |
+| delay | ff_hot | 1 | 61 | 61 |
+| delay | ss_cold | 1 | 76 | 76 |
+| delay | tt | 1 | 71 | 71 |
+| detect | ff_hot | 1 | 83 | 83 |
+| detect | ss_cold | 1 | 89 | 89 |
+| detect | tt | 11 | 77 | 91 |
+| iq | tt | 1 | 69 | 69 |
+| ladder | ff_hot | 20 | 92.0 | 98 |
+| ladder | ss_cold | 20 | 82.5 | 95 |
+| ladder | tt | 20 | 99.0 | 126 |
+| powerup_fast | ff_hot | 1 | 51 | 51 |
+| powerup_fast | ss_cold | 1 | 62 | 62 |
+| powerup_fast | tt | 1 | 65 | 65 |
+| powerup_slow | ff_hot | 1 | 67 | 67 |
+| powerup_slow | ss_cold | 1 | 73 | 73 |
+| powerup_slow | tt | 1 | 68 | 68 |
 | refloop | ff_hot | 1 | 1 | 1 |
-| refloop | ss_cold | 1 | 6 | 6 |
-| refloop | tt | 1 | 0 | 0 |
-| refstart | ff_hot | 1 | 9 | 9 |
-| refstart | ss_cold | 1 | 11 | 11 |
-| refstart | tt | 1 | 9 | 9 |
-| refzero | ff_hot | 1 | 80 | 80 |
-| refzero | ss_cold | 1 | 79 | 79 |
-| refzero | tt | 1 | 105 | 105 |
-| trim | ff_hot | 6 | 155.0 | 166 |
-| trim | ss_cold | 6 | 175.0 | 195 |
-| trim | tt | 46 | 188.5 | 212 |
-| trimrange | ff_hot | 1 | 1336 | 1336 |
-| trimrange | ss_cold | 1 | 1472 | 1472 |
-| trimrange | tt | 1 | 1442 | 1442 |
-| trimsearch | ff_hot | 1 | 194 | 194 |
-| trimsearch | ss_cold | 1 | 206 | 206 |
-| trimsearch | tt | 1 | 230 | 230 |
-| vref | ff_hot | 1 | 109 | 109 |
-| vref | ss_cold | 1 | 139 | 139 |
-| vref | tt | 1 | 129 | 129 |
-| vrefth | tt | 10 | 108.0 | 129 |
+| refloop | ss_cold | 1 | 4 | 4 |
+| refloop | tt | 1 | 1 | 1 |
+| refstart | ff_hot | 1 | 6 | 6 |
+| refstart | ss_cold | 1 | 7 | 7 |
+| refstart | tt | 1 | 7 | 7 |
+| refzero | ff_hot | 1 | 71 | 71 |
+| refzero | ss_cold | 1 | 71 | 71 |
+| refzero | tt | 1 | 84 | 84 |
+| trim | ff_hot | 6 | 153.5 | 158 |
+| trim | ss_cold | 6 | 163.0 | 172 |
+| trim | tt | 46 | 176.0 | 202 |
+| trimrange | ff_hot | 1 | 1239 | 1239 |
+| trimrange | ss_cold | 1 | 1339 | 1339 |
+| trimrange | tt | 1 | 1296 | 1296 |
+| trimsearch | ff_hot | 1 | 179 | 179 |
+| trimsearch | ss_cold | 1 | 221 | 221 |
+| trimsearch | tt | 1 | 198 | 198 |
+| vref | ff_hot | 1 | 77 | 77 |
+| vref | ss_cold | 1 | 98 | 98 |
+| vref | tt | 1 | 93 | 93 |
+| vrefth | tt | 10 | 96.5 | 102 |
 
 signoff/ladder.toml:
 
 | bench | corner | runs | median s | longest s |
 |---|---|---|---|---|
-| array | tt | 20 | 93.0 | 106 |
+| array | tt | 20 | 78.5 | 91 |
 
-The review's budget of 3 core-minutes a run at tt (R12) is missed by trimrange (1,442 s), coreup (263 s)
-and trim (up to 212 s), and CI's 30 minutes (R21) by the sum: 26,402 s of runs on eight cores is 55
+The review's budget of 3 core-minutes a run at tt (R12) is missed by trimrange (1,296 s), coreup (188 s)
+and trim (up to 202 s), and CI's 30 minutes (R21) by the sum: 23,957 s of runs on eight cores is 50
 minutes at best. Both stand in signoff/pending (bench_budget).

@@ -31,8 +31,8 @@ blocks did not change between the two). The ladder rows are of the extracted arr
 bench not run at that corner.
 
 Since these runs bod_out has gained the start-up capacitor on vref_ok's node (commit e9f63db,
-doc/failures.md), which acts while VREF is absent or VAON ramps; the crossing runs were not repeated
-with it.
+doc/failures.md), which acts while VREF is absent or VAON ramps, and the estimated n-well loads of its
+three MOS capacitors (commit 2b0be2e); the crossing runs were not repeated with them.
 
 | row (figure) | limit | x_ss_3v0_0c | x_ff_3v0_70c | x_ss_rcbcs_0c | x_ff_rcbcs_0c | x_ff_rcwcs_70c |
 |---|---|---|---|---|---|---|

@@ -26,11 +26,12 @@ Logic block trim_sar (rtl/trim_sar.sv, on VCORE): CLK (1 MHz), TRIM_RST_N, TRIM_
 
 Falling trip: VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt, 1.080 V at k = 32 with Rt/Rb = 0.8.
 Higher code, lower trip; one LSB is about 2.3 mV at the rail by the equation and 2.56 mV on average at
-tt (trimrange: 82.074 mV up and 79.52 mV down at tt, 70.432 and 68.228 mV at ff_hot; the same CI run). The release
+tt (trimrange: 82.073 mV up and 79.52 mV down at tt,
+70.432 and 68.228 mV at ff_hot; the same CI run). The release
 threshold is about 30 mV above the falling trip (hysteresis acts only while reset is asserted).
 RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and VAON
-is above the level at which the trip holds: on a slow ramp RST_N releases at VAON = 2.48 V at tt, 2.77 V
-at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit e9f63db, schematic blocks with the
+is above the level at which the trip holds: on a slow ramp RST_N releases at VAON = 2.48 V at tt, 2.78 V
+at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 2b0be2e, schematic blocks with the
 extracted array).
 
 ## Trim procedure

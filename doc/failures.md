@@ -210,9 +210,9 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   with chgtol = 1e-14 as well stopped on "timestep too small" at PB during the power-up.)
 - State: trtol = 7 is kept in trim; trimrange went back to the configuration's 1 (its entry below). A
   code change of the whole circuit still costs some 15 s of CPU, so trimrange stays the longest run of CI.
-  The clean-clone CI run of commit e9f63db took 62 minutes: 26,402 s of guetrim runs, of which trim's 58
-  runs (40 of them the locked rows' mismatch samples at tt) take 10,549 s, the ladder bench's 60 6,103 s
-  and trimrange 4,250 s; 30 minutes on eight cores holds 14,400 s (signoff/pending: bench_budget).
+  The clean-clone CI run of commit 2b0be2e took 56 minutes: 23,957 s of guetrim runs, of which trim's 58
+  runs (40 of them the locked rows' mismatch samples at tt) take 10,000 s, the ladder bench's 60 5,524 s
+  and trimrange 3,874 s; 30 minutes on eight cores holds 14,400 s (signoff/pending: bench_budget).
 
 ## bod_ladder_array layout: Metal2 area and space errors in the first drawing
 - Symptom: the first `signoff run signoff/ladder.toml --only drc,lvs` found two M2.d (Metal2 area below
@@ -373,7 +373,8 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   released at VAON = 2.7744 V. The capacitor slows V: vrefth at tt read 0.3505 V falling and 0.3577 V
   rising (under 1 mV apart before), inside the row's 0.2 to 0.45 V. A later reading of the schematic
   added the estimated load of MCV's n-well on V (CW6, 30 fF), and the same for MCA on AONB (CW7) and
-  MCL1 on LSB (CW8), which the MOS model leaves out.
+  MCL1 on LSB (CW8), which the MOS model leaves out; the CI run of commit 2b0be2e met every row with
+  them (vref_threshold at most 0.35933 V, coreup_aon_margin at least 0.08397 V).
 
 ## coreup bench: no operating point at ss_cold on the extracted array (clean-clone CI run)
 - Symptom: the CI run of commit d9222a4 gave no coreup figure at ss_cold: "Transient op failed, timestep
