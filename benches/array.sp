@@ -1,8 +1,4 @@
-* array: DNL of the M-2M array alone, from 64 operating points
-* A bench current IR into LIN stands in for bod_ladder_ctl's source. OUT sits at the divider tap's
-* 0.6 V. DUMP is held, as in the detector, by a diode-connected NMOS of the size of bod_ladder_ctl's, so
-* its voltage moves with the dump current as it does there. The switch gates come from VAON-level
-* drivers through 10 kohm. The same deck serves the schematic and the extracted array.
+* array: the M-2M array alone at 64 codes
 
 .param ir=100n
 xarr LIN D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 OUT DUMP VAON 0 bod_ladder_array

@@ -1,6 +1,5 @@
-* guetrim bench code: the T pins for ladder code k = code (T = k xor 100000b) and TRIM_EN = ten, as the
-* control nodes of benches/fixture.inc. Pins at zero are k = 32. The 50 fF and 10 kohm of each pin give
-* 0.5 ns edges, so a changed code (alterparam, reset) arrives with a real edge.
+* ladder code on the pins
+
 .param code=32 ten=0
 vc5 c5 0 {code < 32 ? 1 : 0}
 vc4 c4 0 {floor(code/16) - 2*floor(code/32)}

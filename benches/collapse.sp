@@ -1,22 +1,5 @@
-collapse: the core rail collapses to 0 V and returns with its pins at zero, whole detector
-* The always-on rail and VREF ramp in 10 us; the core rail ramps to {vcore} from 10 to 20 us with a
-* trimmed code held on the pins: code 16 (T = 110000b, a trip about 37 mV above code 32's). The detector
-* must be released by 150 us (checked: RST_N at least 0.9 VAON from 140 to 150 us, else no figure).
-* From 150 us the core rail collapses to 0 V in 10 us, stays there 50 us, and returns to {vcore} in
-* 10 us (210 to 220 us). While it is down (185 us) the pin drivers switch to zero, as a fuse shadow
-* held in reset would: the rail returns at code 32. The pins are driven as in the fixture (from the core
-* rail, v(vcore) x v(cN)), with the control nodes c5..c0 from PWL sources here in place of the code's.
-* collapse_ok = 1 when, over every time point, RST_N <= 0.1 VAON wherever VCORE < 1.0 V and VAON >= 1.0 V,
-* except during the detection-delay allowance: the 10 us (the delay row's limit) after VCORE falls
-* through 1.0 V on the collapse, since the collapse passes from the trip to 1.0 V in about 1 us (the
-* window opens 0.1 us before the interpolated crossing, where VCORE is still above 1.0 V, so that the
-* first time point past the crossing is inside it); and
-* RST_N >= 0.9 VAON wherever the time is 50 us or more after VCORE is back at 1.2 V (v(vcore) crossing
-* 0.999 of its maximum after 200 us). If a crossing is not found, or a window holds no time point,
-* collapse_ok is not printed.
-* collapse_lag_us (for the record): from VCORE falling through 1.0 V to RST_N falling through VAON/2 on
-* the collapse (negative: RST_N fell first). Also printed (not figures): worst margins, and the core
-* rail's voltage where RST_N first rises through VAON/2 at start-up (code 16) and on the return (code 32).
+collapse: core rail collapse and return with the pins at zero
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/guetrim.spice
 * control nodes of the pin drivers: code 16 (c5 = c4 = 1) until 185 us, then code 32 (all 0)

@@ -1,9 +1,5 @@
-compdc: bod_comp alone, its thresholds, hysteresis and output levels from DC sweeps
-* bod_ref gives PB, INN is held at 0.6 V and INP is swept; OUT drives bod_out's COMP inverter.
-* fall_mv and rise_mv are INP - INN where OUT crosses VAON/2, with HYST low and high, each the mean of
-* an upward and a downward sweep; gap_lo_mv and gap_hi_mv are the differences between the two
-* directions, which a latching pair would open. The levels and currents are read at the inputs of the
-* released (VCORE 1.2 V) and asserted (VCORE 1.0 V) detector.
+compdc: bod_comp thresholds from DC sweeps
+
 vaon vaon 0 {vdd}
 vhalf half 0 {vdd/2}
 xref vaon 0 pb nb bod_ref

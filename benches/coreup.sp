@@ -1,35 +1,13 @@
-coreup: the always-on rail ramps with the core rail already valid, whole detector at code 32
-* VREF is at 0.6 V from the start and the core rail rises to {vcore} in the first 1 us, while VAON is
-* still below 0.35 V and nothing runs (each run's operating point with VAON at 0 V and the core rail up
-* found no solution at ss_cold: doc/failures.md). Three runs.
-* Run 1 (fast): VAON ramps from 0 V to {vdd} in 10 us; "the end" is 100 us after the ramp.
-* Run 2 (slow): VAON rises at the slope of a 10 ms ramp to {vdd} wherever something happens, and fast where
-*   nothing does: 0 to 0.9 V in 20 us (all is off), 0.9 to 2.0 V at the 10 ms slope (the reference starts),
-*   then ten times that slope until RST_N releases (a coarse release level). VAON then falls 0.15 V in 10 us,
-*   holds for 40 us (RST_N is held again), and rises at the 10 ms slope until RST_N releases again:
-*   aon_release_v is VAON there. Then VAON goes to {vdd} in 20 us; "the end" is 150 us later.
-* Run 3 (trip search): TRIM_EN high, so that HYST stays off while RST_N is held and the comparator's own
-*   falling trip can be read on COMP (v(xdut.comp)); trim mode adds IR/128 to the sink, which raises the trip
-*   by about 1.2 mV and so makes the check stricter on the side where a starved ladder fails. At each VAON
-*   level the core rail steps from {vcore} to 1.0955 V for 10 us and to 1.0645 V for 10 us, 40 us after VAON
-*   has moved: the code-32 trip is within its limits (1.065 to 1.095 V) when COMP is high at the first and
-*   low at the second. The first level is {vdd}, which must pass; then six bisection steps between 1.8 V and
-*   {vdd} (about 23 mV at the end). aon_tripok_v is the lowest level that passed.
-* "Reference started" is read from the reference's own NMOS gate line NB (v(xdut.nb)): NB within 25 mV of
-* its value at the end of the run, i.e. IU within about half of its final value.
-* coreup_fast_ok (run 1), coreup_slow_ok (run 2) = 1 when, over every time point, RST_N <= 0.1 VAON
-* wherever VAON >= 1.0 V and NB < final - 25 mV, and RST_N >= 0.9 VAON at the end of the run.
-* aon_margin_v = aon_release_v - aon_tripok_v: RST_N must not release where the trip is still out of limits.
-* refok_first_fast_us, refok_first_slow_us (for the record): the time at which RST_N first exceeds
-* 0.5 VAON (with VAON >= 1.0 V), less the time at which NB first reached final - 25 mV; negative means
-* released before the reference had started. Not printed when RST_N never exceeds 0.5 VAON.
-* If NB never reaches final - 25 mV, or the hold window holds no time point, the ok figure is not printed.
+coreup: always-on ramps with the core rail valid
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice
 .param tr=10u
 vaon_s vaon_s 0 pwl(0 0 {tr} {vdd})
 vref_s vref_s 0 dc 0.6
+* The core rail comes up in the first 1 us, while VAON is below 0.35 V: with VAON at 0 V and the
+* core rail up, ngspice finds no operating point at ss_cold.
 vcore_s vcore_s 0 pwl(0 0 1u {vcore} 1 {vcore})
 * the corner's rails as nodes, for the control block
 vvdd vddn 0 {vdd}

@@ -1,10 +1,5 @@
-delay: detection delay of the whole detector at code 32, core rail 1.2 V -> 1.0 V in 0.2 us
-* The always-on rail and VREF ramp in 10 us; the core rail ramps to {vcore} from 10 to 20 us and is held
-* until 150 us, by which time the detector has started and settled released (checked: RST_N at least
-* 0.9 VAON from 140 to 150 us, else no figure). At 150 us the core rail falls to 1.0 V in 0.2 us.
-* delay_us: from the start of that fall to RST_N crossing half the always-on rail, falling.
-* A measure that fails (no release before the fall, no fall of RST_N within 50 us) leaves delay_us
-* unprinted, and the row fails.
+delay: detection delay, core rail 1.2 V to 1.0 V in 0.2 us
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

@@ -1,9 +1,5 @@
-* detect: whole detector at code 32. Falling trip and release threshold of the core rail, at the rail.
-* One transient of one sample: VAON ramps in 10 us, VCORE in 10 us to 1.2 V, and the detector settles
-* until 100 us. VCORE falls fast to 1.100 V and on at 0.1 mV/us; the run stops once RST_N has fallen
-* through half the always-on rail, and the core rail at that moment is the falling trip. VCORE then rises
-* fast to 10 mV above the trip and on at 0.1 mV/us (a +-20 mV window about the expected release, trip +
-* 30 mV); the run stops once RST_N has risen, and the release threshold less the trip is the hysteresis.
+* detect: falling trip and hysteresis at code 32
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

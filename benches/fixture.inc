@@ -1,9 +1,5 @@
-* guetrim bench fixture: the macro with its pins as a system drives and loads them.
-* Included by every whole-circuit deck. The deck gives the sources vaon_s, vcore_s and vref_s, and the
-* control nodes c5..c0 and cten (0 or 1 V) that say which T pins and whether TRIM_EN are driven high
-* (benches/code.inc makes them from the parameters code and ten).
-* Rails through 1 ohm; VREF through 10 kohm. The T pins and TRIM_EN are driven from the core rail (drivers on
-* VCORE, so they fall with it) through 10 kohm with real edges; RST_N drives 1 pF; DET a logic input.
+* guetrim bench fixture
+
 xdut vaon vcore 0 vref t5 t4 t3 t2 t1 t0 trim_en rst_n det guetrim
 rvaon vaon_s vaon 1
 rvcore vcore_s vcore 1

@@ -1,12 +1,5 @@
-iq: mean always-on rail current of the whole detector, reset released and reset asserted, code 32
-* Taken from a transient (a failed .op silently becomes a transient one): the current of the always-on
-* source vaon_s, which feeds only the macro's VAON pin (through the fixture's 1 ohm rvaon).
-* The always-on rail and VREF ramp in 10 us; the core rail ramps to {vcore} from 10 to 20 us.
-* Released: averaged over 150..250 us. At 250 us the core rail falls to 1.0 V in 0.2 us.
-* Asserted: averaged over 350..450 us. Each window is checked for its state (RST_N at least 0.9 VAON
-* throughout the released window, at most 0.1 VAON throughout the asserted one); if either is not in its
-* state, iaon_ua is not printed and the row fails.
-* Figures: iaon_ua, the larger of the two means; iaon_rel_ua and iaon_ast_ua, each mean, for the record.
+iq: always-on current, released and asserted
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

@@ -1,14 +1,5 @@
-powerup_fast: reset through a 10 us always-on ramp, then released once the core rail is valid, code 32
-* The core rail stays at 0 V while the always-on rail ramps from 0 V to {vdd} in tr = 10 us (VREF ramps
-* to 0.6 V with it); after tw = 50 us, for the reference to start, the core rail ramps to {vcore} in
-* 10 us. The T pins are at zero (k = 32), driven from the core rail. The run ends 100 us after the core
-* rail is valid.
-* reset_ok = 1 when, over every time point, RST_N <= 0.1 VAON wherever VAON >= 1.0 V and VCORE < 1.080 V,
-* and RST_N >= 0.9 VAON wherever the time is 50 us or more after VCORE reaches 1.2 V (found from the
-* waveform: v(vcore) crossing 0.999 of its maximum). If that crossing is not found, or either window
-* holds no time point, reset_ok is not printed and the row fails.
-* Printed for the record (not figures): the worst margins of both conditions, and the core rail's
-* voltage where RST_N first rises through half the always-on rail (with VAON >= 1.0 V).
+powerup_fast: reset through a 10 us always-on ramp
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

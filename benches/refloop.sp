@@ -1,17 +1,4 @@
-refloop: loop gain of the bod_ref beta multiplier, loop broken at the gate line NB
-* The loop runs NB -> M2 array -> PB -> M4 -> NC -> M5 -> NB. Only the ports are reachable, so the
-* loop is broken at the gate line NB by forcing it with a voltage source (DC = the closed-loop
-* operating point, plus the AC test signal): NB no longer depends on what the loop returns, and
-* the return arrives as the current that M4 pushes (through M5) into the forced node.
-*   x0: closed loop at its operating point (started by the .nodeset hint below).
-*   x1: NB forced to x0's NB plus 1 V AC; PB free. Source current i1 = Y*v - ir.
-*   x2: NB forced the same way, PB held at x0's PB (AC 0), so nothing returns. i2 = Y*v.
-* Y is the whole admittance of the NB node with its real loads (M1's diode, the M2 gates, MR, the
-* NB wire, the external unit gates) as the closed loop presents it, and ir the returned current, so
-* the loop gain is T = ir/(Y*v) = 1 - i1/i2 (positive at DC: positive feedback). Each instance has
-* the detector's loads (counted from build/netlist): 73 unit NMOS gates on NB; 8 unit PMOS gates on PB.
-* Figures: loop_gain (peak |T| over 0.1 Hz .. 1 GHz), loop_gain_dc (|T| at 0.1 Hz),
-* f_peak_hz (where the peak lies). If x0 is not running (NB < 0.3 V), loop_gain is printed as 99.
+refloop: bod_ref loop gain
 
 
 vaon vaon 0 {vdd}

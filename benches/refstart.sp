@@ -1,17 +1,4 @@
-refstart: bod_ref start-up from the zero state, always-on ramps of 10 us and 10 ms
-* The reference with the detector's loads on PB and NB (below), one unit of each being a copy that
-* measures the current. The copies' drains follow PB and NB (PMOS
-* copy VSD = VSG of M3, NMOS copy VDS = VGS of M1), so each copy carries IU itself.
-* VAON ramps from 0 V to {vdd} through 100 ohm; the transients start with every node at 0 V (uic),
-* which is the loop's zero state. The current at the end of each ramp, averaged over the last
-* 10 us (fast) or 0.5 ms (slow) after a long settling time, is divided by the operating-point value.
-* The operating point is a .op at VAON = {vdd} whose loop is started by the .nodeset below (a hint
-* that the transients never see: they use uic). If that .op does not reach the running state
-* (copy current outside 5..200 nA), every iref_ratio is printed as 0, which fails.
-* Figures: iref_ratio (four values: PMOS and NMOS copy, 10 us and 10 ms ramp); iu_na (IU, PMOS
-* copy, from the .op); iu_end_na and iaon_na (IU and bod_ref's own VAON current, averaged at the
-* end of the 10 ms run); iu_v30_na, iu_v36_na and line_pct (IU from .op at VAON = 3.0 and 3.6 V,
-* at this corner's process and temperature, and their difference over IU in percent).
+refstart: bod_ref start-up from its zero state
 
 .param tr=10u
 

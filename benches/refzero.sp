@@ -1,14 +1,5 @@
-refzero: the running reference knocked to its zero state with VAON steady, whole detector at code 32
-* The always-on rail and VREF ramp in 10 us, the core rail to {vcore} from 10 to 20 us; RST_N must be
-* released by 150 us (checked: at least 0.9 VAON from 140 to 150 us, else no figure). From 200 to 230 us
-* bench switches pull the gate lines to their zero state through 1 kohm each: PB (v(xdut.pb)) to VAON and
-* NB (v(xdut.nb)) to VSS. At 230 us they let go, and the run goes on to 600 us with every rail steady.
-* assert_us: from the knock (200 us) to RST_N falling through 0.1 VAON.
-* restart_ok = 1 when RST_N stays at most 0.1 VAON from 1 us after that fall to the end of the knock
-* (230 us), NB is back within 25 mV of its value before the knock, and RST_N is at least 0.9 VAON over
-* 560 to 600 us.
-* restart_us (for the record): from the release (230 us) to RST_N rising through VAON/2.
-* A run that stops before 600 us prints no figure.
+refzero: reference knocked to its zero state
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

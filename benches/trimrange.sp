@@ -1,21 +1,5 @@
-* trimrange: the falling trip at each of the 64 codes, whole circuit, TRIM_EN high (so RST_N is held low and
-* the trip is read on DET, the decision at core-rail levels, where it crosses half the core rail).
-* One transient of one sample: VAON ramps in 5 us and the detector settles at VCORE = 1.2 V until 80 us.
-* Then code 0's trip is found by a coarse pass (2 mV/us from 1.2 V) and a fine one (0.5 mV/us from 25 mV
-* above the coarse trip). From there, code by code: when DET has fallen the run stops, the code steps up
-* by one, and VCORE rises in 1 us to 25 mV above the trip just found and falls on at 0.5 mV/us; the run
-* stops once DET has risen again and once it has fallen, and the core rail where DET falls is the new
-* code's trip. The step must clear the comparator's lag at 0.5 mV/us, which reached 10 mV at the crossing
-* corners with res bcs at 0 C (doc/failures.md); 25 mV (about 11 LSB) still keeps the detector near its
-* threshold. If DET has not risen 40 us after a code change (the new trip lies some 25 mV less the lag
-* above the last), that code's trip is taken as the window's start, which makes its step negative and
-* fails the row.
-* The rows are differences of trips taken at one ramp rate, so the comparator's lag behind the ramp
-* (the same at every code) cancels in them; 0.5 mV/us keeps the 64 windows short (some 4 ms in all)
-* on the whole circuit (the absolute trip is detect's and trimsearch's, at 0.1 mV/us).
-* Higher code, lower trip: up_mv = trip(0) - trip(32), down_mv = trip(32) - trip(63), and
-* min_step_mv = the smallest trip(k) - trip(k+1) over the 63 steps. While TRIM_EN is high the sink takes
-* IR/128 more, which moves every trip up by half an LSB alike and leaves these differences as they are.
+* trimrange: falling trip at each of the 64 codes
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/guetrim.spice
 * the fixture's control nodes: code 0 (T = 100000b), TRIM_EN high; each code change is a 1 us ramp of

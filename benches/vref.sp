@@ -1,13 +1,5 @@
-vref: reset with VREF missing and with VREF late, whole detector at code 32
-* Both runs: the always-on rail ramps from 0 V to {vdd} in 10 us; the core rail stays at 0 V until 60 us
-* and ramps to {vcore} in 10 us (valid at 70 us); the run ends at 240 us.
-* Run 1 (late=0): VREF held at 0 V throughout. vref_zero_ok = 1 when, over every time point,
-*   RST_N <= 0.1 VAON wherever VAON >= 1.0 V.
-* Run 2 (late=1): VREF arrives 50 us after the core rail is valid, 0 -> 0.6 V in 1 us (120 to 121 us).
-*   vref_late_ok = 1 when RST_N <= 0.1 VAON wherever VAON >= 1.0 V and v(vref) < 0.2 V, and
-*   RST_N >= 0.9 VAON wherever the time is 50 us or more after VREF arrives (v(vref) crossing 0.594 V).
-* If a window holds no time point or that crossing is not found, the figure is not printed.
-* Printed for the record (not figures): worst margins, and when RST_N first rises through VAON/2.
+vref: VREF missing and VREF late
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

@@ -1,15 +1,5 @@
-* vrefth: the static VREF level at which vref_ok switches RST_N, rising and falling (whole circuit, code 32)
-* VAON and VCORE valid, VREF at 0.1 V until the detector has settled (100 us). With VCORE at 1.2 V the tap
-* (0.667 V) is above VREF all the way, so COMP is high and ref_ok true: RST_N follows vref_ok.
-* Four legs, each stopped where RST_N crosses VAON/2:
-*   find: VREF rises at 2 mV/us from 0.1 V; its crossing lies above the static level by the lag.
-*   approach: from there VREF falls at 0.2 mV/us; its crossing lies a little below the static level.
-*   rise: from that crossing VREF rises at 0.05 mV/us; vref_th_v (rising) is VREF at its crossing.
-*   fall: from 3 mV above the rising level VREF falls at 0.05 mV/us; vref_th_v (falling) is VREF there.
-* At 0.05 mV/us VREF moves 1 mV in 20 us. vref_ok's node V carries its start-up capacitor (about 110 fF
-* to VAON) and swings on nA, so each figure lags the static level and the two bracket it: at tt they are
-* 7 mV apart (0.3505 and 0.3577 V), against under 1 mV before that capacitor went in.
-* vref_th_v is printed twice (rising, then falling), and the row judges both.
+* vrefth: VREF threshold of vref_ok
+
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

@@ -32,6 +32,103 @@ The locked row ladder_dnl_extracted names no corners, so signoff runs its 20 sam
 deck on the same extracted array runs 20 samples at each of tt, ss_cold and ff_hot as guetrim's
 ladder_dnl and ladder_balance.
 
+## How each bench measures
+
+Every whole-circuit deck includes benches/fixture.inc, which places the macro as a system drives and
+loads it. The rails enter through 1 ohm and VREF through 10 kohm. The T pins and TRIM_EN are driven
+from the core rail through 10 kohm with 50 fF, so they fall with it, and the deck says which are high
+through the control nodes c5..c0 and cten (benches/code.inc makes them from the parameters code and
+ten). RST_N drives 1 pF. Unless a bench says otherwise, the always-on rail and VREF ramp in 10 us, the
+core rail follows from 10 to 20 us, the code is 32 and the detector must be released by 150 us before
+anything is measured. A figure whose condition can't be decided (a crossing not found, a window with no
+time point) is not printed, so its row fails.
+
+**detect.** VCORE falls fast to 1.100 V and on at 0.1 mV/us, and the run stops once RST_N has fallen
+through VAON/2: the core rail there is the falling trip (`trip_v`). VCORE then rises fast to 10 mV above
+the trip and on at 0.1 mV/us, and the release threshold less the trip is `hyst_mv`.
+
+**trimsearch.** The datasheet's trim procedure around trim_top in Icarus through d_cosim. VCORE is
+forced to 1.080 V and settles for 0.8 ms with CLK running, TRIM_RST_N is released and TRIM_EN raised.
+After DONE the bench's fuse shadow takes CODE, TRIM_EN falls, VCORE rises to 1.2 V in 10 us,
+`release_ok` checks RST_N 50 us later, and VCORE ramps down at 0.1 mV/us for the trimmed trip
+(`trip_v`). `code_held` checks that CODE and the T pins are unchanged from the end of the search to
+the trip. `settle_drift_mv` is the tap's drift over the 100 us before the search, at the rail.
+
+**trim.** scripts/trim.tcl writes one deck a run, so one mismatch sample serves the search and the
+measurement. The search runs at 27 C and 3.3 V with the corner's process: the deck pauses and resumes
+one transient, sets each bit on the T-pin sources, runs on for the logic's wait and reads DET, as
+trim_sar does. The kept code then goes on the pins, and at the point's temperature and supply the deck
+powers up again and measures the trip as detect does (`trip_v`, `hyst_mv`). The script replays the
+search from the log and checks that the tap had settled and that each analysis ran at the temperature
+and supply meant.
+
+**trimrange.** TRIM_EN is high, so RST_N stays low and the trip is read on DET. Code 0's trip is found by
+a coarse ramp (2 mV/us) and a fine one (0.5 mV/us). Then, code by code, the code steps up by one and
+VCORE rises to 25 mV above the last trip and falls on at 0.5 mV/us until DET falls. The step must
+clear the comparator's lag at 0.5 mV/us, which reached 10 mV at the crossing corners with res bcs at
+0 C. The rows are differences of trips taken at one ramp rate, so the lag cancels in them, and so does
+the trim mode's extra IR/128. `up_mv` is trip(0) less trip(32), `down_mv` trip(32) less trip(63), and
+`min_step_mv` the smallest step between neighbouring codes.
+
+**ladder and array.** The extracted array alone, at 64 operating points. A bench current IR enters
+LIN, OUT sits at the tap's 0.6 V, and DUMP is held by a diode-connected NMOS of the control block's
+size, so its voltage moves with the dump current as it does in the detector. scripts/dnl.tcl computes
+the DNL against the end-point LSB and the balance of OUT and DUMP against LIN.
+
+**delay.** At 150 us the core rail falls from 1.2 V to 1.0 V in 0.2 us. `delay_us` runs from the start
+of the fall to RST_N falling through VAON/2.
+
+**iq.** The current of the always-on source is averaged from a transient, over 150 to 250 us released
+and over 350 to 450 us asserted (after the core rail falls to 1.0 V at 250 us). Each window is checked
+for its state. `iaon_ua` is the larger mean.
+
+**powerup_fast and powerup_slow.** The core rail stays at 0 V while the always-on rail ramps in 10 us or
+10 ms, and ramps to 1.2 V in 10 us 50 us later, with the T pins at zero. `reset_ok` is 1 when RST_N is
+at most 0.1 VAON wherever VAON is at least 1.0 V and VCORE is below 1.080 V, and at least 0.9 VAON from
+50 us after VCORE reaches 1.2 V.
+
+**refstart.** bod_ref alone with the detector's loads on PB and NB (73 NMOS and 8 PMOS unit gates,
+counted from the netlists), one unit of each being a copy that measures IU. VAON ramps through 100 ohm
+from the all-zero state (uic) in 10 us and in 10 ms. `iref_ratio` is each copy's current at the end of
+a ramp over its value at the operating point.
+
+**refloop.** The loop is broken at NB by a source at the closed-loop operating point that carries the
+AC signal. With PB free the source current holds the returned current, and with PB held it does not,
+so the loop gain is one less their ratio. `loop_gain` is the peak magnitude from 0.1 Hz to 1 GHz.
+
+**vref.** The core rail becomes valid at 70 us. In the first run VREF stays at 0 V and RST_N must stay
+low (`vref_zero_ok`). In the second VREF arrives 50 us after the core rail, and RST_N must stay low until
+then and be high 50 us after (`vref_late_ok`).
+
+**vrefth.** With VCORE at 1.2 V, RST_N follows vref_ok alone. VREF ramps up and down through its
+threshold in four legs, the last two at 0.05 mV/us, and `vref_th_v` is printed for the rising and the
+falling crossing. Node V of vref_ok carries its start-up capacitor and swings on nA, so the two lag the
+static level on either side (7 mV apart at tt).
+
+**collapse.** The detector starts at code 16. From 150 us the core rail collapses to 0 V, the pins go to
+zero while it is down (as a fuse shadow held in reset would), and the rail returns at 210 to 220 us at
+code 32. `collapse_ok` checks RST_N low while VCORE is below 1.0 V (after the delay row's 10 us) and
+high from 50 us after VCORE is back at 1.2 V.
+
+**coreup.** VREF and the core rail are valid before the always-on rail ramps. The core rail rises in the
+first 1 us, while VAON is still below 0.35 V, because an operating point with VAON at 0 V and the core
+rail up has no solution at ss_cold. The first run ramps VAON in 10 us. The second moves at the slope of a
+10 ms ramp wherever something happens (0.9 to 2.0 V, where the reference starts, and through the
+release) and fast elsewhere, and `aon_release_v` is VAON where RST_N releases. The third holds TRIM_EN
+high so that COMP shows the comparator's own trip, and bisects the lowest VAON at which the code-32 trip
+lies within 1.065 to 1.095 V (`aon_tripok_v`). The reference counts as started when NB is within 25 mV
+of its final value. `coreup_fast_ok` and `coreup_slow_ok` check RST_N low before that and high at the
+end, and `aon_margin_v` is the release level less the trip's lowest good level.
+
+**refzero.** With every rail steady, bench switches pull PB to VAON and NB to VSS through 1 kohm from
+200 to 230 us. `assert_us` runs from the knock to RST_N below 0.1 VAON. `restart_ok` checks that RST_N
+stays low while the lines are held, that NB returns within 25 mV of its old value, and that RST_N is
+high over 560 to 600 us. A run that stops before 600 us prints no figure.
+
+**compdc.** bod_comp alone with bod_ref's bias, INN at 0.6 V and INP swept both ways, with HYST low and
+high. `fall_mv` and `rise_mv` are the input differences at which OUT crosses VAON/2, and the gaps
+between the two sweep directions would show a latching pair.
+
 ## Run times
 
 From the clean-clone CI run of commit 2b0be2e (2026-12-25, schematic blocks with the extracted ladder
