@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # bench run times
 
-# A run's time is the span of its folder's file times, from the netlist signoff writes first to the
-# log ngspice or the script writes last: the run's wall time on its one thread.
+# Take a run's time as the span of its folder's file times, from the netlist signoff writes first to
+# the log written last.
 
 namespace eval benchtimes {}
 

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 # bod_comp schematic writer
-#
-# Types out xschem/bod_comp.sch, whose devices are stacks of series units in a regular grid. Edit the
-# sizes and notes here and run `tclsh scripts/bod_comp_sch.tcl` from the project's root.
 
 namespace eval sch {
     variable lines {}

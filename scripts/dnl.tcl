@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
-# Ladder DNL and current balance
+# ladder DNL and current balance
 
-# Usage: tclsh scripts/dnl.tcl [FILE], FILE by default $SIGNOFF_DIR/ladder_iout.txt. The end-point LSB
-# is (I(63) - I(0))/63; a LIN that moves by over 50 mV across the codes marks a failed point.
+# usage: tclsh scripts/dnl.tcl [FILE], FILE by default $SIGNOFF_DIR/ladder_iout.txt
 package require Tcl 8.6
 
 namespace eval ::dnl {

@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
-# Kit rules LU.b and wide-metal spacing
+# kit rules LU.b and wide-metal spacing
 
-# Usage: tclsh scripts/kit_rules.tcl LAYOUT.mag (a flat Magic layout). The last line is
-# "kit_rules: PASS" or "kit_rules: FAIL ...", and the exit status is 0 only on PASS.
+# usage: tclsh scripts/kit_rules.tcl LAYOUT.mag (a flat Magic layout)
 package require Tcl 8.6
 
 namespace eval ::kitrules {

@@ -1,14 +1,9 @@
 #!/usr/bin/env tclsh
-# ladder_size.tcl: sizes guetrim's six-bit M-2M ladder and its PMOS steering pairs with the
-# physics-based mismatch model (Klimach, Schneider and Galup-Montoro, "An M-2M Digital-to-Analog
-# Converter Design Methodology Based on a Physical Mismatch Model", sections IV and V):
+# ladder sizing
 #
-#   sigma^2(I)/I^2 = (1/WL) [ Noi/N*^2 * ln((1+if)/(1+ir))/(if-ir) + BISQ^2 ]      (their equation 2)
-#
-# Run from the project's root: `make size` (tclsh scripts/ladder_size.tcl). It runs ngspice on
-# benches/mc_nmos.sp in build/size/, fits Noi/N*^2 and BISQ to fixed-seed Monte Carlo runs of one
-# sg13_hv NMOS at inversion levels 0.1 and 100, sizes the ladder at ss_cold and writes
-# doc/ladder_size.md. `source` it with ::ladsize::no_main set to use the procedures alone (tests).
+# Method: Klimach, Schneider and Galup-Montoro, "An M-2M Digital-to-Analog Converter Design
+# Methodology Based on a Physical Mismatch Model", sections IV and V (their equation 2).
+
 package require Tcl 8.6
 
 namespace eval ::ladsize {

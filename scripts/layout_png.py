@@ -1,7 +1,7 @@
-# Layout picture of a GDS cell
-#
-# Run with klayout -zz -rd gds=FILE -rd png=FILE [-rd width=PIXELS] -r scripts/layout_png.py
-# Colours come from the kit's layer properties.
+# layout picture
+
+# usage: klayout -zz -rd gds=FILE -rd png=FILE [-rd width=PIXELS] -r scripts/layout_png.py
+
 import os
 import struct
 import sys

@@ -1,29 +1,5 @@
 #!/usr/bin/env tclsh
-# trim: the trim search on the transistors, then the trimmed falling trip at one point.
-#
-# signoff runs this once per corner and sample (command bench), from the project's root, with
-# SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP and SIGNOFF_VDD set. It writes one
-# ngspice deck (the header, the cells' netlist, benches/fixture.inc, the top level
-# spice/guetrim.spice and a bench) and runs it once, so that one mismatch sample serves the search
-# and the measurement:
-#   1. the search, at 27 C and 3.3 V with the corner's process: power up with VCORE forced to
-#      1.080 V and TRIM_EN high, and let the detector settle (the ladder's gate line charges from IR
-#      for most of a millisecond). Then, in the same transient, paused and resumed: for each bit of
-#      the ladder code k, MSB first, set the bit on the T pins (the DC values of the pin drivers'
-#      sources, T = k xor 32), run on for the logic's wait, and read DET; DET = 1 (rail above the
-#      trip: code too high) clears the bit. Then the verify step: DET must be 0 at the kept code,
-#      else k steps down by one, saturating at 0 with fail = 1. This is the successive approximation
-#      of the trim logic with the code carried in parameters, not in logic state.
-#   2. reset, with the kept code as the pin drivers' parameter, TRIM_EN low, at the point's
-#      temperature and supply: power up, VCORE to 1.2 V in 10 us, RST_N checked high 50 us later,
-#      VCORE held until the detector has settled, then fast to 1.100 V and 0.1 mV/us to 1.060 V; the
-#      falling trip is VCORE when RST_N falls through VAON/2.
-# The script checks the ngspice log: the tap had settled before the search and before the window,
-# each analysis ran at the temperature and supply meant, the search's trials follow the successive
-# approximation step by step (replayed here), no error, and every measure present. It prints
-# trip_v, hyst_mv (release less trip at the kept code), code (pins' format), code_k, fail, release_ok and
-# settle_drift_mv, and exits 1 on any
-# failure.
+# trim search and trimmed trip
 
 namespace eval trim {
     # Trim conditions and timing (s).

@@ -1,7 +1,6 @@
-# Runs every tests/*.test file in its own tclsh and gathers the failed cases. A failed case listed in
-# tests/misses (one "file case reason" a line) is a known miss: printed on its own line and counted apart,
-# not fatal. Any other failure, a file that crashes or one that reports no total, fails. The last line is
-# "tcltest: N passed, N failed" with the unlisted failures; the listed misses are counted on the line above.
+# tcltest runner
+
+# A failed case listed in tests/misses (one "file case reason" a line) is counted apart and is not fatal.
 set here [file dirname [file normalize [info script]]]
 set misses {}
 set mf [file join $here misses]

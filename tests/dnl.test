@@ -1,5 +1,4 @@
-# tests/dnl.test: tcltest cases for scripts/dnl.tcl (the ladder bench's DNL measurement).
-# Run: tclsh tests/dnl.test
+# dnl cases
 package require tcltest
 namespace import ::tcltest::*
 

@@ -1,5 +1,4 @@
-# tests/kit_rules.test: tcltest cases for scripts/kit_rules.tcl (LU.b and wide-metal spacing).
-# Run: tclsh tests/kit_rules.test
+# kit_rules cases
 package require tcltest
 namespace import ::tcltest::*
 

@@ -1,5 +1,4 @@
-# tests/ladder_size.test: tcltest cases for scripts/ladder_size.tcl (the pure procedures; no ngspice).
-# Run: tclsh tests/ladder_size.test
+# ladder_size cases
 package require tcltest
 namespace import ::tcltest::*
 

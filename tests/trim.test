@@ -1,7 +1,4 @@
-# tcltest cases of scripts/trim.tcl: the pins' format, the search's decision and its replay, and the
-# parsing and checking of ngspice's log. Run from anywhere: tclsh tests/trim.test
-# The logs in tests/cases/trim_*.log are cut-down ngspice logs of the script's own deck; the way each
-# was made is in tests/cases/trim_cases.md.
+# trim cases
 
 package require tcltest 2
 namespace import ::tcltest::*
