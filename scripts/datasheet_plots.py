@@ -143,6 +143,42 @@ def plot_trip_code(table, out):
     save(fig, out, "trip_code.png")
 
 
+# electrical characteristics
+CHARACTERISTICS = [
+    ("falling trip after trim", ["trip_trimmed", "trip_trimmed_mismatch"], "V", 1.0),
+    ("falling trip, trimmed by the logic", ["main_corners"], "V", 1.0),
+    ("falling trip at code 32, untrimmed", ["main_typical"], "V", 1.0),
+    ("trim range above code 32", ["trim_range_up"], "mV", 1.0),
+    ("trim range below code 32", ["trim_range_down"], "mV", 1.0),
+    ("smallest trim step", ["trim_monotonic"], "mV", 1.0),
+    ("ladder DNL, largest", ["ladder_dnl"], "LSB", 1.0),
+    ("hysteresis", ["hysteresis", "hysteresis_mismatch", "hysteresis_trimmed"], "mV", 1.0),
+    ("detection delay, 1.2 V to 1.0 V in 0.2 us", ["delay"], "us", 1.0),
+    ("always-on current", ["iq_aon", "iq_aon_corners"], "uA", 1.0),
+    ("VREF level that holds reset", ["vref_threshold"], "V", 1.0),
+    ("model against transistors, trip", ["model_agreement"], "mV", 1.0),
+]
+
+
+def characteristics(rows):
+    print("| parameter | min | typical | max | unit | points |")
+    print("|---|---|---|---|---|---|")
+    for label, names, unit, scale in CHARACTERISTICS:
+        points = [p for name in names for p in rows.get(name, [])]
+        if not points:
+            print(f"| {label} | | | | {unit} | no values |")
+            continue
+        values = [p["value"] * scale for p in points]
+        typical = sorted(p["value"] * scale for p in points
+                         if p["corner"] == "tt" and p["sample"] is None)
+        middle = typical[len(typical) // 2] if typical else None
+        corners = sorted({p["corner"] for p in points})
+        samples = sum(1 for p in points if p["sample"] is not None)
+        where = ", ".join(corners) + (f", {samples} mismatch runs" if samples else "")
+        text = f"{middle:.5g}" if middle is not None else ""
+        print(f"| {label} | {min(values):.5g} | {text} | {max(values):.5g} | {unit} | {where} |")
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: datasheet_plots.py VALUES_CSV MODEL_TABLE OUT_DIR")
@@ -155,6 +191,7 @@ def main():
     plot_delay_current(rows, out)
     print(f"datasheet_plots: reading {table}")
     plot_trip_code(table, out)
+    characteristics(rows)
 
 
 if __name__ == "__main__":
