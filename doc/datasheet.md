@@ -1,54 +1,109 @@
-# guetrim datasheet (draft)
+# guetrim datasheet
 
-guetrim is a trimmed brown-out detector hard macro on IHP SG13G2. It runs from the always-on rail VAON
-(3.0 to 3.6 V), watches the core rail VCORE (1.2 V) and pulls RST_N low when VCORE falls below 1.080 V.
-The trip is set on the production tester with a six-bit code; the macro draws under 1 uA from VAON.
-This draft gives the pins, the trim procedure and the rules of use. Its figures are in the README's table
-of results, each with the run that made it; curves follow with the model (not built yet).
+guetrim is a brown-out detector hard macro on IHP SG13G2. It runs from the always-on rail VAON (3.0 to
+3.6 V), watches the 1.2 V core rail VCORE of an application processor, and asserts RST_N (low) when
+VCORE falls below 1.080 V. The trip is trimmed on the production tester with a six-bit code, which a
+six-bit M-2M ladder turns into a current at the sense divider's tap. The macro draws about 0.5 uA from
+VAON at typical.
+
+The analog blocks are all on VAON: a beta-multiplier current reference, an rhigh divider on VCORE, the
+ladder with its control, a two-stage comparator with a switched positive-feedback pair, and an output
+stage that holds reset until the reference has started, VREF is present and VAON is high enough. The
+trim logic (trim_top, with the search trim_sar) is synthesised logic on VCORE.
 
 ## Pins
 
+Macro (spice/guetrim.spice):
+
 | pin | rail | direction | function |
 |---|---|---|---|
-| VAON | - | supply | always-on rail, 3.0 to 3.6 V |
-| VCORE | - | input | the watched core rail, 1.2 V; also supplies the pin inputs and DET |
-| VSS | - | ground | |
-| VREF | - | input | 0.6 V threshold from outside, through 10 kohm or less; reset is held while it is below about 0.2 to 0.45 V |
-| T5..T0 | VCORE | input | trim code in the pins' format T = k xor 100000b (two's complement offset from mid-scale); pins at zero give k = 32 |
-| TRIM_EN | VCORE | input | trim mode: holds RST_N low, turns the hysteresis off, adds half an LSB to the sink |
-| RST_N | VAON | output | low = reset asserted; drives 1 pF |
-| DET | VCORE | output | the detector's decision at VCORE levels (high = VCORE above the trip), for the trim logic |
+| VAON | | supply | always-on rail, 3.0 to 3.6 V |
+| VCORE | | input | the watched core rail, 1.2 V; also supplies the pin inputs and DET |
+| VSS | | ground | |
+| VREF | | input | 0.6 V threshold, through 10 kohm or less |
+| T5..T0 | VCORE | input | trim code in the pins' format T = k xor 100000b; pins at zero give k = 32 |
+| TRIM_EN | VCORE | input | trim mode: holds RST_N asserted, turns the hysteresis off, adds IR/128 to the sink |
+| RST_N | VAON | output | reset, low = asserted; drives 1 pF |
+| DET | VCORE | output | the comparator's decision (high = VCORE above the trip), for the trim logic |
 
-Logic block trim_sar (rtl/trim_sar.sv, on VCORE): CLK (1 MHz), TRIM_RST_N, TRIM_EN, DET in; CODE[5:0]
-(format T), DONE, FAIL out.
+Trim logic (rtl/trim_top.sv, on VCORE):
 
-## Function
+| pin | direction | function |
+|---|---|---|
+| CLK | input | 1 MHz |
+| TRIM_RST_N | input | asynchronous reset of the search, low = reset; the only reset of the logic |
+| TRIM_EN | input | starts the search on its rising edge and selects the search's code for T |
+| DET | input | from the macro |
+| CODE_PIN[5:0] | input | the trimmed code from your fuse shadow, in the pins' format |
+| T[5:0] | output | to the macro's T5..T0: CODE while TRIM_EN is high, CODE_PIN otherwise |
+| CODE[5:0] | output | the search's result, in the pins' format |
+| DONE | output | the search and its verify step have ended |
+| FAIL | output | no code reaches 1.080 V (CODE is then k = 0) |
 
-Falling trip: VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt, 1.080 V at k = 32 with Rt/Rb = 0.8.
-Higher code, lower trip; one LSB is about 2.3 mV at the rail by the equation and 2.56 mV on average at
-tt (trimrange: 82.073 mV up and 79.52 mV down at tt,
-70.432 and 68.228 mV at ff_hot; the same CI run). The release
-threshold is about 30 mV above the falling trip (hysteresis acts only while reset is asserted).
-RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and VAON
-is above the level at which the trip holds: on a slow ramp RST_N releases at VAON = 2.48 V at tt, 2.78 V
-at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 2b0be2e, schematic blocks with the
-extracted array).
+## Normal operation
+
+The falling trip is
+
+    VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt
+
+with Rt/Rb = 0.8, Rt = 1.5 Mohm and IR = 100 nA, so k = 32 gives 1.080 V. A higher code gives a lower
+trip, about 2.5 mV a code. While reset is asserted the positive-feedback pair raises the release
+threshold by the hysteresis. The falling trip is not moved by it.
+
+RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and
+VAON is above the level at which the trip holds. On a slow VAON ramp, RST_N releases at 2.48 V at tt,
+2.78 V at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 2b0be2e, schematic blocks
+with the extracted ladder array).
+
+Outside trim, hold the trimmed code on T5..T0 from your fuse shadow. RST_N must not reset the fuse
+shadow, because the pins must keep the trimmed code through a brown-out. The pins may read zero (code
+32) only while VCORE itself is down. The detector then releases at the code-32 threshold, at most about
+1.13 V.
 
 ## Trim procedure
 
 1. Hold TRIM_RST_N and TRIM_EN low.
-2. Force VCORE to 1.080 V and let it settle with CLK running (the logic is powered before it is reset).
-3. Release TRIM_RST_N (high).
-4. Raise TRIM_EN. The logic searches six bits, most significant first, then verifies the kept code.
-5. Wait for DONE; read CODE and FAIL. FAIL high means no code trips at or above 1.080 V (CODE = k 0).
-6. Program the fuses with CODE (CODE_PIN = CODE).
-7. Lower TRIM_EN; raise VCORE to 1.2 V.
+2. Force VCORE to 1.080 V and let it settle for 0.8 ms with CLK running, so that the logic is powered
+   before it is reset and the ladder's gate line has charged.
+3. Release TRIM_RST_N.
+4. Raise TRIM_EN. The logic searches the six bits of k, most significant first, waiting 41 clock cycles
+   at each, and then verifies the kept code, stepping down until DET reads low. The whole search takes
+   under 0.4 ms.
+5. Wait for DONE, and read CODE and FAIL. FAIL high means that no code trips at or above 1.080 V.
+6. Program the fuses with CODE, so that your fuse shadow gives CODE_PIN = CODE.
+7. Lower TRIM_EN and raise VCORE to 1.2 V.
+
+While TRIM_EN is high, the sink takes IR/128 more, so the kept code's normal trip lies within half an
+LSB of 1.080 V. CODE, DONE and FAIL hold after TRIM_EN falls, whatever DET and RST_N do, until
+TRIM_RST_N falls again.
+
+## Electrical characteristics
+
+Over 3.0 to 3.6 V and 0 to 70 C, at the corners tt (27 C, 3.3 V), ss_cold (0 C, 3.0 V) and ff_hot
+(70 C, 3.6 V). Rows with points at 0 and 70 C and at 3.0 and 3.6 V cover those at each corner. Min
+and max are over every corner, point and mismatch run of the rows named. Typical is the median of the
+tt points without mismatch. The figures come from the clean-clone CI run of commit 2b0be2e, on the
+schematic blocks with the extracted ladder array (the ladder's DNL on the extracted array alone).
+
+| parameter | min | typical | max | unit | rows |
+|---|---|---|---|---|---|
+| falling trip after trim | 1.0771 | 1.0777 | 1.0800 | V | trip_trimmed, trip_trimmed_mismatch (40 runs) |
+| falling trip, trimmed by the logic | 1.0784 | 1.0789 | 1.0794 | V | main_corners |
+| trim range above code 32 | 70.4 | 82.1 | 90.5 | mV | trim_range_up |
+| trim range below code 32 | 68.2 | 79.5 | 87.7 | mV | trim_range_down |
+| smallest trim step | 2.14 | 2.48 | 2.73 | mV | trim_monotonic |
+| ladder DNL, largest | | | 0.35 | LSB | ladder_dnl (60 runs) |
+| hysteresis | 26.1 | 29.6 | 34.5 | mV | hysteresis, hysteresis_mismatch, hysteresis_trimmed (50 runs) |
+| detection delay, 1.2 V to 1.0 V in 0.2 us | 2.67 | 2.85 | 3.03 | us | delay |
+| always-on current | | 0.489 | | uA | iq_aon (tt only) |
+| VREF level that holds reset | 0.347 | | 0.359 | V | vref_threshold (20 runs) |
+
+`python3 scripts/datasheet_plots.py VALUES MODEL_TABLE doc/plots` prints this table from signoff's
+spec/values.csv and draws the plots below (it needs matplotlib).
 
 ## Rules of use
 
-- RST_N must not reset the fuse shadow that drives T5..T0: the pins keep the trimmed code through a
-  brown-out. They may read zero (code 32) only while VCORE itself is down; the detector then releases at
-  the code-32 threshold, at most about 1.13 V.
-- TRIM_RST_N is trim_sar's only reset; RST_N never resets it.
-- VREF must reach its level within the time the system allows for reset release: RST_N stays low while VREF
-  is missing.
+- TRIM_RST_N is the logic's only reset. RST_N never resets it.
+- VREF must reach its level within the time your system allows for reset release, because RST_N stays
+  asserted while VREF is missing.
+- Keep the T pins static outside trim. A code change moves the trip at once.
