@@ -213,6 +213,13 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   The clean-clone CI run of commit 2b0be2e took 56 minutes: 23,957 s of guetrim runs, of which trim's 58
   runs (40 of them the locked rows' mismatch samples at tt) take 10,000 s, the ladder bench's 60 5,524 s
   and trimrange 3,874 s; 30 minutes on eight cores holds 14,400 s (signoff/pending: bench_budget).
+- Tried next: (5) trim's largest time step raised from 0.5 to 2 us, on a copy of the CI run's deck at
+  tt, 0 C, 3.0 V, one run alone on the machine. It took 78 s in place of 95 s with the same code and
+  trip (1.077656 against 1.077655 V), but a search trial's DET average over its last 2 us then held
+  no time point ("out of interval"), so the step stays at 0.5 us. The same deck took 176 s in CI,
+  where eight runs share the machine: each run is about half as fast when all eight cores are busy, so
+  the sum of run times overstates the single-run cost by that factor and CI cannot gain from more
+  parallel runs.
 
 ## bod_ladder_array layout: Metal2 area and space errors in the first drawing
 - Symptom: the first `signoff run signoff/ladder.toml --only drc,lvs` found two M2.d (Metal2 area below
