@@ -1,26 +1,10 @@
-// trim_sar: successive-approximation trim search of guetrim's falling trip.
-//
-// Runs on the core rail. Reset only by its own pin TRIM_RST_N (asynchronous, active low), never by
-// the detector's RST_N, which falls at every kept bit while the search runs at VCORE = 1.080 V.
-//
-// k is the ladder code (higher k, lower trip). CODE is in the pins' format T = k xor 6'b100000, so
-// the reset state CODE = 0 is k = 32, the untrimmed mid-scale.
-//
-// After reset the logic is idle. When TRIM_EN rises (seen through a two-flop synchroniser; a
-// TRIM_EN already high when TRIM_RST_N is released counts as a rise) it searches the six bits of k,
-// MSB first: set the bit, wait WAIT + 1 cycles, sample DET (through a two-flop synchroniser), and
-// clear the bit if DET = 1 (rail above the trip: the code is too high). Then it verifies: after
-// another wait it checks DET = 0 at the kept code, and steps k down by one (with a wait each time)
-// until that holds. At k = 0 with DET still 1 it stops with FAIL = 1; it never wraps.
-// DONE rises at the end. CODE, DONE and FAIL then hold, whatever TRIM_EN and DET do, until
-// TRIM_RST_N falls: one search per reset.
-//
-// WAIT: cycles from a code change to the sampling clock edge is WAIT + 1; the synchroniser takes
-// two of them, so DET is sampled as it was WAIT - 1 cycles after the change. Make WAIT - 1 at least
-// twice the comparator's delay at half an LSB of overdrive, in clock cycles.
+// trim_sar: trim search
 
 `timescale 1ns / 1ns
 
+// WAIT + 1 cycles pass from a code change to the sampling edge, and the synchroniser takes two of
+// them, so DET is sampled as it was WAIT - 1 cycles after the change. Make WAIT - 1 at least twice
+// the comparator's delay at half an LSB of overdrive.
 module trim_sar #(
     parameter int WAIT = 40
 ) (

@@ -75,7 +75,9 @@ shadow, because the pins must keep the trimmed code through a brown-out. The pin
 
 While TRIM_EN is high, the sink takes IR/128 more, so the kept code's normal trip lies within half an
 LSB of 1.080 V. CODE, DONE and FAIL hold after TRIM_EN falls, whatever DET and RST_N do, until
-TRIM_RST_N falls again.
+TRIM_RST_N falls again. The logic runs one search for each reset, and a TRIM_EN that is already high
+when TRIM_RST_N is released counts as a rising edge. DET and TRIM_EN enter through two-flop
+synchronisers, and the verify step saturates at k = 0 with FAIL raised, never wrapping to 63.
 
 ## Electrical characteristics
 
