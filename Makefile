@@ -1,7 +1,9 @@
 # guetrim: build and test targets. Run from the project's root.
 #   make netlist   xschem leaf cells -> build/netlist/CELL.spice
 #   make schematics the schematics typed out by scripts (bod_comp, bod_ladder_ctl, bod_ladder_array)
-#   make rtl       Icarus build of the trim logic that ngspice's d_cosim loads -> build/rtl/
+#   make rtl       Icarus build of the trim logic (trim_top) that ngspice's d_cosim loads -> build/rtl/
+#   make rtl-check lint of the logic (Verilator) and its synthesis read-in (Yosys)
+#   make logic-tb  the logic's self-checking bench and reset test in Icarus -> build/logic_tb/
 #   make size      the ladder sizing run (physics-based mismatch model) -> doc/ladder_size.md
 #   make sim       the detector at tt: falling trip and hysteresis at code 32
 #   make layout    the drawn ladder array (Magic) -> build/layout/bod_ladder_array.mag and .gds
@@ -17,11 +19,11 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory'
 
-RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+RTL_SRC  := rtl/trim_sar.sv rtl/trim_top.sv rtl/trim_top_cosim.sv
 # trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
 RTL_WAIT := 40
 
-.PHONY: all netlist schematics rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings clean
+.PHONY: all netlist schematics rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -55,23 +57,28 @@ kit-rules: build/layout/bod_ladder_array.mag
 doc/bod_ladder_array.png: build/layout/bod_ladder_array.mag scripts/layout_png.py
 	klayout -zz -rd gds=build/layout/bod_ladder_array.gds -rd png=$@ -r scripts/layout_png.py
 
-rtl: build/rtl/trim_sar_cosim.vvp
+rtl: build/rtl/trim_top_cosim.vvp
 
-build/rtl/trim_sar_cosim.vvp: $(RTL_SRC)
+build/rtl/trim_top_cosim.vvp: $(RTL_SRC)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s trim_sar_cosim -P trim_sar_cosim.WAIT=$(RTL_WAIT) -o $@ $(RTL_SRC)
+	iverilog -g2012 -Wall -s trim_top_cosim -P trim_top_cosim.WAIT=$(RTL_WAIT) -o $@ $(RTL_SRC)
 
 # lint and a synthesis read-in of the logic
 rtl-check: $(RTL_SRC)
 	verilator --lint-only -Wall --top-module trim_sar rtl/trim_sar.sv
-	verilator --lint-only -Wall --top-module trim_sar_cosim $(RTL_SRC)
-	yosys -q -p "read_slang rtl/trim_sar.sv; synth -top trim_sar; check -assert"
+	verilator --lint-only -Wall --top-module trim_top rtl/trim_sar.sv rtl/trim_top.sv
+	verilator --lint-only -Wall --top-module trim_top_cosim $(RTL_SRC)
+	yosys -q -p "read_slang rtl/trim_sar.sv rtl/trim_top.sv; synth -top trim_top; check -assert"
+
+# the logic bench as signoff runs it (command bench logic_tb)
+logic-tb:
+	SIGNOFF_DIR=build/logic_tb tclsh scripts/logic_tb.tcl
 
 # the d_cosim bridge on its own (a smoke deck with no kit models)
-cosim-smoke: build/rtl/trim_sar_cosim.vvp
+cosim-smoke: build/rtl/trim_top_cosim.vvp
 	ngspice -b tests/cosim_smoke.sp > build/rtl/cosim_smoke.log 2>&1 || { tail -20 build/rtl/cosim_smoke.log; exit 1; }
 	@grep -q '^smoke_ok = 1' build/rtl/cosim_smoke.log || { tail -20 build/rtl/cosim_smoke.log; exit 1; }
-	@grep -E '^(code|k|done|fail|smoke_ok) =' build/rtl/cosim_smoke.log
+	@grep -E '^(code|k|done|fail|t_before_trim|t_after_trim|smoke_ok) =' build/rtl/cosim_smoke.log
 
 # every tests/*.test file; a failure that tests/misses lists is reported, not fatal
 tcltest:

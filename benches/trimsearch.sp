@@ -1,21 +1,21 @@
-* trimsearch: the whole detector with the trim logic (trim_sar through d_cosim, Icarus) in the loop
+* trimsearch: the whole detector with the trim logic (trim_top through d_cosim, Icarus) in the loop
 *
 * The datasheet's trim procedure: TRIM_RST_N and TRIM_EN low, VCORE forced to 1.080 V and settled
 * for 0.8 ms with CLK running, TRIM_RST_N released, TRIM_EN raised; the logic searches and raises
-* DONE. Then the code stays on the pins (the logic holds CODE, as the fuses would), TRIM_EN falls,
-* VCORE rises to 1.2 V in 10 us, RST_N is checked high 50 us later, and VCORE ramps down through
-* the trip window (fast to 1.100 V, then 0.1 mV/us to 1.060 V). Figures:
+* DONE. The bench's fuse shadow (CODE_PIN) is then programmed with CODE, TRIM_EN falls and the T pins
+* follow the shadow, VCORE rises to 1.2 V in 10 us, RST_N is checked high 50 us later, and VCORE
+* ramps down through the trip window (fast to 1.100 V, then 0.1 mV/us to 1.060 V). Figures:
 *   trip_v      VCORE when RST_N first falls through VAON/2 after the release (V)
 *   code        CODE at the end of the search, in the pins' format T = k xor 32
 *   code_k      the ladder code k
 *   done, fail  DONE and FAIL just before TRIM_EN falls
-*   code_held   1 when CODE is unchanged from the search's end to the trip (R5)
+*   code_held   1 when CODE and the T pins are unchanged from the search's end to the trip (R5)
 *   release_ok  1 when RST_N >= 0.9 VAON 50 us after VCORE reaches 1.2 V
 *   settle_drift_mv  the tap's drift in the 100 us before TRIM_RST_N is released, at the rail (mV)
-* The logic is built by `make rtl` (build/rtl/trim_sar_cosim.vvp, WAIT = 40 cycles at 1 MHz).
+* The logic is built by `make rtl` (build/rtl/trim_top_cosim.vvp, WAIT = 40 cycles at 1 MHz).
 * The search's length is fixed: TRIM_EN falls at toff, which leaves room for two steps of the verify;
 * done = 0 says the search had not ended by then.
-* Pins, rails and loads are benches/fixture.inc's: the logic's CODE bits (0/1 V) are its control
+* Pins, rails and loads are benches/fixture.inc's: the logic's T bits (0/1 V) are its control
 * nodes c5..c0, which drive the T pins from the core rail through 10 kohm; cten drives TRIM_EN.
 
 .include $ROOT/benches/fixture.inc
@@ -29,6 +29,7 @@
 .param trel = 0.8m
 .param ten = {trel + 10u}
 .param toff = {ten + 3u + (6 + 3) * (wait + 1) * 1u + 5u}
+.param tprog = {toff - 3u}
 .param tup = {toff + 5u}
 .param tcheck = {tup + 10u + 50u}
 .param twin = {tcheck + 10u}
@@ -69,21 +70,35 @@ aclk  [dosc dcken] dclk and2
 * into the logic at half the trim level (one threshold: no unknown state reaches the logic)
 ain [trst trim_en det] [dtrst dten ddet] bin
 .model bin adc_bridge(in_low = {vtrim / 2} in_high = {vtrim / 2} rise_delay = 1n fall_delay = 1n)
+
+* fuse shadow: zero from power-up, loaded with CODE at tprog, never reset by RST_N
+vprog prog 0 pwl(0 0 {tprog} 0 {tprog + 10n} 1)
+aprog [prog] [dprog] bin
+ash5 dk5 dprog NULL NULL dcp5 NULL shadow
+ash4 dk4 dprog NULL NULL dcp4 NULL shadow
+ash3 dk3 dprog NULL NULL dcp3 NULL shadow
+ash2 dk2 dprog NULL NULL dcp2 NULL shadow
+ash1 dk1 dprog NULL NULL dcp1 NULL shadow
+ash0 dk0 dprog NULL NULL dcp0 NULL shadow
+.model shadow d_dff(ic = 0 clk_delay = 10n rise_delay = 1n fall_delay = 1n)
 * the trim logic; its outputs leave 100 ns after the clock edge. Icarus cannot step back: an
 * analog step rejected after the logic has run past it stops the run ("time reversal"), so the
 * control section restores ngspice's usual truncation-error tolerance (xtrtol), which XSPICE
 * otherwise tightens to 1 and with it rejects steps at the comparator's edges.
-alogic [dclk dtrst dten ddet] [dc5 dc4 dc3 dc2 dc1 dc0 ddone dfail] trim_logic
-.model trim_logic d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/rtl/trim_sar_cosim.vvp"]
+alogic [dclk dtrst dten ddet dcp5 dcp4 dcp3 dcp2 dcp1 dcp0]
++ [dc5 dc4 dc3 dc2 dc1 dc0 dk5 dk4 dk3 dk2 dk1 dk0 ddone dfail] trim_logic
+.model trim_logic d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/rtl/trim_top_cosim.vvp"]
 + delay = 100n)
-* out of the logic: 0/1 V with 10 ns edges, the fixture's control nodes of the T pins
-aout [dc5 dc4 dc3 dc2 dc1 dc0 ddone dfail] [c5 c4 c3 c2 c1 c0 done fail] bout
+* out of the logic: 0/1 V with 10 ns edges; T drives the fixture's control nodes of the T pins
+aout [dc5 dc4 dc3 dc2 dc1 dc0 dk5 dk4 dk3 dk2 dk1 dk0 ddone dfail]
++ [c5 c4 c3 c2 c1 c0 k5 k4 k3 k2 k1 k0 done fail] bout
 .model bout dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 10n t_fall = 10n)
 
 * abstol: the detector's currents are nA (an LSB branch 1.6 nA); with the default 1 pA the power-up
 * at 0 C stalls. rshunt (1 pA a volt on every node) lets the comparator's regenerative edge converge.
 .options method = gear reltol = 1e-4 chgtol = 1e-16 abstol = 1e-15 rshunt = 1e12
-.save v(vaon) v(vcore) v(rst_n) v(det) v(trim_en) v(xdut.tap) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(fail)
+.save v(vaon) v(vcore) v(rst_n) v(det) v(trim_en) v(xdut.tap) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(done) v(fail)
 
 .control
 set xtrtol = 7
@@ -94,6 +109,12 @@ stop when time > $&tfall when v(rst_n) < 0.2
 tran 0.1u $&tstop 0 0.5u
 * the code and flags at the end of the search, just before TRIM_EN falls
 * (control vectors are named apart from the nodes: a let on a node's name overwrites its vector)
+meas tran k5a find v(k5) at = $&tchk_code
+meas tran k4a find v(k4) at = $&tchk_code
+meas tran k3a find v(k3) at = $&tchk_code
+meas tran k2a find v(k2) at = $&tchk_code
+meas tran k1a find v(k1) at = $&tchk_code
+meas tran k0a find v(k0) at = $&tchk_code
 meas tran c5a find v(c5) at = $&tchk_code
 meas tran c4a find v(c4) at = $&tchk_code
 meas tran c3a find v(c3) at = $&tchk_code
@@ -102,14 +123,16 @@ meas tran c1a find v(c1) at = $&tchk_code
 meas tran c0a find v(c0) at = $&tchk_code
 meas tran donea find v(done) at = $&tchk_code
 meas tran faila find v(fail) at = $&tchk_code
-let fcode = 32 * (c5a gt 0.5) + 16 * (c4a gt 0.5) + 8 * (c3a gt 0.5) + 4 * (c2a gt 0.5) + 2 * (c1a gt 0.5) + (c0a gt 0.5)
-let fcode_k = fcode + 32 - 64 * (c5a gt 0.5)
+let fcode = 32 * (k5a gt 0.5) + 16 * (k4a gt 0.5) + 8 * (k3a gt 0.5) + 4 * (k2a gt 0.5) + 2 * (k1a gt 0.5) + (k0a gt 0.5)
+let fcode_k = fcode + 32 - 64 * (k5a gt 0.5)
+let fpins = 32 * (c5a gt 0.5) + 16 * (c4a gt 0.5) + 8 * (c3a gt 0.5) + 4 * (c2a gt 0.5) + 2 * (c1a gt 0.5) + (c0a gt 0.5)
 let fdone = donea gt 0.5
 let ffail = faila gt 0.5
-* the code again at the end of the run (the trip)
-let last = length(v(c5)) - 1
-let fcodez = 32 * (v(c5)[last] gt 0.5) + 16 * (v(c4)[last] gt 0.5) + 8 * (v(c3)[last] gt 0.5) + 4 * (v(c2)[last] gt 0.5) + 2 * (v(c1)[last] gt 0.5) + (v(c0)[last] gt 0.5)
-let fheld = fcodez eq fcode
+* CODE and the T pins again at the end of the run (the trip); the pins then come from the shadow
+let last = length(v(k5)) - 1
+let fcodez = 32 * (v(k5)[last] gt 0.5) + 16 * (v(k4)[last] gt 0.5) + 8 * (v(k3)[last] gt 0.5) + 4 * (v(k2)[last] gt 0.5) + 2 * (v(k1)[last] gt 0.5) + (v(k0)[last] gt 0.5)
+let fpinsz = 32 * (v(c5)[last] gt 0.5) + 16 * (v(c4)[last] gt 0.5) + 8 * (v(c3)[last] gt 0.5) + 4 * (v(c2)[last] gt 0.5) + 2 * (v(c1)[last] gt 0.5) + (v(c0)[last] gt 0.5)
+let fheld = (fcodez eq fcode) and (fpins eq fcode) and (fpinsz eq fcode)
 * release: RST_N high 50 us after VCORE reached 1.2 V
 meas tran rstr find v(rst_n) at = $&tchk_rel
 meas tran vaonr find v(vaon) at = $&tchk_rel

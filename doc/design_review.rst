@@ -40,13 +40,14 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - The verify step wrapped from code 0 to 63 when the die was out of range.
      - medium
      - The verify step saturates at 0 and raises DONE with FAIL.
-     - trim_sar.sv, the d_cosim smoke deck's stuck cases; the logic bench with DET stuck at 0 and at 1
-       is not built yet (signoff/pending: logic_tb).
+     - logic_bench (DET stuck at 0 and at 1, a die out of range, the verify step down to code 0): met
+       in `signoff sim` of logic_tb, not yet in a CI run; the planted fault logic_verify_wrap fails it
    * - R5
      - A trim logic reset by RST_N restarted at every kept bit.
      - high
      - trim_sar is reset by TRIM_RST_N alone; RST_N is held low while TRIM_EN is high.
-     - trim_done, trim_code_held (CODE and DONE), trim_release: met at tt, ss_cold and ff_hot
+     - trim_done, trim_code_held (CODE and DONE), trim_release: met at tt, ss_cold and ff_hot;
+       logic_bench's hold case (brown-outs in the model with TRIM_EN low)
    * - R6
      - The DNL budget left out the steering pairs' mismatch.
      - medium

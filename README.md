@@ -39,7 +39,8 @@ Rt = 1.5 Mohm, IR = 100 nA): higher code, lower trip, about 2.3 mV a code.
 | bod_comp | xschem/bod_comp.sch | two-stage comparator; hysteresis from an unequal cross-coupled pair switched in at its drains while reset is asserted |
 | bod_out | xschem/bod_out.sch | ref_ok, vref_ok, aon_ok (VAON level), RST_N, HYST, DET, TRIM_EN's shifter |
 | guetrim | spice/guetrim.spice | the top level |
-| trim_sar | rtl/trim_sar.sv | the successive-approximation trim search (d_cosim wrapper rtl/trim_sar_cosim.sv) |
+| trim_sar | rtl/trim_sar.sv | the successive-approximation trim search, reset by TRIM_RST_N alone |
+| trim_top | rtl/trim_top.sv | trim_sar and the pin mux T = TRIM_EN ? CODE : CODE_PIN (d_cosim wrapper rtl/trim_top_cosim.sv) |
 
 bod_comp, bod_ladder_ctl and bod_ladder_array are regular enough to be written by scripts
 (scripts/*_sch.tcl, `make schematics`); their schematics are generated files, committed with the
@@ -58,6 +59,7 @@ From the project's root:
 
     make sim        # the detector at tt: falling trip and hysteresis at code 32
     make test       # everything CI runs before signoff: netlists, layout, logic checks, the d_cosim smoke deck, tcltest
+    make logic-tb   # the logic's self-checking bench and reset test in Icarus, as signoff runs them
     make crossings  # each block's shortest bench at the crossing corners (outside CI; doc/crossings.md)
 
 While you work on one bench, run it at one corner, for example

@@ -10,7 +10,7 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | bench | configuration | circuit | rows | runs in CI |
 |---|---|---|---|---|
 | detect | guetrim | whole detector, code 32 | main_typical, hysteresis, hysteresis_mismatch | 3 corners, 10 samples at tt |
-| trimsearch | guetrim | whole detector with trim_sar through d_cosim | main_corners, trim_done, trim_code_held, trim_release | 3 corners |
+| trimsearch | guetrim | whole detector with trim_top through d_cosim, the fuse shadow a bench register | main_corners, trim_done, trim_code_held, trim_release | 3 corners |
 | trim | guetrim | whole detector, the search replayed in the deck (scripts/trim.tcl) | trip_trimmed, trip_trimmed_mismatch, trip_trimmed_stretch, hysteresis_trimmed | 6 points at 3 corners, 4 points for 10 samples at tt |
 | trimrange | guetrim | whole detector, all 64 codes, TRIM_EN high | trim_range_up, trim_range_down, trim_monotonic | 3 corners |
 | ladder | guetrim | bod_ladder_array alone, 64 settled codes (benches/array.sp, scripts/dnl.tcl) | ladder_dnl, ladder_balance | 20 samples at each of 3 corners |
@@ -26,11 +26,41 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | coreup | guetrim | whole detector, always-on ramps with the core rail valid, trip-floor search | coreup_ramp_10us, coreup_ramp_10ms, coreup_aon_margin | 3 corners |
 | refzero | guetrim | whole detector, reference knocked to zero | ref_zero_assert, ref_zero_restart | 3 corners |
 | compdc | guetrim | bod_comp alone, DC sweeps | none (its thresholds are printed for the record) | 3 corners |
+| logic_tb | guetrim | trim_top around the real-number model in Icarus, and the reset test (scripts/logic_tb.tcl) | logic_bench, logic_checks, logic_reset | once, no corners |
 | array | ladder | bod_ladder_array alone, as ladder | ladder_dnl_extracted | 20 samples at tt |
 
 The locked row ladder_dnl_extracted names no corners, so signoff runs its 20 samples at tt; the same
 deck on the same extracted array runs 20 samples at each of tt, ss_cold and ff_hot as guetrim's
 ladder_dnl and ladder_balance.
+
+## The logic bench
+
+The command bench logic_tb (scripts/logic_tb.tcl) compiles two testbenches with iverilog and runs them
+in vvp, in the run folder that signoff gives it. You can run it outside signoff with `make logic-tb`.
+It prints checks and failures from benches/logic_tb.sv and reset_unknowns from
+benches/logic_reset_tb.sv, and it exits non-zero on a compile error, a crash, or a result line that is
+missing or garbled.
+
+In benches/logic_tb.sv, trim_top drives the real-number model's T pins and TRIM_EN, and reads its DET.
+CLK runs at 1 MHz, VCORE is forced to 1.080 V during trim, and CODE_PIN comes from a bench register (the
+fuse shadow), which is zero at each power-up and is loaded with CODE after DONE. The model's parameters
+are fixed in the bench, with the trim sink at IR/128. Each failed check prints a line that starts with
+"logic_tb FAIL" and names the check.
+
+| case | what is checked |
+|---|---|
+| searches | one die for each of the 64 codes, its offset placed so that the code's trim trip lies 0.05 to 0.95 LSB above 1.080 V: CODE is that code, FAIL low, DONE high, the kept code's normal trip within LSB/2 of 1.080 V, T equal to CODE during trim and to CODE_PIN after it |
+| DET stuck | DET at 0 gives code 63 without FAIL; DET at 1 gives code 0 with FAIL and no wrap to 63, held while DET toggles |
+| out of range | a die whose code-0 trim trip lies half an LSB below 1.080 V: FAIL at code 0, no wrap to 63 |
+| settling wait | model delay 38.8 us, 0.2 cycles inside the wait, for codes 42, 21, 0 and 63; then DET driven unknown for 38.8 us after every change of T, so a sample taken earlier leaves X in CODE |
+| verify | VCORE raised by 2 LSB after the last bit's decision: the search's code 42 is stepped down to 40, one code at a time; raised by 5 LSB from code 3: FAIL at code 0 |
+| hold | after trim, five brown-outs in the model (VCORE to 1.0 V and back), each dropping RST_N and DET, then TRIM_EN raised again without TRIM_RST_N: CODE, DONE, FAIL and T unchanged |
+| mux | outside trim, T equals CODE_PIN for all 64 values, before and after a trim |
+
+benches/logic_reset_tb.sv starts trim_top from Icarus's all-X state and from 16 random states (fixed
+seeds, every register and input given random 0/1 values). It then pulses TRIM_RST_N low with the clock
+running, and counts the X and Z bits of T, CODE, DONE and FAIL while TRIM_RST_N is low, just after it
+rises and in each of 8 cycles with random inputs after it.
 
 ## Run times
 

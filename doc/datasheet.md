@@ -19,8 +19,18 @@ of results, each with the run that made it; curves follow with the model (not bu
 | RST_N | VAON | output | low = reset asserted; drives 1 pF |
 | DET | VCORE | output | the detector's decision at VCORE levels (high = VCORE above the trip), for the trim logic |
 
-Logic block trim_sar (rtl/trim_sar.sv, on VCORE): CLK (1 MHz), TRIM_RST_N, TRIM_EN, DET in; CODE[5:0]
-(format T), DONE, FAIL out.
+Logic block trim_top (rtl/trim_top.sv, on VCORE), the search trim_sar and the pin mux:
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | 1 MHz |
+| TRIM_RST_N | input | the logic's only reset, active low |
+| TRIM_EN | input | trim mode; while it is high T shows the search's CODE |
+| DET | input | from the detector |
+| CODE_PIN[5:0] | input | the fuse shadow's code (format T), shown on T while TRIM_EN is low |
+| T[5:0] | output | to the macro's T5..T0 |
+| CODE[5:0] | output | the kept code (format T), held until TRIM_RST_N |
+| DONE, FAIL | output | search ended; no code trips at or above 1.080 V |
 
 ## Function
 
