@@ -76,10 +76,11 @@ Other tools: xschem, ngspice 45 (with its Icarus bridge for d_cosim), Icarus Ver
 Magic, netgen, KLayout (and its Python, for the layout plot), tclsh with tcltest, and the IHP SG13G2
 kit under $PDK_ROOT.
 
-Documents: doc/datasheet.md (pins, trim procedure, rules of use; draft), doc/design_review.rst (the
-project's one review table: each finding, its fix and what covers it), doc/failures.md (each design
-failure met, its cause and fix), doc/benches.md (what each bench covers and its run times),
-doc/crossings.md (the crossing corners' results), doc/ladder_size.md (generated sizing report).
+Documents: doc/datasheet.md (pins, trim procedure, rules of use; draft), doc/circuit.md (how each block
+works, device by device), doc/design_review.rst (the project's one review table: each finding, its fix
+and what covers it), doc/failures.md (each design failure met, its cause and fix), doc/benches.md (what
+each bench covers and its run times), doc/crossings.md (the crossing corners' results),
+doc/ladder_size.md (generated sizing report).
 
 ## Results
 
