@@ -83,44 +83,39 @@ foreach {sym net} {iopin VAON iopin VSS ipin PB ipin INP ipin INN ipin HYST opin
     sch::emit "C {$sym.sym} -400 $y 0 0 {name=p[incr n] lab=$net}"
     incr y 30
 }
-sch::note -400 -560 "bod_comp: two-stage comparator with a switched hysteresis pair" 0.3
+sch::note -400 -560 "bod_comp: two-stage comparator" 0.3
 sch::note -400 -525 "Typed out by scripts/bod_comp_sch.tcl; edit the script, not this file." 0.15
-sch::note -400 -500 "The pair is unequal on purpose and its gain product (1.05 x 0.5) stays below 1, so it sets a ratio of load
-currents instead of latching: with HYST high OUT rises only once load B carries 2.05/1.5 of load A (n UT ln 1.37 at the
-inputs). The switches sit at the drain end, so the pair's turn-on shares charge with node B and moves A and B only in the
-direction of the decision already held. Switched at the source end, the pair's channels pulled their gates A and B down
-and sent OUT back (a relaxation loop through HYST)." 0.2
 
 # Input stage
 sch::note -20 -80 "input stage" 0.2
-sch::device MT1 p 0 0 2 8 1 TAIL PB VAON VAON "tail 2u/8u: the reference's unit, IU"
-sch::device MT2 p 260 0 2 8 1 TAIL PB VAON VAON "tail: second unit, own instance"
-sch::device M1 p 520 0 20 2 2 A INP TAIL TAIL "input 20u/2u: near weak inversion, so the hysteresis is n UT ln of a ratio; 1 mV sigma"
-sch::device M2 p 780 0 20 2 2 B INN TAIL TAIL "input: as M1"
+sch::device MT1 p 0 0 2 8 1 TAIL PB VAON VAON "tail, two PB units"
+sch::device MT2 p 260 0 2 8 1 TAIL PB VAON VAON
+sch::device M1 p 520 0 20 2 2 A INP TAIL TAIL "input pair"
+sch::device M2 p 780 0 20 2 2 B INN TAIL TAIL
 
 # Loads
-sch::note -20 120 "loads 1u/40u, four series units: gm/I well below the input pair's, 1.1 mV sigma" 0.2
+sch::note -20 120 "diode loads" 0.2
 set x [sch::stack MLA 0 200 1 1 A A VSS la "load A"]
 sch::stack MLB $x 200 1 1 B B VSS lb "load B"
 
 # Hysteresis pair and its switches
-sch::note -20 320 "hysteresis pair, drains switched by HYST" 0.2
-set x [sch::stack MXB 0 400 1.05 1 XBD A VSS xb "pair, B side 1.05u/40u: sets the ratio (hysteresis)"]
-set x [sch::stack MXA $x 400 0.5 1 XAD B VSS xa "pair, A side 0.5u/40u: the feedback half"]
-sch::device MSB n $x 400 0.5 0.45 1 B HYST XBD VSS "switches 0.5u/0.45u: small, for little charge on A and B"
+sch::note -20 320 "hysteresis pair" 0.2
+set x [sch::stack MXB 0 400 1.05 1 XBD A VSS xb "B side, unequal to the A side so that the pair cannot latch"]
+set x [sch::stack MXA $x 400 0.5 1 XAD B VSS xa "A side"]
+sch::device MSB n $x 400 0.5 0.45 1 B HYST XBD VSS "Switches sit at the drains and are small, so turning on moves A and B only toward the held decision."
 sch::device MSA n [expr {$x + 260}] 400 0.5 0.45 1 A HYST XAD VSS
 
 # Second stage
-sch::note -20 520 "second stage: B's copy through a 1:2 PMOS mirror against twice A's copy" 0.2
-set x [sch::stack ME 0 600 1 1 E B VSS e "copy of load B, same unit for an exact ratio"]
-sch::stack MF $x 600 2 2 OUT A VSS f "twice load A, two unit fingers: pulls OUT low"
-sch::device MP1 p 0 800 2 8 1 E E p1 VAON "PMOS diode: two reference units in series"
+sch::note -20 520 "second stage" 0.2
+set x [sch::stack ME 0 600 1 1 E B VSS e "load B copy"]
+sch::stack MF $x 600 2 2 OUT A VSS f "twice load A"
+sch::device MP1 p 0 800 2 8 1 E E p1 VAON "PMOS diode"
 sch::device MP2 p 260 800 2 8 1 p1 E VAON VAON
-sch::device MP3 p 520 800 4 8 2 OUT E p3 VAON "1:2 mirror, two unit fingers: double current so OUT follows a slow ramp"
+sch::device MP3 p 520 800 4 8 2 OUT E p3 VAON "1:2 mirror"
 sch::device MP4 p 780 800 4 8 2 p3 E VAON VAON
 
 # Wire loads
-sch::note 1020 720 "wire loads" 0.2
+sch::note 1020 720 "wire loads, 0.1 fF/um" 0.2
 sch::wire C1 1040 800 A 5f "A, about 50 um"
 sch::wire C2 1300 800 B 5f "B, about 50 um"
 sch::wire C3 1560 800 OUT 10f "OUT to bod_out, about 100 um"

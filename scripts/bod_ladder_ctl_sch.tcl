@@ -31,11 +31,6 @@ proc sch::junction {w} {
     return "as=${a}p ad=${a}p ps=${p}u pd=${p}u"
 }
 
-proc sch::size {size} {
-    lassign $size w l
-    return "${w}u/${l}u"
-}
-
 proc sch::emit {line} {
     variable lines
     lappend lines $line
@@ -127,72 +122,57 @@ foreach {sym net} $ports {
     incr y 30
 }
 
-# Notes
-set offset "IU/$trim_units = IR/[expr {2 * $trim_units}]"
-sch::note -900 -1600 "bod_ladder_ctl: bias and control of the M-2M ladder (bod_ladder_array). Sizes and reasons: doc/ladder_size.md and the notes beside the devices." 0.3
+# Title
+sch::note -900 -1600 "bod_ladder_ctl: ladder bias and control" 0.3
 sch::note -900 -1565 "Typed out by scripts/bod_ladder_ctl_sch.tcl; edit the script, not this file."
-sch::note -900 -1540 "IR = 2 IU = 100 nA from PB into LIN (two PMOS units). Sink IU = IR/2 at SNK (one NMOS unit), and $offset more at SNK while TRIM_EN is high (R9).
-DUMP held near 0.6 V by one diode-connected NMOS unit (R7). Seven level shifters, VCORE levels in, VAON levels out, no static current. They keep
-their state while VCORE is below their input threshold (T and its inverse both low: both inputs off, the latch holds). Bit 5 is inverted: k = T xor 32 (R2).
-Units (HELPERS interface): PMOS sg13_hv_pmos [sch::size $unit], source at VAON, gate PB, carries IU; NMOS sg13_hv_nmos [sch::size $unit], source at VSS, gate NB, carries IU.
-VAON current: IR (100 nA) plus leakage. Junction areas: as = ad = W x 0.29u, ps = pd = 2 (W + 0.29u)." 0.2
 
 # IR source
-sch::note -40 -1100 "IR = 2 IU into LIN" 0.2
-sch::device MPIR1 p 0 -1000 $unit LIN PB VAON VAON "[sch::size $unit]: PMOS units 1 and 2 (IR = 2 IU), own instances so the two draws average; LIN about 2.2 to 2.45 V
-leaves >= 0.5 V VSD at 3.0 V, no cascode (LIN does not move with the code)"
+sch::note -40 -1100 "IR source" 0.2
+sch::device MPIR1 p 0 -1000 $unit LIN PB VAON VAON
 sch::device MPIR2 p 0 -900 $unit LIN PB VAON VAON
 
 # Sink and trim offset
-sch::note -40 -700 "sink IR/2 = IU at SNK" 0.2
-sch::device MNSNK n 0 -600 $unit SNK NB VSS VSS "[sch::size $unit]: NMOS unit, sinks IU = IR/2 from the tap; code 32 cancels it"
-sch::note -40 -400 "trim offset $offset at SNK while TRIM_EN is high (R9)" 0.2
-sch::device MNTSW n 0 -300 $trim_switch SNK TEH TS0 VSS "[sch::size $trim_switch]: switch, gate TEH (TRIM_EN at VAON level); on: triode, microvolts at 0.78 nA; off: leakage far below IR/128"
+sch::note -40 -700 "half-scale sink" 0.2
+sch::device MNSNK n 0 -600 $unit SNK NB VSS VSS
+sch::note -40 -400 "trim offset sink" 0.2
+sch::device MNTSW n 0 -300 $trim_switch SNK TEH TS0 VSS "offset switch"
 for {set i 1} {$i <= $trim_units} {incr i} {
     set x [expr {800 * (($i - 1) / $rows)}]
     set y [expr {-200 + 100 * (($i - 1) % $rows)}]
     set s [expr {$i == $trim_units ? "VSS" : "TS$i"}]
-    set text [expr {$i == 1 ? "NMOS units 1 to $trim_units in series, gate NB: W/L = unit/$trim_units, so IU/$trim_units (structural ratio)" : ""}]
+    set text [expr {$i == 1 ? "$trim_units units in series, IU/$trim_units" : ""}]
     sch::device MNTS_$i n $x $y $unit TS[expr {$i - 1}] NB $s VSS $text
 }
 
 # DUMP clamp
-sch::note -40 1400 "DUMP clamp (R7)" 0.2
-sch::device MNDUMP n 0 1500 $unit DUMP DUMP VSS VSS "[sch::size $unit]: diode-connected NMOS unit: DUMP = VGS of a unit, about 0.6 V at the mid-code dump current (IR/2 = IU, as NB),
-so the DUMP switches see the VSD of the OUT switches"
+sch::note -40 1400 "DUMP clamp" 0.2
+sch::device MNDUMP n 0 1500 $unit DUMP DUMP VSS VSS
 
 # Level shifters
 set x 900
-sch::shifter 5 T5 $x D5 DB5 D5 "level shifter bit 5: D5 = not T5 (k = T xor 32, R2)" [dict create \
-    MPI "[sch::size $inverter_p]: VCORE inverter of T5, P side; no static current" \
-    MNI "[sch::size $inverter_n]: VCORE inverter of T5, N side" \
-    MN1 "[sch::size $input]: input pulls D5 low when T5 is high; outdrives the [sch::size $latch] latch PMOS at VGS = VCORE, ss_cold" \
-    MN2 "[sch::size $input]: input pulls DB5 low when T5 is low (VCORE present)" \
-    MP1 "[sch::size $latch]: cross-coupled latch, pulls D5 up; weak so the inputs win, strong enough to charge the switch gates in tens of ns" \
-    MP2 "[sch::size $latch]: cross-coupled latch, pulls DB5 up; holds the state with no static current" \
-    MNL1 "[sch::size $latch]: latch NMOS; with the PMOS pair it makes two cross-coupled inverters,
-so the shifter holds a true and a false side while VCORE is down and from a first power-up
-(a PMOS-only latch could rest with both sides high, every steering switch off)" \
-    MNL2 "[sch::size $latch]: latch NMOS, as MNL15; weak and long, the [sch::size $input] input NMOS overpowers it"]
+sch::shifter 5 T5 $x D5 DB5 D5 "bit 5 shifter, inverted" [dict create \
+    MPI "VCORE inverter" \
+    MN1 "inputs" \
+    MP1 "Weak latch: the inputs overpower it, yet it charges the switch gates in tens of ns." \
+    MNL1 "The NMOS pair makes two inverters, so one side is low even from a first power-up."]
 foreach b {4 3 2 1 0} {
     incr x 700
-    sch::shifter $b T$b $x DB$b D$b D$b "level shifter bit $b: D$b = T$b, sized as bit 5"
+    sch::shifter $b T$b $x DB$b D$b D$b "bit $b shifter"
 }
 incr x 700
-sch::shifter TE TRIM_EN $x TEHB TEH TEHB "level shifter TRIM_EN: TEH = TRIM_EN at VAON level" [dict create \
-    MP1 "[sch::size $latch_start]: latch, pulls TEHB up; wider than MP2TE so the latch powers up with TEHB high (offset off)" \
-    MNL2 "[sch::size $latch_start]: latch NMOS on TEH, twice as wide: with MP1TE it makes the shifter start with TEH low"] $latch_start
+sch::shifter TE TRIM_EN $x TEHB TEH TEHB "TRIM_EN shifter" [dict create \
+    MP1 "MP1TE and MNL2TE are twice as wide, so the shifter powers up with TEH low (offset off)."] $latch_start
 
 # Wire loads
-sch::note -900 2060 "wire loads: each D/DB line runs about 200 um to the switch array (about 0.1 fF/um)" 0.2
+sch::note -900 2060 "wire loads at 0.1 fF/um, D and DB lines about 200 um each" 0.2
 set x -900
 set n 0
 foreach net {D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0} {
     sch::wire C[incr n] $x 2000 $net ""
     incr x 250
 }
-sch::wire C13 -900 2200 LIN "LIN: about 200 um from the IR source to the array"
-sch::wire C14 -600 2200 SNK "SNK: about 200 um to the tap"
+sch::wire C13 -900 2200 LIN "LIN, about 200 um to the array"
+sch::wire C14 -600 2200 SNK "SNK, about 200 um to the tap"
 
 # Write the file
 set f [open $sch::out w]

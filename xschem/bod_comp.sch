@@ -11,39 +11,32 @@ C {ipin.sym} -400 -310 0 0 {name=p4 lab=INP}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=INN}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=HYST}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=OUT}
-T {bod_comp: two-stage comparator with a switched hysteresis pair} -400 -560 0 0 0.3 0.3 {}
+T {bod_comp: two-stage comparator} -400 -560 0 0 0.3 0.3 {}
 T {Typed out by scripts/bod_comp_sch.tcl; edit the script, not this file.} -400 -525 0 0 0.15 0.15 {}
-T {The pair is unequal on purpose and its gain product (1.05 x 0.5) stays below 1, so it sets a ratio of load
-currents instead of latching: with HYST high OUT rises only once load B carries 2.05/1.5 of load A (n UT ln 1.37 at the
-inputs). The switches sit at the drain end, so the pair's turn-on shares charge with node B and moves A and B only in the
-direction of the decision already held. Switched at the source end, the pair's channels pulled their gates A and B down
-and sent OUT back (a relaxation loop through HYST).} -400 -500 0 0 0.2 0.2 {}
 T {input stage} -20 -80 0 0 0.2 0.2 {}
 C {phv.sym} 0 0 0 0 {name=MT1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VAON}
 C {lab_pin.sym} 40 0 0 0 {name=l4 lab=VAON}
-T {tail 2u/8u: the reference's unit, IU} -20 45 0 0 0.12 0.12 {}
+T {tail, two PB units} -20 45 0 0 0.12 0.12 {}
 C {phv.sym} 260 0 0 0 {name=MT2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VAON}
 C {lab_pin.sym} 300 0 0 0 {name=l8 lab=VAON}
-T {tail: second unit, own instance} 240 45 0 0 0.12 0.12 {}
 C {phv.sym} 520 0 0 0 {name=M1 w=20u l=2u ng=2 m=1 as=5.800p ad=2.900p ps=41.16u pd=20.58u}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 560 0 0 0 {name=l12 lab=TAIL}
-T {input 20u/2u: near weak inversion, so the hysteresis is n UT ln of a ratio; 1 mV sigma} 500 45 0 0 0.12 0.12 {}
+T {input pair} 500 45 0 0 0.12 0.12 {}
 C {phv.sym} 780 0 0 0 {name=M2 w=20u l=2u ng=2 m=1 as=5.800p ad=2.900p ps=41.16u pd=20.58u}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=TAIL}
-T {input: as M1} 760 45 0 0 0.12 0.12 {}
-T {loads 1u/40u, four series units: gm/I well below the input pair's, 1.1 mV sigma} -20 120 0 0 0.2 0.2 {}
+T {diode loads} -20 120 0 0 0.2 0.2 {}
 C {nhv.sym} 0 200 0 0 {name=MLA1 w=1u l=10u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=A}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=A}
@@ -86,13 +79,13 @@ C {lab_pin.sym} 1840 170 0 0 {name=l45 lab=lb3}
 C {lab_pin.sym} 1800 200 0 0 {name=l46 lab=B}
 C {lab_pin.sym} 1840 230 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1860 200 0 0 {name=l48 lab=VSS}
-T {hysteresis pair, drains switched by HYST} -20 320 0 0 0.2 0.2 {}
+T {hysteresis pair} -20 320 0 0 0.2 0.2 {}
 C {nhv.sym} 0 400 0 0 {name=MXB1 w=1.05u l=10u ng=1 m=1 as=0.304p ad=0.304p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 370 0 0 {name=l49 lab=XBD}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=A}
 C {lab_pin.sym} 20 430 0 0 {name=l51 lab=xb1}
 C {lab_pin.sym} 40 400 0 0 {name=l52 lab=VSS}
-T {pair, B side 1.05u/40u: sets the ratio (hysteresis)} -20 445 0 0 0.12 0.12 {}
+T {B side, unequal to the A side so that the pair cannot latch} -20 445 0 0 0.12 0.12 {}
 C {nhv.sym} 260 400 0 0 {name=MXB2 w=1.05u l=10u ng=1 m=1 as=0.304p ad=0.304p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 280 370 0 0 {name=l53 lab=xb1}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=A}
@@ -113,7 +106,7 @@ C {lab_pin.sym} 1060 370 0 0 {name=l65 lab=XAD}
 C {lab_pin.sym} 1020 400 0 0 {name=l66 lab=B}
 C {lab_pin.sym} 1060 430 0 0 {name=l67 lab=xa1}
 C {lab_pin.sym} 1080 400 0 0 {name=l68 lab=VSS}
-T {pair, A side 0.5u/40u: the feedback half} 1020 445 0 0 0.12 0.12 {}
+T {A side} 1020 445 0 0 0.12 0.12 {}
 C {nhv.sym} 1300 400 0 0 {name=MXA2 w=0.5u l=10u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 1320 370 0 0 {name=l69 lab=xa1}
 C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=B}
@@ -134,19 +127,19 @@ C {lab_pin.sym} 2100 370 0 0 {name=l81 lab=B}
 C {lab_pin.sym} 2060 400 0 0 {name=l82 lab=HYST}
 C {lab_pin.sym} 2100 430 0 0 {name=l83 lab=XBD}
 C {lab_pin.sym} 2120 400 0 0 {name=l84 lab=VSS}
-T {switches 0.5u/0.45u: small, for little charge on A and B} 2060 445 0 0 0.12 0.12 {}
+T {Switches sit at the drains and are small, so turning on moves A and B only toward the held decision.} 2060 445 0 0 0.12 0.12 {}
 C {nhv.sym} 2340 400 0 0 {name=MSA w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 2360 370 0 0 {name=l85 lab=A}
 C {lab_pin.sym} 2320 400 0 0 {name=l86 lab=HYST}
 C {lab_pin.sym} 2360 430 0 0 {name=l87 lab=XAD}
 C {lab_pin.sym} 2380 400 0 0 {name=l88 lab=VSS}
-T {second stage: B's copy through a 1:2 PMOS mirror against twice A's copy} -20 520 0 0 0.2 0.2 {}
+T {second stage} -20 520 0 0 0.2 0.2 {}
 C {nhv.sym} 0 600 0 0 {name=ME1 w=1u l=10u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 20 570 0 0 {name=l89 lab=E}
 C {lab_pin.sym} -20 600 0 0 {name=l90 lab=B}
 C {lab_pin.sym} 20 630 0 0 {name=l91 lab=e1}
 C {lab_pin.sym} 40 600 0 0 {name=l92 lab=VSS}
-T {copy of load B, same unit for an exact ratio} -20 645 0 0 0.12 0.12 {}
+T {load B copy} -20 645 0 0 0.12 0.12 {}
 C {nhv.sym} 260 600 0 0 {name=ME2 w=1u l=10u ng=1 m=1 as=0.290p ad=0.290p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 280 570 0 0 {name=l93 lab=e1}
 C {lab_pin.sym} 240 600 0 0 {name=l94 lab=B}
@@ -167,7 +160,7 @@ C {lab_pin.sym} 1060 570 0 0 {name=l105 lab=OUT}
 C {lab_pin.sym} 1020 600 0 0 {name=l106 lab=A}
 C {lab_pin.sym} 1060 630 0 0 {name=l107 lab=f1}
 C {lab_pin.sym} 1080 600 0 0 {name=l108 lab=VSS}
-T {twice load A, two unit fingers: pulls OUT low} 1020 645 0 0 0.12 0.12 {}
+T {twice load A} 1020 645 0 0 0.12 0.12 {}
 C {nhv.sym} 1300 600 0 0 {name=MF2 w=2u l=10u ng=2 m=1 as=0.580p ad=0.290p ps=5.16u pd=2.58u}
 C {lab_pin.sym} 1320 570 0 0 {name=l109 lab=f1}
 C {lab_pin.sym} 1280 600 0 0 {name=l110 lab=A}
@@ -188,7 +181,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l121 lab=E}
 C {lab_pin.sym} -20 800 0 0 {name=l122 lab=E}
 C {lab_pin.sym} 20 830 0 0 {name=l123 lab=p1}
 C {lab_pin.sym} 40 800 0 0 {name=l124 lab=VAON}
-T {PMOS diode: two reference units in series} -20 845 0 0 0.12 0.12 {}
+T {PMOS diode} -20 845 0 0 0.12 0.12 {}
 C {phv.sym} 260 800 0 0 {name=MP2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 280 770 0 0 {name=l125 lab=p1}
 C {lab_pin.sym} 240 800 0 0 {name=l126 lab=E}
@@ -199,13 +192,13 @@ C {lab_pin.sym} 540 770 0 0 {name=l129 lab=OUT}
 C {lab_pin.sym} 500 800 0 0 {name=l130 lab=E}
 C {lab_pin.sym} 540 830 0 0 {name=l131 lab=p3}
 C {lab_pin.sym} 560 800 0 0 {name=l132 lab=VAON}
-T {1:2 mirror, two unit fingers: double current so OUT follows a slow ramp} 500 845 0 0 0.12 0.12 {}
+T {1:2 mirror} 500 845 0 0 0.12 0.12 {}
 C {phv.sym} 780 800 0 0 {name=MP4 w=4u l=8u ng=2 m=1 as=1.160p ad=0.580p ps=9.16u pd=4.58u}
 C {lab_pin.sym} 800 770 0 0 {name=l133 lab=p3}
 C {lab_pin.sym} 760 800 0 0 {name=l134 lab=E}
 C {lab_pin.sym} 800 830 0 0 {name=l135 lab=VAON}
 C {lab_pin.sym} 820 800 0 0 {name=l136 lab=VAON}
-T {wire loads} 1020 720 0 0 0.2 0.2 {}
+T {wire loads, 0.1 fF/um} 1020 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1040 770 0 0 {name=l137 lab=A}
 C {lab_pin.sym} 1040 830 0 0 {name=l138 lab=VSS}

@@ -31,46 +31,38 @@ C {opin.sym} -900 -510 0 0 {name=p24 lab=DB0}
 C {opin.sym} -900 -480 0 0 {name=p25 lab=LIN}
 C {iopin.sym} -900 -450 0 0 {name=p26 lab=SNK}
 C {iopin.sym} -900 -420 0 0 {name=p27 lab=DUMP}
-T {bod_ladder_ctl: bias and control of the M-2M ladder (bod_ladder_array). Sizes and reasons: doc/ladder_size.md and the notes beside the devices.} -900 -1600 0 0 0.3 0.3 {}
+T {bod_ladder_ctl: ladder bias and control} -900 -1600 0 0 0.3 0.3 {}
 T {Typed out by scripts/bod_ladder_ctl_sch.tcl; edit the script, not this file.} -900 -1565 0 0 0.15 0.15 {}
-T {IR = 2 IU = 100 nA from PB into LIN (two PMOS units). Sink IU = IR/2 at SNK (one NMOS unit), and IU/64 = IR/128 more at SNK while TRIM_EN is high (R9).
-DUMP held near 0.6 V by one diode-connected NMOS unit (R7). Seven level shifters, VCORE levels in, VAON levels out, no static current. They keep
-their state while VCORE is below their input threshold (T and its inverse both low: both inputs off, the latch holds). Bit 5 is inverted: k = T xor 32 (R2).
-Units (HELPERS interface): PMOS sg13_hv_pmos 2u/8u, source at VAON, gate PB, carries IU; NMOS sg13_hv_nmos 2u/8u, source at VSS, gate NB, carries IU.
-VAON current: IR (100 nA) plus leakage. Junction areas: as = ad = W x 0.29u, ps = pd = 2 (W + 0.29u).} -900 -1540 0 0 0.2 0.2 {}
-T {IR = 2 IU into LIN} -40 -1100 0 0 0.2 0.2 {}
+T {IR source} -40 -1100 0 0 0.2 0.2 {}
 C {phv.sym} 0 -1000 0 0 {name=MPIR1 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -1030 0 1 {name=l1 lab=LIN}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 -970 0 1 {name=l3 lab=VAON}
 C {lab_pin.sym} 40 -1000 0 1 {name=l4 lab=VAON}
-T {2u/8u: PMOS units 1 and 2 (IR = 2 IU), own instances so the two draws average; LIN about 2.2 to 2.45 V
-leaves >= 0.5 V VSD at 3.0 V, no cascode (LIN does not move with the code)} 60 -1010 0 0 0.15 0.15 {}
 C {phv.sym} 0 -900 0 0 {name=MPIR2 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -930 0 1 {name=l5 lab=LIN}
 C {lab_pin.sym} -20 -900 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 20 -870 0 1 {name=l7 lab=VAON}
 C {lab_pin.sym} 40 -900 0 1 {name=l8 lab=VAON}
-T {sink IR/2 = IU at SNK} -40 -700 0 0 0.2 0.2 {}
+T {half-scale sink} -40 -700 0 0 0.2 0.2 {}
 C {nhv.sym} 0 -600 0 0 {name=MNSNK w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -630 0 1 {name=l9 lab=SNK}
 C {lab_pin.sym} -20 -600 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 20 -570 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 40 -600 0 1 {name=l12 lab=VSS}
-T {2u/8u: NMOS unit, sinks IU = IR/2 from the tap; code 32 cancels it} 60 -610 0 0 0.15 0.15 {}
-T {trim offset IU/64 = IR/128 at SNK while TRIM_EN is high (R9)} -40 -400 0 0 0.2 0.2 {}
+T {trim offset sink} -40 -400 0 0 0.2 0.2 {}
 C {nhv.sym} 0 -300 0 0 {name=MNTSW w=1u l=2u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=SNK}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=TEH}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=TS0}
 C {lab_pin.sym} 40 -300 0 1 {name=l16 lab=VSS}
-T {1u/2u: switch, gate TEH (TRIM_EN at VAON level); on: triode, microvolts at 0.78 nA; off: leakage far below IR/128} 60 -310 0 0 0.15 0.15 {}
+T {offset switch} 60 -310 0 0 0.15 0.15 {}
 C {nhv.sym} 0 -200 0 0 {name=MNTS_1 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -230 0 1 {name=l17 lab=TS0}
 C {lab_pin.sym} -20 -200 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 20 -170 0 1 {name=l19 lab=TS1}
 C {lab_pin.sym} 40 -200 0 1 {name=l20 lab=VSS}
-T {NMOS units 1 to 64 in series, gate NB: W/L = unit/64, so IU/64 (structural ratio)} 60 -210 0 0 0.15 0.15 {}
+T {64 units in series, IU/64} 60 -210 0 0 0.15 0.15 {}
 C {nhv.sym} 0 -100 0 0 {name=MNTS_2 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=TS1}
 C {lab_pin.sym} -20 -100 0 0 {name=l22 lab=NB}
@@ -386,66 +378,58 @@ C {lab_pin.sym} 2420 1270 0 1 {name=l269 lab=TS63}
 C {lab_pin.sym} 2380 1300 0 0 {name=l270 lab=NB}
 C {lab_pin.sym} 2420 1330 0 1 {name=l271 lab=VSS}
 C {lab_pin.sym} 2440 1300 0 1 {name=l272 lab=VSS}
-T {DUMP clamp (R7)} -40 1400 0 0 0.2 0.2 {}
+T {DUMP clamp} -40 1400 0 0 0.2 0.2 {}
 C {nhv.sym} 0 1500 0 0 {name=MNDUMP w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 1470 0 1 {name=l273 lab=DUMP}
 C {lab_pin.sym} -20 1500 0 0 {name=l274 lab=DUMP}
 C {lab_pin.sym} 20 1530 0 1 {name=l275 lab=VSS}
 C {lab_pin.sym} 40 1500 0 1 {name=l276 lab=VSS}
-T {2u/8u: diode-connected NMOS unit: DUMP = VGS of a unit, about 0.6 V at the mid-code dump current (IR/2 = IU, as NB),
-so the DUMP switches see the VSD of the OUT switches} 60 1490 0 0 0.15 0.15 {}
-T {level shifter bit 5: D5 = not T5 (k = T xor 32, R2)} 860 -1320 0 0 0.2 0.2 {}
+T {bit 5 shifter, inverted} 860 -1320 0 0 0.2 0.2 {}
 C {phv.sym} 900 -1200 0 0 {name=MPI5 w=2u l=0.5u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 920 -1230 0 1 {name=l277 lab=T5B}
 C {lab_pin.sym} 880 -1200 0 0 {name=l278 lab=T5}
 C {lab_pin.sym} 920 -1170 0 1 {name=l279 lab=VCORE}
 C {lab_pin.sym} 940 -1200 0 1 {name=l280 lab=VCORE}
-T {2u/0.5u: VCORE inverter of T5, P side; no static current} 960 -1210 0 0 0.15 0.15 {}
+T {VCORE inverter} 960 -1210 0 0 0.15 0.15 {}
 C {nhv.sym} 900 -1100 0 0 {name=MNI5 w=1u l=0.5u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {lab_pin.sym} 920 -1130 0 1 {name=l281 lab=T5B}
 C {lab_pin.sym} 880 -1100 0 0 {name=l282 lab=T5}
 C {lab_pin.sym} 920 -1070 0 1 {name=l283 lab=VSS}
 C {lab_pin.sym} 940 -1100 0 1 {name=l284 lab=VSS}
-T {1u/0.5u: VCORE inverter of T5, N side} 960 -1110 0 0 0.15 0.15 {}
 C {nhv.sym} 900 -950 0 0 {name=MN15 w=4u l=0.5u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u}
 C {lab_pin.sym} 920 -980 0 1 {name=l285 lab=D5}
 C {lab_pin.sym} 880 -950 0 0 {name=l286 lab=T5}
 C {lab_pin.sym} 920 -920 0 1 {name=l287 lab=VSS}
 C {lab_pin.sym} 940 -950 0 1 {name=l288 lab=VSS}
-T {4u/0.5u: input pulls D5 low when T5 is high; outdrives the 0.5u/3u latch PMOS at VGS = VCORE, ss_cold} 960 -960 0 0 0.15 0.15 {}
+T {inputs} 960 -960 0 0 0.15 0.15 {}
 C {nhv.sym} 900 -850 0 0 {name=MN25 w=4u l=0.5u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u}
 C {lab_pin.sym} 920 -880 0 1 {name=l289 lab=DB5}
 C {lab_pin.sym} 880 -850 0 0 {name=l290 lab=T5B}
 C {lab_pin.sym} 920 -820 0 1 {name=l291 lab=VSS}
 C {lab_pin.sym} 940 -850 0 1 {name=l292 lab=VSS}
-T {4u/0.5u: input pulls DB5 low when T5 is low (VCORE present)} 960 -860 0 0 0.15 0.15 {}
 C {phv.sym} 900 -700 0 0 {name=MP15 w=0.5u l=3u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 920 -730 0 1 {name=l293 lab=D5}
 C {lab_pin.sym} 880 -700 0 0 {name=l294 lab=DB5}
 C {lab_pin.sym} 920 -670 0 1 {name=l295 lab=VAON}
 C {lab_pin.sym} 940 -700 0 1 {name=l296 lab=VAON}
-T {0.5u/3u: cross-coupled latch, pulls D5 up; weak so the inputs win, strong enough to charge the switch gates in tens of ns} 960 -710 0 0 0.15 0.15 {}
+T {Weak latch: the inputs overpower it, yet it charges the switch gates in tens of ns.} 960 -710 0 0 0.15 0.15 {}
 C {phv.sym} 900 -600 0 0 {name=MP25 w=0.5u l=3u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 920 -630 0 1 {name=l297 lab=DB5}
 C {lab_pin.sym} 880 -600 0 0 {name=l298 lab=D5}
 C {lab_pin.sym} 920 -570 0 1 {name=l299 lab=VAON}
 C {lab_pin.sym} 940 -600 0 1 {name=l300 lab=VAON}
-T {0.5u/3u: cross-coupled latch, pulls DB5 up; holds the state with no static current} 960 -610 0 0 0.15 0.15 {}
 C {nhv.sym} 900 -450 0 0 {name=MNL15 w=0.5u l=3u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 920 -480 0 1 {name=l301 lab=D5}
 C {lab_pin.sym} 880 -450 0 0 {name=l302 lab=DB5}
 C {lab_pin.sym} 920 -420 0 1 {name=l303 lab=VSS}
 C {lab_pin.sym} 940 -450 0 1 {name=l304 lab=VSS}
-T {0.5u/3u: latch NMOS; with the PMOS pair it makes two cross-coupled inverters,
-so the shifter holds a true and a false side while VCORE is down and from a first power-up
-(a PMOS-only latch could rest with both sides high, every steering switch off)} 960 -460 0 0 0.15 0.15 {}
+T {The NMOS pair makes two inverters, so one side is low even from a first power-up.} 960 -460 0 0 0.15 0.15 {}
 C {nhv.sym} 900 -350 0 0 {name=MNL25 w=0.5u l=3u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 920 -380 0 1 {name=l305 lab=DB5}
 C {lab_pin.sym} 880 -350 0 0 {name=l306 lab=D5}
 C {lab_pin.sym} 920 -320 0 1 {name=l307 lab=VSS}
 C {lab_pin.sym} 940 -350 0 1 {name=l308 lab=VSS}
-T {0.5u/3u: latch NMOS, as MNL15; weak and long, the 4u/0.5u input NMOS overpowers it} 960 -360 0 0 0.15 0.15 {}
-T {level shifter bit 4: D4 = T4, sized as bit 5} 1560 -1320 0 0 0.2 0.2 {}
+T {bit 4 shifter} 1560 -1320 0 0 0.2 0.2 {}
 C {phv.sym} 1600 -1200 0 0 {name=MPI4 w=2u l=0.5u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 1620 -1230 0 1 {name=l309 lab=T4B}
 C {lab_pin.sym} 1580 -1200 0 0 {name=l310 lab=T4}
@@ -486,7 +470,7 @@ C {lab_pin.sym} 1620 -380 0 1 {name=l337 lab=DB4}
 C {lab_pin.sym} 1580 -350 0 0 {name=l338 lab=D4}
 C {lab_pin.sym} 1620 -320 0 1 {name=l339 lab=VSS}
 C {lab_pin.sym} 1640 -350 0 1 {name=l340 lab=VSS}
-T {level shifter bit 3: D3 = T3, sized as bit 5} 2260 -1320 0 0 0.2 0.2 {}
+T {bit 3 shifter} 2260 -1320 0 0 0.2 0.2 {}
 C {phv.sym} 2300 -1200 0 0 {name=MPI3 w=2u l=0.5u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 2320 -1230 0 1 {name=l341 lab=T3B}
 C {lab_pin.sym} 2280 -1200 0 0 {name=l342 lab=T3}
@@ -527,7 +511,7 @@ C {lab_pin.sym} 2320 -380 0 1 {name=l369 lab=DB3}
 C {lab_pin.sym} 2280 -350 0 0 {name=l370 lab=D3}
 C {lab_pin.sym} 2320 -320 0 1 {name=l371 lab=VSS}
 C {lab_pin.sym} 2340 -350 0 1 {name=l372 lab=VSS}
-T {level shifter bit 2: D2 = T2, sized as bit 5} 2960 -1320 0 0 0.2 0.2 {}
+T {bit 2 shifter} 2960 -1320 0 0 0.2 0.2 {}
 C {phv.sym} 3000 -1200 0 0 {name=MPI2 w=2u l=0.5u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 3020 -1230 0 1 {name=l373 lab=T2B}
 C {lab_pin.sym} 2980 -1200 0 0 {name=l374 lab=T2}
@@ -568,7 +552,7 @@ C {lab_pin.sym} 3020 -380 0 1 {name=l401 lab=DB2}
 C {lab_pin.sym} 2980 -350 0 0 {name=l402 lab=D2}
 C {lab_pin.sym} 3020 -320 0 1 {name=l403 lab=VSS}
 C {lab_pin.sym} 3040 -350 0 1 {name=l404 lab=VSS}
-T {level shifter bit 1: D1 = T1, sized as bit 5} 3660 -1320 0 0 0.2 0.2 {}
+T {bit 1 shifter} 3660 -1320 0 0 0.2 0.2 {}
 C {phv.sym} 3700 -1200 0 0 {name=MPI1 w=2u l=0.5u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 3720 -1230 0 1 {name=l405 lab=T1B}
 C {lab_pin.sym} 3680 -1200 0 0 {name=l406 lab=T1}
@@ -609,7 +593,7 @@ C {lab_pin.sym} 3720 -380 0 1 {name=l433 lab=DB1}
 C {lab_pin.sym} 3680 -350 0 0 {name=l434 lab=D1}
 C {lab_pin.sym} 3720 -320 0 1 {name=l435 lab=VSS}
 C {lab_pin.sym} 3740 -350 0 1 {name=l436 lab=VSS}
-T {level shifter bit 0: D0 = T0, sized as bit 5} 4360 -1320 0 0 0.2 0.2 {}
+T {bit 0 shifter} 4360 -1320 0 0 0.2 0.2 {}
 C {phv.sym} 4400 -1200 0 0 {name=MPI0 w=2u l=0.5u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 4420 -1230 0 1 {name=l437 lab=T0B}
 C {lab_pin.sym} 4380 -1200 0 0 {name=l438 lab=T0}
@@ -650,7 +634,7 @@ C {lab_pin.sym} 4420 -380 0 1 {name=l465 lab=DB0}
 C {lab_pin.sym} 4380 -350 0 0 {name=l466 lab=D0}
 C {lab_pin.sym} 4420 -320 0 1 {name=l467 lab=VSS}
 C {lab_pin.sym} 4440 -350 0 1 {name=l468 lab=VSS}
-T {level shifter TRIM_EN: TEH = TRIM_EN at VAON level} 5060 -1320 0 0 0.2 0.2 {}
+T {TRIM_EN shifter} 5060 -1320 0 0 0.2 0.2 {}
 C {phv.sym} 5100 -1200 0 0 {name=MPITE w=2u l=0.5u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 5120 -1230 0 1 {name=l469 lab=TRIM_ENB}
 C {lab_pin.sym} 5080 -1200 0 0 {name=l470 lab=TRIM_EN}
@@ -676,7 +660,7 @@ C {lab_pin.sym} 5120 -730 0 1 {name=l485 lab=TEHB}
 C {lab_pin.sym} 5080 -700 0 0 {name=l486 lab=TEH}
 C {lab_pin.sym} 5120 -670 0 1 {name=l487 lab=VAON}
 C {lab_pin.sym} 5140 -700 0 1 {name=l488 lab=VAON}
-T {1u/3u: latch, pulls TEHB up; wider than MP2TE so the latch powers up with TEHB high (offset off)} 5160 -710 0 0 0.15 0.15 {}
+T {MP1TE and MNL2TE are twice as wide, so the shifter powers up with TEH low (offset off).} 5160 -710 0 0 0.15 0.15 {}
 C {phv.sym} 5100 -600 0 0 {name=MP2TE w=0.5u l=3u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 5120 -630 0 1 {name=l489 lab=TEH}
 C {lab_pin.sym} 5080 -600 0 0 {name=l490 lab=TEHB}
@@ -692,8 +676,7 @@ C {lab_pin.sym} 5120 -380 0 1 {name=l497 lab=TEH}
 C {lab_pin.sym} 5080 -350 0 0 {name=l498 lab=TEHB}
 C {lab_pin.sym} 5120 -320 0 1 {name=l499 lab=VSS}
 C {lab_pin.sym} 5140 -350 0 1 {name=l500 lab=VSS}
-T {1u/3u: latch NMOS on TEH, twice as wide: with MP1TE it makes the shifter start with TEH low} 5160 -360 0 0 0.15 0.15 {}
-T {wire loads: each D/DB line runs about 200 um to the switch array (about 0.1 fF/um)} -900 2060 0 0 0.2 0.2 {}
+T {wire loads at 0.1 fF/um, D and DB lines about 200 um each} -900 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -900 2000 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -900 1970 0 0 {name=l501 lab=D5}
 C {lab_pin.sym} -900 2030 0 0 {name=l502 lab=VSS}
@@ -733,8 +716,8 @@ C {lab_pin.sym} 1850 2030 0 0 {name=l524 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} -900 2200 0 0 {name=C13 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -900 2170 0 0 {name=l525 lab=LIN}
 C {lab_pin.sym} -900 2230 0 0 {name=l526 lab=VSS}
-T {LIN: about 200 um from the IR source to the array} -870 2190 0 0 0.15 0.15 {}
+T {LIN, about 200 um to the array} -870 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} -600 2200 0 0 {name=C14 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -600 2170 0 0 {name=l527 lab=SNK}
 C {lab_pin.sym} -600 2230 0 0 {name=l528 lab=VSS}
-T {SNK: about 200 um to the tap} -570 2190 0 0 0.15 0.15 {}
+T {SNK, about 200 um to the tap} -570 2190 0 0 0.15 0.15 {}
