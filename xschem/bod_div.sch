@@ -7,12 +7,7 @@ E {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VCORE}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=TAP}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=VSS}
-T {bod_div: rhigh sense divider on the core rail. Rt = 8 units (VCORE to TAP), Rb = 10 units (TAP to VSS).
-Unit: rhigh w=0.5u l=63.3u, 187.5 kohm at 1360 ohm/sq (l = (187.5k - 320 ohm head) x 0.46u / 1360).
-Rt/Rb = 0.8, so TAP = VREF at VCORE = 0.6 x 1.8 = 1.080 V; Rt = 1.5 Mohm sets the trim shift (Inet x Rt).
-One unit size for both legs: the ratio is structural; all units share one TC and interleave in layout.
-Unit area 31.6 um^2 at 5 %um gives 0.89 % a unit, about 2 mV sigma of trip at the rail.
-0.36 uA from VCORE at 1.2 V; none from VAON.} -300 -420 0 0 0.25 0.25 {}
+T {bod_div: core-rail sense divider} -300 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=63.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VCORE}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=t1}
@@ -67,9 +62,9 @@ C {lab_pin.sym} 1920 30 0 0 {name=l34 lab=b9}
 C {sg13g2_pr/rhigh.sym} 2040 0 0 0 {name=R18 w=0.5e-6 l=63.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -30 0 0 {name=l35 lab=b9}
 C {lab_pin.sym} 2040 30 0 0 {name=l36 lab=VSS}
-T {R1..R8: Rt, one unit each (see head note)} 0 80 0 0 0.2 0.2 {}
-T {R9..R18: Rb, one unit each (see head note)} 960 80 0 0 0.2 0.2 {}
+T {Rt units} 0 80 0 0 0.2 0.2 {}
+T {Rb units} 960 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l90 lab=TAP}
 C {lab_pin.sym} 0 230 0 0 {name=l91 lab=VSS}
-T {C1: wire load of TAP, about 200 um to the comparator and the ladder (0.1 fF/um)} 40 190 0 0 0.2 0.2 {}
+T {TAP wire, estimated as 200 um at 0.1 fF/um} 40 190 0 0 0.2 0.2 {}

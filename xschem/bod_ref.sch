@@ -8,92 +8,82 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=VAON}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=PB}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=NB}
-T {bod_ref: self-biased beta multiplier in weak inversion, IU = 50 nA at tt (27 C, VAON = 3.3 V).} -600 -560 0 0 0.2 0.2 {}
-T {IU = dVGS/R: dVGS of the unit M1 (i about 1) against the 8 units M2A..M2H (i about 0.2) across R1..R14 (rppd).} -600 -535 0 0 0.2 0.2 {}
-T {PB, NB: gates of the interface units (2u/8u, source at the rail) M3 and M1, each carrying IU; no output branch of its own.} -600 -510 0 0 0.2 0.2 {}
-T {Current from VAON: 2 IU (about 100 nA at tt); the start-up (CS, chain MC1..MC3 and MG, MS, MR) draws under 0.1 nA at tt once the loop runs.} -600 -485 0 0 0.2 0.2 {}
+T {bod_ref: beta-multiplier reference} -600 -560 0 0 0.2 0.2 {}
 C {phv.sym} 0 -250 0 0 {name=M3 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -280 0 1 {name=l1 lab=PB}
 C {lab_pin.sym} -20 -250 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 -220 0 1 {name=l3 lab=VAON}
 C {lab_pin.sym} 40 -250 0 1 {name=l4 lab=VAON}
-T {2u/8u: PMOS unit of the interface, diode: PB is its gate; carries IU (the M6/M2 branch). L=8u: low lambda, matching} 60 -275 0 0 0.2 0.2 {}
+T {PB diode} 60 -275 0 0 0.2 0.2 {}
 C {phv.sym} 0 -100 0 0 {name=M4 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=NC}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=VAON}
 C {lab_pin.sym} 40 -100 0 1 {name=l8 lab=VAON}
-T {2u/8u: unit copy of M3 (1:1), feeds IU into the diode stack M5 over M1} 60 -125 0 0 0.2 0.2 {}
+T {cascode bias feed} 60 -125 0 0 0.2 0.2 {}
 C {nhv.sym} 0 50 0 0 {name=M5 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 20 0 1 {name=l9 lab=NC}
 C {lab_pin.sym} -20 50 0 0 {name=l10 lab=NC}
 C {lab_pin.sym} 20 80 0 1 {name=l11 lab=NB}
 C {lab_pin.sym} 40 50 0 1 {name=l12 lab=VSS}
-T {2u/8u: unit, diode on top of M1; NC = NB + VGS biases the cascode M6 with no extra current} 60 25 0 0 0.2 0.2 {}
+T {cascode bias diode} 60 25 0 0 0.2 0.2 {}
 C {nhv.sym} 0 200 0 0 {name=M1 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=NB}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=NB}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 40 200 0 1 {name=l16 lab=VSS}
-T {2u/8u: NMOS unit of the interface, diode: NB is its gate; carries IU at i about 1 (gm/Id 17.6 /V)} 60 175 0 0 0.2 0.2 {}
+T {NB diode} 60 175 0 0 0.2 0.2 {}
 C {nhv.sym} 0 350 0 0 {name=M6 w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 320 0 1 {name=l17 lab=PB}
 C {lab_pin.sym} -20 350 0 0 {name=l18 lab=NC}
 C {lab_pin.sym} 20 380 0 1 {name=l19 lab=ND}
 C {lab_pin.sym} 40 350 0 1 {name=l20 lab=VSS}
-T {2u/8u: unit cascode of the M2 array, same device and current as M5, so ND = NB: M2 sees M1's VDS at any VAON (IU 1.1 % -> 0.1 % over 3.0..3.6 V)} 60 325 0 0 0.2 0.2 {}
+T {M2 cascode} 60 325 0 0 0.2 0.2 {}
 C {nhv.sym} 0 500 0 0 {name=M2A w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 470 0 1 {name=l21 lab=ND}
 C {lab_pin.sym} -20 500 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 20 530 0 1 {name=l23 lab=NS}
 C {lab_pin.sym} 40 500 0 1 {name=l24 lab=VSS}
-T {2u/8u unit 1 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 60 475 0 0 0.2 0.2 {}
+T {M2 units, K = 8} 60 475 0 0 0.2 0.2 {}
 C {nhv.sym} 900 500 0 0 {name=M2B w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 920 470 0 1 {name=l25 lab=ND}
 C {lab_pin.sym} 880 500 0 0 {name=l26 lab=NB}
 C {lab_pin.sym} 920 530 0 1 {name=l27 lab=NS}
 C {lab_pin.sym} 940 500 0 1 {name=l28 lab=VSS}
-T {2u/8u unit 2 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 960 475 0 0 0.2 0.2 {}
 C {nhv.sym} 1800 500 0 0 {name=M2C w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 1820 470 0 1 {name=l29 lab=ND}
 C {lab_pin.sym} 1780 500 0 0 {name=l30 lab=NB}
 C {lab_pin.sym} 1820 530 0 1 {name=l31 lab=NS}
 C {lab_pin.sym} 1840 500 0 1 {name=l32 lab=VSS}
-T {2u/8u unit 3 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 1860 475 0 0 0.2 0.2 {}
 C {nhv.sym} 2700 500 0 0 {name=M2D w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 2720 470 0 1 {name=l33 lab=ND}
 C {lab_pin.sym} 2680 500 0 0 {name=l34 lab=NB}
 C {lab_pin.sym} 2720 530 0 1 {name=l35 lab=NS}
 C {lab_pin.sym} 2740 500 0 1 {name=l36 lab=VSS}
-T {2u/8u unit 4 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 2760 475 0 0 0.2 0.2 {}
 C {nhv.sym} 0 650 0 0 {name=M2E w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 20 620 0 1 {name=l37 lab=ND}
 C {lab_pin.sym} -20 650 0 0 {name=l38 lab=NB}
 C {lab_pin.sym} 20 680 0 1 {name=l39 lab=NS}
 C {lab_pin.sym} 40 650 0 1 {name=l40 lab=VSS}
-T {2u/8u unit 5 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 60 625 0 0 0.2 0.2 {}
 C {nhv.sym} 900 650 0 0 {name=M2F w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 920 620 0 1 {name=l41 lab=ND}
 C {lab_pin.sym} 880 650 0 0 {name=l42 lab=NB}
 C {lab_pin.sym} 920 680 0 1 {name=l43 lab=NS}
 C {lab_pin.sym} 940 650 0 1 {name=l44 lab=VSS}
-T {2u/8u unit 6 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 960 625 0 0 0.2 0.2 {}
 C {nhv.sym} 1800 650 0 0 {name=M2G w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 1820 620 0 1 {name=l45 lab=ND}
 C {lab_pin.sym} 1780 650 0 0 {name=l46 lab=NB}
 C {lab_pin.sym} 1820 680 0 1 {name=l47 lab=NS}
 C {lab_pin.sym} 1840 650 0 1 {name=l48 lab=VSS}
-T {2u/8u unit 7 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 1860 625 0 0 0.2 0.2 {}
 C {nhv.sym} 2700 650 0 0 {name=M2H w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 2720 620 0 1 {name=l49 lab=ND}
 C {lab_pin.sym} 2680 650 0 0 {name=l50 lab=NB}
 C {lab_pin.sym} 2720 680 0 1 {name=l51 lab=NS}
 C {lab_pin.sym} 2740 650 0 1 {name=l52 lab=VSS}
-T {2u/8u unit 8 of 8 (K = 8): IU/8 each, weak inversion (gm/Id 26 /V); own instance for mismatch} 2760 625 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R1 w=0.5e-6 l=201.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=l53 lab=NS}
 C {lab_pin.sym} 0 1030 0 0 {name=l54 lab=NR1}
-T {rppd 0.5u x 201.3u, 14 in series, NS to VSS: 1.45 Mohm sets IU = 50 nA at tt (dVGS about 72 mV); 0.5u is the kit's least width; 201.3u trims IU to 50.0 nA} 20 975 0 0 0.2 0.2 {}
+T {Loop resistor of 14 units, each 201.3u long to trim IU to 50.0 nA at tt.} 20 975 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 1000 0 0 {name=R2 w=0.5e-6 l=201.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 970 0 0 {name=l55 lab=NR1}
 C {lab_pin.sym} 250 1030 0 0 {name=l56 lab=NR2}
@@ -138,46 +128,44 @@ C {lab_pin.sym} 1520 -280 0 1 {name=l81 lab=PB}
 C {lab_pin.sym} 1480 -250 0 0 {name=l82 lab=X}
 C {lab_pin.sym} 1520 -220 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1540 -250 0 1 {name=l84 lab=VSS}
-T {1u/2u start-up: pulls PB down, and so current through M3, M4, while X is high; at X = 0 its leakage is below 1 pA (0.6 pA at ff_hot)} 1560 -275 0 0 0.2 0.2 {}
+T {start-up pull-down} 1560 -275 0 0 0.2 0.2 {}
 C {nhv.sym} 1500 -100 0 0 {name=MR w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 1520 -130 0 1 {name=l85 lab=X}
 C {lab_pin.sym} 1480 -100 0 0 {name=l86 lab=NB}
 C {lab_pin.sym} 1520 -70 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1540 -100 0 1 {name=l88 lab=VSS}
-T {2u/8u: NB copy, sinks about IU from X once the loop runs, far more than the starved chain gives; holds X at VSS} 1560 -125 0 0 0.2 0.2 {}
+T {X hold-down} 1560 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 50 0 0 {name=CS model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 20 0 0 {name=l89 lab=X}
 C {lab_pin.sym} 1500 80 0 0 {name=l90 lab=VAON}
-T {cap_cmim 8u x 8u (about 97 fF), top plate on X: on a VAON ramp lifts X to about 0.9 VAON, so MS pulls PB hard and the IR source precharges the ladder's gate line; no DC path} 1520 25 0 0 0.2 0.2 {}
+T {Lifts X on a VAON ramp so that MS pulls PB hard and the IR source precharges the ladder's gate line.} 1520 25 0 0 0.2 0.2 {}
 C {phv.sym} 2400 -250 0 0 {name=MC1 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {lab_pin.sym} 2420 -280 0 1 {name=l101 lab=SU1}
 C {lab_pin.sym} 2380 -250 0 0 {name=l102 lab=SU1}
 C {lab_pin.sym} 2420 -220 0 1 {name=l103 lab=VAON}
 C {lab_pin.sym} 2440 -250 0 1 {name=l104 lab=VAON}
-T {start-up chain: three PMOS diodes (0.3u/10u, each in its own n-well) and MG from VAON to X; about 3 nA into X at ss_cold, 3.0 V with the loop dead} 2460 -275 0 0 0.2 0.2 {}
+T {start-up chain, own n-wells} 2460 -275 0 0 0.2 0.2 {}
 C {phv.sym} 2400 -100 0 0 {name=MC2 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {lab_pin.sym} 2420 -130 0 1 {name=l105 lab=SU2}
 C {lab_pin.sym} 2380 -100 0 0 {name=l106 lab=SU2}
 C {lab_pin.sym} 2420 -70 0 1 {name=l107 lab=SU1}
 C {lab_pin.sym} 2440 -100 0 1 {name=l108 lab=SU1}
-T {chain diode 2} 2460 -125 0 0 0.2 0.2 {}
 C {phv.sym} 2400 50 0 0 {name=MC3 w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {lab_pin.sym} 2420 20 0 1 {name=l109 lab=SU3}
 C {lab_pin.sym} 2380 50 0 0 {name=l110 lab=SU3}
 C {lab_pin.sym} 2420 80 0 1 {name=l111 lab=SU2}
 C {lab_pin.sym} 2440 50 0 1 {name=l112 lab=SU2}
-T {chain diode 3} 2460 25 0 0 0.2 0.2 {}
 C {phv.sym} 2400 200 0 0 {name=MG w=0.3u l=10u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u}
 C {lab_pin.sym} 2420 170 0 1 {name=l113 lab=X}
 C {lab_pin.sym} 2380 200 0 0 {name=l114 lab=NC}
 C {lab_pin.sym} 2420 230 0 1 {name=l115 lab=SU3}
 C {lab_pin.sym} 2440 200 0 1 {name=l116 lab=SU3}
-T {chain gate on NC (NB + VGS, about 1.2 V running, 0 V dead): the running loop starves the chain to 0.06 nA at tt and 5 nA at ff_hot, 3.6 V; re-arms X whenever the loop is dead} 2460 175 0 0 0.2 0.2 {}
+T {Gate on NC: the running loop starves the chain, and a dead loop lets it re-arm X.} 2460 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C1 model=cparasitic C=70f spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l91 lab=PB}
 C {lab_pin.sym} 1500 230 0 0 {name=l92 lab=VSS}
-T {cparasitic 70 fF: PB line to the ladder control, comparator and output stage, about 700 um of minimum Metal2 at 0.1 fF/um} 1520 175 0 0 0.2 0.2 {}
+T {PB wire, estimated as 700 um of minimum Metal2 at 0.1 fF/um} 1520 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 350 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1500 320 0 0 {name=l93 lab=NB}
 C {lab_pin.sym} 1500 380 0 0 {name=l94 lab=VSS}
-T {cparasitic 100 fF: NB line to the same blocks plus its run along the ladder control's 65 units, about 1 mm at 0.1 fF/um} 1520 325 0 0 0.2 0.2 {}
+T {NB wire, estimated as 1 mm at 0.1 fF/um (PB's route plus the ladder control's 65 units)} 1520 325 0 0 0.2 0.2 {}
