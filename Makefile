@@ -10,6 +10,7 @@
 #   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
 #                  the tcltest cases of every measurement the project writes, and make kit-rules
 #   make crossings each block's shortest bench at the crossing corners (outside CI) -> build/crossings/
+#   make flow      the logic (trim_top) through the stock OpenROAD flow, as signoff's flow bench runs it -> build/flow/
 
 SHELL   := /bin/bash
 CELLS   := bod_ref bod_div bod_ladder_ctl bod_ladder_array bod_comp bod_out
@@ -18,10 +19,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory'
 
 RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
-# trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
+# trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB.
+# flow/config.mk reads this line for the netlist's WAIT.
 RTL_WAIT := 40
 
-.PHONY: all netlist schematics rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings clean
+.PHONY: all netlist schematics rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings flow clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -102,6 +104,10 @@ build/crossings/%.done: netlist rtl
 	    echo "crossings: $* at $$c gave no values" | tee -a build/crossings/$*_$$c.log; \
 	done
 	@touch $@
+
+# RTL to detailed routing, then the router's violations and the slack at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl build/flow
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ its extracted netlist.
 
 State: the whole circuit on transistors, with the ladder core drawn and extracted; every transistor row
 is met at tt, ss_cold and ff_hot and over mismatch, and the crossing corners are run (doc/crossings.md).
-The rows whose benches are not built yet (the model, the logic bench, the flow), the parts not built yet
+The rows whose benches are not built yet (the model, the logic bench), the parts not built yet
 and CI's time stand in signoff/pending. The last whole CI run ended in SIGNOFF OPEN for guetrim and
 SIGNOFF PASS for the ladder core (see Results): the macro is not signed off.
 
@@ -52,6 +52,13 @@ model to Monte Carlo runs of one sg13_hv NMOS; its generated report is doc/ladde
 Klimach, Schneider and Galup-Montoro, "An M-2M Digital-to-Analog Converter Design Methodology Based on a
 Physical Mismatch Model", sections IV and V.
 
+The logic's top, trim_top (rtl/trim_top.sv), is taken from RTL to detailed routing by the kit's stock
+OpenROAD flow (ORFS, platform ihp-sg13g2) through scripts/flow.tcl, with its own configuration and
+constraints in flow/. The script then times the routed design at the slow and fast Liberty corners, one
+at a time with a 5% derate, and prints the router's violations and each corner's worst slack. signoff
+runs it as the command bench flow, in its run folder; `make flow` runs it into build/flow/. The flow's
+own `make lvs` is not run, because it fails as installed.
+
 ## Using it
 
 From the project's root:
@@ -59,6 +66,7 @@ From the project's root:
     make sim        # the detector at tt: falling trip and hysteresis at code 32
     make test       # everything CI runs before signoff: netlists, layout, logic checks, the d_cosim smoke deck, tcltest
     make crossings  # each block's shortest bench at the crossing corners (outside CI; doc/crossings.md)
+    make flow       # the logic through the stock OpenROAD flow, as signoff's flow bench runs it (build/flow/)
 
 While you work on one bench, run it at one corner, for example
 `signoff sim signoff/guetrim.toml detect --corner tt`.
@@ -73,8 +81,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 is not a sign-off.
 
 Other tools: xschem, ngspice 45 (with its Icarus bridge for d_cosim), Icarus Verilog, Verilator, Yosys,
-Magic, netgen, KLayout (and its Python, for the layout plot), tclsh with tcltest, and the IHP SG13G2
-kit under $PDK_ROOT.
+Magic, netgen, KLayout (and its Python, for the layout plot), tclsh with tcltest, OpenROAD with its flow
+scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT.
 
 Documents: doc/datasheet.md (pins, trim procedure, rules of use; draft), doc/design_review.rst (the
 project's one review table: each finding, its fix and what covers it), doc/failures.md (each design

@@ -2,7 +2,8 @@
 
 Every row of the specification is judged by `signoff run` on one of the benches below. Each bench is a
 plain ngspice deck in benches/ (or, for trim, a Tcl script that writes and runs its own deck), and each
-run is one ngspice process on one thread. The whole-circuit benches include spice/guetrim.spice with the
+run is one ngspice process on one thread. The exception is flow, a Tcl script that runs the OpenROAD flow
+on the logic with two cores. The whole-circuit benches include spice/guetrim.spice with the
 extracted ladder array; the ladder benches simulate the extracted array alone.
 
 ## What each bench covers
@@ -25,6 +26,7 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | collapse | guetrim | whole detector, core rail to 0 V and back | core_collapse | 3 corners |
 | coreup | guetrim | whole detector, always-on ramps with the core rail valid, trip-floor search | coreup_ramp_10us, coreup_ramp_10ms, coreup_aon_margin | 3 corners |
 | refzero | guetrim | whole detector, reference knocked to zero | ref_zero_assert, ref_zero_restart | 3 corners |
+| flow | guetrim | trim_top through the stock OpenROAD flow to detailed routing, timed at the slow and fast Liberty corners (scripts/flow.tcl) | flow_routed, flow_slack_slow, flow_slack_fast | once (no_corners) |
 | compdc | guetrim | bod_comp alone, DC sweeps | none (its thresholds are printed for the record) | 3 corners |
 | array | ladder | bod_ladder_array alone, as ladder | ladder_dnl_extracted | 20 samples at tt |
 
