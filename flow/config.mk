@@ -32,7 +32,8 @@ export PLACE_DENSITY = 0.70
 export MAKE_TRACKS = $(TRIM_ROOT)/flow/make_tracks.tcl
 
 # clock tree
-# The kit's Liberty allows a fanout of 8, on clock nets too.
+# Keep the tree within the Liberty's fanout limit of 8, which binds clock nets too: leaves of 8 sinks
+# at most, and buffers along the root.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 

@@ -15,7 +15,7 @@ set checks trim_top_$corner.check
 foreach lib $::env(FLOW_LIB) { read_liberty $lib }
 read_db $::env(FLOW_ODB)
 
-# extract the routed wires
+# Extract the routed wires. The platform's rules have one RC corner, so both corners time nominal wires.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_RCX)
 write_spef $spef
