@@ -7,7 +7,9 @@ xref vaon 0 pb nb bod_ref
 * own supply source, to read the comparator's current
 vcomp vaonc 0 {vdd}
 vinn inn 0 0.6
-vinp inp 0 0.6
+vinp inpd 0 0.6
+* decision steps about the static threshold, for the transient only
+vstep inp inpd dc 0 pwl(0 -5m 200u -5m 200.01u 0.6m 400u 0.6m 400.01u 5m 600u 5m 600.01u -0.6m 800u -0.6m)
 vhyst hyst_s 0 0
 rhyst hyst_s hyst 10k
 xcomp vaonc 0 pb inp inn hyst out bod_comp
@@ -81,5 +83,20 @@ echo "out_lo_mv = $out_lo_mv"
 echo "out_hi_mv = $&out_hi_mv"
 echo "i_ast_na = $i_ast_na"
 echo "i_rel_na = $&i_rel_na"
+
+* Time the decisions at 0.6 mV past the static threshold (half of ff_hot's LSB at the inputs), each
+* from 5 mV on the other side, with HYST low as in trim: the logic samples DET 39 us after a code change.
+echo "compdc: decisions at half an LSB, HYST low"
+let thr = ($lo_up + $lo_dn)/2
+alter vinp dc = $&thr
+tran 0.1u 800u 0 0.5u
+meas tran t_up when v(out)=v(half) rise=1 td=200u
+meas tran t_dn when v(out)=v(half) fall=1 td=600u
+let decide_up_us = (t_up - 200u)*1e6
+let decide_down_us = (t_dn - 600u)*1e6
+let decide_us = max(decide_up_us, decide_down_us)
+echo "decide_up_us = $&decide_up_us"
+echo "decide_down_us = $&decide_down_us"
+echo "decide_us = $&decide_us"
 .endc
 .end
