@@ -96,7 +96,7 @@ test: netlist rtl rtl-check cosim-smoke tcltest kit-rules
 
 # crossing corners: one bench a job, its corners in turn (a bench's run folder is emptied by each run)
 CROSS_CORNERS := x_ss_3v0_0c x_ff_3v0_70c x_ss_rcbcs_0c x_ff_rcbcs_0c x_ff_rcwcs_70c
-CROSS_BENCHES := refloop refstart ladder delay powerup_fast detect trimrange trimsearch
+CROSS_BENCHES := refloop refstart ladder delay compdc powerup_fast detect trimrange trimsearch
 # trimrange (some 20 minutes a run) and trimsearch only where the trim range is least (R10): res bcs at 0 C
 trimrange_CORNERS := x_ss_rcbcs_0c x_ff_rcbcs_0c
 trimsearch_CORNERS := x_ss_rcbcs_0c x_ff_rcbcs_0c

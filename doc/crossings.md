@@ -27,8 +27,8 @@ trim range is least (res bcs at 0 C, the design review's R10); trimsearch runs a
 Every figure below is from the schematic blocks with the extracted ladder array
 (Magic), one `signoff sim` run a bench and corner with no mismatch samples: refloop to ladder from
 `make crossings` on commit 7410732, trimsearch and trimrange from `signoff sim` on commit c968b62 (the
-blocks did not change between the two). The ladder rows are of the extracted array alone; a blank is a
-bench not run at that corner.
+blocks did not change between the two), and compdc's decision time from `signoff sim` on commit
+8fcb706. The ladder rows are of the extracted array alone; a blank is a bench not run at that corner.
 
 Since these runs bod_out has gained the start-up capacitor on vref_ok's node (commit e9f63db,
 doc/failures.md), which acts while VREF is absent or VAON ramps, and the estimated n-well loads of its
@@ -49,6 +49,7 @@ three MOS capacitors (commit 2b0be2e); the crossing runs were not repeated with 
 | trim_range_up (trimrange, mV) | at least 50 | | | 69.879 | 68.63 | |
 | trim_range_down (trimrange, mV) | at least 50 | | | 67.698 | 66.49 | |
 | trim_monotonic (trimrange, smallest step, mV) | above 0 | | | 2.114 | 2.075 | |
+| decision_time (compdc.decide_us, us) | at most 31.5 | 21.655 | 23.043 | 18.651 | 19.442 | 30.841 |
 
 ## What the runs found
 
