@@ -60,7 +60,7 @@ module logic_reset_tb;
 
   // Give every register of the logic a random value, as power-up would.
   task automatic random_registers();
-    $deposit(dut.u_sar.state, 2'($random(seed)));
+    $deposit(dut.u_sar.state, 3'($random(seed)));
     $deposit(dut.u_sar.k, 6'($random(seed)));
     $deposit(dut.u_sar.mask, 6'($random(seed)));
     $deposit(dut.u_sar.cnt, $random(seed));

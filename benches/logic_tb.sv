@@ -25,8 +25,10 @@ module logic_tb;
   // 0.2 cycles before that
   localparam real LIMIT_NS = (WAIT - 1 - 0.2) * PERIOD_NS;
 
-  // six bits, up to 64 verify steps down, and the start
-  localparam int TIMEOUT = (6 + 64 + 4) * (WAIT + 1) + 10;
+  // the longest search: six bits, 64 trials down and 63 up
+  localparam int WORST_TRIALS = 6 + 64 + 63;
+  localparam int WORST_CYCLES = 3 + WORST_TRIALS * (WAIT + 1);
+  localparam int TIMEOUT = WORST_CYCLES + 4 * (WAIT + 1);
 
   // model instances: 0..63 a die whose answer is that code, then one that no code trims, then the
   // slow ones
@@ -110,8 +112,10 @@ module logic_tb;
   logic blank_on = 1'b0;
   logic blank_now = 1'b0;
   realtime blank_until = 0.0;
+  logic det_force = 1'b0;
 
-  assign det_in = (det_mode == DET_STUCK0) ? 1'b0 :
+  assign det_in = det_force ? 1'b1 :
+                  (det_mode == DET_STUCK0) ? 1'b0 :
                   (det_mode == DET_STUCK1) ? 1'b1 :
                   blank_now ? 1'bx : det_of[sel];
 
@@ -179,6 +183,10 @@ module logic_tb;
   bit t_tracked;
   bit wrapped;
 
+  // DET forced high over cycles [force_from, force_until) of the next trim
+  int force_from = -1;
+  int force_until = -1;
+
   // Power the die up: shadow at zero, TRIM_RST_N pulsed with TRIM_EN low.
   task automatic power_up(input int index, input det_mode_t mode);
     TRIM_EN = 1'b0;
@@ -208,13 +216,18 @@ module logic_tb;
         t_at_raise = T;
         VCORE = raise_to;
       end
+      det_force = (cycles >= force_from) && (cycles < force_until);
       @(negedge CLK);
       cycles++;
       if (T !== CODE) t_tracked = 1'b0;
       if (t_last === pins_of(0) && T === pins_of(63)) wrapped = 1'b1;
+      if (t_last === pins_of(63) && T === pins_of(0)) wrapped = 1'b1;
       if (raise_at >= 0 && cycles > raise_at && T !== t_last) steps_after_raise++;
       t_last = T;
     end
+    det_force = 1'b0;
+    force_from = -1;
+    force_until = -1;
     got_code = CODE;
     got_done = DONE;
     got_fail = FAIL;
@@ -257,12 +270,29 @@ module logic_tb;
     check($sformatf("%s: FAIL low", name), got_fail === 1'b0, $sformatf("FAIL = %b", got_fail));
   endtask
 
-  // Check a search that must end in FAIL at code 0.
-  task automatic expect_fail(input string name);
-    check($sformatf("%s: CODE at k 0", name), got_code === pins_of(0),
-          $sformatf("CODE = %b, expected %b", got_code, pins_of(0)));
+  // Check a search that must end in FAIL at code k (0 or 63).
+  task automatic expect_fail(input string name, input int k);
+    check($sformatf("%s: CODE at k %0d", name, k), got_code === pins_of(k),
+          $sformatf("CODE = %b, expected %b", got_code, pins_of(k)));
     check($sformatf("%s: FAIL", name), got_fail === 1'b1, $sformatf("FAIL = %b", got_fail));
-    check($sformatf("%s: no wrap to 63", name), !wrapped, "k went from 0 to 63");
+    check($sformatf("%s: no wrap between 0 and 63", name), !wrapped, "k went between 0 and 63");
+  endtask
+
+  // Check a die whose answer is k: code 63 has no code above it to confirm, so it fails.
+  task automatic expect_answer(input string name, input int k);
+    if (k == 63) expect_fail(name, 63);
+    else expect_code(name, k);
+  endtask
+
+  // Decision edge of trial n (0 to 5 the bits, then the verify), in cycles after TRIM_EN rises.
+  function automatic int decision_at(input int n);
+    return 3 + (n + 1) * (WAIT + 1);
+  endfunction
+
+  // Force DET high for the samples of trials first to last, and no other.
+  task automatic force_trials(input int first, input int last);
+    force_from = decision_at(first) - 4;
+    force_until = decision_at(last) - 1;
   endtask
 
   // cases
@@ -277,7 +307,7 @@ module logic_tb;
             $sformatf("the model's answer is k %0d", expected_k(VTRIM, vos)));
       power_up(i, DET_MODEL);
       trim($sformatf("code %0d", i), -1, 0.0);
-      expect_code($sformatf("code %0d", i), i);
+      expect_answer($sformatf("code %0d", i), i);
       k = int'(got_code ^ 6'b100000);
       error = trip(k, 1'b0, vos) - VTRIM;
       check($sformatf("code %0d: trip within LSB/2", i), (error <= LSB / 2.0) && (error >= -LSB / 2.0),
@@ -289,10 +319,10 @@ module logic_tb;
     $display("logic_tb: DET stuck at 0 and at 1");
     power_up(0, DET_STUCK0);
     trim("DET stuck at 0", -1, 0.0);
-    expect_code("DET stuck at 0", 63);
+    expect_fail("DET stuck at 0", 63);
     power_up(0, DET_STUCK1);
     trim("DET stuck at 1", -1, 0.0);
-    expect_fail("DET stuck at 1");
+    expect_fail("DET stuck at 1", 0);
 
     // hold a failed result while DET toggles
     repeat (4) begin
@@ -309,7 +339,7 @@ module logic_tb;
           $sformatf("the model's answer is k %0d", expected_k(VTRIM, vos_of(LOW))));
     power_up(LOW, DET_MODEL);
     trim("out of range", -1, 0.0);
-    expect_fail("out of range");
+    expect_fail("out of range", 0);
   endtask
 
   task automatic case_settling();
@@ -319,7 +349,7 @@ module logic_tb;
       k = slow_target(j);
       power_up(SLOW + j, DET_MODEL);
       trim($sformatf("slow model, code %0d", k), -1, 0.0);
-      expect_code($sformatf("slow model, code %0d", k), k);
+      expect_answer($sformatf("slow model, code %0d", k), k);
     end
 
     blank_on = 1'b1;
@@ -327,7 +357,7 @@ module logic_tb;
       k = slow_target(j);
       power_up(k, DET_MODEL);
       trim($sformatf("DET blanked after code changes, code %0d", k), -1, 0.0);
-      expect_code($sformatf("DET blanked after code changes, code %0d", k), k);
+      expect_answer($sformatf("DET blanked after code changes, code %0d", k), k);
     end
     blank_on = 1'b0;
   endtask
@@ -348,7 +378,8 @@ module logic_tb;
     check("verify: search ended on code 42", t_at_raise === pins_of(42),
           $sformatf("T = %b before the verify step", t_at_raise));
     expect_code("verify", k);
-    check("verify: stepped down one code at a time", steps_after_raise == 42 - k,
+    check("verify: stepped down one code at a time, then checked the code above",
+          steps_after_raise == 42 - k + 2,
           $sformatf("%0d code changes after the rail moved", steps_after_raise));
 
     vnew = VTRIM + 5.0 * LSB;
@@ -358,7 +389,72 @@ module logic_tb;
     trim("verify to code 0", raise_at, vnew);
     check("verify to code 0: search ended on code 3", t_at_raise === pins_of(3),
           $sformatf("T = %b before the verify step", t_at_raise));
-    expect_fail("verify to code 0");
+    expect_fail("verify to code 0", 0);
+  endtask
+
+  // A wrong clear at one bit's decision: the search ends low and the up-check climbs back.
+  task automatic case_wrong_clear();
+    $display("logic_tb: a wrong clear caught by the up-check");
+    power_up(45, DET_MODEL);
+    force_trials(0, 0);
+    trim("wrong clear at the MSB", decision_at(6) - 10, VTRIM);
+    check("wrong clear at the MSB: search ended on code 31", t_at_raise === pins_of(31),
+          $sformatf("T = %b before the verify step", t_at_raise));
+    expect_code("wrong clear at the MSB", 45);
+    check("wrong clear at the MSB: stepped up one code at a time", steps_after_raise == 46 - 31 + 1,
+          $sformatf("%0d code changes in the verify step", steps_after_raise));
+
+    power_up(45, DET_MODEL);
+    force_trials(3, 3);
+    trim("wrong clear at bit 2", decision_at(6) - 10, VTRIM);
+    check("wrong clear at bit 2: search ended on code 43", t_at_raise === pins_of(43),
+          $sformatf("T = %b before the verify step", t_at_raise));
+    expect_code("wrong clear at bit 2", 45);
+  endtask
+
+  // TRIM_EN low in the middle of a search or its verify step, then raised again.
+  task automatic case_abort();
+    bit idle;
+    int drop_at[2];
+    string where[2];
+    drop_at[0] = decision_at(2) + 5;
+    where[0] = "search";
+    drop_at[1] = decision_at(6) + 5;
+    where[1] = "verify step";
+    $display("logic_tb: TRIM_EN dropped during the search");
+    for (int j = 0; j < 2; j++) begin
+      power_up(45, DET_MODEL);
+      shadow = pins_of(20);
+      @(negedge CLK) TRIM_EN = 1'b1;
+      repeat (drop_at[j]) @(negedge CLK);
+      TRIM_EN = 1'b0;
+      repeat (3) @(negedge CLK);
+
+      // no decision may follow while TRIM_EN is low
+      idle = 1'b1;
+      repeat (3 * (WAIT + 1)) begin
+        @(negedge CLK);
+        if (DONE !== 1'b0 || FAIL !== 1'b0 || CODE !== pins_of(32) || T !== shadow) idle = 1'b0;
+      end
+      check($sformatf("TRIM_EN dropped in the %s: back to idle", where[j]), idle,
+            $sformatf("CODE = %b DONE = %b FAIL = %b T = %b", CODE, DONE, FAIL, T));
+      shadow = 6'b000000;
+      trim($sformatf("TRIM_EN dropped in the %s, raised again", where[j]), -1, 0.0);
+      expect_code($sformatf("TRIM_EN dropped in the %s, raised again", where[j]), 45);
+      check($sformatf("TRIM_EN dropped in the %s: a full search after the new edge", where[j]),
+            cycles == decision_at(7), $sformatf("DONE after %0d cycles", cycles));
+    end
+  endtask
+
+  // The longest search: DET low through the six bits, high down to code 1, then low to code 63.
+  task automatic case_worst_time();
+    $display("logic_tb: the longest search");
+    power_up(0, DET_STUCK0);
+    force_trials(6, 6 + 62);
+    trim("longest search", -1, 0.0);
+    expect_fail("longest search", 63);
+    check("longest search: DONE at the worst-case time", cycles == WORST_CYCLES,
+          $sformatf("DONE after %0d cycles, the worst case is %0d", cycles, WORST_CYCLES));
   endtask
 
   // A brown-out in the model toggles RST_N and DET; TRIM_EN then rises again without TRIM_RST_N.
@@ -438,6 +534,9 @@ module logic_tb;
     case_out_of_range();
     case_settling();
     case_verify();
+    case_wrong_clear();
+    case_abort();
+    case_worst_time();
     case_hold();
     case_mux();
     $display("logic_tb result: checks=%0d failures=%0d", checks, failures);
