@@ -4,17 +4,20 @@
 * for 0.8 ms with CLK running, TRIM_RST_N released, TRIM_EN raised; the logic searches and raises
 * DONE. The bench's fuse shadow (CODE_PIN) is then programmed with CODE, TRIM_EN falls and the T pins
 * follow the shadow, VCORE rises to 1.2 V in 10 us, RST_N is checked high 50 us later, and VCORE
-* ramps down through the trip window (fast to 1.100 V, then 0.1 mV/us to 1.060 V). Figures:
+* ramps down through the trip window (fast to 1.100 V, then 0.1 mV/us to 1.060 V). CLK runs to the
+* end, so the logic sees DET toggle and RST_N fall after its search. Figures:
 *   trip_v      VCORE when RST_N first falls through VAON/2 after the release (V)
 *   code        CODE at the end of the search, in the pins' format T = k xor 32
 *   code_k      the ladder code k
 *   done, fail  DONE and FAIL just before TRIM_EN falls
-*   code_held   1 when CODE and the T pins are unchanged from the search's end to the trip (R5)
+*   done_end, fail_end  DONE and FAIL at the trip
+*   code_held   1 when CODE, DONE, FAIL and the T pins stay as they were at the search's end, with
+*               the pins equal to CODE, until the trip (R5)
 *   release_ok  1 when RST_N >= 0.9 VAON 50 us after VCORE reaches 1.2 V
 *   settle_drift_mv  the tap's drift in the 100 us before TRIM_RST_N is released, at the rail (mV)
 * The logic is built by `make rtl` (build/rtl/trim_top_cosim.vvp, WAIT = 40 cycles at 1 MHz).
-* The search's length is fixed: TRIM_EN falls at toff, which leaves room for two steps of the verify;
-* done = 0 says the search had not ended by then.
+* The search's length is fixed: TRIM_EN falls at toff, which leaves room for the six bits, the
+* verify's two trials and two more steps; done = 0 says the search had not ended by then.
 * Pins, rails and loads are benches/fixture.inc's: the logic's T bits (0/1 V) are its control
 * nodes c5..c0, which drive the T pins from the core rail through 10 kohm; cten drives TRIM_EN.
 
@@ -28,7 +31,7 @@
 * settling before the search: the ladder's gate line charges from IR for most of a millisecond
 .param trel = 0.8m
 .param ten = {trel + 10u}
-.param toff = {ten + 3u + (6 + 3) * (wait + 1) * 1u + 5u}
+.param toff = {ten + 3u + (6 + 4) * (wait + 1) * 1u + 5u}
 .param tprog = {toff - 3u}
 .param tup = {toff + 5u}
 .param tcheck = {tup + 10u + 50u}
@@ -57,15 +60,11 @@ vtrst trstd 0 pwl(0 0 {trel} 0 {trel + 10n} {vtrim})
 rtrst trstd trst 10k
 ctrst trst 0 10f
 * CLK 1 MHz: a digital clock, since it enters the logic alone (an analog clock's edges cost five
-* times the time steps); gated off once the search is over
+* times the time steps)
 vcntl cntl 0 1
-aosc  cntl dosc osc1m
+aosc  cntl dclk osc1m
 .model osc1m d_osc(cntl_array = [0 2] freq_array = [1e6 1e6] duty_cycle = 0.5 init_phase = 180
 + rise_delay = 10n fall_delay = 10n)
-vcken cken 0 pwl(0 1 {tup} 1 {tup + 10n} 0)
-acken [cken] [dcken] bin
-aclk  [dosc dcken] dclk and2
-.model and2 d_and(rise_delay = 1n fall_delay = 1n)
 
 * into the logic at half the trim level (one threshold: no unknown state reaches the logic)
 ain [trst trim_en det] [dtrst dten ddet] bin
@@ -128,11 +127,44 @@ let fcode_k = fcode + 32 - 64 * (k5a gt 0.5)
 let fpins = 32 * (c5a gt 0.5) + 16 * (c4a gt 0.5) + 8 * (c3a gt 0.5) + 4 * (c2a gt 0.5) + 2 * (c1a gt 0.5) + (c0a gt 0.5)
 let fdone = donea gt 0.5
 let ffail = faila gt 0.5
-* CODE and the T pins again at the end of the run (the trip); the pins then come from the shadow
-let last = length(v(k5)) - 1
-let fcodez = 32 * (v(k5)[last] gt 0.5) + 16 * (v(k4)[last] gt 0.5) + 8 * (v(k3)[last] gt 0.5) + 4 * (v(k2)[last] gt 0.5) + 2 * (v(k1)[last] gt 0.5) + (v(k0)[last] gt 0.5)
-let fpinsz = 32 * (v(c5)[last] gt 0.5) + 16 * (v(c4)[last] gt 0.5) + 8 * (v(c3)[last] gt 0.5) + 4 * (v(c2)[last] gt 0.5) + 2 * (v(c1)[last] gt 0.5) + (v(c0)[last] gt 0.5)
-let fheld = (fcodez eq fcode) and (fpins eq fcode) and (fpinsz eq fcode)
+* DONE and FAIL at the end of the run (the trip)
+let last = length(v(done)) - 1
+let fdonez = v(done)[last] gt 0.5
+let ffailz = v(fail)[last] gt 0.5
+* held: every output's swing from the search's end to the trip under half a volt, so no bit moved
+* even for a while (the pins then come from the shadow)
+meas tran k5h max v(k5) from = $&tchk_code
+meas tran k5l min v(k5) from = $&tchk_code
+meas tran k4h max v(k4) from = $&tchk_code
+meas tran k4l min v(k4) from = $&tchk_code
+meas tran k3h max v(k3) from = $&tchk_code
+meas tran k3l min v(k3) from = $&tchk_code
+meas tran k2h max v(k2) from = $&tchk_code
+meas tran k2l min v(k2) from = $&tchk_code
+meas tran k1h max v(k1) from = $&tchk_code
+meas tran k1l min v(k1) from = $&tchk_code
+meas tran k0h max v(k0) from = $&tchk_code
+meas tran k0l min v(k0) from = $&tchk_code
+meas tran c5h max v(c5) from = $&tchk_code
+meas tran c5l min v(c5) from = $&tchk_code
+meas tran c4h max v(c4) from = $&tchk_code
+meas tran c4l min v(c4) from = $&tchk_code
+meas tran c3h max v(c3) from = $&tchk_code
+meas tran c3l min v(c3) from = $&tchk_code
+meas tran c2h max v(c2) from = $&tchk_code
+meas tran c2l min v(c2) from = $&tchk_code
+meas tran c1h max v(c1) from = $&tchk_code
+meas tran c1l min v(c1) from = $&tchk_code
+meas tran c0h max v(c0) from = $&tchk_code
+meas tran c0l min v(c0) from = $&tchk_code
+meas tran doneh max v(done) from = $&tchk_code
+meas tran donel min v(done) from = $&tchk_code
+meas tran failh max v(fail) from = $&tchk_code
+meas tran faill min v(fail) from = $&tchk_code
+let kswing = (k5h - k5l) + (k4h - k4l) + (k3h - k3l) + (k2h - k2l) + (k1h - k1l) + (k0h - k0l)
+let cswing = (c5h - c5l) + (c4h - c4l) + (c3h - c3l) + (c2h - c2l) + (c1h - c1l) + (c0h - c0l)
+let fswing = (doneh - donel) + (failh - faill)
+let fheld = (kswing lt 0.5) and (cswing lt 0.5) and (fswing lt 0.5) and (fpins eq fcode)
 * release: RST_N high 50 us after VCORE reached 1.2 V
 meas tran rstr find v(rst_n) at = $&tchk_rel
 meas tran vaonr find v(vaon) at = $&tchk_rel
@@ -149,6 +181,8 @@ echo "code = $&fcode"
 echo "code_k = $&fcode_k"
 echo "done = $&fdone"
 echo "fail = $&ffail"
+echo "done_end = $&fdonez"
+echo "fail_end = $&ffailz"
 echo "code_held = $&fheld"
 echo "release_ok = $&frel"
 .endc
