@@ -47,7 +47,7 @@ proc trim::decide {k b det} {
 }
 
 # Replay a search from its trials, a list of {k det}: each trial must test the code that the
-# successive approximation and the verify step call for. Returns a dict with k and fail.
+# successive approximation and the two-sided verify call for. Returns a dict with k and fail.
 proc trim::replay {trials} {
     set i 0
     set n [llength $trials]
@@ -60,7 +60,7 @@ proc trim::replay {trials} {
         set k [decide $want $b $det]
         incr i
     }
-    # verify: DET = 0 at the kept code, else one code down, saturating at 0
+    # verify down: DET = 0 at the kept code, else one code down, saturating at 0
     set fail 0
     while 1 {
         if {$i >= $n} { error "verify step ends early at code $k" }
@@ -70,6 +70,19 @@ proc trim::replay {trials} {
         if {$det == 0} break
         if {$k == 0} { set fail 1; break }
         incr k -1
+    }
+
+    # verify up: k + 1 must read DET = 1, else one code up; code 63 has no code above it
+    if {!$fail && $k == 63} { set fail 1 }
+    while {!$fail} {
+        set want [expr {$k + 1}]
+        if {$i >= $n} { error "up-check ends early at code $want" }
+        lassign [lindex $trials $i] kt det
+        if {$kt != $want} { error "up-check trial [expr {$i + 1}] tests code $kt, the search wants $want" }
+        incr i
+        if {$det == 1} break
+        set k $want
+        if {$k == 63} { set fail 1 }
     }
     if {$i != $n} { error "[expr {$n - $i}] trial(s) after the search's end" }
     return [dict create k $k fail $fail]
@@ -239,8 +252,9 @@ proc trim::deck {header netlist root temp vdd} {
     variable tlast
     variable tmax
     set trial [trial_lines]
-    # the search's transient is paused after each trial; its end leaves room for 64 trials
-    set search_stop [expr {$tsettle + 70 * $twait}]
+    # the search's transient is paused after each trial; its end leaves room for the longest
+    # search (six bits, 64 trials down and 63 up)
+    set search_stop [expr {$tsettle + (6 + 64 + 63 + 2) * $twait}]
     # after the trip: the release window (5 us up, then up to 500 us at 0.1 mV/us)
     set stop [expr {$tlast + 520e-6}]
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VTRIM@ $vtrim \
@@ -327,7 +341,7 @@ let k = k - 2 ^ bit
 end
 let bit = bit - 1
 end
-* verify: DET = 0 at the kept code, else one code down, saturating at 0
+* verify down: DET = 0 at the kept code, else one code down, saturating at 0
 let fail = 0
 let vdone = 0
 dowhile vdone eq 0
@@ -340,6 +354,27 @@ let fail = 1
 let vdone = 1
 else
 let k = k - 1
+end
+end
+end
+* verify up: k + 1 must read DET = 1, else one code up; code 63 has no code above it
+if fail eq 0
+if k eq 63
+let fail = 1
+else
+let vdone = 0
+dowhile vdone eq 0
+let k = k + 1
+@TRIAL@
+if decision eq 1
+let k = k - 1
+let vdone = 1
+else
+if k eq 63
+let fail = 1
+let vdone = 1
+end
+end
 end
 end
 end

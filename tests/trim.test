@@ -9,7 +9,8 @@ set cases [file join $here cases]
 
 proc case {name} { return [trim::read_log [file join $::cases $name]] }
 
-# A search against a die whose kept code is kstar (DET = 1 above it), as trials {k det}.
+# A search against a die whose kept code is kstar (DET = 1 above it), as trials {k det}: the six
+# bits, the kept code and, below 63, the code above it.
 proc search_against {kstar} {
     set trials {}
     set k 0
@@ -20,6 +21,14 @@ proc search_against {kstar} {
         set k [expr {$det ? $k : $kt}]
     }
     lappend trials [list $k [expr {$k > $kstar}]]
+    if {$k < 63} { lappend trials [list [expr {$k + 1}] 1] }
+    return $trials
+}
+
+# Trials of a climb from code first to last reading DET = 0, as {k 0}.
+proc climb {first last} {
+    set trials {}
+    for {set k $first} {$k <= $last} {incr k} { lappend trials [list $k 0] }
     return $trials
 }
 
@@ -42,26 +51,44 @@ test decide-garbled {a decision other than 0 or 1 is refused} -body { trim::deci
     -returnCodes error -match glob -result {decision x*}
 
 # ---- replay: the search lands on the largest code whose trip lies above the rail ----
-test replay-all {every code 0..63 is found} -body {
+test replay-all {every code 0..62 is found, code 63 fails for want of a code above it} -body {
     set bad {}
     for {set ks 0} {$ks < 64} {incr ks} {
         set r [trim::replay [search_against $ks]]
-        if {[dict get $r k] != $ks || [dict get $r fail]} { lappend bad $ks }
+        if {[dict get $r k] != $ks || [dict get $r fail] != ($ks == 63)} { lappend bad $ks }
     }
     set bad
 } -result {}
 test replay-45 {known sequence for code 45} -body {
     search_against 45
-} -result {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 0}}
+} -result {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 0} {46 1}}
 test replay-stuck1 {DET stuck at 1: code 0 with fail, no wrap} -body {
     trim::replay {{32 1} {16 1} {8 1} {4 1} {2 1} {1 1} {0 1}}
 } -result {k 0 fail 1}
-test replay-stuck0 {DET stuck at 0: code 63, no fail} -body {
+test replay-stuck0 {DET stuck at 0: code 63 with fail} -body {
     trim::replay {{32 0} {48 0} {56 0} {60 0} {62 0} {63 0} {63 0}}
-} -result {k 63 fail 0}
-test replay-verify-steps {the verify step goes down one code at a time} -body {
-    trim::replay {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 1} {44 1} {43 0}}
+} -result {k 63 fail 1}
+test replay-verify-steps {the verify step goes down one code at a time, then checks the code above} -body {
+    trim::replay {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 1} {44 1} {43 0} {44 1}}
 } -result {k 43 fail 0}
+test replay-wrong-clear {a wrong clear at the MSB is climbed back from 31 to 45} -body {
+    trim::replay [concat {{32 1} {16 0} {24 0} {28 0} {30 0} {31 0}} [climb 31 45] {{46 1}}]
+} -result {k 45 fail 0}
+test replay-climb-63 {a climb that reaches 63 with DET = 0 fails at 63} -body {
+    trim::replay [concat {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0}} [climb 45 63]]
+} -result {k 63 fail 1}
+test replay-climb-short {a climb that stops before DET = 1 is refused} -body {
+    trim::replay [concat {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0}} [climb 45 50]]
+} -returnCodes error -result {up-check ends early at code 51}
+test replay-no-up-check {a verify that ends at the kept code without the code above is refused} -body {
+    trim::replay {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 0}}
+} -returnCodes error -result {up-check ends early at code 46}
+test replay-up-check-code {an up-check on a code other than k + 1 is refused} -body {
+    trim::replay {{32 0} {48 1} {40 0} {44 0} {46 1} {45 0} {45 0} {47 1}}
+} -returnCodes error -result {up-check trial 8 tests code 47, the search wants 46}
+test replay-up-after-fail {no up-check follows a fail at code 0} -body {
+    trim::replay {{32 1} {16 1} {8 1} {4 1} {2 1} {1 1} {0 1} {1 1}}
+} -returnCodes error -result {1 trial(s) after the search's end}
 test replay-swapped {a search that keeps the bit on DET = 1 is refused} -body {
     # what a swapped sign does against code 45: 32 DET 0 is cleared, then 16 is tested
     trim::replay {{32 0} {16 0} {8 0} {4 0} {2 0} {1 0} {0 0}}
@@ -74,15 +101,15 @@ test replay-short {a search that stops early is refused} -body {
 } -returnCodes error -match glob -result {search ends early*}
 
 # ---- logs ----
-test log-ok {known answer: code 36, trip 1.082829 V at 70 C and 3.6 V} -body {
+test log-ok {known answer: code 36, trip 1.080667 V at 70 C and 3.6 V} -body {
     set run [trim::parse_log [case trim_ok_70C_3v6.log]]
     set r [trim::check $run 70 3.6]
     list [dict get $r k] [dict get $r fail] [dict get $run trip_v] [dict get $run release_ok] \
         [llength [dict get $run trials]] [lindex [dict get $run temps] end]
-} -result {36 0 1.082829 1 7 70.0}
+} -result {36 0 1.080667 1 8 70.0}
 test log-ok-trials {the trials of the known answer} -body {
     dict get [trim::parse_log [case trim_ok_70C_3v6.log]] trials
-} -result {{32 0} {48 1} {40 1} {36 0} {38 1} {37 1} {36 0}}
+} -result {{32 0} {48 1} {40 1} {36 0} {38 1} {37 1} {36 0} {37 1}}
 test log-ok-wrong-temp {the same run does not pass for 27 C} -body {
     trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 27 3.6
 } -returnCodes error -match glob -result {the measurement ran at 70.0 C, not 27 C}
@@ -147,6 +174,13 @@ test deck-point {the measurement's reset precedes its temperature, the supply is
         [regexp {alterparam vdd = 3.3\nalterparam mode = 0\nalterparam code = 32\nalterparam ten = 1\nreset\noption temp = 27\n} $d] \
         [regexp {if decision eq 1\nlet k = k - 2 \^ bit} $d] [regexp {\.include R/spice/guetrim.spice} $d]
 } -result {1 1 1 1}
+
+test deck-up-check {the deck reads k + 1 after the kept code and steps back on DET = 1} -body {
+    set d [trim::deck H N R 70 3.6]
+    list [regexp {dowhile vdone eq 0\nlet k = k \+ 1\n} $d] \
+        [regexp {if decision eq 1\nlet k = k - 1\nlet vdone = 1\n} $d] \
+        [regexp {if k eq 63\nlet fail = 1\n} $d]
+} -result {1 1 1}
 
 # ---- the release at the kept code (hysteresis) ----
 test hyst-known {the hysteresis line of a log is read as its value, in mV} -body {
