@@ -52,10 +52,14 @@ the trip and on at 0.1 mV/us, and the release threshold less the trip is `hyst_m
 
 **trimsearch.** The datasheet's trim procedure around trim_top in Icarus through d_cosim. VCORE is
 forced to 1.080 V and settles for 0.8 ms with CLK running, TRIM_RST_N is released and TRIM_EN raised.
-After DONE the bench's fuse shadow takes CODE, TRIM_EN falls, VCORE rises to 1.2 V in 10 us,
-`release_ok` checks RST_N 50 us later, and VCORE ramps down at 0.1 mV/us for the trimmed trip
-(`trip_v`). `code_held` checks that CODE and the T pins are unchanged from the end of the search to
-the trip. `settle_drift_mv` is the tap's drift over the 100 us before the search, at the rail.
+TRIM_EN stays high for ten trials (the six bits, the verify's two and two more steps), and `done` and
+`fail` are read just before it falls. The bench's fuse shadow then takes CODE, TRIM_EN falls, VCORE
+rises to 1.2 V in 10 us, `release_ok` checks RST_N 50 us later, and VCORE ramps down at 0.1 mV/us for
+the trimmed trip (`trip_v`). CLK runs to the end of the run, so the logic is clocked while DET toggles
+and RST_N falls. `code_held` is 1 when the T pins equal CODE at the search's end and no bit of CODE,
+DONE, FAIL or T moves from there to the trip (each node's largest and smallest value over that
+interval are compared). `done_end` and `fail_end` are DONE and FAIL at the trip. `settle_drift_mv` is
+the tap's drift over the 100 us before the search, at the rail.
 
 **trim.** scripts/trim.tcl writes one deck a run, so one mismatch sample serves the search and the
 measurement. The search runs at 27 C and 3.3 V with the corner's process: the deck pauses and resumes
@@ -148,11 +152,14 @@ are fixed in the bench, with the trim sink at IR/128. Each failed check prints a
 
 | case | what is checked |
 |---|---|
-| searches | one die for each of the 64 codes, its offset placed so that the code's trim trip lies 0.05 to 0.95 LSB above 1.080 V: CODE is that code, FAIL low, DONE high, the kept code's normal trip within LSB/2 of 1.080 V, T equal to CODE during trim and to CODE_PIN after it |
-| DET stuck | DET at 0 gives code 63 without FAIL; DET at 1 gives code 0 with FAIL and no wrap to 63, held while DET toggles |
+| searches | one die for each of the 64 codes, its offset placed so that the code's trim trip lies 0.05 to 0.95 LSB above 1.080 V: CODE is that code, DONE high, FAIL low (high for code 63, which has no code above it), the kept code's normal trip within LSB/2 of 1.080 V, T equal to CODE during trim and to CODE_PIN after it |
+| DET stuck | DET at 0 gives FAIL at code 63; DET at 1 gives FAIL at code 0; no wrap between 0 and 63; the result held while DET toggles |
 | out of range | a die whose code-0 trim trip lies half an LSB below 1.080 V: FAIL at code 0, no wrap to 63 |
 | settling wait | model delay 38.8 us, 0.2 cycles inside the wait, for codes 42, 21, 0 and 63; then DET driven unknown for 38.8 us after every change of T, so a sample taken earlier leaves X in CODE |
-| verify | VCORE raised by 2 LSB after the last bit's decision: the search's code 42 is stepped down to 40, one code at a time; raised by 5 LSB from code 3: FAIL at code 0 |
+| verify | VCORE raised by 2 LSB after the last bit's decision: the search's code 42 is stepped down to 40, one code at a time, and 41 is read; raised by 5 LSB from code 3: FAIL at code 0 |
+| wrong clear | DET forced high at one bit's sample for the die of code 45: at the MSB the bits end on 31 and the verify climbs one code at a time to 45; at bit 2 they end on 43 and it climbs to 45; FAIL low |
+| TRIM_EN dropped | TRIM_EN low for 127 cycles, once in the search and once in the verify step: from the fourth cycle on, DONE and FAIL low, CODE at k = 32 and T equal to CODE_PIN; raised again, a full search of eight trials gives code 45 |
+| longest search | DET low for the bits, forced high down to code 1, low from code 0 up: FAIL at code 63 after 133 trials, 5,456 cycles from TRIM_EN's edge |
 | hold | after trim, five brown-outs in the model (VCORE to 1.0 V and back), each dropping RST_N and DET, then TRIM_EN raised again without TRIM_RST_N: CODE, DONE, FAIL and T unchanged |
 | mux | outside trim, T equals CODE_PIN for all 64 values, before and after a trim |
 

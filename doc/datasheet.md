@@ -32,13 +32,13 @@ Trim logic (rtl/trim_top.sv, on VCORE):
 |---|---|---|
 | CLK | input | 1 MHz |
 | TRIM_RST_N | input | asynchronous reset of the search, low = reset; the only reset of the logic |
-| TRIM_EN | input | starts the search on its rising edge and selects the search's code for T |
+| TRIM_EN | input | starts the search on its rising edge, abandons it when low before DONE, and selects the search's code for T |
 | DET | input | from the macro |
 | CODE_PIN[5:0] | input | the trimmed code from your fuse shadow, in the pins' format |
 | T[5:0] | output | to the macro's T5..T0: CODE while TRIM_EN is high, CODE_PIN otherwise |
 | CODE[5:0] | output | the search's result, in the pins' format |
 | DONE | output | the search and its verify step have ended |
-| FAIL | output | no code reaches 1.080 V (CODE is then k = 0) |
+| FAIL | output | the search kept no code (CODE is then k = 0 or k = 63, see the trim procedure) |
 
 ## Normal operation
 
@@ -57,7 +57,8 @@ with the extracted ladder array).
 
 Outside trim, hold the trimmed code on T5..T0 from your fuse shadow. RST_N must not reset the fuse
 shadow, because the pins must keep the trimmed code through a brown-out. The pins may read zero (code
-32) only while VCORE itself is down. The detector then releases at the code-32 threshold, at most about
+32) only from a VCORE power-on or brown-out reset of the shadow until the shadow is loaded from the
+fuses (see the rules of use). The detector then releases at the code-32 threshold, at most about
 1.13 V.
 
 ## Trim procedure
@@ -66,18 +67,45 @@ shadow, because the pins must keep the trimmed code through a brown-out. The pin
 2. Force VCORE to 1.080 V and let it settle for 0.8 ms with CLK running, so that the logic is powered
    before it is reset and the ladder's gate line has charged.
 3. Release TRIM_RST_N.
-4. Raise TRIM_EN. The logic searches the six bits of k, most significant first, waiting 41 clock cycles
-   at each, and then verifies the kept code, stepping down until DET reads low. The whole search takes
-   under 0.4 ms.
-5. Wait for DONE, and read CODE and FAIL. FAIL high means that no code trips at or above 1.080 V.
-6. Program the fuses with CODE, so that your fuse shadow gives CODE_PIN = CODE.
-7. Lower TRIM_EN and raise VCORE to 1.2 V.
+4. Raise TRIM_EN and keep it high until step 8. The logic searches the six bits of k, most
+   significant first, waiting 41 clock cycles at each, and then verifies the kept code from both sides.
+5. Wait for DONE with a timeout of 5.5 ms, the longest search (table below). If DONE has not risen by
+   then, reject the die. Read CODE and FAIL, and reject the die if FAIL is high.
+6. Program the fuses with CODE.
+7. Reload your fuse shadow from the fuses and check that CODE_PIN equals CODE. Reject the die if it
+   does not.
+8. Lower TRIM_EN and raise VCORE to 1.2 V.
 
-While TRIM_EN is high, the sink takes IR/128 more, so the kept code's normal trip lies within half an
-LSB of 1.080 V. CODE, DONE and FAIL hold after TRIM_EN falls, whatever DET and RST_N do, until
-TRIM_RST_N falls again. The logic runs one search for each reset, and a TRIM_EN that is already high
-when TRIM_RST_N is released counts as a rising edge. DET and TRIM_EN enter through two-flop
-synchronisers, and the verify step saturates at k = 0 with FAIL raised, never wrapping to 63.
+The verify step first reads DET at the kept code k and steps down one code at a time while DET is high,
+saturating at k = 0. Once DET is low, it reads DET at k + 1, which must be high, and steps up one code
+at a time while DET is low. The code kept is therefore the highest k with DET low whose k + 1 reads DET
+high. A single wrong decision during the search (DET sampled on the wrong side of the trip at one bit)
+is corrected by the verify step, at the cost of more trials. While TRIM_EN is high, the sink takes
+IR/128 more, so the kept code's normal trip lies within half an LSB of 1.080 V.
+
+Each trial takes 41 cycles, and the synchronisers add 3 cycles at the start, plus up to one for
+TRIM_EN's edge. At 1 MHz:
+
+| search | trials | time |
+|---|---|---|
+| normal (the six bits end on the answer) | 8 | 0.33 ms |
+| FAIL from the six bits' end (DET stuck, or the die out of range) | 7 | 0.29 ms |
+| longest (64 trials down to k = 0, then 63 up to k = 63) | 133 | 5.46 ms |
+
+FAIL has two meanings, which CODE tells apart:
+
+| CODE | FAIL | meaning |
+|---|---|---|
+| k = 0 (T = 100000b) | high | DET is high at code 0: every code's trip lies below 1.080 V, or DET is stuck high |
+| k = 63 (T = 011111b) | high | DET is low at code 63: every code's trip lies above 1.080 V, or DET is stuck low (VREF missing, the reference not started, VAON too low, or VCORE forced below 1.080 V) |
+
+Note that a die whose answer is exactly k = 63 is rejected, because no code above it can confirm it.
+
+A TRIM_EN that falls before DONE abandons the search. The logic returns to idle with DONE low and
+k = 32, and the next rising edge of TRIM_EN starts a new search. After DONE, CODE, DONE and FAIL hold
+whatever TRIM_EN, DET and RST_N do, until TRIM_RST_N falls again, so the logic completes one search for
+each reset. A TRIM_EN that is already high when TRIM_RST_N is released counts as a rising edge. DET and
+TRIM_EN enter through two-flop synchronisers, and k never wraps between 0 and 63.
 
 ## Electrical characteristics
 
@@ -106,6 +134,10 @@ spec/values.csv and draws the plots below (it needs matplotlib).
 ## Rules of use
 
 - TRIM_RST_N is the logic's only reset. RST_N never resets it.
+- A VCORE dip below the fuse shadow's retention voltage can corrupt the shadow, and with it the trip.
+  Clear the shadow to zero (k = 32) with a VCORE power-on or brown-out reset whose threshold lies above
+  the shadow's retention voltage, and then load it from the fuses. The pins read zero until the shadow
+  is loaded. RST_N must not be used as this reset.
 - VREF must reach its level within the time your system allows for reset release, because RST_N stays
   asserted while VREF is missing.
 - Keep the T pins static outside trim. A code change moves the trip at once.
