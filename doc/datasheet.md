@@ -81,7 +81,11 @@ saturating at k = 0. Once DET is low, it reads DET at k + 1, which must be high,
 at a time while DET is low. The code kept is therefore the highest k with DET low whose k + 1 reads DET
 high. A single wrong decision during the search (DET sampled on the wrong side of the trip at one bit)
 is corrected by the verify step, at the cost of more trials. While TRIM_EN is high, the sink takes
-IR/128 more, so the kept code's normal trip lies within half an LSB of 1.080 V.
+IR/128 more, so the kept code's normal trip lies within half an LSB of 1.080 V. This holds when DET
+has settled at the sample. The comparator is slow at a small overdrive, so a code whose trim trip lies
+just below 1.080 V can still read DET low, and the search then keeps it, one LSB lower than the ideal
+code. In trimsearch at tt (schematic blocks with the extracted ladder array), DET at k = 33 rose 47.7 us
+after the step from k = 32, and the logic kept k = 33, whose falling trip is 1.0764 V.
 
 Each trial takes 41 cycles, and the synchronisers add 3 cycles at the start, plus up to one for
 TRIM_EN's edge. At 1 MHz:
