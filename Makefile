@@ -21,9 +21,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory'
 
 RTL_SRC  := rtl/trim_sar.sv rtl/trim_top.sv rtl/trim_top_cosim.sv
-# trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB.
+# trim_sar's settling wait in clock cycles (1 MHz): WAIT - 1 at least twice the detector's decision time at
+# half an LSB, the ladder's settling after a code change included (doc/design_review.rst, L4).
 # flow/config.mk reads this line for the netlist's WAIT.
-RTL_WAIT := 40
+RTL_WAIT := 100
 
 .PHONY: all netlist schematics rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings flow clean
 all: netlist rtl layout

@@ -4,7 +4,7 @@
 
 module logic_reset_tb;
 
-  parameter int WAIT = 40;
+  parameter int WAIT = 100;
   localparam real PERIOD_NS = 1000.0;
   localparam int N_SEEDS = 16;
   localparam int N_AFTER = 8;

@@ -4,7 +4,7 @@
 
 module logic_tb;
 
-  parameter int WAIT = 40;
+  parameter int WAIT = 100;
 
   // model parameters and trim conditions
   localparam real RT = 1.5e6;

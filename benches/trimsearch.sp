@@ -15,7 +15,7 @@
 *               the pins equal to CODE, until the trip (R5)
 *   release_ok  1 when RST_N >= 0.9 VAON 50 us after VCORE reaches 1.2 V
 *   settle_drift_mv  the tap's drift in the 100 us before TRIM_RST_N is released, at the rail (mV)
-* The logic is built by `make rtl` (build/rtl/trim_top_cosim.vvp, WAIT = 40 cycles at 1 MHz).
+* The logic is built by `make rtl` (build/rtl/trim_top_cosim.vvp, WAIT = 100 cycles at 1 MHz).
 * The search's length is fixed: TRIM_EN falls at toff, which leaves room for the six bits, the
 * verify's two trials and two more steps; done = 0 says the search had not ended by then.
 * Pins, rails and loads are benches/fixture.inc's: the logic's T bits (0/1 V) are its control
@@ -25,7 +25,7 @@
 .include $ROOT/spice/guetrim.spice
 
 .param vtrim = 1.080
-.param wait = 40
+.param wait = 100
 * times (s)
 .param tramp = 10u
 * settling before the search: the ladder's gate line charges from IR for most of a millisecond

@@ -2,7 +2,8 @@ Design review
 =============
 
 This is the project's one review table. It holds the design-review findings on the architecture (R1
-to R13, and S1 to S3) and on the first cut of the circuit (R14 to R21).
+to R13, and S1 to S3), on the first cut of the circuit (R14 to R21), and on the trim logic, its pin
+mux and the real-number model (L1 to L9).
 Each row gives the failing case that was shown, its severity, the fix (or the reason for none) and the
 row or test that covers it. A state of "met" refers to the run named in the README's table of results;
 a row that is not met stands in signoff/pending.
@@ -152,3 +153,48 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - low
      - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim (trimrange went back to 1: doc/failures.md); 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
      - CI's time, printed by .ci/run; doc/benches.md: missed, 56 minutes (signoff/pending: bench_budget)
+   * - L1
+     - DET stuck low (VREF missing, the reference not started, VAON low or VCORE forced too low all give DET = 0 at every code) ended the search at k = 63 with DONE high and FAIL low, a code some 58 mV too low.
+     - high
+     - A two-sided verify: once DET is low at k, k + 1 must read DET high; the logic steps up while it reads low, and stops with FAIL at k = 63.
+     - logic_bench (DET stuck at 0 gives FAIL at k = 63; a die whose answer is 63 is rejected)
+   * - L2
+     - One wrong clear decision (DET high for one sample at a bit) was never caught: a die whose answer is k = 45 ended at k = 31 with FAIL low.
+     - medium
+     - The same two-sided verify steps back up to the answer.
+     - logic_bench (a wrong clear at the MSB and at bit 2)
+   * - L3
+     - TRIM_EN falling in the middle of a search left the search taking decisions against CODE_PIN in normal mode, then raising DONE with a corrupted code.
+     - medium
+     - A synchronised TRIM_EN that is low before DONE returns the logic to idle at k = 32; the next rising edge restarts the search.
+     - logic_bench (TRIM_EN dropped in the search and in the verify step)
+   * - L4
+     - Nothing measured the decision time the settling wait depends on. compdc timed the comparator alone at 0.6 mV past its threshold at 23 to 25 us at the three corners and up to 30.8 us at the crossing corners, and in trimsearch at tt DET at k = 33 rose 47.7 us after the step from 32, so with WAIT = 40 the logic kept k = 33, one LSB below the trim bench's code.
+     - medium
+     - WAIT = 100: the logic samples DET 99 us after a code change, twice the whole circuit's 47.7 us. compdc prints the comparator's decision time, held by a row to under a third of the wait.
+     - decision_time; trimsearch and trim keep the same code at tt
+   * - L5
+     - The model's DET and RST_N ignored vref_ok, so with VREF at 0 V the model's search ended at k = 0 with FAIL while the circuit's ended at k = 63.
+     - medium
+     - The model holds DET and RST_N low while VREF is below its vref_ok level (parameter VREF_OK). The reference's start and the VAON level are not modelled; the model's rows are taken with both valid.
+     - model/guetrim_rnm.sv; logic_bench's DET stuck at 0 stands for the circuit's case
+   * - L6
+     - trimsearch gated CLK off before VCORE rose, so code_held could not see a fault driven by DET or RST_N after the search, and DONE was never measured after it.
+     - medium
+     - CLK runs to the end of the run; code_held compares CODE, T, DONE and FAIL from the search's end to the trip.
+     - trim_code_held
+   * - L7
+     - The datasheet gave no rule for a fuse shadow corrupted by a VCORE dip: pins reading k = 0 on an ss, 0 C die put the release above 1.2 V.
+     - medium
+     - The datasheet requires the shadow to be cleared to zero (k = 32) by a VCORE power-on or brown-out reset above its retention voltage, and the pins read zero until the shadow is loaded.
+     - doc/datasheet.md
+   * - L8
+     - The model's delay passed a 200 ns dip of VCORE through as a 200 ns RST_N pulse 3 us later.
+     - low
+     - The model's comparator delay is inertial: a change shorter than TDELAY does not reach RST_N or DET.
+     - model/guetrim_rnm.sv
+   * - L9
+     - The datasheet's search time (under 0.4 ms) held only up to two verify steps, and its procedure did not reload and check the fuse shadow before TRIM_EN fell.
+     - low
+     - The datasheet gives the longest search as DONE's timeout and the shadow's reload and check as a step.
+     - doc/datasheet.md

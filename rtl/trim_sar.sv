@@ -4,9 +4,9 @@
 
 // WAIT + 1 cycles pass from a code change to the sampling edge, and the synchroniser takes two of
 // them, so DET is sampled as it was WAIT - 1 cycles after the change. Make WAIT - 1 at least twice
-// the comparator's delay at half an LSB of overdrive.
+// the detector's decision time at half an LSB of overdrive, the ladder's settling included.
 module trim_sar #(
-    parameter int WAIT = 40
+    parameter int WAIT = 100
 ) (
     input  logic       CLK,
     input  logic       TRIM_RST_N,

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ns
 
 module trim_top #(
-    parameter int WAIT = 40
+    parameter int WAIT = 100
 ) (
     input  logic       CLK,
     input  logic       TRIM_RST_N,

@@ -9,7 +9,7 @@
 //   +  [t5 t4 t3 t2 t1 t0 code5 code4 code3 code2 code1 code0 done fail] trim_logic
 // and the bridge's time step is the time unit above.
 module trim_top_cosim #(
-    parameter int WAIT = 40
+    parameter int WAIT = 100
 ) (
     input  wire [ 9:0] din,   // {CLK, TRIM_RST_N, TRIM_EN, DET, CODE_PIN[5:0]}
     output wire [13:0] dout   // {T[5:0], CODE[5:0], DONE, FAIL}

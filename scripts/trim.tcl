@@ -9,8 +9,8 @@ namespace eval trim {
     variable tramp 10e-6
     # settling after power-up, before the search and before the trip window
     variable tsettle 0.8e-3
-    # a trial: the logic's wait (WAIT + 1 = 41 cycles at 1 MHz), DET averaged over its last 2 us
-    variable twait 41e-6
+    # a trial: the logic's wait (WAIT + 1 = 101 cycles at 1 MHz), DET averaged over its last 2 us
+    variable twait 101e-6
     variable tavg 2e-6
     # measurement: VCORE at 1.2 V from 2 tramp, RST_N checked 50 us later at tcheck, held to
     # tsettle, then the window from twin (1.100 V) to tlast (1.060 V) at 0.1 mV/us

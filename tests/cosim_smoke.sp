@@ -15,8 +15,8 @@
 .param lsb = 2.34375m
 .param kexp = 45
 .param tstart = 10u
-.param tprog = 355u
-.param toff = 360u
+.param tprog = 895u
+.param toff = 900u
 * pins' format: T = k xor 32
 .param texp = {kexp < 32 ? kexp + 32 : kexp - 32}
 .csparam texp = {texp}
@@ -70,7 +70,7 @@ rdet detd det 10k
 cdet det 0 50f
 
 .options method = gear
-.tran 20n 400u 0 100n
+.tran 20n 1000u 0 100n
 .save v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(done) v(fail) v(kk) v(det)
 
 .control
@@ -78,15 +78,15 @@ set noaskquit
 run
 * the search's result just before TRIM_EN falls, then the pins at the end
 meas tran t_done when v(done) = 0.54 rise = 1
-meas tran kfin find v(kk) at = 350u
-meas tran k5a find v(k5) at = 350u
-meas tran k4a find v(k4) at = 350u
-meas tran k3a find v(k3) at = 350u
-meas tran k2a find v(k2) at = 350u
-meas tran k1a find v(k1) at = 350u
-meas tran k0a find v(k0) at = 350u
-meas tran donea find v(done) at = 350u
-meas tran faila find v(fail) at = 350u
+meas tran kfin find v(kk) at = 890u
+meas tran k5a find v(k5) at = 890u
+meas tran k4a find v(k4) at = 890u
+meas tran k3a find v(k3) at = 890u
+meas tran k2a find v(k2) at = 890u
+meas tran k1a find v(k1) at = 890u
+meas tran k0a find v(k0) at = 890u
+meas tran donea find v(done) at = 890u
+meas tran faila find v(fail) at = 890u
 let cfin = 32 * (k5a gt 0.54) + 16 * (k4a gt 0.54) + 8 * (k3a gt 0.54) + 4 * (k2a gt 0.54) + 2 * (k1a gt 0.54) + (k0a gt 0.54)
 let dfin = donea gt 0.54
 let ffin = faila gt 0.54

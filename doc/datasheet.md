@@ -68,8 +68,8 @@ fuses (see the rules of use). The detector then releases at the code-32 threshol
    before it is reset and the ladder's gate line has charged.
 3. Release TRIM_RST_N.
 4. Raise TRIM_EN and keep it high until step 8. The logic searches the six bits of k, most
-   significant first, waiting 41 clock cycles at each, and then verifies the kept code from both sides.
-5. Wait for DONE with a timeout of 5.5 ms, the longest search (table below). If DONE has not risen by
+   significant first, waiting 101 clock cycles at each, and then verifies the kept code from both sides.
+5. Wait for DONE with a timeout of 14 ms, the longest search (table below). If DONE has not risen by
    then, reject the die. Read CODE and FAIL, and reject the die if FAIL is high.
 6. Program the fuses with CODE.
 7. Reload your fuse shadow from the fuses and check that CODE_PIN equals CODE. Reject the die if it
@@ -82,19 +82,18 @@ at a time while DET is low. The code kept is therefore the highest k with DET lo
 high. A single wrong decision during the search (DET sampled on the wrong side of the trip at one bit)
 is corrected by the verify step, at the cost of more trials. While TRIM_EN is high, the sink takes
 IR/128 more, so the kept code's normal trip lies within half an LSB of 1.080 V. This holds when DET
-has settled at the sample. The comparator is slow at a small overdrive, so a code whose trim trip lies
-just below 1.080 V can still read DET low, and the search then keeps it, one LSB lower than the ideal
-code. In trimsearch at tt (schematic blocks with the extracted ladder array), DET at k = 33 rose 47.7 us
-after the step from k = 32, and the logic kept k = 33, whose falling trip is 1.0764 V.
+has settled at the sample. The comparator is slow at a small overdrive: in a run of the trimsearch deck
+at tt on commit 0f5623b (schematic blocks with the extracted ladder array), DET took 47.7 us to settle
+after a step of one code near the trip, so the logic samples DET 99 us after each code change.
 
-Each trial takes 41 cycles, and the synchronisers add 3 cycles at the start, plus up to one for
+Each trial takes 101 cycles, and the synchronisers add 3 cycles at the start, plus up to one for
 TRIM_EN's edge. At 1 MHz:
 
 | search | trials | time |
 |---|---|---|
-| normal (the six bits end on the answer) | 8 | 0.33 ms |
-| FAIL from the six bits' end (DET stuck, or the die out of range) | 7 | 0.29 ms |
-| longest (64 trials down to k = 0, then 63 up to k = 63) | 133 | 5.46 ms |
+| normal (the six bits end on the answer) | 8 | 0.81 ms |
+| FAIL from the six bits' end (DET stuck, or the die out of range) | 7 | 0.71 ms |
+| longest (64 trials down to k = 0, then 63 up to k = 63) | 133 | 13.44 ms |
 
 FAIL has two meanings, which CODE tells apart:
 
