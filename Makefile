@@ -10,6 +10,8 @@
 #   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
 #                  the tcltest cases of every measurement the project writes, and make kit-rules
 #   make crossings each block's shortest bench at the crossing corners (outside CI) -> build/crossings/
+#   make model-table the model's trip at all 64 codes against the transistors' at tt -> doc/model_table.md
+#                  (outside CI, some 30 minutes on one core)
 
 SHELL   := /bin/bash
 CELLS   := bod_ref bod_div bod_ladder_ctl bod_ladder_array bod_comp bod_out
@@ -21,7 +23,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 # trim_sar's settling wait in clock cycles (1 MHz): at least twice the comparator's delay at half an LSB
 RTL_WAIT := 40
 
-.PHONY: all netlist schematics rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings clean
+.PHONY: all netlist schematics rtl rtl-check cosim-smoke tcltest size sim layout png kit-rules test crossings model-table clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -102,6 +104,11 @@ build/crossings/%.done: netlist rtl
 	    echo "crossings: $* at $$c gave no values" | tee -a build/crossings/$*_$$c.log; \
 	done
 	@touch $@
+
+# the model bench at tt gives the parameters and netlists; the table's run steps all 64 codes (scripts/model.tcl)
+model-table: netlist layout
+	signoff sim signoff/guetrim.toml model --corner tt --out build/signoff/model_table
+	tclsh scripts/model.tcl table build/signoff/model_table/spec/model/tt
 
 clean:
 	rm -rf build

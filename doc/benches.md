@@ -13,6 +13,7 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | trimsearch | guetrim | whole detector with trim_sar through d_cosim | main_corners, trim_done, trim_code_held, trim_release | 3 corners |
 | trim | guetrim | whole detector, the search replayed in the deck (scripts/trim.tcl) | trip_trimmed, trip_trimmed_mismatch, trip_trimmed_stretch, hysteresis_trimmed | 6 points at 3 corners, 4 points for 10 samples at tt |
 | trimrange | guetrim | whole detector, all 64 codes, TRIM_EN high | trim_range_up, trim_range_down, trim_monotonic | 3 corners |
+| model | guetrim | blocks alone (divider; comparator and output stage with the reference; ladder control and array with the reference), the model in Icarus, and the whole detector at codes 0, 32 and 63 (scripts/model.tcl) | model_agreement | 3 corners |
 | ladder | guetrim | bod_ladder_array alone, 64 settled codes (benches/array.sp, scripts/dnl.tcl) | ladder_dnl, ladder_balance | 20 samples at each of 3 corners |
 | delay | guetrim | whole detector, 1.2 V to 1.0 V step | delay | 3 corners |
 | iq | guetrim | whole detector, released and asserted | iq_aon | tt |
