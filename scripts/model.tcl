@@ -864,6 +864,8 @@ proc model::table {src {only {}}} {
         lappend windows $k [expr {round(([static_trip $p $k] + $above) * 1e4) / 1e4}]
     }
     set t0 [clock seconds]
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} { append commit " (with uncommitted changes)" }
     say "model in Icarus, [llength $codes] codes"
     run_rnm $root $dir $p $windows [file join $dir rnm.log]
     set mt [parse_rnm [read_log [file join $dir rnm.log]]]
@@ -875,8 +877,6 @@ proc model::table {src {only {}}} {
     set w [parse_whole [read_log [file join $dir whole.log]]]
     set tr [dict get $w trips]
     set worst [worst $mt $tr $codes]
-    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} { append commit " (with uncommitted changes)" }
     set f [open [file join $root doc model_table.md] w]
     puts $f "# The model against the transistors at all 64 codes (tt)\n"
     puts $f "Made by `make model-table` (`signoff sim signoff/guetrim.toml model --corner tt`, then"
