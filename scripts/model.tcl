@@ -10,6 +10,8 @@ namespace eval model {
     variable slope 100.0
     variable tfast 5e-6
     variable drop 0.060
+    # a fall in the first 20 us of the ramp (2 mV) is taken as above the window: sought again from higher up
+    variable lead 20e-6
     variable codes {0 32 63}
     # comparator block: ramp from 1.100 V at tw (released and settled by then)
     variable comp_tw 150e-6
@@ -165,6 +167,7 @@ proc model::parse_ladder {text} {
 # whole circuit: the settling checks and each window's trip
 proc model::parse_whole {text} {
     variable drift_mv
+    variable lead
     set got [dict create]
     foreach s [tagged $text settle {k t drift_mv}] {
         if {[dict get $s drift_mv] > $drift_mv} {
@@ -177,7 +180,7 @@ proc model::parse_whole {text} {
     foreach w [tagged $text window {k released t_slow t_fall trip tap_slope}] {
         set k [expr {int([dict get $w k])}]
         if {[dict get $w released] != 1} { error "RST_N was not released before the window of code $k" }
-        if {[dict get $w t_fall] < [dict get $w t_slow]} { continue }
+        if {[dict get $w t_fall] < [dict get $w t_slow] + $lead} { continue }
         dict set trips $k [dict get $w trip]
         lappend slopes [dict get $w tap_slope]
     }
@@ -546,15 +549,17 @@ echo "settle k=@K@ t=$&tnow drift_mv=$&drift"
 }]
 }
 
-# control lines: one window; a trip above the window's start is sought again from 50 mV above it
+# control lines: one window; a trip above the window's start (or in its first lead) is sought again from
+# 50 mV above it
 proc model::window_lines {k w} {
     variable tfast
     variable slope
     variable drop
+    variable lead
     set vend [fmt [expr {$w - $drop}]]
     set tslow [fmt [expr {$drop / $slope}]]
     return [string map [list @K@ $k @W@ [fmt $w] @VEND@ $vend @TF@ $tfast @TS@ $tslow \
-        @SLOPE@ $slope] {let tn = time[length(time) - 1]
+        @SLOPE@ $slope @LEAD@ $lead] {let tn = time[length(time) - 1]
 let vn = v(vcore)[length(time) - 1]
 let released = v(rst_n)[length(time) - 1] ge 0.9 * v(vaon)[length(time) - 1]
 let t1 = tn + @TF@
@@ -570,7 +575,7 @@ stop when time > $&tx
 resume
 meas tran tf when v(rst_n) = v(half) fall = 1 from = $&tn
 meas tran trip find v(vcore) at = $&tf
-if tf lt t1
+if tf lt (t1 + @LEAD@)
   * above the window: back to 1.2 V until released, then from 50 mV above where it fell
   echo "window k=@K@ released=$&released t_slow=$&t1 t_fall=$&tf trip=$&trip tap_slope=0"
   let tn = time[length(time) - 1]

@@ -59,6 +59,7 @@ From the project's root:
     make sim        # the detector at tt: falling trip and hysteresis at code 32
     make test       # everything CI runs before signoff: netlists, layout, logic checks, the d_cosim smoke deck, tcltest
     make crossings  # each block's shortest bench at the crossing corners (outside CI; doc/crossings.md)
+    make model-table # the model's trip at all 64 codes against the transistors' at tt (outside CI; doc/model_table.md)
 
 While you work on one bench, run it at one corner, for example
 `signoff sim signoff/guetrim.toml detect --corner tt`.

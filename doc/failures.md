@@ -408,3 +408,35 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: the deck sets chgtol = 1e-15 and prints no figure when its run stops before 600 us. `signoff
   sim signoff/guetrim.toml refzero` at tt, ss_cold and ff_hot: ref_zero_assert 1.0907, 6.1808 and
   0.4387 us, ref_zero_restart 1 at all three.
+
+## model bench: the ladder block's 64 code changes overran the bench budget
+- Symptom: the first ladder block of the model bench (bod_ref, bod_ladder_ctl and the extracted array, the
+  code stepped on the control's T pins in binary order, 100 us a code) took 5.3 minutes at tt (a separate
+  run of its deck), 2.8 minutes with trtol = 7; with trtol = 20 its power-up stopped on "timestep too
+  small" at node PB. A DC sweep of the code from the settled state (the transient's nodes as .nodeset)
+  did not converge: gmin and source stepping failed at every point.
+- Cause: each code change flips the control's pin level shifters, latches on fF nodes: 150 to 350 time
+  points a flipped shifter, against some 20 for the array's own settling.
+- Fix: the codes in Gray order (one bit a step) and the array's switch gates driven from VAON-level
+  sources through 10 kohm with 1 us edges, the levels that the shifters hold once settled; the control
+  keeps IR, the sink, DUMP's clamp and TRIM_EN, and its own shifters, held at code 0, are checked against
+  the drivers there. 45 s at tt with trtol = 7 (the same 64 currents within 0.01 pA as with the
+  configuration's 1, and within 0.03 nA of the shifter-driven run).
+
+## model bench: TRIM_EN's edge unsettles IR for some 300 us
+- Symptom: in the ladder block, 80 us after TRIM_EN rose the sink read 51.14 nA (50.06 nA with TRIM_EN
+  low) and the ladder's output 50.24 nA (49.98 nA), still moving 0.12 nA in 20 us.
+- Cause: TRIM_EN's edge moves IR (to 103 nA at tt for a few us) and LIN's 20 pF take some 300 us to come
+  back. Settled, the output is within 0.007 nA of its TRIM_EN-low value and the sink 0.784 nA higher
+  (IR/128 is 0.781 nA).
+- Fix: 400 us with TRIM_EN high before the sink is read, its drift checked as every code's.
+
+## model bench: trtol = 7 stopped the whole circuit at fast events
+- Symptom: with trtol = 7 the whole-circuit deck stopped on "timestep too small" at node xdut.pb where the
+  core rail was raised 20 mV over a window's start together with a code change (make model-table, code 1
+  to 2) and where it fell 100 mV in 5 us through the trip (a test of the window sought again from higher
+  up). The bench's own three windows ran through at tt, ss_cold and ff_hot, 72 s against 110 s with the
+  configuration's trtol = 1 at tt, with the same trips within 0.001 mV.
+- Fix: the bench keeps trtol = 7 for its windows and runs a deck that stops on the step again with the
+  configuration's trtol = 1; make model-table uses 1 from the start.
+
