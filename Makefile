@@ -13,6 +13,8 @@
 #                  the tcltest cases of every measurement the project writes, and make kit-rules
 #   make crossings each block's shortest bench at the crossing corners (outside CI) -> build/crossings/
 #   make flow      the logic (trim_top) through the stock OpenROAD flow, as signoff's flow bench runs it -> build/flow/
+#   make model-table the model's trip at all 64 codes against the transistors' at tt -> doc/model_table.md
+#                  (outside CI, some 30 minutes on one core)
 
 SHELL   := /bin/bash
 CELLS   := bod_ref bod_div bod_ladder_ctl bod_ladder_array bod_comp bod_out
@@ -26,7 +28,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_top.sv rtl/trim_top_cosim.sv
 # flow/config.mk reads this line for the netlist's WAIT.
 RTL_WAIT := 100
 
-.PHONY: all netlist schematics rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings flow clean
+.PHONY: all netlist schematics rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings flow model-table clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -116,6 +118,11 @@ build/crossings/%.done: netlist rtl
 # RTL to detailed routing, then the router's violations and the slack at the slow and fast corners
 flow:
 	tclsh scripts/flow.tcl build/flow
+
+# the model bench at tt gives the parameters and netlists; the table's run steps all 64 codes (scripts/model.tcl)
+model-table: netlist layout
+	signoff sim signoff/guetrim.toml model --corner tt --out build/signoff/model_table
+	tclsh scripts/model.tcl table build/signoff/model_table/spec/model/tt
 
 clean:
 	rm -rf build

@@ -69,6 +69,7 @@ From the project's root:
     make logic-tb   # the logic's self-checking bench and reset test in Icarus, as signoff runs them
     make crossings  # each block's shortest bench at the crossing corners (outside CI; doc/crossings.md)
     make flow       # the logic through the stock OpenROAD flow, as signoff's flow bench runs it (build/flow/)
+    make model-table # the model's trip at all 64 codes against the transistors' at tt (outside CI; doc/model_table.md)
 
 While you work on one bench, run it at one corner, for example
 `signoff sim signoff/guetrim.toml detect --corner tt`.
