@@ -1,20 +1,4 @@
-# guetrim: build and test targets. Run from the project's root.
-#   make netlist   xschem leaf cells -> build/netlist/CELL.spice
-#   make schematics the schematics typed out by scripts (bod_comp, bod_ladder_ctl, bod_ladder_array)
-#   make rtl       Icarus build of the trim logic (trim_top) that ngspice's d_cosim loads -> build/rtl/
-#   make rtl-check lint of the logic (Verilator) and its synthesis read-in (Yosys)
-#   make logic-tb  the logic's self-checking bench and reset test in Icarus -> build/logic_tb/
-#   make size      the ladder sizing run (physics-based mismatch model) -> doc/ladder_size.md
-#   make sim       the detector at tt: falling trip and hysteresis at code 32
-#   make layout    the drawn ladder array (Magic) -> build/layout/bod_ladder_array.mag and .gds
-#   make png       the picture of the drawn array -> doc/bod_ladder_array.png
-#   make kit-rules LU.b and the wide-metal spacing rules measured on the drawn array (scripts/kit_rules.tcl)
-#   make test      everything CI runs before signoff: netlists, logic checks, the d_cosim smoke deck,
-#                  the tcltest cases of every measurement the project writes, and make kit-rules
-#   make crossings each block's shortest bench at the crossing corners (outside CI) -> build/crossings/
-#   make flow      the logic (trim_top) through the stock OpenROAD flow, as signoff's flow bench runs it -> build/flow/
-#   make model-table the model's trip at all 64 codes against the transistors' at tt -> doc/model_table.md
-#                  (outside CI, some 30 minutes on one core)
+# guetrim build and test targets
 
 SHELL   := /bin/bash
 CELLS   := bod_ref bod_div bod_ladder_ctl bod_ladder_array bod_comp bod_out
@@ -28,7 +12,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_top.sv rtl/trim_top_cosim.sv
 # flow/config.mk reads this line for the netlist's WAIT.
 RTL_WAIT := 100
 
-.PHONY: all netlist schematics rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings flow model-table clean
+.PHONY: all netlist schematics rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings flow model-table datasheet clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -126,3 +110,8 @@ model-table: netlist layout
 
 clean:
 	rm -rf build
+
+# datasheet plots and characteristics from the last signoff run of guetrim.toml
+datasheet: doc/model_table.md
+	@test -f build/signoff/guetrim/spec/values.csv || { echo "no build/signoff/guetrim/spec/values.csv: run signoff first"; exit 1; }
+	python3 scripts/datasheet_plots.py build/signoff/guetrim/spec/values.csv doc/model_table.md doc/plots

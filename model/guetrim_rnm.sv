@@ -11,7 +11,8 @@ module guetrim_rnm #(
     parameter real   ISINK_TRIM = 0.78e-9,   // added to the sink while TRIM_EN is high (A)
     parameter real   VOS        = 0.0,       // comparator offset, TAP against VREF (V)
     parameter real   VSHIFT     = 16.7e-3,   // release shift of the positive-feedback pair, at TAP (V)
-    parameter real   TDELAY     = 3.0e-6     // comparator and output stage (s)
+    parameter real   TDELAY     = 3.0e-6,    // comparator and output stage (s)
+    parameter real   VREF_OK    = 0.35       // VREF level below which vref_ok holds reset (V)
 ) (
     input  real        VCORE,
     input  real        VREF,
@@ -25,7 +26,7 @@ module guetrim_rnm #(
   real  v_tap;
   real  v_threshold;
   logic above;
-  logic decision;
+  wire  decision;
 
   // ladder currents
   initial begin : load_ladder
@@ -61,11 +62,11 @@ module guetrim_rnm #(
   always @(VCORE, VREF, T, TRIM_EN, RST_N) begin
     v_tap = (VCORE / RT + i_ladder[code_of(T)] - sink(TRIM_EN)) * (RT * RB / (RT + RB));
     v_threshold = VREF + VOS + ((RST_N !== 1'b1 && TRIM_EN !== 1'b1) ? VSHIFT : 0.0);
-    above = (v_tap > v_threshold);
+    above = (v_tap > v_threshold) && (VREF > VREF_OK);
   end
 
-  // comparator and output stage
-  always @(above) decision <= #(TDELAY * 1.0e9) above;
+  // comparator and output stage: an inertial delay, so a change shorter than TDELAY is lost
+  assign #(TDELAY * 1.0e9) decision = above;
 
   assign DET   = decision;
   assign RST_N = decision & (TRIM_EN !== 1'b1);

@@ -3,17 +3,14 @@
 guetrim is a trimmed brown-out detector, a hard macro on IHP SG13G2 (sg13_hv devices). It sits on the
 always-on rail VAON (3.0 to 3.6 V), watches the 1.2 V core rail VCORE of an application processor and
 pulls RST_N low when VCORE falls below 1.080 V. The trip is trimmed on the production tester by a six-bit
-M-2M MOS ladder, sized with a physics-based mismatch model; the macro draws under 1 uA from VAON. The
-circuit is xschem leaf cells with SPICE above them, simulated in ngspice 45; the trim-search logic is
-SystemVerilog, co-simulated with the transistors through ngspice's d_cosim (Icarus). The ladder's core,
-bod_ladder_array, is drawn in Magic as a common-centroid array, and every whole-circuit bench simulates
-its extracted netlist.
+M-2M MOS ladder, sized with a physics-based mismatch model, and the macro draws under 1 uA from VAON. The
+circuit is xschem leaf cells with SPICE above them, simulated in ngspice 45. The trim logic is
+SystemVerilog on the core rail, co-simulated with the transistors through ngspice's d_cosim (Icarus) and
+taken through the stock OpenROAD flow. A real-number model of the detector, with its parameters from
+block runs at each corner, runs the logic's self-checking bench. The ladder's core, bod_ladder_array, is
+drawn in Magic as a common-centroid array, and every whole-circuit bench simulates its extracted netlist.
 
-State: the whole circuit on transistors, with the ladder core drawn and extracted; every transistor row
-is met at tt, ss_cold and ff_hot and over mismatch, and the crossing corners are run (doc/crossings.md).
-The rows whose benches are not built yet (the model, the logic bench), the parts not built yet
-and CI's time stand in signoff/pending. The last whole CI run ended in SIGNOFF OPEN for guetrim and
-SIGNOFF PASS for the ladder core (see Results): the macro is not signed off.
+STATE_PARAGRAPH
 
 ## Block diagram
 
@@ -24,74 +21,82 @@ SIGNOFF PASS for the ladder core (see Results): the macro is not signed off.
    bod_ladder_ctl   SNK ──────┘  (IR/2 out, +IR/128 in trim)          ▲ HYST          ▼     ▼
  T5..T0 (VCORE levels, k = T xor 32) → bod_ladder_ctl → D/DB → array           [bod_out]──▶ RST_N (VAON)
  bod_ref → PB, NB (IU = 50 nA gate lines to ctl, comp, out)    TRIM_EN ─────────▶  └─────▶ DET (VCORE)
- trim_sar (SystemVerilog, VCORE): CLK, TRIM_RST_N, TRIM_EN, DET ─▶ CODE[5:0], DONE, FAIL
+
+ trim_top (SystemVerilog, VCORE):  CLK, TRIM_RST_N, TRIM_EN, DET ─▶ trim_sar ─▶ CODE[5:0], DONE, FAIL
+                                   CODE_PIN[5:0] (fuse shadow) ─▶ T = TRIM_EN ? CODE : CODE_PIN ─▶ T5..T0
 ```
 
-Falling trip: VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt, 1.080 V at k = 32 (Rt/Rb = 0.8,
-Rt = 1.5 Mohm, IR = 100 nA): higher code, lower trip, about 2.3 mV a code.
+The falling trip is VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt, 1.080 V at k = 32 (Rt/Rb = 0.8,
+Rt = 1.5 Mohm, IR = 100 nA). A higher code gives a lower trip, 2.34 mV a code by the equation.
 
 | cell | file | what it is |
 |---|---|---|
 | bod_ref | xschem/bod_ref.sch | beta multiplier in weak inversion on rppd, cascoded; a MIM kick at power-up and a PMOS chain gated by NC that restarts a dead loop with VAON steady |
 | bod_div | xschem/bod_div.sch | rhigh divider, 8 + 10 units of 187.5 kohm |
 | bod_ladder_ctl | xschem/bod_ladder_ctl.sch | pin level shifters, IR source, IR/2 (+IR/128) sink, DUMP clamp |
-| bod_ladder_array | xschem/bod_ladder_array.sch, layout/bod_ladder_array.tcl | the M-2M NMOS ladder and its PMOS steering pairs; drawn as a common-centroid array, 15,066 um² |
+| bod_ladder_array | xschem/bod_ladder_array.sch, layout/bod_ladder_array.tcl | the M-2M NMOS ladder and its PMOS steering pairs, drawn as a common-centroid array of 15,066 um² |
 | bod_comp | xschem/bod_comp.sch | two-stage comparator; hysteresis from an unequal cross-coupled pair switched in at its drains while reset is asserted |
 | bod_out | xschem/bod_out.sch | ref_ok, vref_ok, aon_ok (VAON level), RST_N, HYST, DET, TRIM_EN's shifter |
 | guetrim | spice/guetrim.spice | the top level |
-| trim_sar | rtl/trim_sar.sv | the successive-approximation trim search, reset by TRIM_RST_N alone |
-| trim_top | rtl/trim_top.sv | trim_sar and the pin mux T = TRIM_EN ? CODE : CODE_PIN (d_cosim wrapper rtl/trim_top_cosim.sv) |
+| trim_sar | rtl/trim_sar.sv | the successive-approximation trim search with a two-sided verify, reset by TRIM_RST_N alone |
+| trim_top | rtl/trim_top.sv | trim_sar and the pin mux (d_cosim wrapper rtl/trim_top_cosim.sv) |
+| guetrim_rnm | model/guetrim_rnm.sv | the real-number model: trip from the divider, the 64 ladder currents, the sink and the offset; hysteresis; delay |
 
-bod_comp, bod_ladder_ctl and bod_ladder_array are regular enough to be written by scripts
-(scripts/*_sch.tcl, `make schematics`); their schematics are generated files, committed with the
-scripts. The layout of bod_ladder_array is one Magic Tcl script (`make layout`), checked by its own
-configuration signoff/ladder.toml (DRC, LVS against the schematic, the extracted DNL row); doc/
-bod_ladder_array.png shows it (`make png`).
+bod_comp, bod_ladder_ctl and bod_ladder_array are regular enough to be typed out by scripts
+(scripts/*_sch.tcl), so their schematics are generated files, committed with the scripts. The layout of
+bod_ladder_array is one Magic Tcl script, checked by its own configuration signoff/ladder.toml (DRC, LVS
+against the schematic, the extracted DNL row). doc/bod_ladder_array.png shows it.
 
-The ladder's sizes come from scripts/ladder_size.tcl (`make size`), which fits the physics-based mismatch
-model to Monte Carlo runs of one sg13_hv NMOS; its generated report is doc/ladder_size.md. The method is
-Klimach, Schneider and Galup-Montoro, "An M-2M Digital-to-Analog Converter Design Methodology Based on a
-Physical Mismatch Model", sections IV and V.
+The ladder's sizes come from scripts/ladder_size.tcl, which fits the physics-based mismatch model to
+Monte Carlo runs of one sg13_hv NMOS. Its generated report is doc/ladder_size.md. The method is Klimach,
+Schneider and Galup-Montoro, "An M-2M Digital-to-Analog Converter Design Methodology Based on a Physical
+Mismatch Model", sections IV and V.
 
-The logic's top, trim_top (rtl/trim_top.sv), is taken from RTL to detailed routing by the kit's stock
-OpenROAD flow (ORFS, platform ihp-sg13g2) through scripts/flow.tcl, with its own configuration and
-constraints in flow/. The script then times the routed design at the slow and fast Liberty corners, one
-at a time with a 5% derate, and prints the router's violations and each corner's worst slack. signoff
-runs it as the command bench flow, in its run folder; `make flow` runs it into build/flow/. The flow's
+The logic's top, trim_top, goes from RTL to detailed routing through the kit's stock OpenROAD flow (ORFS,
+platform ihp-sg13g2) by scripts/flow.tcl, with its configuration and constraints in flow/. The script
+times the routed design at the slow and fast Liberty corners, one at a time with a 5% derate. The flow's
 own `make lvs` is not run, because it fails as installed.
 
 ## Using it
 
-From the project's root:
+Run every target from the project's root:
 
-    make sim        # the detector at tt: falling trip and hysteresis at code 32
-    make test       # everything CI runs before signoff: netlists, layout, logic checks, the d_cosim smoke deck, tcltest
-    make logic-tb   # the logic's self-checking bench and reset test in Icarus, as signoff runs them
-    make crossings  # each block's shortest bench at the crossing corners (outside CI; doc/crossings.md)
-    make flow       # the logic through the stock OpenROAD flow, as signoff's flow bench runs it (build/flow/)
-    make model-table # the model's trip at all 64 codes against the transistors' at tt (outside CI; doc/model_table.md)
+| target | what it does |
+|---|---|
+| `make` | netlists, the logic's Icarus build and the drawn array |
+| `make test` | everything CI runs before signoff: netlists, lint and synthesis read-in of the logic, the d_cosim smoke deck, the tcltest cases of every measurement the project writes, the kit rules on the drawn array |
+| `make sim` | the detector at tt: falling trip and hysteresis at code 32 |
+| `make logic-tb` | the logic's self-checking bench and reset test in Icarus, into build/logic_tb/ |
+| `make flow` | the logic through the stock OpenROAD flow, into build/flow/ |
+| `make model-table` | the model's trip at all 64 codes against the transistors' at tt, into doc/model_table.md (outside CI, some 30 minutes) |
+| `make crossings` | each block's shortest bench at the crossing corners, into build/crossings/ (outside CI, doc/crossings.md) |
+| `make datasheet` | the datasheet's plots and characteristics table from the last `signoff run` (needs matplotlib) |
+| `make schematics` | types out the generated schematics again |
+| `make size` | the ladder sizing run, into doc/ladder_size.md |
+| `make layout`, `make png`, `make kit-rules` | the drawn array, its picture, and the kit rules LU.b and wide-metal spacing measured on it |
 
 While you work on one bench, run it at one corner, for example
 `signoff sim signoff/guetrim.toml detect --corner tt`.
 
-CI (.ci/run) builds everything from source, runs `make test`, then `signoff run` whole on each
-configuration in signoff/ (guetrim.toml, the whole detector; ladder.toml, the drawn ladder core alone),
-prints signoff/pending and its own run time.
+CI (.ci/run) installs what it needs, builds everything from source, runs `make test`, then `signoff run`
+whole on each configuration in signoff/ (guetrim.toml, the whole detector; ladder.toml, the drawn ladder
+core alone), and prints signoff/pending and its own run time.
 
-The project needs `signoff`, the machine's sign-off command (`signoff help`); it judges every row of
-the specification, and DRC and LVS of the drawn core. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending); it
-is not a sign-off.
+The project needs `signoff`, the machine's sign-off command (`signoff help`). It judges every row of the
+specification, and DRC and LVS of the drawn core. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), and
+it is not a sign-off.
 
 Other tools: xschem, ngspice 45 (with its Icarus bridge for d_cosim), Icarus Verilog, Verilator, Yosys,
-Magic, netgen, KLayout (and its Python, for the layout plot), tclsh with tcltest, OpenROAD with its flow
-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT.
+Magic, netgen, KLayout (and its Python, for the layout plot), OpenROAD with its flow scripts under
+$FLOW_HOME, tclsh with tcltest, and the IHP SG13G2 kit under $PDK_ROOT. The datasheet's plots need
+Python's matplotlib, which CI does not use.
 
-Documents: doc/datasheet.md (pins, trim procedure, rules of use; draft), doc/circuit.md (how each block
-works, device by device), doc/design_review.rst (the project's one review table: each finding, its fix
-and what covers it), doc/failures.md (each design failure met, its cause and fix), doc/benches.md (what
-each bench covers and its run times), doc/crossings.md (the crossing corners' results),
-doc/ladder_size.md (generated sizing report).
+Documents: doc/datasheet.md (the macro's user guide: pins, operation, trim procedure, characteristics),
+doc/circuit.md (how each block works), doc/design_review.rst (the project's one review table),
+doc/failures.md (each design failure met, its cause and fix), doc/benches.md (what each bench does and
+its run times), doc/crossings.md (the crossing corners), doc/ladder_size.md (generated sizing report),
+doc/model_table.md (generated, the model against the transistors at 64 codes).
 
 ## Results
 
