@@ -43,11 +43,11 @@ def read_model_table(path):
     codes, model, transistors = [], [], []
     for line in Path(path).read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 3 or not cells[0].isdigit():
+        if len(cells) != 6 or not cells[0].isdigit():
             continue
         codes.append(int(cells[0]))
-        model.append(float(cells[1]))
-        transistors.append(float(cells[2]))
+        model.append(float(cells[3]))
+        transistors.append(float(cells[4]))
     if len(codes) != 64:
         sys.exit(f"datasheet_plots: {path} holds {len(codes)} codes, not 64")
     return codes, model, transistors
