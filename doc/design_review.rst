@@ -96,8 +96,8 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - The trim procedure reset the logic before its supply was up.
      - high
      - The procedure releases TRIM_RST_N after VCORE is forced and settled with CLK running.
-     - doc/datasheet.md; trimsearch follows the order; the logic's reset test is not built yet
-       (signoff/pending: logic_reset).
+     - doc/datasheet.md; trimsearch follows the order; logic_reset pulses TRIM_RST_N with CLK running
+       from random power-up states.
    * - S2
      - A fuse shadow reset by RST_N returns code 32 at every brown-out, so the seen hysteresis is 30 mV
        plus or minus the part's whole offset.

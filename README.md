@@ -10,7 +10,9 @@ taken through the stock OpenROAD flow. A real-number model of the detector, with
 block runs at each corner, runs the logic's self-checking bench. The ladder's core, bod_ladder_array, is
 drawn in Magic as a common-centroid array, and every whole-circuit bench simulates its extracted netlist.
 
-STATE_PARAGRAPH
+Every part of the specification is built. What is not met stands in signoff/pending, which CI prints,
+and the macro is signed off only by a CI run that ends in SIGNOFF PASS on every configuration. The
+Results section gives the last whole CI run.
 
 ## Block diagram
 

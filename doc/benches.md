@@ -28,7 +28,7 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | coreup | guetrim | whole detector, always-on ramps with the core rail valid, trip-floor search | coreup_ramp_10us, coreup_ramp_10ms, coreup_aon_margin | 3 corners |
 | refzero | guetrim | whole detector, reference knocked to zero | ref_zero_assert, ref_zero_restart | 3 corners |
 | flow | guetrim | trim_top through the stock OpenROAD flow to detailed routing, timed at the slow and fast Liberty corners (scripts/flow.tcl) | flow_routed, flow_slack_slow, flow_slack_fast | once (no_corners) |
-| compdc | guetrim | bod_comp alone, DC sweeps | none (its thresholds are printed for the record) | 3 corners |
+| compdc | guetrim | bod_comp alone, DC sweeps and two decisions at half an LSB | decision_time (the thresholds are printed for the record) | 3 corners |
 | logic_tb | guetrim | trim_top around the real-number model in Icarus, and the reset test (scripts/logic_tb.tcl) | logic_bench, logic_checks, logic_reset | once, no corners |
 | array | ladder | bod_ladder_array alone, as ladder | ladder_dnl_extracted | 20 samples at tt |
 
@@ -135,7 +135,25 @@ high over 560 to 600 us. A run that stops before 600 us prints no figure.
 
 **compdc.** bod_comp alone with bod_ref's bias, INN at 0.6 V and INP swept both ways, with HYST low and
 high. `fall_mv` and `rise_mv` are the input differences at which OUT crosses VAON/2, and the gaps
-between the two sweep directions would show a latching pair.
+between the two sweep directions would show a latching pair. A transient then holds INP 5 mV on one
+side of the static threshold and steps it to 0.6 mV (half of ff_hot's LSB at the inputs) on the other,
+both ways, with HYST low as in trim. `decide_us` is the longer of the two times to OUT's crossing.
+
+**model.** scripts/model.tcl takes the model's parameters from block runs at the corner. The divider
+alone, at 1.080 V with its tap held at 0.6 V, gives Rt and Rb. The reference, comparator and output
+stage, with VREF through 10 kohm and the divider's tap ramped at the whole circuit's slope, give the
+offset (the tap one delay before RST_N falls), the release shift and the delay on the delay bench's
+step. The reference, ladder control and extracted array, with the tap held at its level at the trip,
+give IR, the 64 ladder currents and the sink with TRIM_EN low and high. In that block run the array's
+switch lines are driven from VAON-level sources through 10 kohm, the levels the control's shifters hold,
+because each flip of a shifter costs hundreds of time steps. Icarus then runs model/guetrim_rnm.sv with
+those parameters, and one whole-circuit transient gives the falling trips at codes 0, 32 and 63 under
+the same ramp (0.1 mV/us from 20 mV above the model's trip). `trip_err_mv` is the largest difference.
+
+**flow.** scripts/flow.tcl runs the stock OpenROAD flow on trim_top in the run folder, reads the
+detailed router's report for `route_violations`, and times the routed design at the slow and at the
+fast Liberty corner, one per OpenROAD session, with a 5% derate. `slack_slow_ns` and `slack_fast_ns`
+are the worse of setup and hold slack at each.
 
 ## The logic bench
 
@@ -156,7 +174,7 @@ are fixed in the bench, with the trim sink at IR/128. Each failed check prints a
 | searches | one die for each of the 64 codes, its offset placed so that the code's trim trip lies 0.05 to 0.95 LSB above 1.080 V: CODE is that code, DONE high, FAIL low (high for code 63, which has no code above it), the kept code's normal trip within LSB/2 of 1.080 V, T equal to CODE during trim and to CODE_PIN after it |
 | DET stuck | DET at 0 gives FAIL at code 63; DET at 1 gives FAIL at code 0; no wrap between 0 and 63; the result held while DET toggles |
 | out of range | a die whose code-0 trim trip lies half an LSB below 1.080 V: FAIL at code 0, no wrap to 63 |
-| settling wait | model delay 38.8 us, 0.2 cycles inside the wait, for codes 42, 21, 0 and 63; then DET driven unknown for 38.8 us after every change of T, so a sample taken earlier leaves X in CODE |
+| settling wait | model delay 98.8 us, 0.2 cycles inside the wait, for codes 42, 21, 0 and 63; then DET driven unknown for 98.8 us after every change of T, so a sample taken earlier leaves X in CODE |
 | verify | VCORE raised by 2 LSB after the last bit's decision: the search's code 42 is stepped down to 40, one code at a time, and 41 is read; raised by 5 LSB from code 3: FAIL at code 0 |
 | wrong clear | DET forced high at one bit's sample for the die of code 45: at the MSB the bits end on 31 and the verify climbs one code at a time to 45; at bit 2 they end on 43 and it climbs to 45; FAIL low |
 | TRIM_EN dropped | TRIM_EN low for 127 cycles, once in the search and once in the verify step: from the fourth cycle on, DONE and FAIL low, CODE at k = 32 and T equal to CODE_PIN; raised again, a full search of eight trials gives code 45 |

@@ -447,3 +447,20 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: the bench keeps trtol = 7 for its windows and runs a deck that stops on the step again with the
   configuration's trtol = 1; make model-table uses 1 from the start.
 
+## trim_sar: DET stuck low passed as a trim at k = 63 (design review L1)
+- Symptom: in Icarus, with DET held low (as VREF missing, a dead reference or VAON too low make it), the
+  search ended at k = 63 with DONE high and FAIL low, a code some 58 mV too low for a centred die.
+- Cause: the verify step checked only that DET was low at the kept code, which k = 63 always passes.
+- Fix: a two-sided verify. k + 1 must read DET high, the logic steps up while it reads low, and k = 63
+  still reading low ends with FAIL. logic_bench holds the case.
+
+## trim_sar: the settling wait was shorter than the detector's decision at half an LSB (design review L4)
+- Symptom: with the two-sided verify, trimsearch at tt kept k = 33 while the trim bench kept k = 32. In a
+  run of the trimsearch deck, DET at k = 33 rose 47.7 us after the step from 32, later than the logic's
+  sample 39 us after the change.
+- Cause: a small overdrive. compdc times the comparator alone at 23 to 25 us for 0.6 mV past its
+  threshold at tt, ss_cold and ff_hot (up to 30.8 us at the crossing corners), and the ladder's
+  settling after the code change adds to it in the whole circuit.
+- Fix: WAIT = 100 cycles, so DET is sampled 99 us after a change. trimsearch and trim then keep k = 32
+  at tt (`signoff sim` on the working tree after commit 0f5623b). compdc's decision time has a row.
+
