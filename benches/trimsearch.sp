@@ -1,25 +1,4 @@
-* trimsearch: the whole detector with the trim logic (trim_top through d_cosim, Icarus) in the loop
-*
-* The datasheet's trim procedure: TRIM_RST_N and TRIM_EN low, VCORE forced to 1.080 V and settled
-* for 0.8 ms with CLK running, TRIM_RST_N released, TRIM_EN raised; the logic searches and raises
-* DONE. The bench's fuse shadow (CODE_PIN) is then programmed with CODE, TRIM_EN falls and the T pins
-* follow the shadow, VCORE rises to 1.2 V in 10 us, RST_N is checked high 50 us later, and VCORE
-* ramps down through the trip window (fast to 1.100 V, then 0.1 mV/us to 1.060 V). CLK runs to the
-* end, so the logic sees DET toggle and RST_N fall after its search. Figures:
-*   trip_v      VCORE when RST_N first falls through VAON/2 after the release (V)
-*   code        CODE at the end of the search, in the pins' format T = k xor 32
-*   code_k      the ladder code k
-*   done, fail  DONE and FAIL just before TRIM_EN falls
-*   done_end, fail_end  DONE and FAIL at the trip
-*   code_held   1 when CODE, DONE, FAIL and the T pins stay as they were at the search's end, with
-*               the pins equal to CODE, until the trip (R5)
-*   release_ok  1 when RST_N >= 0.9 VAON 50 us after VCORE reaches 1.2 V
-*   settle_drift_mv  the tap's drift in the 100 us before TRIM_RST_N is released, at the rail (mV)
-* The logic is built by `make rtl` (build/rtl/trim_top_cosim.vvp, WAIT = 100 cycles at 1 MHz).
-* The search's length is fixed: TRIM_EN falls at toff, which leaves room for the six bits, the
-* verify's two trials and two more steps; done = 0 says the search had not ended by then.
-* Pins, rails and loads are benches/fixture.inc's: the logic's T bits (0/1 V) are its control
-* nodes c5..c0, which drive the T pins from the core rail through 10 kohm; cten drives TRIM_EN.
+* trimsearch: the trim procedure with trim_top in the loop
 
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/guetrim.spice

@@ -1,6 +1,4 @@
-# tcltest cases of scripts/flow.tcl: the detailed router's report, the slack lines of the timing log
-# and the flow variables. Run from anywhere: tclsh tests/flow.test
-# The inputs in tests/cases/flow_* are described in tests/cases/flow_cases.md.
+# flow cases
 
 package require tcltest 2
 namespace import ::tcltest::*

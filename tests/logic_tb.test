@@ -1,4 +1,4 @@
-# tcltest cases of scripts/logic_tb.tcl
+# logic_tb cases
 
 package require tcltest 2
 namespace import ::tcltest::*

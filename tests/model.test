@@ -1,6 +1,4 @@
-# tcltest cases of scripts/model.tcl: pins and code order, its logs, the worst pick, the windows
-# Run from anywhere: tclsh tests/model.test. The logs in tests/cases/model_*.log are the script's own
-# (tests/cases/model_cases.md).
+# model cases
 
 package require tcltest 2
 namespace import ::tcltest::*
