@@ -74,7 +74,9 @@ aout [dc5 dc4 dc3 dc2 dc1 dc0 dk5 dk4 dk3 dk2 dk1 dk0 ddone dfail]
 
 * abstol: the detector's currents are nA (an LSB branch 1.6 nA); with the default 1 pA the power-up
 * at 0 C stalls. rshunt (1 pA a volt on every node) lets the comparator's regenerative edge converge.
-.options method = gear reltol = 1e-4 chgtol = 1e-16 abstol = 1e-15 rshunt = 1e12
+* chgtol 1e-15: with the configuration's 1e-16 the ss_cold run stopped on "timestep too small" at a
+* code change of the search (doc/failures.md).
+.options method = gear reltol = 1e-4 chgtol = 1e-15 abstol = 1e-15 rshunt = 1e12
 .save v(vaon) v(vcore) v(rst_n) v(det) v(trim_en) v(xdut.tap) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(done) v(fail)
 
