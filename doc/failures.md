@@ -464,3 +464,13 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: WAIT = 100 cycles, so DET is sampled 99 us after a change. trimsearch and trim then keep k = 32
   at tt (`signoff sim` on the working tree after commit 0f5623b). compdc's decision time has a row.
 
+
+## trimsearch bench: "timestep too small" at a code change at ss_cold (clean-clone CI run)
+- Symptom: the clean-clone CI run of commit 5d2636a stopped trimsearch at ss_cold on "timestep too small"
+  at 1.0151 ms, the code change at the end of the search's second trial, so main_corners, trim_done,
+  trim_code_held and trim_release gave no value there. tt and ff_hot ran through.
+- Cause: the longer wait and the clock running to the end move the search's edges, and one code change
+  met the step control's collapse on fF nodes at the configuration's chgtol of 1e-16, as refzero's did.
+- Fix: chgtol = 1e-15 in the deck. A copy of the failing run's deck with it ran through at ss_cold and
+  kept k = 33 with a trip of 1.0767 V. A copy with xtrtol = 1 gave no figures, and copies with
+  100 ns logic edges or a 0.2 us largest step were stopped before they had finished.
