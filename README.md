@@ -102,28 +102,30 @@ doc/model_table.md (generated, the model against the transistors at 64 codes).
 
 ## Results
 
-From the clean-clone CI run of commit 2b0be2e on 2026-12-25 (`.ci/run` with an empty HOME, 3,347 s):
+From the clean-clone CI run of commit 7a5a3d2 on 2026-12-25 (`.ci/run` with an empty HOME, 4,520 s):
 
-- guetrim: SIGNOFF OPEN, not signed off. 30 of its 37 rows are met; the other seven (model_agreement,
-  logic_bench, logic_checks, logic_reset, flow_routed, flow_slack_slow, flow_slack_fast) have no bench
-  yet and stand in signoff/pending with the parts not built and bench_budget.
-- ladder: SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row).
-- tcltest: 127 passed, 0 failed, no listed misses. Planted faults: ref_startup_open (bod_ref's start-up
-  branch left unconnected) is caught by ref_startup; ladder_swap (two columns of the array wired to the
-  wrong bits in the layout) by LVS.
+- guetrim: SIGNOFF PASS. All 38 rows are met (spec check 3,771 s), and the planted faults are caught
+  (404 s): ref_startup_open (bod_ref's start-up branch left unconnected) by ref_startup, top_bit2_swap
+  (D2 and DB2 swapped between the ladder's control and array in the top level) by model_agreement, and
+  logic_verify_wrap (the verify step wrapping from k = 0 to 63) by logic_bench.
+- ladder: SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row); its planted fault ladder_swap
+  (two columns of the array wired to the wrong bits in the layout) is caught by LVS.
+- tcltest: 210 passed, 0 failed, no listed misses.
+- Not signed off as a release while signoff/pending holds bench_budget: CI took 75 minutes against 30.
 
 Each figure is the worst over the row's corners (tt, ss_cold, ff_hot, and the temperature and supply
-points where a row has them) and its fixed-seed mismatch samples; "where" names the run that gave it.
-The whole-circuit rows simulate the blocks' schematics with the extracted ladder array in place; the
-ladder rows simulate the extracted array alone. None is from the model, which is not built yet.
+points where a row has them) and its fixed-seed mismatch samples, and "where" names the run that gave
+it. The whole-circuit rows simulate the blocks' schematics with the extracted ladder array in place,
+and the ladder rows the extracted array alone. model_agreement compares the model with the whole
+circuit, and the logic and flow rows come from Icarus and OpenROAD.
 
 | row | limit | worst | where | state | source |
 |---|---|---|---|---|---|
 | main_typical | at least 1.065, at most 1.095 V | 1.0777 | tt | met | schematic blocks, extracted array |
-| main_corners | at least 1.065, at most 1.095 V | 1.0784 | ff_hot | met | schematic blocks, extracted array |
+| main_corners | at least 1.065, at most 1.095 V | 1.0767 | ss_cold | met | schematic blocks, extracted array |
 | trip_trimmed | at least 1.065, at most 1.095 V | 1.0771 | ss_cold temp=0 vdd=3.6 | met | schematic blocks, extracted array |
-| trip_trimmed_mismatch | at least 1.065, at most 1.095 V | 1.0775 | tt temp=0 vdd=3.6 sample 8 | met | schematic blocks, extracted array |
-| trip_trimmed_stretch | at least 1.072, at most 1.088 V | 1.0771 | ss_cold temp=0 vdd=3.6 | met (stretch row) | schematic blocks, extracted array |
+| trip_trimmed_mismatch | at least 1.065, at most 1.095 V | 1.0764 | tt temp=0 vdd=3.6 sample 10 | met | schematic blocks, extracted array |
+| trip_trimmed_stretch | at least 1.072, at most 1.088 V | 1.0771 | ss_cold temp=0 vdd=3.6 | met (stretch) | schematic blocks, extracted array |
 | trim_range_up | at least 50 mV | 70.432 | ff_hot | met | schematic blocks, extracted array |
 | trim_range_down | at least 50 mV | 68.228 | ff_hot | met | schematic blocks, extracted array |
 | trim_monotonic | at least 0 mV | 2.138 | ff_hot | met | schematic blocks, extracted array |
@@ -136,6 +138,13 @@ ladder rows simulate the extracted array alone. None is from the model, which is
 | reset_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | ref_startup | at least 0.95, at most 1.05 | 1 | ff_hot | met | bod_ref schematic with its loads |
 | ref_loop | at most 1 | 0.42558 | ss_cold | met | bod_ref schematic with its loads |
+| model_agreement | at most 3 mV | 0.029 | ss_cold | met | model against schematic blocks, extracted array |
+| logic_bench | at most 0 | 0 | tt | met | logic and model in Icarus |
+| logic_checks | at least 64 | 650 | tt | met | logic and model in Icarus |
+| logic_reset | at most 0 | 0 | tt | met | logic and model in Icarus |
+| flow_routed | at most 0 | 0 | tt | met | routed logic, OpenROAD |
+| flow_slack_slow | at least 0 ns | 0.4132 | tt | met | routed logic, OpenROAD |
+| flow_slack_fast | at least 0 ns | 0.113 | tt | met | routed logic, OpenROAD |
 | trim_done | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | trim_code_held | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | trim_release | at least 1 | 1 | tt | met | schematic blocks, extracted array |
@@ -150,6 +159,8 @@ ladder rows simulate the extracted array alone. None is from the model, which is
 | coreup_ramp_10us | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | coreup_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | coreup_aon_margin | at least 0 V | 0.08397 | ff_hot | met | schematic blocks, extracted array |
-| ladder_dnl_extracted | at most 0.5 LSB | 0.3356 | tt sample 1 | met | extracted array alone (ladder) |
+| decision_time | at most 31.5 us | 24.859 | ss_cold | met | schematic blocks, extracted array |
+| iq_aon_corners | at most 1 uA | 0.69537 | ff_hot | met (stretch) | schematic blocks, extracted array |
+| ladder_dnl_extracted | at most 0.5 LSB | 0.3356 | tt sample 1 | met | extracted array alone |
 
 The crossing corners (outside CI) are in doc/crossings.md, each bench's run time in doc/benches.md.

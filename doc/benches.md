@@ -189,66 +189,70 @@ rises and in each of 8 cycles with random inputs after it.
 
 ## Run times
 
-From the clean-clone CI run of commit 2b0be2e (2026-12-25, schematic blocks with the extracted ladder
-array), by `tclsh scripts/bench_times.tcl build/signoff/guetrim/spec` (and `.../ladder/spec`): each run's
-wall time on its one thread, with eight runs side by side. CI took 3,347 s (56 minutes) in all; the
-guetrim configuration's 175 runs took 23,957 s of run time, the ladder configuration's 20 runs 1,577 s.
+From the clean-clone CI run of commit 7a5a3d2 (2026-12-25, schematic blocks with the extracted ladder
+array), by `tclsh scripts/bench_times.tcl build/signoff/guetrim/spec`: each run's wall time on its one
+thread, with eight runs side by side (flow uses two threads). signoff's spec check of guetrim took
+3,771 s and its faults check 404 s.
 
 signoff/guetrim.toml:
 
 | bench | corner | runs | median s | longest s |
 |---|---|---|---|---|
-| collapse | ff_hot | 1 | 69 | 69 |
-| collapse | ss_cold | 1 | 77 | 77 |
-| collapse | tt | 1 | 82 | 82 |
-| coreup | ff_hot | 1 | 171 | 171 |
-| coreup | ss_cold | 1 | 194 | 194 |
-| coreup | tt | 1 | 188 | 188 |
-| delay | ff_hot | 1 | 61 | 61 |
-| delay | ss_cold | 1 | 76 | 76 |
-| delay | tt | 1 | 71 | 71 |
-| detect | ff_hot | 1 | 83 | 83 |
-| detect | ss_cold | 1 | 89 | 89 |
-| detect | tt | 11 | 77 | 91 |
-| iq | tt | 1 | 69 | 69 |
-| ladder | ff_hot | 20 | 92.0 | 98 |
-| ladder | ss_cold | 20 | 82.5 | 95 |
-| ladder | tt | 20 | 99.0 | 126 |
-| powerup_fast | ff_hot | 1 | 51 | 51 |
-| powerup_fast | ss_cold | 1 | 62 | 62 |
-| powerup_fast | tt | 1 | 65 | 65 |
-| powerup_slow | ff_hot | 1 | 67 | 67 |
-| powerup_slow | ss_cold | 1 | 73 | 73 |
-| powerup_slow | tt | 1 | 68 | 68 |
+| collapse | ff_hot | 1 | 113 | 113 |
+| collapse | ss_cold | 1 | 126 | 126 |
+| collapse | tt | 1 | 120 | 120 |
+| compdc | ff_hot | 1 | 6 | 6 |
+| compdc | ss_cold | 1 | 8 | 8 |
+| compdc | tt | 1 | 6 | 6 |
+| coreup | ff_hot | 1 | 248 | 248 |
+| coreup | ss_cold | 1 | 272 | 272 |
+| coreup | tt | 1 | 265 | 265 |
+| delay | ff_hot | 1 | 81 | 81 |
+| delay | ss_cold | 1 | 90 | 90 |
+| delay | tt | 1 | 93 | 93 |
+| detect | ff_hot | 1 | 78 | 78 |
+| detect | ss_cold | 1 | 100 | 100 |
+| detect | tt | 11 | 93 | 134 |
+| flow | tt | 1 | 94 | 94 |
+| iq | ff_hot | 1 | 77 | 77 |
+| iq | ss_cold | 1 | 100 | 100 |
+| iq | tt | 1 | 90 | 90 |
+| ladder | ff_hot | 20 | 102.5 | 119 |
+| ladder | ss_cold | 20 | 93.0 | 111 |
+| ladder | tt | 20 | 110.0 | 127 |
+| logic_tb | tt | 1 | 2 | 2 |
+| model | ff_hot | 1 | 204 | 204 |
+| model | ss_cold | 1 | 215 | 215 |
+| model | tt | 1 | 234 | 234 |
+| powerup_fast | ff_hot | 1 | 73 | 73 |
+| powerup_fast | ss_cold | 1 | 90 | 90 |
+| powerup_fast | tt | 1 | 70 | 70 |
+| powerup_slow | ff_hot | 1 | 86 | 86 |
+| powerup_slow | ss_cold | 1 | 98 | 98 |
+| powerup_slow | tt | 1 | 96 | 96 |
 | refloop | ff_hot | 1 | 1 | 1 |
-| refloop | ss_cold | 1 | 4 | 4 |
+| refloop | ss_cold | 1 | 5 | 5 |
 | refloop | tt | 1 | 1 | 1 |
-| refstart | ff_hot | 1 | 6 | 6 |
-| refstart | ss_cold | 1 | 7 | 7 |
-| refstart | tt | 1 | 7 | 7 |
-| refzero | ff_hot | 1 | 71 | 71 |
-| refzero | ss_cold | 1 | 71 | 71 |
-| refzero | tt | 1 | 84 | 84 |
-| trim | ff_hot | 6 | 153.5 | 158 |
-| trim | ss_cold | 6 | 163.0 | 172 |
-| trim | tt | 46 | 176.0 | 202 |
-| trimrange | ff_hot | 1 | 1239 | 1239 |
-| trimrange | ss_cold | 1 | 1339 | 1339 |
-| trimrange | tt | 1 | 1296 | 1296 |
-| trimsearch | ff_hot | 1 | 179 | 179 |
-| trimsearch | ss_cold | 1 | 221 | 221 |
-| trimsearch | tt | 1 | 198 | 198 |
-| vref | ff_hot | 1 | 77 | 77 |
-| vref | ss_cold | 1 | 98 | 98 |
-| vref | tt | 1 | 93 | 93 |
-| vrefth | tt | 10 | 96.5 | 102 |
+| refstart | ff_hot | 1 | 7 | 7 |
+| refstart | ss_cold | 1 | 8 | 8 |
+| refstart | tt | 1 | 10 | 10 |
+| refzero | ff_hot | 1 | 102 | 102 |
+| refzero | ss_cold | 1 | 89 | 89 |
+| refzero | tt | 1 | 126 | 126 |
+| trim | ff_hot | 6 | 208.0 | 228 |
+| trim | ss_cold | 6 | 199.0 | 208 |
+| trim | tt | 46 | 205.5 | 249 |
+| trimrange | ff_hot | 1 | 1341 | 1341 |
+| trimrange | ss_cold | 1 | 1434 | 1434 |
+| trimrange | tt | 1 | 1434 | 1434 |
+| trimsearch | ff_hot | 1 | 223 | 223 |
+| trimsearch | ss_cold | 1 | 222 | 222 |
+| trimsearch | tt | 1 | 241 | 241 |
+| vref | ff_hot | 1 | 114 | 114 |
+| vref | ss_cold | 1 | 147 | 147 |
+| vref | tt | 1 | 129 | 129 |
+| vrefth | tt | 10 | 125.5 | 138 |
 
-signoff/ladder.toml:
-
-| bench | corner | runs | median s | longest s |
-|---|---|---|---|---|
-| array | tt | 20 | 78.5 | 91 |
-
-The review's budget of 3 core-minutes a run at tt (R12) is missed by trimrange (1,296 s), coreup (188 s)
-and trim (up to 202 s), and CI's 30 minutes (R21) by the sum: 23,957 s of runs on eight cores is 50
-minutes at best. Both stand in signoff/pending (bench_budget).
+The review's budget of 3 core-minutes a run at tt (R12) is missed by trimrange (1,434 s), trim (up to
+249 s), trimsearch (241 s), model (234 s) and coreup, and CI's 30 minutes (R21) by the sum. Both stand in
+signoff/pending (bench_budget).

@@ -115,21 +115,23 @@ TRIM_EN enter through two-flop synchronisers, and k never wraps between 0 and 63
 Over 3.0 to 3.6 V and 0 to 70 C, at the corners tt (27 C, 3.3 V), ss_cold (0 C, 3.0 V) and ff_hot
 (70 C, 3.6 V). Rows with points at 0 and 70 C and at 3.0 and 3.6 V cover those at each corner. Min
 and max are over every corner, point and mismatch run of the rows named. Typical is the median of the
-tt points without mismatch. The figures come from the clean-clone CI run of commit 2b0be2e, on the
+tt points without mismatch. The figures come from the clean-clone CI run of commit 7a5a3d2, on the
 schematic blocks with the extracted ladder array (the ladder's DNL on the extracted array alone).
 
 | parameter | min | typical | max | unit | rows |
 |---|---|---|---|---|---|
-| falling trip after trim | 1.0771 | 1.0777 | 1.0800 | V | trip_trimmed, trip_trimmed_mismatch (40 runs) |
-| falling trip, trimmed by the logic | 1.0784 | 1.0789 | 1.0794 | V | main_corners |
+| falling trip after trim | 1.0764 | 1.0777 | 1.0800 | V | trip_trimmed, trip_trimmed_mismatch (40 runs) |
+| falling trip, trimmed by the logic | 1.0767 | 1.0789 | 1.0789 | V | main_corners |
+| falling trip at code 32, untrimmed | | 1.0777 | | V | main_typical (tt only) |
 | trim range above code 32 | 70.4 | 82.1 | 90.5 | mV | trim_range_up |
 | trim range below code 32 | 68.2 | 79.5 | 87.7 | mV | trim_range_down |
 | smallest trim step | 2.14 | 2.48 | 2.73 | mV | trim_monotonic |
-| ladder DNL, largest | | | 0.35 | LSB | ladder_dnl (60 runs) |
+| ladder DNL, largest | | | 0.35 | LSB | ladder_dnl (60 runs, extracted array alone) |
 | hysteresis | 26.1 | 29.6 | 34.5 | mV | hysteresis, hysteresis_mismatch, hysteresis_trimmed (50 runs) |
 | detection delay, 1.2 V to 1.0 V in 0.2 us | 2.67 | 2.85 | 3.03 | us | delay |
-| always-on current | | 0.489 | | uA | iq_aon (tt only) |
+| always-on current | 0.373 | 0.489 | 0.695 | uA | iq_aon (tt), iq_aon_corners (ss_cold, ff_hot) |
 | VREF level that holds reset | 0.347 | | 0.359 | V | vref_threshold (20 runs) |
+| model against transistors, falling trip | | | 0.029 | mV | model_agreement (model) |
 
 `python3 scripts/datasheet_plots.py VALUES MODEL_TABLE doc/plots` prints this table from signoff's
 spec/values.csv and draws the plots below (it needs matplotlib).
@@ -144,3 +146,65 @@ spec/values.csv and draws the plots below (it needs matplotlib).
 - VREF must reach its level within the time your system allows for reset release, because RST_N stays
   asserted while VREF is missing.
 - Keep the T pins static outside trim. A code change moves the trip at once.
+
+## Curves
+
+The plots are drawn by `make datasheet` from the clean-clone CI run of commit 7a5a3d2 (signoff's
+spec/values.csv) and from doc/model_table.md. Every transistor figure is from the schematic blocks with
+the extracted ladder array.
+
+Falling trip against code at tt, the transistors (one whole-circuit run stepping the code with TRIM_EN
+low) against the model with its parameters from that run's block runs (make model-table at commit
+b1b9c5b). The largest difference over the 64 codes is 0.035 mV.
+
+![trip against code](plots/trip_code.png)
+
+Falling trip after trim, less 1.080 V, at 0 to 70 C and 3.0 and 3.6 V, each corner trimmed at 27 C and
+3.3 V (trip_trimmed), with the 40 fixed-seed mismatch runs at tt (trip_trimmed_mismatch). The dotted
+lines are the limits of +-15 mV and the dashed ones the stretch of +-8 mV.
+
+![trip after trim](plots/trip_trimmed.png)
+
+Hysteresis at the trimmed code over temperature and supply at tt with 10 mismatch runs
+(hysteresis_trimmed), and at code 32 at each corner (hysteresis).
+
+![hysteresis](plots/hysteresis.png)
+
+Detection delay for the core rail falling from 1.2 V to 1.0 V in 0.2 us (delay), and the always-on
+current (iq_aon at tt, iq_aon_corners at the other corners), at each corner.
+
+![delay and current](plots/delay_current.png)
+
+## Model
+
+model/guetrim_rnm.sv is a real-valued SystemVerilog model of the macro for your system simulation
+(Icarus with -g2012). VCORE and VREF are reals, T, TRIM_EN, RST_N and DET are logic. It computes the
+tap from the divider's Thevenin equivalent and the ladder's net current, compares it with VREF plus
+the offset (plus the release shift while reset is asserted and TRIM_EN is low), and passes the decision
+to RST_N and DET through an inertial delay. The decision is held low while VREF is below its vref_ok
+level. The reference's start and the VAON level are not modelled, so the model assumes both are valid.
+
+Its parameters at each corner come from the model bench's block runs in the same CI run (LADDER is the
+file of the 64 ladder currents, which the bench writes).
+
+| parameter | what it is | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|
+| RT | divider, VCORE to TAP | 1.642340 | 2.182870 | 1.115290 | Mohm |
+| RB | divider, TAP to VSS | 2.052920 | 2.728580 | 1.394110 | Mohm |
+| IR | ladder input | 99.9664 | 82.9471 | 126.3730 | nA |
+| ISINK | fixed sink | 50.0611 | 41.4987 | 63.3829 | nA |
+| ISINK_TRIM | sink added while TRIM_EN is high | 0.7841 | 0.6480 | 0.9961 | nA |
+| VOS | comparator offset at TAP | -1.2792 | -1.2652 | -1.3546 | mV |
+| VSHIFT | release shift at TAP | 16.1702 | 15.1488 | 17.9208 | mV |
+| TDELAY | comparator and output stage | 2.6661 | 2.8155 | 2.5232 | us |
+| LADDER (k = 63) | ladder current at code 63 | 98.4091 | 81.6562 | 124.3630 | nA |
+
+The model's falling trip agrees with the transistors' within 0.029 mV at codes 0, 32 and 63 at every
+corner (model_agreement).
+
+## Layout
+
+The ladder core, bod_ladder_array, is drawn by layout/bod_ladder_array.tcl as a common-centroid array
+and checked by signoff/ladder.toml (DRC, LVS, the extracted DNL row).
+
+![bod_ladder_array](bod_ladder_array.png)
