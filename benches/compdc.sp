@@ -9,7 +9,10 @@ vcomp vaonc 0 {vdd}
 vinn inn 0 0.6
 vinp inpd 0 0.6
 * decision steps about the static threshold, for the transient only
-vstep inp inpd dc 0 pwl(0 -5m 200u -5m 200.01u 0.6m 400u 0.6m 400.01u 5m 600u 5m 600.01u -0.6m 800u -0.6m)
+vstep inps inpd dc 0 pwl(0 -5m 200u -5m 200.01u 0.6m 400u 0.6m 400.01u 5m 600u 5m 600.01u -0.6m 800u -0.6m)
+* the divider's Thevenin resistance at tt (Rt || Rb) and the tap's wire load
+rinp inps inp 910k
+cinp inp 0 20f
 vhyst hyst_s 0 0
 rhyst hyst_s hyst 10k
 xcomp vaonc 0 pb inp inn hyst out bod_comp

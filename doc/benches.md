@@ -134,7 +134,7 @@ stays low while the lines are held, that NB returns within 25 mV of its old valu
 high over 560 to 600 us. A run that stops before 600 us prints no figure.
 
 **compdc.** bod_comp alone with bod_ref's bias, INN at 0.6 V and INP swept both ways, with HYST low and
-high. `fall_mv` and `rise_mv` are the input differences at which OUT crosses VAON/2, and the gaps
+high. INP is driven through the divider's Thevenin resistance at tt (910 kohm) and the tap's 20 fF. `fall_mv` and `rise_mv` are the input differences at which OUT crosses VAON/2, and the gaps
 between the two sweep directions would show a latching pair. A transient then holds INP 5 mV on one
 side of the static threshold and steps it to 0.6 mV (half of ff_hot's LSB at the inputs) on the other,
 both ways, with HYST low as in trim. `decide_us` is the longer of the two times to OUT's crossing.
