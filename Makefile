@@ -12,7 +12,7 @@ RTL_SRC  := rtl/trim_sar.sv rtl/trim_top.sv rtl/trim_top_cosim.sv
 # flow/config.mk reads this line for the netlist's WAIT.
 RTL_WAIT := 100
 
-.PHONY: all netlist schematics rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings flow model-table datasheet clean
+.PHONY: all netlist schematics schematics-check rtl rtl-check logic-tb cosim-smoke tcltest size sim layout png kit-rules test crossings flow model-table datasheet clean
 all: netlist rtl layout
 
 netlist: $(NETLIST)
@@ -27,6 +27,15 @@ build/netlist/%.spice: xschem/%.sch xschem/nhv.sym xschem/phv.sym xschem/xschemr
 SCHEMATICS := bod_comp bod_ladder_ctl bod_ladder_array
 schematics:
 	for s in $(SCHEMATICS); do tclsh scripts/$${s}_sch.tcl || exit 1; done
+
+# type the scripted schematics out again and compare them with the committed ones
+schematics-check:
+	@mkdir -p build/schematics
+	@for s in $(SCHEMATICS); do \
+	  tclsh scripts/$${s}_sch.tcl build/schematics/$$s.sch || exit 1; \
+	  cmp -s xschem/$$s.sch build/schematics/$$s.sch || \
+	    { echo "xschem/$$s.sch differs from what scripts/$${s}_sch.tcl types out (make schematics)"; exit 1; }; \
+	done
 
 layout: build/layout/bod_ladder_array.mag
 
@@ -76,10 +85,10 @@ tcltest:
 size:
 	tclsh scripts/ladder_size.tcl
 
-sim: netlist rtl
+sim: netlist rtl layout
 	signoff sim signoff/guetrim.toml detect --corner tt --samples 0
 
-test: netlist rtl rtl-check cosim-smoke tcltest kit-rules
+test: schematics-check netlist rtl rtl-check cosim-smoke tcltest kit-rules
 
 # crossing corners: one bench a job, its corners in turn (a bench's run folder is emptied by each run)
 CROSS_CORNERS := x_ss_3v0_0c x_ff_3v0_70c x_ss_rcbcs_0c x_ff_rcbcs_0c x_ff_rcwcs_70c

@@ -10,7 +10,8 @@ vinn inn 0 0.6
 vinp inpd 0 0.6
 * decision steps about the static threshold, for the transient only
 vstep inps inpd dc 0 pwl(0 -5m 200u -5m 200.01u 0.6m 400u 0.6m 400.01u 5m 600u 5m 600.01u -0.6m 800u -0.6m)
-* the divider's Thevenin resistance at tt (Rt || Rb) and the tap's wire load
+* the divider's Thevenin resistance at tt (Rt || Rb) and the tap's wire load; thresholds are read at
+* INPS, the divider's open-circuit level, so the hysteresis sink's drop across that resistance counts
 rinp inps inp 910k
 cinp inp 0 20f
 vhyst hyst_s 0 0
@@ -22,7 +23,7 @@ xinvp compb out vaon vaon sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p 
 xinvn compb out 0 0 sg13_hv_nmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 .control
-save v(inp) v(out) v(half) i(vcomp)
+save v(inp) v(inps) v(out) v(half) i(vcomp)
 op
 let vd = 2*v(half)
 let v10 = 0.1*vd
@@ -34,35 +35,37 @@ set v90 = $&v90
 * sweep with HYST low, both directions
 echo "compdc: HYST low, sweeping INP up and down"
 dc vinp 0.58 0.63 0.05m
-meas dc lo_up find v(inp) when v(out)=v(half) cross=1
+meas dc lo_up find v(inps) when v(out)=v(half) cross=1
 set lo_up = $&lo_up
-meas dc band_lo find v(inp) when v(out)=$v10 cross=1
+meas dc band_lo find v(inps) when v(out)=$v10 cross=1
 set band_lo = $&band_lo
-meas dc band_hi find v(inp) when v(out)=$v90 cross=1
+meas dc band_hi find v(inps) when v(out)=$v90 cross=1
 set band_hi = $&band_hi
 dc vinp 0.63 0.58 -0.05m
-meas dc lo_dn find v(inp) when v(out)=v(half) cross=1
+meas dc lo_dn find v(inps) when v(out)=v(half) cross=1
 set lo_dn = $&lo_dn
 
 * sweep with HYST high, both directions
 echo "compdc: HYST high, sweeping INP up and down"
 alter vhyst dc = $vd
 dc vinp 0.58 0.63 0.05m
-meas dc hi_up find v(inp) when v(out)=v(half) cross=1
+meas dc hi_up find v(inps) when v(out)=v(half) cross=1
 set hi_up = $&hi_up
 dc vinp 0.63 0.58 -0.05m
-meas dc hi_dn find v(inp) when v(out)=v(half) cross=1
+meas dc hi_dn find v(inps) when v(out)=v(half) cross=1
 set hi_dn = $&hi_dn
 
 let fall_mv = (($lo_up + $lo_dn)/2 - 0.6)*1000
 let rise_mv = (($hi_up + $hi_dn)/2 - 0.6)*1000
 let hyst_in_mv = rise_mv - fall_mv
+let hyst_rail_mv = hyst_in_mv*1.8
 let gap_lo_mv = abs($lo_up - $lo_dn)*1000
 let gap_hi_mv = abs($hi_up - $hi_dn)*1000
 let band_mv = ($band_hi - $band_lo)*1000
 echo "fall_mv = $&fall_mv"
 echo "rise_mv = $&rise_mv"
 echo "hyst_in_mv = $&hyst_in_mv"
+echo "hyst_rail_mv = $&hyst_rail_mv"
 echo "gap_lo_mv = $&gap_lo_mv"
 echo "gap_hi_mv = $&gap_hi_mv"
 echo "band_mv = $&band_mv"

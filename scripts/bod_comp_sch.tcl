@@ -100,7 +100,7 @@ sch::stack MLB $x 200 1 1 B B VSS lb "load B"
 
 # Hysteresis pair and its switches
 sch::note -20 320 "hysteresis pair" 0.2
-set x [sch::stack MXB 0 400 1.05 1 XBD A VSS xb "B side, unequal to the A side so that the pair cannot latch"]
+set x [sch::stack MXB 0 400 0.66 1 XBD A VSS xb "B side, a little wider than the A side: its PTAT share of the hysteresis, some 8 mV at the rail at 27 C, with a loop gain well below 1"]
 set x [sch::stack MXA $x 400 0.5 1 XAD B VSS xa "A side"]
 sch::device MSB n $x 400 0.5 0.45 1 B HYST XBD VSS "Switches sit at the drains and are small, so turning on moves A and B only toward the held decision."
 sch::device MSA n [expr {$x + 260}] 400 0.5 0.45 1 A HYST XAD VSS
@@ -114,6 +114,17 @@ sch::device MP2 p 260 800 2 8 1 p1 E VAON VAON
 sch::device MP3 p 520 800 4 8 2 OUT E p3 VAON "1:2 mirror"
 sch::device MP4 p 780 800 4 8 2 p3 E VAON VAON
 
+# Hysteresis current
+sch::note -20 920 "hysteresis current" 0.2
+sch::device MH1 p 0 1000 2 8 1 h1 PB VAON VAON "four PB units in series, IU/4"
+sch::device MH2 p 260 1000 2 8 1 h2 PB h1 VAON
+sch::device MH3 p 520 1000 2 8 1 h3 PB h2 VAON
+sch::device MH4 p 780 1000 2 8 1 HP PB h3 VAON
+sch::device MHS n 1040 1000 0.5 0.45 1 HP HYST HD VSS "on while HYST is high"
+set x [sch::stack MHD 0 1200 4 1 HD HD VSS hd "diode, wide so that the copy matches to some 2 %"]
+set x [sch::stack MHM $x 1200 4 1 HM HD VSS hm "copy, sunk from INP"]
+sch::device MHT n $x 1200 0.5 0.45 1 INP HYST HM VSS "Sinks IU/4 through the tap's Thevenin resistance of rhigh, a term that is nearly flat over temperature against the pair's PTAT one."
+
 # Wire loads
 sch::note 1020 720 "wire loads, 0.1 fF/um" 0.2
 sch::wire C1 1040 800 A 5f "A, about 50 um"
@@ -123,8 +134,14 @@ sch::wire C4 1820 800 E 3f ""
 sch::wire C5 2080 800 XBD 1f ""
 sch::wire C6 2340 800 TAIL 3f ""
 sch::wire C7 2600 800 XAD 1f ""
+sch::wire C8 2860 800 HD 5f "HD, about 50 um"
+sch::wire C9 3120 800 HM 1f ""
+sch::wire C10 3380 800 HP 1f ""
 
 # Write the file
+if {$argc > 0} {
+    set sch::out [lindex $argv 0]
+}
 set f [open $sch::out w]
 puts $f [join $sch::lines \n]
 close $f

@@ -132,6 +132,9 @@ for {set b $msb} {$b >= 0} {incr b -1} {
 sch::switch MPT $x DUMP VSS FT $lsb_units "terminator switch, always on"
 
 # Write the file
+if {$argc > 0} {
+    set sch::out [lindex $argv 0]
+}
 set f [open $sch::out w]
 puts $f [join $sch::lines \n]
 close $f

@@ -175,6 +175,9 @@ sch::wire C13 -900 2200 LIN "LIN, about 200 um to the array"
 sch::wire C14 -600 2200 SNK "SNK, about 200 um to the tap"
 
 # Write the file
+if {$argc > 0} {
+    set sch::out [lindex $argv 0]
+}
 set f [open $sch::out w]
 puts $f [join $sch::lines \n]
 close $f

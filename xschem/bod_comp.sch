@@ -80,23 +80,23 @@ C {lab_pin.sym} 1800 200 0 0 {name=l46 lab=B}
 C {lab_pin.sym} 1840 230 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1860 200 0 0 {name=l48 lab=VSS}
 T {hysteresis pair} -20 320 0 0 0.2 0.2 {}
-C {nhv.sym} 0 400 0 0 {name=MXB1 w=1.05u l=10u ng=1 m=1 as=0.304p ad=0.304p ps=2.68u pd=2.68u}
+C {nhv.sym} 0 400 0 0 {name=MXB1 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
 C {lab_pin.sym} 20 370 0 0 {name=l49 lab=XBD}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=A}
 C {lab_pin.sym} 20 430 0 0 {name=l51 lab=xb1}
 C {lab_pin.sym} 40 400 0 0 {name=l52 lab=VSS}
-T {B side, unequal to the A side so that the pair cannot latch} -20 445 0 0 0.12 0.12 {}
-C {nhv.sym} 260 400 0 0 {name=MXB2 w=1.05u l=10u ng=1 m=1 as=0.304p ad=0.304p ps=2.68u pd=2.68u}
+T {B side, a little wider than the A side: its PTAT share of the hysteresis, some 8 mV at the rail at 27 C, with a loop gain well below 1} -20 445 0 0 0.12 0.12 {}
+C {nhv.sym} 260 400 0 0 {name=MXB2 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
 C {lab_pin.sym} 280 370 0 0 {name=l53 lab=xb1}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=A}
 C {lab_pin.sym} 280 430 0 0 {name=l55 lab=xb2}
 C {lab_pin.sym} 300 400 0 0 {name=l56 lab=VSS}
-C {nhv.sym} 520 400 0 0 {name=MXB3 w=1.05u l=10u ng=1 m=1 as=0.304p ad=0.304p ps=2.68u pd=2.68u}
+C {nhv.sym} 520 400 0 0 {name=MXB3 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
 C {lab_pin.sym} 540 370 0 0 {name=l57 lab=xb2}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=A}
 C {lab_pin.sym} 540 430 0 0 {name=l59 lab=xb3}
 C {lab_pin.sym} 560 400 0 0 {name=l60 lab=VSS}
-C {nhv.sym} 780 400 0 0 {name=MXB4 w=1.05u l=10u ng=1 m=1 as=0.304p ad=0.304p ps=2.68u pd=2.68u}
+C {nhv.sym} 780 400 0 0 {name=MXB4 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
 C {lab_pin.sym} 800 370 0 0 {name=l61 lab=xb3}
 C {lab_pin.sym} 760 400 0 0 {name=l62 lab=A}
 C {lab_pin.sym} 800 430 0 0 {name=l63 lab=VSS}
@@ -198,28 +198,114 @@ C {lab_pin.sym} 800 770 0 0 {name=l133 lab=p3}
 C {lab_pin.sym} 760 800 0 0 {name=l134 lab=E}
 C {lab_pin.sym} 800 830 0 0 {name=l135 lab=VAON}
 C {lab_pin.sym} 820 800 0 0 {name=l136 lab=VAON}
+T {hysteresis current} -20 920 0 0 0.2 0.2 {}
+C {phv.sym} 0 1000 0 0 {name=MH1 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 20 970 0 0 {name=l137 lab=h1}
+C {lab_pin.sym} -20 1000 0 0 {name=l138 lab=PB}
+C {lab_pin.sym} 20 1030 0 0 {name=l139 lab=VAON}
+C {lab_pin.sym} 40 1000 0 0 {name=l140 lab=VAON}
+T {four PB units in series, IU/4} -20 1045 0 0 0.12 0.12 {}
+C {phv.sym} 260 1000 0 0 {name=MH2 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 280 970 0 0 {name=l141 lab=h2}
+C {lab_pin.sym} 240 1000 0 0 {name=l142 lab=PB}
+C {lab_pin.sym} 280 1030 0 0 {name=l143 lab=h1}
+C {lab_pin.sym} 300 1000 0 0 {name=l144 lab=VAON}
+C {phv.sym} 520 1000 0 0 {name=MH3 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 540 970 0 0 {name=l145 lab=h3}
+C {lab_pin.sym} 500 1000 0 0 {name=l146 lab=PB}
+C {lab_pin.sym} 540 1030 0 0 {name=l147 lab=h2}
+C {lab_pin.sym} 560 1000 0 0 {name=l148 lab=VAON}
+C {phv.sym} 780 1000 0 0 {name=MH4 w=2u l=8u ng=1 m=1 as=0.580p ad=0.580p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 800 970 0 0 {name=l149 lab=HP}
+C {lab_pin.sym} 760 1000 0 0 {name=l150 lab=PB}
+C {lab_pin.sym} 800 1030 0 0 {name=l151 lab=h3}
+C {lab_pin.sym} 820 1000 0 0 {name=l152 lab=VAON}
+C {nhv.sym} 1040 1000 0 0 {name=MHS w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1060 970 0 0 {name=l153 lab=HP}
+C {lab_pin.sym} 1020 1000 0 0 {name=l154 lab=HYST}
+C {lab_pin.sym} 1060 1030 0 0 {name=l155 lab=HD}
+C {lab_pin.sym} 1080 1000 0 0 {name=l156 lab=VSS}
+T {on while HYST is high} 1020 1045 0 0 0.12 0.12 {}
+C {nhv.sym} 0 1200 0 0 {name=MHD1 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 20 1170 0 0 {name=l157 lab=HD}
+C {lab_pin.sym} -20 1200 0 0 {name=l158 lab=HD}
+C {lab_pin.sym} 20 1230 0 0 {name=l159 lab=hd1}
+C {lab_pin.sym} 40 1200 0 0 {name=l160 lab=VSS}
+T {diode, wide so that the copy matches to some 2 %} -20 1245 0 0 0.12 0.12 {}
+C {nhv.sym} 260 1200 0 0 {name=MHD2 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 280 1170 0 0 {name=l161 lab=hd1}
+C {lab_pin.sym} 240 1200 0 0 {name=l162 lab=HD}
+C {lab_pin.sym} 280 1230 0 0 {name=l163 lab=hd2}
+C {lab_pin.sym} 300 1200 0 0 {name=l164 lab=VSS}
+C {nhv.sym} 520 1200 0 0 {name=MHD3 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 540 1170 0 0 {name=l165 lab=hd2}
+C {lab_pin.sym} 500 1200 0 0 {name=l166 lab=HD}
+C {lab_pin.sym} 540 1230 0 0 {name=l167 lab=hd3}
+C {lab_pin.sym} 560 1200 0 0 {name=l168 lab=VSS}
+C {nhv.sym} 780 1200 0 0 {name=MHD4 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 800 1170 0 0 {name=l169 lab=hd3}
+C {lab_pin.sym} 760 1200 0 0 {name=l170 lab=HD}
+C {lab_pin.sym} 800 1230 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 820 1200 0 0 {name=l172 lab=VSS}
+C {nhv.sym} 1040 1200 0 0 {name=MHM1 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 1060 1170 0 0 {name=l173 lab=HM}
+C {lab_pin.sym} 1020 1200 0 0 {name=l174 lab=HD}
+C {lab_pin.sym} 1060 1230 0 0 {name=l175 lab=hm1}
+C {lab_pin.sym} 1080 1200 0 0 {name=l176 lab=VSS}
+T {copy, sunk from INP} 1020 1245 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 1200 0 0 {name=MHM2 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 1320 1170 0 0 {name=l177 lab=hm1}
+C {lab_pin.sym} 1280 1200 0 0 {name=l178 lab=HD}
+C {lab_pin.sym} 1320 1230 0 0 {name=l179 lab=hm2}
+C {lab_pin.sym} 1340 1200 0 0 {name=l180 lab=VSS}
+C {nhv.sym} 1560 1200 0 0 {name=MHM3 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 1580 1170 0 0 {name=l181 lab=hm2}
+C {lab_pin.sym} 1540 1200 0 0 {name=l182 lab=HD}
+C {lab_pin.sym} 1580 1230 0 0 {name=l183 lab=hm3}
+C {lab_pin.sym} 1600 1200 0 0 {name=l184 lab=VSS}
+C {nhv.sym} 1820 1200 0 0 {name=MHM4 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {lab_pin.sym} 1840 1170 0 0 {name=l185 lab=hm3}
+C {lab_pin.sym} 1800 1200 0 0 {name=l186 lab=HD}
+C {lab_pin.sym} 1840 1230 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} 1860 1200 0 0 {name=l188 lab=VSS}
+C {nhv.sym} 2080 1200 0 0 {name=MHT w=0.5u l=0.45u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2100 1170 0 0 {name=l189 lab=INP}
+C {lab_pin.sym} 2060 1200 0 0 {name=l190 lab=HYST}
+C {lab_pin.sym} 2100 1230 0 0 {name=l191 lab=HM}
+C {lab_pin.sym} 2120 1200 0 0 {name=l192 lab=VSS}
+T {Sinks IU/4 through the tap's Thevenin resistance of rhigh, a term that is nearly flat over temperature against the pair's PTAT one.} 2060 1245 0 0 0.12 0.12 {}
 T {wire loads, 0.1 fF/um} 1020 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 0 {name=l137 lab=A}
-C {lab_pin.sym} 1040 830 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 1040 770 0 0 {name=l193 lab=A}
+C {lab_pin.sym} 1040 830 0 0 {name=l194 lab=VSS}
 T {A, about 50 um} 1020 845 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 0 {name=l139 lab=B}
-C {lab_pin.sym} 1300 830 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 1300 770 0 0 {name=l195 lab=B}
+C {lab_pin.sym} 1300 830 0 0 {name=l196 lab=VSS}
 T {B, about 50 um} 1280 845 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 1560 800 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 770 0 0 {name=l141 lab=OUT}
-C {lab_pin.sym} 1560 830 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1560 770 0 0 {name=l197 lab=OUT}
+C {lab_pin.sym} 1560 830 0 0 {name=l198 lab=VSS}
 T {OUT to bod_out, about 100 um} 1540 845 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 1820 800 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l143 lab=E}
-C {lab_pin.sym} 1820 830 0 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 1820 770 0 0 {name=l199 lab=E}
+C {lab_pin.sym} 1820 830 0 0 {name=l200 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2080 800 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2080 770 0 0 {name=l145 lab=XBD}
-C {lab_pin.sym} 2080 830 0 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 2080 770 0 0 {name=l201 lab=XBD}
+C {lab_pin.sym} 2080 830 0 0 {name=l202 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2340 800 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2340 770 0 0 {name=l147 lab=TAIL}
-C {lab_pin.sym} 2340 830 0 0 {name=l148 lab=VSS}
+C {lab_pin.sym} 2340 770 0 0 {name=l203 lab=TAIL}
+C {lab_pin.sym} 2340 830 0 0 {name=l204 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2600 800 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2600 770 0 0 {name=l149 lab=XAD}
-C {lab_pin.sym} 2600 830 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 2600 770 0 0 {name=l205 lab=XAD}
+C {lab_pin.sym} 2600 830 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2860 800 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2860 770 0 0 {name=l207 lab=HD}
+C {lab_pin.sym} 2860 830 0 0 {name=l208 lab=VSS}
+T {HD, about 50 um} 2840 845 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 3120 800 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3120 770 0 0 {name=l209 lab=HM}
+C {lab_pin.sym} 3120 830 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3380 800 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3380 770 0 0 {name=l211 lab=HP}
+C {lab_pin.sym} 3380 830 0 0 {name=l212 lab=VSS}
