@@ -1,57 +1,64 @@
-* vrefth: VREF threshold of vref_ok
+vrefth: VREF threshold of vref_ok from a DC sweep down and up
 
-.include $ROOT/benches/fixture.inc
-.include $ROOT/benches/code.inc
-.include $ROOT/spice/guetrim.spice
-vaon_s vaon_s 0 pwl(0 0 10u {vdd})
-vcore_s vcore_s 0 pwl(0 0 10u 0 20u {vcore})
-vref_s vref_s 0 pwl(0 0.1 100u 0.1 300u 0.5)
+vaon vaon 0 {vdd}
 vhalf half 0 {vdd/2}
+xref vaon 0 pb nb bod_ref
+
+* COMP high, as bod_comp drives it with VCORE valid (its output PMOS runs on IU)
+vcomp comp_s 0 {vdd}
+rcomp comp_s comp 100k
+vcore_s vcore_s 0 {vcore}
+rvcore vcore_s vcore 1
+vten ten_s 0 0
+rten ten_s trim_en 10k
+xout vaon 0 vcore pb nb comp vref trim_en rst_n hyst det bod_out
+
+* VREF from 0.6 V down to 0.1 V and back up as the sweep variable goes from 0 to 1. One sweep, so the
+* rising leg starts from the falling leg's asserted state rather than from a fresh operating point.
+vsweep sweep 0 0
+bvref vref_s 0 v = 0.6 - 0.5*(1 - abs(2*v(sweep) - 1))
+rvref vref_s vref 10k
+
+* loads as in the whole-circuit fixture; the comparator's input on VREF is a gate, which draws no DC current
+crst rst_n 0 1p
+cdet det 0 10f
+
+* Give Newton more iterations: with the default 100 and 50, a point near the threshold or the first
+* point at ss_cold could fall back to a transient operating point that failed to restart bod_ref.
+.options itl1=500 itl2=500
+
 .control
-save v(vref) v(rst_n) v(half)
+save v(vref) v(rst_n) v(half) v(hyst) v(xout.rb) v(xout.compb) v(xout.aonb)
+dc vsweep 0 1 0.25m
+let n = length(v(vref)) - 1
+let m = n/2
+let lo = 0.1*v(half)[0]*2
+let hi = 0.9*v(half)[0]*2
 
-* find: coarse rise at 2 mV/us
-stop when time > 100u when v(rst_n) > v(half)
-tran 0.5u 5m 0 0.5u
-let tn = time[length(time)-1]
-let vn = v(vref)[length(time)-1]
-echo "vrefth: coarse rising crossing at $&vn V"
+* check the states at both ends and at the turn
+let released_start = (v(rst_n)[0] gt hi) and (v(hyst)[0] lt lo)
+let asserted_turn = v(rst_n)[m] lt lo
+let released_end = (v(rst_n)[n] gt hi) and (v(hyst)[n] lt lo)
+let others = (vecmax(v(xout.rb)) lt lo) and (vecmax(v(xout.compb)) lt lo) and (vecmax(v(xout.aonb)) lt lo)
+echo "vrefth: released at 0.6 V $&released_start, asserted at 0.1 V $&asserted_turn, released again $&released_end"
+echo "vrefth: ref_ok, COMP and aon_ok true over the whole sweep $&others"
 
-* approach: fall at 0.2 mV/us for up to 100 mV
-let ta = tn + 500u
-let va = vn - 0.100
-alter @vref_s[pwl] = [ 0 0.1 $&tn $&vn $&ta $&va 1 $&va ]
-delete all
-stop when time > $&tn when v(rst_n) < v(half)
-resume
-let tn = time[length(time)-1]
-let vn = v(vref)[length(time)-1]
-echo "vrefth: approach falling crossing at $&vn V"
+* count RST_N's crossings of VAON/2: one down, one up
+let up = v(rst_n) gt v(half)
+let steps = up[1,n] - up[0,n-1]
+let flips = mean(abs(steps))*n
+echo "vrefth: RST_N crosses VAON/2 $&flips times"
 
-* rise at 0.05 mV/us for up to 50 mV
-let ta = tn + 1m
-let va = vn + 0.050
-alter @vref_s[pwl] = [ 0 0.1 $&tn $&vn $&ta $&va 1 $&va ]
-delete all
-stop when time > $&tn when v(rst_n) > v(half)
-resume
-meas tran vth_rise find v(vref) when v(rst_n)=v(half) rise=1 from=$&tn
-echo "vref_th_v = $&vth_rise"
-let tn = time[length(time)-1]
-let vn = v(vref)[length(time)-1]
-
-* fall: 3 mV above, then 0.05 mV/us for up to 50 mV
-let ta = tn + 3u
-let va = vn + 0.003
-let tb = ta + 1m
-let vb = va - 0.050
-alter @vref_s[pwl] = [ 0 0.1 $&tn $&vn $&ta $&va $&tb $&vb 1 $&vb ]
-delete all
-stop when time > $&ta when v(rst_n) < v(half)
-resume
-meas tran vth_fall find v(vref) when v(rst_n)=v(half) fall=1 from=$&ta
-echo "vref_th_v = $&vth_fall"
-let vref_hyst_mv = (vth_rise - vth_fall)*1000
-echo "vrefth: rising less falling $&vref_hyst_mv mV"
+let states_ok = released_start and asserted_turn and released_end and others and (flips eq 2)
+if states_ok
+  meas dc th_fall find v(vref) when v(rst_n)=v(half) fall=1
+  meas dc th_rise find v(vref) when v(rst_n)=v(half) rise=1
+  let gap_mv = (th_rise - th_fall)*1000
+  echo "vref_th_v = $&th_fall"
+  echo "vref_th_v = $&th_rise"
+  echo "vrefth: rising less falling $&gap_mv mV"
+else
+  echo "vrefth: the sweep did not show the states meant; vref_th_v is not printed"
+end
 .endc
 .end

@@ -439,3 +439,55 @@ C {sg13g2_pr/cap_cpara.sym} 2080 2200 0 0 {name=CW8 model=cparasitic C=15f spice
 C {lab_pin.sym} 2080 2170 0 0 {name=l5041 lab=LSB}
 C {lab_pin.sym} 2080 2230 0 0 {name=l5042 lab=VSS}
 T {LSB load, estimated from MCL1's n-well (some 50 um2, 30 um of edge) and the wire} 2060 2245 0 0 0.12 0.12 {}
+C {nhv.sym} 0 2400 0 0 {name=MVS1 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 20 2370 0 0 {name=l6001 lab=VREF}
+C {lab_pin.sym} -20 2400 0 0 {name=l6002 lab=NB}
+C {lab_pin.sym} 20 2430 0 0 {name=l6003 lab=vs1}
+C {lab_pin.sym} 40 2400 0 0 {name=l6004 lab=VSS}
+T {VREF sink, about IU/50: ten 0.5u/8u in series against the 2u/8u unit} -20 2445 0 0 0.12 0.12 {}
+T {Pulls an open VREF pin below vref_ok's threshold, so RST_N asserts. 1 nA drops 10 uV across the source's 10 kohm.} 240 2445 0 0 0.12 0.12 {}
+C {nhv.sym} 260 2400 0 0 {name=MVS2 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 280 2370 0 0 {name=l6005 lab=vs1}
+C {lab_pin.sym} 240 2400 0 0 {name=l6006 lab=NB}
+C {lab_pin.sym} 280 2430 0 0 {name=l6007 lab=vs2}
+C {lab_pin.sym} 300 2400 0 0 {name=l6008 lab=VSS}
+C {nhv.sym} 520 2400 0 0 {name=MVS3 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 540 2370 0 0 {name=l6009 lab=vs2}
+C {lab_pin.sym} 500 2400 0 0 {name=l6010 lab=NB}
+C {lab_pin.sym} 540 2430 0 0 {name=l6011 lab=vs3}
+C {lab_pin.sym} 560 2400 0 0 {name=l6012 lab=VSS}
+C {nhv.sym} 780 2400 0 0 {name=MVS4 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 800 2370 0 0 {name=l6013 lab=vs3}
+C {lab_pin.sym} 760 2400 0 0 {name=l6014 lab=NB}
+C {lab_pin.sym} 800 2430 0 0 {name=l6015 lab=vs4}
+C {lab_pin.sym} 820 2400 0 0 {name=l6016 lab=VSS}
+C {nhv.sym} 1040 2400 0 0 {name=MVS5 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1060 2370 0 0 {name=l6017 lab=vs4}
+C {lab_pin.sym} 1020 2400 0 0 {name=l6018 lab=NB}
+C {lab_pin.sym} 1060 2430 0 0 {name=l6019 lab=vs5}
+C {lab_pin.sym} 1080 2400 0 0 {name=l6020 lab=VSS}
+C {nhv.sym} 1300 2400 0 0 {name=MVS6 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1320 2370 0 0 {name=l6021 lab=vs5}
+C {lab_pin.sym} 1280 2400 0 0 {name=l6022 lab=NB}
+C {lab_pin.sym} 1320 2430 0 0 {name=l6023 lab=vs6}
+C {lab_pin.sym} 1340 2400 0 0 {name=l6024 lab=VSS}
+C {nhv.sym} 1560 2400 0 0 {name=MVS7 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1580 2370 0 0 {name=l6025 lab=vs6}
+C {lab_pin.sym} 1540 2400 0 0 {name=l6026 lab=NB}
+C {lab_pin.sym} 1580 2430 0 0 {name=l6027 lab=vs7}
+C {lab_pin.sym} 1600 2400 0 0 {name=l6028 lab=VSS}
+C {nhv.sym} 1820 2400 0 0 {name=MVS8 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 1840 2370 0 0 {name=l6029 lab=vs7}
+C {lab_pin.sym} 1800 2400 0 0 {name=l6030 lab=NB}
+C {lab_pin.sym} 1840 2430 0 0 {name=l6031 lab=vs8}
+C {lab_pin.sym} 1860 2400 0 0 {name=l6032 lab=VSS}
+C {nhv.sym} 2080 2400 0 0 {name=MVS9 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2100 2370 0 0 {name=l6033 lab=vs8}
+C {lab_pin.sym} 2060 2400 0 0 {name=l6034 lab=NB}
+C {lab_pin.sym} 2100 2430 0 0 {name=l6035 lab=vs9}
+C {lab_pin.sym} 2120 2400 0 0 {name=l6036 lab=VSS}
+C {nhv.sym} 2340 2400 0 0 {name=MVS10 w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2360 2370 0 0 {name=l6037 lab=vs9}
+C {lab_pin.sym} 2320 2400 0 0 {name=l6038 lab=NB}
+C {lab_pin.sym} 2360 2430 0 0 {name=l6039 lab=VSS}
+C {lab_pin.sym} 2380 2400 0 0 {name=l6040 lab=VSS}
