@@ -27,7 +27,12 @@ set vcv = $&vcv
 meas tran tback when v(vcore)=$vcv rise=1 from=200u
 meas tran tdn when v(vcore)=1.0 fall=1 from=150u
 let grace = (time ge tdn - 0.1u) and (time lt tdn + 10u)
-let hold = (v(vaon) ge 1.0) and (v(vcore) lt 1.0) and (grace eq 0)
+* Hold RST_N low below 1.0 V on the fall (after the delay row's 10 us), and on each rise until VCORE
+* passes the release level: the falling trip at the pins' code plus the hysteresis floor of 20 mV,
+* 1.137 V at code 16 (16 codes of 2.34 mV above 1.080 V) and 1.100 V at code 32.
+let rise16 = (time lt 150u) and (v(vcore) lt 1.137)
+let rise32 = (time ge 160u) and (v(vcore) lt 1.100)
+let hold = (v(vaon) ge 1.0) and (grace eq 0) and ((v(vcore) lt 1.0) or rise16 or rise32)
 let dnc = (time ge 150u) and (v(rst_n) lt 0.5*v(vaon))
 if vecmax(dnc) gt 0
   meas tran t_dn when dnc=0.5 rise=1

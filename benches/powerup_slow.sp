@@ -14,7 +14,10 @@ meas tran vcmax max v(vcore)
 let vcv = 0.999*vcmax
 set vcv = $&vcv
 meas tran tvalid when v(vcore)=$vcv rise=1
-let hold = (v(vaon) ge 1.0) and (v(vcore) lt 1.080)
+* Hold RST_N low until VCORE passes the release level: the falling trip at the pins' code
+* (k = 32, 1.080 V) plus the hysteresis floor of 20 mV.
+let vrel = 1.100
+let hold = (v(vaon) ge 1.0) and (v(vcore) lt vrel)
 let late = time ge (tvalid + 50u)
 let held = vecmax(hold and (v(rst_n) gt 0.1*v(vaon))) eq 0
 let released = vecmax(late and (v(rst_n) lt 0.9*v(vaon))) eq 0

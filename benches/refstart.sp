@@ -9,8 +9,8 @@ vdut vaon vaon_r 0
 xref vaon_r 0 pb nb bod_ref
 
 * loads as the detector has them (counted from build/netlist): NB drives 73 unit NMOS gates (2u/8u) in the
-* ladder control and the output stage, PB 8 unit PMOS gates (2u/8u) in the control, comparator and
-* output stage. One of each count is the measuring copy below; the rest are here, PMOS
+* ladder control and the output stage and the output stage's VREF sink, PB 8 unit PMOS gates (2u/8u) in
+* the control, comparator and output stage. One of each count is the measuring copy below; the rest are here, PMOS
 * drains at VSS and NMOS drains at VAON.
 xlp1 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xlp2 0 pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -91,6 +91,19 @@ xln69 vaon nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=
 xln70 vaon nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln71 vaon nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xln72 vaon nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* the output stage's VREF sink: ten 0.5/8 um NMOS in series from a drain held at 0.6 V
+vsink sink 0 0.6
+xls1 sink nb sk1 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls2 sk1 nb sk2 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls3 sk2 nb sk3 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls4 sk3 nb sk4 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls5 sk4 nb sk5 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls6 sk5 nb sk6 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls7 sk6 nb sk7 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls8 sk7 nb sk8 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls9 sk8 nb sk9 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xls10 sk9 nb 0 0 sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * measuring copies: PMOS unit sourcing into a drain held at PB, NMOS unit sinking from a drain held at NB
 xmp dmp pb vaon vaon sg13_hv_pmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -190,6 +190,13 @@ starts high, so vref_ok reads VREF as missing from the first instant of the ramp
 down. Without MCV, V trailed the ramp and RST_N pulsed high at the end of a 10 us ramp with VREF at 0 V
 (Design failures). The datasheet gives the VREF level that holds reset.
 
+VREF reaches only gates, so an open pin would hold its last charge. MVS1 to MVS10, ten NMOS of 0.5/8 um
+in series with their gates on NB, sink about IU/50 from VREF: 0.76 nA at ss_cold, 0.97 nA at tt and
+1.33 nA at ff_hot in vrefopen (`signoff sim`, schematic blocks with the extracted array). An open pin
+with 1 pF on it therefore falls into vref_ok's window and RST_N asserts within 0.6 ms. While VREF is
+driven, the sink's current across the source's 10 kohm moves the falling trip by at most 24 uV at the
+rail.
+
 ### aon_ok
 
 Three PMOS diodes MA1 to MA3 (1/4 um, long for nA in weak inversion, each in its own n-well) feed node

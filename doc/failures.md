@@ -474,3 +474,24 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: chgtol = 1e-15 in the deck. A copy of the failing run's deck with it ran through at ss_cold and
   kept k = 33 with a trip of 1.0767 V. A copy with xtrtol = 1 gave no figures, and copies with
   100 ns logic edges or a 0.2 us largest step were stopped before they had finished.
+
+## vref_ok: an open VREF pin kept the detector released (design review R24)
+- Symptom: with VREF driven through 10 kohm and the driver then let go, 1 pF left on the pin, RST_N was
+  still at 3.3 V 1 ms later at tt. A pin left anywhere between about 0.36 and 0.6 V moves the trip down
+  with RST_N released.
+- Cause: VREF reaches only gates (the comparator's M2 and vref_ok's MVN), so an open pin holds its
+  charge.
+- Fix: MVS1 to MVS10 in bod_out sink about IU/50 from VREF. In vrefopen (100 pA of pad leakage working
+  against the sink) RST_N asserts 334 to 567 us after the driver is let go at the three corners, and the
+  sink moves the trip by 14 to 24 uV while VREF is driven (rows vref_open and vref_sink_shift).
+
+## vrefth bench: DC sweeps gave no figure on mismatch samples at ss_cold
+- Symptom: the first DC version of vrefth, a sweep down and a sweep up each from its own operating
+  point, printed nothing on 4 of 10 samples at ss_cold. ngspice ended with "Transient op failed,
+  timestep too small" and "trouble with node pb".
+- Cause: a sweep's first point, or a point near the threshold where Newton did not converge from the
+  point before, fell back through gmin and source stepping to a transient operating point, which did
+  not bring bod_ref up at ss_cold.
+- Fix: one sweep that takes VREF down and back up (a bench B source on the sweep variable), so a single
+  operating point is solved, and itl1 = itl2 = 500 in the deck. All 30 runs (10 samples at each of three
+  corners) then ran through in 5 to 7 s each.
