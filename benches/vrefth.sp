@@ -4,7 +4,7 @@ vaon vaon 0 {vdd}
 vhalf half 0 {vdd/2}
 xref vaon 0 pb nb bod_ref
 
-* COMP high, as bod_comp drives it with VCORE valid (its output PMOS runs on IU)
+* COMP high, as bod_comp's output mirror holds it while VCORE is valid
 vcomp comp_s 0 {vdd}
 rcomp comp_s comp 100k
 vcore_s vcore_s 0 {vcore}
