@@ -7,12 +7,11 @@ xref vaon 0 pb nb bod_ref
 * own supply source, to read the comparator's current
 vcomp vaonc 0 {vdd}
 vinn inn 0 0.6
-vinp inpd 0 0.6
-* decision steps about the static threshold, for the transient only
-vstep inps inpd dc 0 pwl(0 -5m 200u -5m 200.01u 0.6m 400u 0.6m 400.01u 5m 600u 5m 600.01u -0.6m 800u -0.6m)
-* the divider's Thevenin resistance at tt (Rt || Rb) and the tap's wire load; thresholds are read at
-* INPS, the divider's open-circuit level, so the hysteresis sink's drop across that resistance counts
-rinp inps inp 910k
+* the core rail through the divider, whose rhigh is the tap's source resistance; the steps time the
+* decisions, for the transient only
+vcore vcd 0 1.08
+vstep vcs vcd dc 0 pwl(0 -9m 200u -9m 200.01u 1.08m 400u 1.08m 400.01u 9m 600u 9m 600.01u -1.08m 800u -1.08m)
+xdiv vcs inp 0 bod_div
 cinp inp 0 20f
 vhyst hyst_s 0 0
 rhyst hyst_s hyst 10k
@@ -23,7 +22,7 @@ xinvp compb out vaon vaon sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p 
 xinvn compb out 0 0 sg13_hv_nmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 .control
-save v(inp) v(inps) v(out) v(half) i(vcomp)
+save v(inp) v(vcs) v(out) v(half) i(vcomp)
 op
 let vd = 2*v(half)
 let v10 = 0.1*vd
@@ -34,37 +33,35 @@ set v90 = $&v90
 
 * sweep with HYST low, both directions
 echo "compdc: HYST low, sweeping INP up and down"
-dc vinp 0.58 0.63 0.05m
-meas dc lo_up find v(inps) when v(out)=v(half) cross=1
+dc vcore 1.044 1.134 0.09m
+meas dc lo_up find v(vcs) when v(out)=v(half) cross=1
 set lo_up = $&lo_up
-meas dc band_lo find v(inps) when v(out)=$v10 cross=1
+meas dc band_lo find v(vcs) when v(out)=$v10 cross=1
 set band_lo = $&band_lo
-meas dc band_hi find v(inps) when v(out)=$v90 cross=1
+meas dc band_hi find v(vcs) when v(out)=$v90 cross=1
 set band_hi = $&band_hi
-dc vinp 0.63 0.58 -0.05m
-meas dc lo_dn find v(inps) when v(out)=v(half) cross=1
+dc vcore 1.134 1.044 -0.09m
+meas dc lo_dn find v(vcs) when v(out)=v(half) cross=1
 set lo_dn = $&lo_dn
 
 * sweep with HYST high, both directions
 echo "compdc: HYST high, sweeping INP up and down"
 alter vhyst dc = $vd
-dc vinp 0.58 0.63 0.05m
-meas dc hi_up find v(inps) when v(out)=v(half) cross=1
+dc vcore 1.044 1.134 0.09m
+meas dc hi_up find v(vcs) when v(out)=v(half) cross=1
 set hi_up = $&hi_up
-dc vinp 0.63 0.58 -0.05m
-meas dc hi_dn find v(inps) when v(out)=v(half) cross=1
+dc vcore 1.134 1.044 -0.09m
+meas dc hi_dn find v(vcs) when v(out)=v(half) cross=1
 set hi_dn = $&hi_dn
 
-let fall_mv = (($lo_up + $lo_dn)/2 - 0.6)*1000
-let rise_mv = (($hi_up + $hi_dn)/2 - 0.6)*1000
-let hyst_in_mv = rise_mv - fall_mv
-let hyst_rail_mv = hyst_in_mv*1.8
+let fall_v = ($lo_up + $lo_dn)/2
+let rise_v = ($hi_up + $hi_dn)/2
+let hyst_rail_mv = (rise_v - fall_v)*1000
 let gap_lo_mv = abs($lo_up - $lo_dn)*1000
 let gap_hi_mv = abs($hi_up - $hi_dn)*1000
 let band_mv = ($band_hi - $band_lo)*1000
-echo "fall_mv = $&fall_mv"
-echo "rise_mv = $&rise_mv"
-echo "hyst_in_mv = $&hyst_in_mv"
+echo "fall_v = $&fall_v"
+echo "rise_v = $&rise_v"
 echo "hyst_rail_mv = $&hyst_rail_mv"
 echo "gap_lo_mv = $&gap_lo_mv"
 echo "gap_hi_mv = $&gap_hi_mv"
@@ -72,7 +69,7 @@ echo "band_mv = $&band_mv"
 
 * asserted: VCORE at 1.0 V, HYST high
 echo "compdc: output levels and currents, asserted and released"
-alter vinp dc = 0.5556
+alter vcore dc = 1.0
 op
 let out_lo_mv = v(out)*1000
 let i_ast_na = -i(vcomp)*1e9
@@ -80,7 +77,7 @@ set out_lo_mv = $&out_lo_mv
 set i_ast_na = $&i_ast_na
 
 * released: VCORE at 1.2 V, HYST low
-alter vinp dc = 0.6667
+alter vcore dc = 1.2
 alter vhyst dc = 0
 op
 let out_hi_mv = ($vd - v(out))*1000
@@ -90,11 +87,12 @@ echo "out_hi_mv = $&out_hi_mv"
 echo "i_ast_na = $i_ast_na"
 echo "i_rel_na = $&i_rel_na"
 
-* Time the decisions at 0.6 mV past the static threshold (half of ff_hot's LSB at the inputs), each
-* from 5 mV on the other side, with HYST low as in trim: the logic samples DET 39 us after a code change.
+* time the decisions, HYST low as in trim
+* The rail steps to 1.08 mV past the static threshold (0.6 mV at the tap, half of ff_hot's LSB) from
+* 9 mV on the other side.
 echo "compdc: decisions at half an LSB, HYST low"
 let thr = ($lo_up + $lo_dn)/2
-alter vinp dc = $&thr
+alter vcore dc = $&thr
 tran 0.1u 800u 0 0.5u
 meas tran t_up when v(out)=v(half) rise=1 td=200u
 meas tran t_dn when v(out)=v(half) fall=1 td=600u
