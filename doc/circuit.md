@@ -131,8 +131,7 @@ extraction gives every net its capacitance.
 bod_comp is the two-stage comparator of the Design review (R15). OUT is high when INP is above INN.
 
 The tail is two PB units, MT1 and MT2. The input pair, M1 (INP, drain A) and M2 (INN, drain B), is 20/2
-um in two fingers and runs near weak inversion, so the hysteresis is n UT times the logarithm of a
-current ratio. The pair's offset is about 1 mV sigma. Each load on A and B is a diode of four 1/10 um
+um in two fingers and runs near weak inversion. The pair's offset is about 1 mV sigma. Each load on A and B is a diode of four 1/10 um
 units in series (1/40 um). Its gm/I is well below the input pair's, and the loads add 1.1 mV sigma.
 
 In the second stage, ME copies load B with the same units, so the ratio is exact, into the PMOS diode
@@ -140,11 +139,25 @@ of MP1 and MP2 (two reference units in series). MP3 and MP4, two fingers each, m
 Against them MF copies twice load A's current (two unit fingers) and pulls OUT low. The doubled current
 lets OUT follow a slow ramp of the rail (Design failures).
 
-While HYST is high (reset asserted), MSA and MSB connect an unequal cross-coupled pair to the load
-nodes. MXB (1.05/40 um, gate on A) pulls on B, and MXA (0.5/40 um, gate on B) pulls on A. The pair's
-gain product (1.05 x 0.5) stays below 1, so it sets a ratio of load currents and cannot latch. With
-HYST high, OUT rises only once load B carries 2.05/1.5 of load A's current, which is n UT ln 1.37 at
-the inputs. If you change the pair's widths, keep the gain product below 1, or the pair will latch.
+While HYST is high (reset asserted and TRIM_EN low), two terms raise the release threshold. Both are
+off while HYST is low, so neither moves the falling trip or the trim search's decisions.
+
+MSA and MSB connect an unequal cross-coupled pair to the load nodes. MXB (0.66/40 um, gate on A) pulls
+on B, and MXA (0.5/40 um, gate on B) pulls on A. The pair's gain product stays well below 1, so it
+sets a ratio of load currents and cannot latch. Its part of the hysteresis is n UT times the logarithm
+of that ratio, about 8 mV at the rail at 27 C, and it is PTAT. If you change the pair's widths, keep the
+gain product below 1, or the pair will latch.
+
+MHS and MHT switch on a sink of IU/4 out of INP. MH1 to MH4 (four PB units in series) feed the diode
+MHD, and MHM copies that current out of the tap. The tap's source resistance is the divider's rhigh
+(Rt || Rb), so the sink lowers the tap by IU/4 x (Rt || Rb), some 21 mV at the rail at 27 C. IU is PTAT
+over rppd and rhigh falls by 2300 ppm/K, so this term is nearly flat over temperature, and over process
+it tracks rhigh over rppd as the trim range does. The pair alone (MXB 1.05/40 um) gave 23.7 mV at
+ss_cold and 29.0 mV at ff_hot at the rail, which with mismatch filled more than the 10 mV that a 5 mV
+margin at both ends of 20 to 40 mV leaves (Design failures). compdc, which drives INP from the core rail through bod_div, gives 28.96, 30.47 and 27.14 mV
+at tt, ss_cold and ff_hot, and 27.36 to 31.85 mV (sigma 1.47 mV) over its 10 samples at tt (`signoff sim
+signoff/guetrim.toml compdc`, schematic). Most of that sigma follows the reference current's own mismatch,
+of which the sink takes a quarter.
 
 The switches (0.5/0.45 um) are small, to put little charge on A and B, and they sit at the drain end.
 Turning the pair on then shares charge with node B and moves A and B only in the direction of the
@@ -152,7 +165,7 @@ decision already held. With the switch at the source end, the pair's channels pu
 B down and sent OUT back, a relaxation loop through HYST.
 
 The wire loads are 5 fF on each of A and B (about 50 um), 10 fF on OUT (about 100 um to bod_out), and 1
-to 3 fF on E, TAIL, XAD and XBD.
+to 3 fF on E, TAIL, XAD, XBD, HM and HP, and 5 fF on HD.
 
 ## Output stage (bod_out)
 

@@ -495,3 +495,23 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: one sweep that takes VREF down and back up (a bench B source on the sweep variable), so a single
   operating point is solved, and itl1 = itl2 = 500 in the deck. All 30 runs (10 samples at each of three
   corners) then ran through in 5 to 7 s each.
+
+## bod_comp: the hysteresis filled its window over temperature and mismatch (R25)
+- Symptom: read statically, the pair's hysteresis was 23.7, 25.7 and 29.0 mV at the rail at ss_cold,
+  tt and ff_hot (compdc, `signoff sim`, schematic), and 21.8 to 24.7 mV over 10 samples at ss_cold in
+  the review's run. A 5 mV margin at both ends of 20 to 40 mV leaves a 10 mV window.
+- Cause: the pair's hysteresis is n UT times the logarithm of a current ratio. It hardly moves with
+  process or supply but rises by some 22 % from 0 to 70 C, and its mismatch at the rail is about 1 mV
+  sigma.
+- Tried: DC sweeps of bod_comp with bod_ref alone (the compdc sweeps in scratch decks), at the three
+  processes, 0, 27 and 70 C, 3.0 and 3.6 V, and 10 fixed-seed samples at the coldest and hottest
+  points. (1) MXB widened until the middle of the spread sat at 30 mV: the samples spanned 25.1 to
+  34.7 mV, inside 25 to 35 by 0.1 and 0.3 mV. (2) Loads, pair and second stage doubled or quadrupled
+  in area: the samples' sigma fell by a fifth at most, and the second stage's current rose with its
+  mirrors.
+- Fix: most of the hysteresis now comes from a sink of IU/4 switched onto INP while HYST is high. The
+  tap's source is the divider's rhigh, so the sink's drop is nearly flat over temperature, and MXB went
+  to 0.66/40 um for the pair's smaller PTAT part. In the same scratch sweeps the nominal points spanned
+  24.9 to 32.9 mV over every process and temperature, and 27.1 (ff_hot) to 30.5 mV (ss_cold) at the
+  three corners; the samples at tt spanned 26.4 to 33.4 mV. compdc, now driving INP from the core rail
+  through bod_div, gives 28.96, 30.47 and 27.14 mV at tt, ss_cold and ff_hot.
