@@ -80,23 +80,23 @@ C {lab_pin.sym} 1800 200 0 0 {name=l46 lab=B}
 C {lab_pin.sym} 1840 230 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1860 200 0 0 {name=l48 lab=VSS}
 T {hysteresis pair} -20 320 0 0 0.2 0.2 {}
-C {nhv.sym} 0 400 0 0 {name=MXB1 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
+C {nhv.sym} 0 400 0 0 {name=MXB1 w=0.8u l=10u ng=1 m=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 20 370 0 0 {name=l49 lab=XBD}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=A}
 C {lab_pin.sym} 20 430 0 0 {name=l51 lab=xb1}
 C {lab_pin.sym} 40 400 0 0 {name=l52 lab=VSS}
-T {B side, a little wider than the A side: its PTAT share of the hysteresis, some 8 mV at the rail at 27 C, with a loop gain well below 1} -20 445 0 0 0.12 0.12 {}
-C {nhv.sym} 260 400 0 0 {name=MXB2 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
+T {B side, wider than the A side: some 14 mV of PTAT hysteresis at the rail at 27 C, loop gain below 1, and strong enough to hold COMP low through a 10 us VAON ramp at ff_hot} -20 445 0 0 0.12 0.12 {}
+C {nhv.sym} 260 400 0 0 {name=MXB2 w=0.8u l=10u ng=1 m=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 280 370 0 0 {name=l53 lab=xb1}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=A}
 C {lab_pin.sym} 280 430 0 0 {name=l55 lab=xb2}
 C {lab_pin.sym} 300 400 0 0 {name=l56 lab=VSS}
-C {nhv.sym} 520 400 0 0 {name=MXB3 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
+C {nhv.sym} 520 400 0 0 {name=MXB3 w=0.8u l=10u ng=1 m=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 540 370 0 0 {name=l57 lab=xb2}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=A}
 C {lab_pin.sym} 540 430 0 0 {name=l59 lab=xb3}
 C {lab_pin.sym} 560 400 0 0 {name=l60 lab=VSS}
-C {nhv.sym} 780 400 0 0 {name=MXB4 w=0.66u l=10u ng=1 m=1 as=0.191p ad=0.191p ps=1.90u pd=1.90u}
+C {nhv.sym} 780 400 0 0 {name=MXB4 w=0.8u l=10u ng=1 m=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 800 370 0 0 {name=l61 lab=xb3}
 C {lab_pin.sym} 760 400 0 0 {name=l62 lab=A}
 C {lab_pin.sym} 800 430 0 0 {name=l63 lab=VSS}
@@ -247,23 +247,23 @@ C {lab_pin.sym} 800 1170 0 0 {name=l169 lab=hd3}
 C {lab_pin.sym} 760 1200 0 0 {name=l170 lab=HD}
 C {lab_pin.sym} 800 1230 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 820 1200 0 0 {name=l172 lab=VSS}
-C {nhv.sym} 1040 1200 0 0 {name=MHM1 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {nhv.sym} 1040 1200 0 0 {name=MHM1 w=2.8u l=10u ng=1 m=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u}
 C {lab_pin.sym} 1060 1170 0 0 {name=l173 lab=HM}
 C {lab_pin.sym} 1020 1200 0 0 {name=l174 lab=HD}
 C {lab_pin.sym} 1060 1230 0 0 {name=l175 lab=hm1}
 C {lab_pin.sym} 1080 1200 0 0 {name=l176 lab=VSS}
-T {copy, sunk from INP} 1020 1245 0 0 0.12 0.12 {}
-C {nhv.sym} 1300 1200 0 0 {name=MHM2 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+T {copy at 0.7, so 8.9 nA at tt is sunk from INP} 1020 1245 0 0 0.12 0.12 {}
+C {nhv.sym} 1300 1200 0 0 {name=MHM2 w=2.8u l=10u ng=1 m=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u}
 C {lab_pin.sym} 1320 1170 0 0 {name=l177 lab=hm1}
 C {lab_pin.sym} 1280 1200 0 0 {name=l178 lab=HD}
 C {lab_pin.sym} 1320 1230 0 0 {name=l179 lab=hm2}
 C {lab_pin.sym} 1340 1200 0 0 {name=l180 lab=VSS}
-C {nhv.sym} 1560 1200 0 0 {name=MHM3 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {nhv.sym} 1560 1200 0 0 {name=MHM3 w=2.8u l=10u ng=1 m=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u}
 C {lab_pin.sym} 1580 1170 0 0 {name=l181 lab=hm2}
 C {lab_pin.sym} 1540 1200 0 0 {name=l182 lab=HD}
 C {lab_pin.sym} 1580 1230 0 0 {name=l183 lab=hm3}
 C {lab_pin.sym} 1600 1200 0 0 {name=l184 lab=VSS}
-C {nhv.sym} 1820 1200 0 0 {name=MHM4 w=4u l=10u ng=1 m=1 as=1.160p ad=1.160p ps=8.58u pd=8.58u}
+C {nhv.sym} 1820 1200 0 0 {name=MHM4 w=2.8u l=10u ng=1 m=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u}
 C {lab_pin.sym} 1840 1170 0 0 {name=l185 lab=hm3}
 C {lab_pin.sym} 1800 1200 0 0 {name=l186 lab=HD}
 C {lab_pin.sym} 1840 1230 0 0 {name=l187 lab=VSS}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 2100 1170 0 0 {name=l189 lab=INP}
 C {lab_pin.sym} 2060 1200 0 0 {name=l190 lab=HYST}
 C {lab_pin.sym} 2100 1230 0 0 {name=l191 lab=HM}
 C {lab_pin.sym} 2120 1200 0 0 {name=l192 lab=VSS}
-T {Sinks IU/4 through the tap's Thevenin resistance of rhigh, a term that is nearly flat over temperature against the pair's PTAT one.} 2060 1245 0 0 0.12 0.12 {}
+T {Sinks 0.7 IU/4 through the tap's source resistance of rhigh, a term nearly flat over temperature beside the pair's PTAT one.} 2060 1245 0 0 0.12 0.12 {}
 T {wire loads, 0.1 fF/um} 1020 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1040 770 0 0 {name=l193 lab=A}

@@ -23,12 +23,13 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | refstart | guetrim | bod_ref with the detector's loads on PB and NB | ref_startup | 3 corners |
 | refloop | guetrim | bod_ref, loop broken at NB | ref_loop | 3 corners |
 | vref | guetrim | whole detector, VREF missing and late | vref_zero, vref_late | 3 corners |
-| vrefth | guetrim | whole detector, slow VREF ramps both ways | vref_threshold | 10 samples at tt |
+| vrefth | guetrim | bod_out with bod_ref, VREF swept down and back up in one DC sweep | vref_threshold | 10 samples at each of 3 corners |
+| vrefopen | guetrim | whole detector, VREF's driver let go after the release | vref_open, vref_sink_shift | 3 corners |
 | collapse | guetrim | whole detector, core rail to 0 V and back | core_collapse | 3 corners |
 | coreup | guetrim | whole detector, always-on ramps with the core rail valid, trip-floor search | coreup_ramp_10us, coreup_ramp_10ms, coreup_aon_margin | 3 corners |
 | refzero | guetrim | whole detector, reference knocked to zero | ref_zero_assert, ref_zero_restart | 3 corners |
 | flow | guetrim | trim_top through the stock OpenROAD flow to detailed routing, timed at the slow and fast Liberty corners (scripts/flow.tcl) | flow_routed, flow_slack_slow, flow_slack_fast | once (no_corners) |
-| compdc | guetrim | bod_comp alone, DC sweeps and two decisions at half an LSB | decision_time (the thresholds are printed for the record) | 3 corners |
+| compdc | guetrim | bod_comp with bod_ref, driven from the core rail through bod_div: DC sweeps and two decisions at half an LSB | decision_time (the thresholds and the hysteresis are printed for the record) | 3 corners |
 | logic_tb | guetrim | trim_top around the real-number model in Icarus, and the reset test (scripts/logic_tb.tcl) | logic_bench, logic_checks, logic_reset | once, no corners |
 | array | ladder | bod_ladder_array alone, as ladder | ladder_dnl_extracted | 20 samples at tt |
 
@@ -92,8 +93,9 @@ for its state. `iaon_ua` is the larger mean.
 
 **powerup_fast and powerup_slow.** The core rail stays at 0 V while the always-on rail ramps in 10 us or
 10 ms, and ramps to 1.2 V in 10 us 50 us later, with the T pins at zero. `reset_ok` is 1 when RST_N is
-at most 0.1 VAON wherever VAON is at least 1.0 V and VCORE is below 1.080 V, and at least 0.9 VAON from
-50 us after VCORE reaches 1.2 V.
+at most 0.1 VAON wherever VAON is at least 1.0 V and VCORE is below 1.100 V (the falling trip at code
+32, 1.080 V, plus the hysteresis floor of 20 mV), and at least 0.9 VAON from 50 us after VCORE reaches
+1.2 V.
 
 **refstart.** bod_ref alone with the detector's loads on PB and NB (73 NMOS and 8 PMOS unit gates,
 counted from the netlists), one unit of each being a copy that measures IU. VAON ramps through 100 ohm
@@ -108,15 +110,29 @@ so the loop gain is one less their ratio. `loop_gain` is the peak magnitude from
 low (`vref_zero_ok`). In the second VREF arrives 50 us after the core rail, and RST_N must stay low until
 then and be high 50 us after (`vref_late_ok`).
 
-**vrefth.** With VCORE at 1.2 V, RST_N follows vref_ok alone. VREF ramps up and down through its
-threshold in four legs, the last two at 0.05 mV/us, and `vref_th_v` is printed for the rising and the
-falling crossing. Node V of vref_ok carries its start-up capacitor and swings on nA, so the two lag the
-static level on either side (7 mV apart at tt).
+**vrefth.** bod_out with bod_ref, COMP held high through 100 kohm, VCORE at 1.2 V and TRIM_EN low
+through 10 kohm. One DC sweep takes VREF (through 10 kohm) from 0.6 V down to 0.1 V and back up in
+0.25 mV steps, so the rising leg starts from the asserted state and only one operating point is solved.
+The deck checks that RST_N is released at both ends and asserted at the turn, that it crosses VAON/2
+exactly twice, and that ref_ok, COMP and aon_ok stay true over the whole sweep. Only then is
+`vref_th_v` printed, once for the falling and once for the rising crossing. itl1 and itl2 are 500,
+because with the defaults a point near the threshold could fall back to a transient operating point
+that did not restart bod_ref at ss_cold (Design failures).
+
+**vrefopen.** VREF is driven to 0.6 V through the fixture's 10 kohm until 200 us, after the detector has
+released. A bench switch then lets the driver go. The pin keeps 1 pF for the pad and its wiring and
+100 pA of pad leakage from VAON, in the sense that works against the sink. `vref_pin_na` is the current
+the pin draws from 180 to 199 us, less the bench's leakage. `sink_shift_mv` is that current across
+10 kohm times (Rt + Rb)/Rb = 1.8, the falling trip's shift at the rail. `open_assert_us` runs from the
+driver's release to RST_N below 0.1 VAON. It is printed only when RST_N was released before and stays
+low to the end of the run at 1.3 ms.
 
 **collapse.** The detector starts at code 16. From 150 us the core rail collapses to 0 V, the pins go to
 zero while it is down (as a fuse shadow held in reset would), and the rail returns at 210 to 220 us at
-code 32. `collapse_ok` checks RST_N low while VCORE is below 1.0 V (after the delay row's 10 us) and
-high from 50 us after VCORE is back at 1.2 V.
+code 32. `collapse_ok` checks RST_N low while VCORE is below 1.0 V on the fall (after the delay row's
+10 us) and on each rise until VCORE passes the falling trip at the pins' code plus 20 mV (1.137 V at code
+16 on the first power-up, 1.100 V at code 32 on the return), and high from 50 us after VCORE is back at
+1.2 V.
 
 **coreup.** VREF and the core rail are valid before the always-on rail ramps. The core rail rises in the
 first 1 us, while VAON is still below 0.35 V, because an operating point with VAON at 0 V and the core
@@ -133,11 +149,14 @@ end, and `aon_margin_v` is the release level less the trip's lowest good level.
 stays low while the lines are held, that NB returns within 25 mV of its old value, and that RST_N is
 high over 560 to 600 us. A run that stops before 600 us prints no figure.
 
-**compdc.** bod_comp alone with bod_ref's bias, INN at 0.6 V and INP swept both ways, with HYST low and
-high. INP is driven through the divider's Thevenin resistance at tt (910 kohm) and the tap's 20 fF. `fall_mv` and `rise_mv` are the input differences at which OUT crosses VAON/2, and the gaps
-between the two sweep directions would show a latching pair. A transient then holds INP 5 mV on one
-side of the static threshold and steps it to 0.6 mV (half of ff_hot's LSB at the inputs) on the other,
-both ways, with HYST low as in trim. `decide_us` is the longer of the two times to OUT's crossing.
+**compdc.** bod_comp with bod_ref's bias, INN at 0.6 V, and INP driven from a core-rail source through
+bod_div with the tap's 20 fF, so the tap's source resistance is the divider's rhigh. The rail is swept
+both ways with HYST low and high, and `fall_v` and `rise_v` are the rail levels at which OUT crosses
+VAON/2; `hyst_rail_mv` is their difference, the comparator's static hysteresis at the rail with both of
+its terms (the pair and the switched sink). The gaps between the two sweep directions would show a
+latching pair. A transient then holds the rail 9 mV on one side of the static threshold and steps it to
+1.08 mV (0.6 mV at the tap, half of ff_hot's LSB) on the other, both ways, with HYST low as in trim.
+`decide_us` is the longer of the two times to OUT's crossing.
 
 **model.** scripts/model.tcl takes the model's parameters from block runs at the corner. The divider
 alone, at 1.080 V with its tap held at 0.6 V, gives Rt and Rb. The reference, comparator and output

@@ -142,22 +142,24 @@ lets OUT follow a slow ramp of the rail (Design failures).
 While HYST is high (reset asserted and TRIM_EN low), two terms raise the release threshold. Both are
 off while HYST is low, so neither moves the falling trip or the trim search's decisions.
 
-MSA and MSB connect an unequal cross-coupled pair to the load nodes. MXB (0.66/40 um, gate on A) pulls
+MSA and MSB connect an unequal cross-coupled pair to the load nodes. MXB (0.8/40 um, gate on A) pulls
 on B, and MXA (0.5/40 um, gate on B) pulls on A. The pair's gain product stays well below 1, so it
 sets a ratio of load currents and cannot latch. Its part of the hysteresis is n UT times the logarithm
-of that ratio, about 8 mV at the rail at 27 C, and it is PTAT. If you change the pair's widths, keep the
+of that ratio, about 14 mV at the rail at 27 C, and it is PTAT. The pair also holds COMP low while the
+reference and the input stage come up on a fast VAON ramp: with MXB at 0.66/40 um, COMP stood high
+through most of a 10 us ramp at ff_hot, and RST_N rose with VCORE at 0 V (Design failures). If you change the pair's widths, keep the
 gain product below 1, or the pair will latch.
 
-MHS and MHT switch on a sink of IU/4 out of INP. MH1 to MH4 (four PB units in series) feed the diode
-MHD, and MHM copies that current out of the tap. The tap's source resistance is the divider's rhigh
-(Rt || Rb), so the sink lowers the tap by IU/4 x (Rt || Rb), some 21 mV at the rail at 27 C. IU is PTAT
+MHS and MHT switch on a sink of 0.7 IU/4 out of INP. MH1 to MH4 (four PB units in series) feed IU/4
+to the diode MHD (4/40 um), and MHM (2.8/40 um) copies 0.7 of it out of the tap. The tap's source resistance is the divider's rhigh
+(Rt || Rb), so the sink lowers the tap by its current times Rt || Rb, some 15 mV at the rail at 27 C. IU is PTAT
 over rppd and rhigh falls by 2300 ppm/K, so this term is nearly flat over temperature, and over process
 it tracks rhigh over rppd as the trim range does. The pair alone (MXB 1.05/40 um) gave 23.7 mV at
 ss_cold and 29.0 mV at ff_hot at the rail, which with mismatch filled more than the 10 mV that a 5 mV
-margin at both ends of 20 to 40 mV leaves (Design failures). compdc, which drives INP from the core rail through bod_div, gives 28.96, 30.47 and 27.14 mV
-at tt, ss_cold and ff_hot, and 27.36 to 31.85 mV (sigma 1.47 mV) over its 10 samples at tt (`signoff sim
+margin at both ends of 20 to 40 mV leaves (Design failures). compdc, which drives INP from the core rail through bod_div, gives 28.93, 29.20 and 28.92 mV
+at tt, ss_cold and ff_hot, and 27.34 to 32.00 mV (sigma 1.52 mV) over its 10 samples at tt (`signoff sim
 signoff/guetrim.toml compdc`, schematic). Most of that sigma follows the reference current's own mismatch,
-of which the sink takes a quarter.
+which the sink copies.
 
 The switches (0.5/0.45 um) are small, to put little charge on A and B, and they sit at the drain end.
 Turning the pair on then shares charge with node B and moves A and B only in the direction of the

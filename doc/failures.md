@@ -510,8 +510,20 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   in area: the samples' sigma fell by a fifth at most, and the second stage's current rose with its
   mirrors.
 - Fix: most of the hysteresis now comes from a sink of IU/4 switched onto INP while HYST is high. The
-  tap's source is the divider's rhigh, so the sink's drop is nearly flat over temperature, and MXB went
-  to 0.66/40 um for the pair's smaller PTAT part. In the same scratch sweeps the nominal points spanned
-  24.9 to 32.9 mV over every process and temperature, and 27.1 (ff_hot) to 30.5 mV (ss_cold) at the
-  three corners; the samples at tt spanned 26.4 to 33.4 mV. compdc, now driving INP from the core rail
-  through bod_div, gives 28.96, 30.47 and 27.14 mV at tt, ss_cold and ff_hot.
+  tap's source is the divider's rhigh, so the sink's drop is nearly flat over temperature. A sink of
+  IU/4 with MXB at 0.66/40 um gave the flattest spread (27.1 to 30.5 mV at the three corners in the same
+  scratch sweeps) but failed at power-up (next entry). With MXB at 0.8/40 um and the sink at 0.7 IU/4,
+  the nominal points spanned 28.6 (tt, 0 C) to 32.3 mV (tt, 70 C) and the samples at tt 27.0 to
+  35.5 mV before the sink was trimmed by 1 mV. compdc, now driving INP from the core rail through
+  bod_div, gives 28.93, 29.20 and 28.92 mV at tt, ss_cold and ff_hot, and 27.34 to 32.00 mV (sigma
+  1.52 mV) over its 10 samples at tt.
+
+## bod_comp: RST_N rose during a 10 us VAON ramp at ff_hot with the smaller pair
+- Symptom: with MXB at 0.66/40 um and the sink at IU/4, powerup_fast and collapse at ff_hot printed
+  `reset_ok` and `collapse_ok` 0: RST_N rose at 7.4 us, VAON at 2.66 V and VCORE at 0 V (`signoff sim`,
+  schematic blocks with the extracted array, with the old bod_comp swapped in the same deck: 1).
+- Cause: while the reference and the input stage come up, A and B sit close together and the second
+  stage's PMOS mirror lags, so COMP stood at 2 V from 6 to 7.4 us. aon_ok turned true at 7.3 us and
+  let it through. The wider pair (1.05/40 um) had pulled B down fast enough to hold COMP low.
+- Fix: MXB at 0.8/40 um (0.8 passed, 0.66 failed, in the same deck) and the sink cut to 0.7 IU/4 to
+  keep the total near 29 mV. powerup_fast and collapse then passed at ff_hot.
