@@ -1,9 +1,5 @@
 collapse: core rail collapse and return with the pins at zero
 
-* ngspice's default trtol of 7 in place of the configuration's 1: the power-up then takes some 2.5
-* times fewer steps, and the figures here are times and levels far larger than its error
-.options trtol=7
-
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/guetrim.spice
 * control nodes of the pin drivers: code 16 (c5 = c4 = 1) until 185 us, then code 32 (all 0)

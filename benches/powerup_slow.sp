@@ -1,9 +1,5 @@
 powerup_slow: reset through a 10 ms always-on ramp
 
-* ngspice's default trtol of 7 in place of the configuration's 1: the power-up then takes some 2.5
-* times fewer steps, and the figures here are times and levels far larger than its error
-.options trtol=7
-
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .include $ROOT/spice/guetrim.spice

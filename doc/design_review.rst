@@ -2,8 +2,8 @@ Design review
 =============
 
 This is the project's one review table. It holds the design-review findings on the architecture (R1
-to R13, and S1 to S3), on the first cut of the circuit (R14 to R21), and on the trim logic, its pin
-mux and the real-number model (L1 to L9).
+to R13, and S1 to S3), on the first cut of the circuit (R14 to R21), on the trim logic, its pin mux and
+the real-number model (L1 to L9), and on the signed-off schematic (R22 to R31, R37 and D1).
 Each row gives the failing case that was shown, its severity, the fix (or the reason for none) and the
 row or test that covers it. A state of "met" refers to the run named in the README's table of results;
 a row that is not met stands in signoff/pending. Every row named below was met in the clean-clone CI
@@ -199,3 +199,63 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - low
      - The datasheet gives the longest search as DONE's timeout and the shadow's reload and check as a step.
      - doc/datasheet.md
+   * - R22
+     - A fast always-on power-down never asserted reset: VCORE at 1.2 V, VAON from 3.3 V to 0.5 V in 20 us at tt, RST_N followed VAON down, because aon_ok's start-high capacitor outran its pull-up.
+     - high
+     - Open: the always-on power-on reset (bod_por, with a kick that acts on a rising VAON only) takes over aon_ok's job.
+     - signoff/pending (bod_por and its rows)
+   * - R23
+     - aon_ok released at 2.78 V at ss_cold with no hysteresis and spread from 2.11 to 2.78 V over the corners, so ripple on a slow ramp could chatter RST_N.
+     - medium
+     - Open: the power-on reset's window and hysteresis replace it.
+     - signoff/pending (por_typical, por_corners, por_mismatch, por_release)
+   * - R24
+     - An open VREF pin was not seen. VREF reaches only gates, so with its driver let go and 1 pF on the pin RST_N was still at 3.3 V 1 ms later at tt, and a pin left between about 0.36 and 0.6 V moved the trip down without reset.
+     - high
+     - MVS1 to MVS10 in bod_out, ten 0.5/8 um NMOS in series on NB, sink about IU/50 from VREF, so an open pin falls into vref_ok's window. The sink moves the trip by some 20 uV.
+     - vref_open, vref_sink_shift (vrefopen)
+   * - R25
+     - The hysteresis rows read both thresholds on 0.1 mV/us ramps, so the comparator's lag entered hyst_mv twice, and the static hysteresis was 23.7 mV at the rail at ss_cold, too close to 20 mV once temperature and mismatch were added.
+     - medium
+     - A switched sink of 0.7 IU/4 on INP across the divider's rhigh, nearly flat over temperature, carries half of the hysteresis, and the cross-coupled pair was made smaller (0.8/40 um, still wide enough to hold COMP low through a fast VAON ramp at ff_hot; Design failures). @R25STATIC@
+     - hysteresis, hysteresis_mismatch, hysteresis_trimmed; compdc prints the block's static hysteresis
+   * - R26
+     - vref_threshold was judged at tt alone, from slow transient ramps.
+     - medium
+     - vrefth is a DC sweep of bod_out with bod_ref, down and back up, with the states checked. The row runs its 10 samples at tt, ss_cold and ff_hot.
+     - vref_threshold
+   * - R27
+     - powerup_fast and powerup_slow held RST_N low only below 1.080 V and collapse only below 1.0 V, so a release that ignored the hysteresis passed.
+     - medium
+     - The three benches hold RST_N low until VCORE passes the falling trip at the pins' code plus 20 mV (1.100 V at code 32, 1.137 V at code 16).
+     - reset_ramp_10us, reset_ramp_10ms, core_collapse
+   * - R28
+     - trimrange gave a code whose DET never fell the window's start as its trip and still printed up_mv and down_mv.
+     - medium
+     - @R28FIX@
+     - @R28COV@
+   * - R29
+     - The README's results table named a CI run older than a change to compdc, and called compdc's source the whole circuit.
+     - low
+     - The README's table comes from the clean-clone CI run of the commit that carries it, and each row names its source (compdc is bod_comp with bod_ref and bod_div).
+     - README, Results
+   * - R30
+     - CI took 75 minutes against 30, most of it static figures taken from long transients.
+     - medium
+     - @R30FIX@
+     - @R30COV@
+   * - R31
+     - The schematics are net lists with symbols and no wires, and figures stood in several documents with different values (2.34 against 2.5 mV a code, 38 against 40 rows).
+     - low
+     - Each figure has one home: the datasheet holds the characteristics, the README the results table, and the two were compared. The sheets' wires are open: they come with the drawn blocks.
+     - signoff/pending (schematic_wires)
+   * - R37
+     - `make sim`, the README's main command, stopped on a fresh clone because the drawn array was not built.
+     - medium
+     - `make sim` builds the netlists, the logic and the drawn array, and .ci/run runs it after `make test`.
+     - .ci/run
+   * - D1
+     - With VAON at 0 V and VCORE up, DET reads high (bod_out's output stage has its gate at 0 V), so DET = 0 whenever VAON is low holds only while VAON is present.
+     - low
+     - None. DET is read only by the trim logic, which runs with VAON present on the tester; without VAON a search sees DET stuck high and ends with FAIL at code 0, which logic_bench covers. A fix (a VCORE-level detector of an absent VAON into a NOR in place of DET's inverter, some five devices) was tried on a copy of bod_out and left out, since it adds VCORE current and a second path into DET for a case the logic already reports.
+     - logic_bench (DET stuck at 1)

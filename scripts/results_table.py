@@ -11,6 +11,8 @@ SOURCES = {
     "array": "extracted array alone",
     "refstart": "bod_ref schematic with its loads",
     "refloop": "bod_ref schematic with its loads",
+    "compdc": "bod_comp with bod_ref and bod_div, schematic",
+    "vrefth": "bod_out with bod_ref, schematic",
     "model": "model against schematic blocks, extracted array",
     "logic_tb": "logic and model in Icarus",
     "flow": "routed logic, OpenROAD",

@@ -29,7 +29,7 @@ Results section gives the last whole CI run.
 ```
 
 The falling trip is VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt, 1.080 V at k = 32 (Rt/Rb = 0.8,
-Rt = 1.5 Mohm, IR = 100 nA). A higher code gives a lower trip, 2.34 mV a code by the equation.
+Rt = 1.5 Mohm, IR = 100 nA). A higher code gives a lower trip; the datasheet gives the step.
 
 | cell | file | what it is |
 |---|---|---|
@@ -37,8 +37,8 @@ Rt = 1.5 Mohm, IR = 100 nA). A higher code gives a lower trip, 2.34 mV a code by
 | bod_div | xschem/bod_div.sch | rhigh divider, 8 + 10 units of 187.5 kohm |
 | bod_ladder_ctl | xschem/bod_ladder_ctl.sch | pin level shifters, IR source, IR/2 (+IR/128) sink, DUMP clamp |
 | bod_ladder_array | xschem/bod_ladder_array.sch, layout/bod_ladder_array.tcl | the M-2M NMOS ladder and its PMOS steering pairs, drawn as a common-centroid array of 15,066 um² |
-| bod_comp | xschem/bod_comp.sch | two-stage comparator; hysteresis from an unequal cross-coupled pair switched in at its drains while reset is asserted |
-| bod_out | xschem/bod_out.sch | ref_ok, vref_ok, aon_ok (VAON level), RST_N, HYST, DET, TRIM_EN's shifter |
+| bod_comp | xschem/bod_comp.sch | two-stage comparator; while reset is asserted, an unequal cross-coupled pair at its load drains and a sink of 0.7 IU/4 out of the tap raise the release threshold |
+| bod_out | xschem/bod_out.sch | ref_ok, vref_ok with a sink of about IU/50 that pulls an open VREF pin low, aon_ok (VAON level), RST_N, HYST, DET, TRIM_EN's shifter |
 | guetrim | spice/guetrim.spice | the top level |
 | trim_sar | rtl/trim_sar.sv | the successive-approximation trim search with a two-sided verify, reset by TRIM_RST_N alone |
 | trim_top | rtl/trim_top.sv | trim_sar and the pin mux (d_cosim wrapper rtl/trim_top_cosim.sv) |

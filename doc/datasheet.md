@@ -20,7 +20,7 @@ Macro (spice/guetrim.spice):
 | VAON | | supply | always-on rail, 3.0 to 3.6 V |
 | VCORE | | input | the watched core rail, 1.2 V; also supplies the pin inputs and DET |
 | VSS | | ground | |
-| VREF | | input | 0.6 V threshold, through 10 kohm or less |
+| VREF | | input | 0.6 V threshold, through 10 kohm or less; the macro sinks about 1 nA from it |
 | T5..T0 | VCORE | input | trim code in the pins' format T = k xor 100000b; pins at zero give k = 32 |
 | TRIM_EN | VCORE | input | trim mode: holds RST_N asserted, turns the hysteresis off, adds IR/128 to the sink |
 | RST_N | VAON | output | reset, low = asserted; drives 1 pF |
@@ -47,8 +47,9 @@ The falling trip is
     VCORE = VREF (Rt + Rb)/Rb - IR (k/64 - 1/2) Rt
 
 with Rt/Rb = 0.8, Rt = 1.5 Mohm and IR = 100 nA, so k = 32 gives 1.080 V. A higher code gives a lower
-trip, about 2.5 mV a code. While reset is asserted the positive-feedback pair raises the release
-threshold by the hysteresis. The falling trip is not moved by it.
+trip, 2.34 mV a code by the equation (the measured steps are in the characteristics below). While
+reset is asserted and TRIM_EN is low, the comparator's positive-feedback pair and a small sink out of
+the divider's tap raise the release threshold by the hysteresis. Neither moves the falling trip.
 
 RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and
 VAON is above the level at which the trip holds. On a slow VAON ramp, RST_N releases at 2.48 V at tt,
@@ -144,7 +145,9 @@ spec/values.csv and draws the plots below (it needs matplotlib).
   the shadow's retention voltage, and then load it from the fuses. The pins read zero until the shadow
   is loaded. RST_N must not be used as this reset.
 - VREF must reach its level within the time your system allows for reset release, because RST_N stays
-  asserted while VREF is missing.
+  asserted while VREF is missing. A VREF pin that comes loose is pulled low by the macro's own sink of
+  about 1 nA, and RST_N asserts within 1 ms with up to 1 pF and 100 pA of leakage on the pin (row
+  vref_open).
 - Keep the T pins static outside trim. A code change moves the trip at once.
 
 ## Curves

@@ -527,3 +527,16 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   let it through. The wider pair (1.05/40 um) had pulled B down fast enough to hold COMP low.
 - Fix: MXB at 0.8/40 um (0.8 passed, 0.66 failed, in the same deck) and the sink cut to 0.7 IU/4 to
   keep the total near 29 mV. powerup_fast and collapse then passed at ff_hot.
+
+## Whole-circuit benches: ngspice's default trtol to shorten the power-up (CI time, R30)
+- Symptom: every whole-circuit bench spends most of its time in the power-up. A 150 us power-up at tt
+  took 3,624 time points and 67 s alone, 3,400 of the points in the first 30 us, at 4.8 ms an
+  iteration, 73 % of it in the devices' load (a scratch copy of the delay deck with `rusage all`).
+- Tried: trtol = 7 (ngspice's default) in place of the configuration's 1: the same power-up took
+  1,940 points and 26 s. Set in delay, iq, vref, refzero, vrefopen, powerup_fast, powerup_slow and
+  collapse, the figures stayed within 0.1 us (delay) and 0.01 % (iq), but vref at ff_hot, refzero at
+  ss_cold, vrefopen at ff_hot and, after a change to bod_comp, powerup_slow at ss_cold stopped on
+  "timestep too small" at node PB at an edge of RST_N (`signoff sim`, one corner each). A ramp of VAON
+  in 2 us in place of 10 us saved only a quarter. Setting `option trtol=1` at a stop and resuming did
+  not change the step count, so the looser tolerance cannot be kept to the power-up alone.
+- State: every bench keeps the configuration's trtol = 1.
