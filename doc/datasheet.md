@@ -7,8 +7,9 @@ six-bit M-2M ladder turns into a current at the sense divider's tap. The macro d
 VAON at typical.
 
 The analog blocks are all on VAON: a beta-multiplier current reference, an rhigh divider on VCORE, the
-ladder with its control, a two-stage comparator with a switched positive-feedback pair, and an output
-stage that holds reset until the reference has started, VREF is present and VAON is high enough. The
+ladder with its control, a two-stage comparator whose hysteresis (a positive-feedback pair and a sink
+from the tap) is switched in while reset is asserted, and an output stage that holds reset until the
+reference has started, VREF is present and VAON is high enough. The
 trim logic (trim_top, with the search trim_sar) is synthesised logic on VCORE.
 
 ## Pins
