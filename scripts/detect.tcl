@@ -10,6 +10,7 @@ namespace eval detect {
     # coarse sweeps: down from the released state, up from the asserted one
     variable fall_to 1.020
     variable rise_to 1.160
+    variable runs 0
 }
 
 # The power-up deck: VCORE at 1.2 V, then held at 1.100 V (released, snapshot at 150 us), pulled
@@ -62,13 +63,20 @@ vref_s vref_s 0 0.6
 }
 
 # Run one sweep in its own ngspice; returns its rows.
-proc detect::sweep {dir stage header netlist root sweep} {
-    lassign $sweep name plan
-    set deck [file join $dir ${stage}_$name.sp]
+proc detect::run {dir stage header netlist root name plan} {
+    variable runs
+    set deck [file join $dir ${stage}_${name}_[incr runs].sp]
     write $deck [sweep_deck $header $netlist $root $name $plan]
     set tables [static::parse_sweeps [static::ngspice $deck]]
     if {![dict exists $tables $name]} { error "the $stage run has no $name sweep" }
     return [dict get $tables $name]
+}
+
+# Sweep a branch through its plan, started again where Newton fails away from the branch's end.
+proc detect::sweep {dir stage header netlist root vdd sweep} {
+    lassign $sweep name plan
+    return [static::sweep_branch $name $plan $vdd \
+        [list detect::run $dir $stage $header $netlist $root]]
 }
 
 # The always-on rail of the corner from the header.
@@ -133,7 +141,7 @@ proc detect::main {} {
         set ends {}
         foreach s $coarse {
             lassign $s name plan
-            set rows [sweep $dir coarse $header $netlist $root $s]
+            set rows [sweep $dir coarse $header $netlist $root $vdd $s]
             lappend ends [static::branch_end $rows $name $plan $vdd]
         }
 
@@ -142,7 +150,7 @@ proc detect::main {} {
         set fine [static::fine_sweeps $v_released $fall $v_asserted $rise]
         set tables [dict create]
         foreach s $fine {
-            dict set tables [lindex $s 0] [sweep $dir fine $header $netlist $root $s]
+            dict set tables [lindex $s 0] [sweep $dir fine $header $netlist $root $vdd $s]
         }
         set result [static::thresholds $tables $fine $vdd]
     } msg]} {

@@ -6,7 +6,10 @@ namespace eval static {
     variable coarse 1e-3
     variable fine 1e-4
     variable fine_back 2e-3
-    variable fine_past 1.5e-3
+    variable fine_past 4e-3
+    # a sweep that stops short of its branch's end (COMP still at its rail) is started again from
+    # the point where it stopped, at most this often
+    variable restarts 4
     # a branch's start must show the reference running (IU = 50 nA) and the ladder's IR (100 nA)
     variable iref_range {25e-9 100e-9}
     variable ir_range {50e-9 200e-9}
@@ -113,6 +116,38 @@ proc static::sweep_lines {name plan} {
         "print [join $probes]" "echo \"end $name\""] \n]
 }
 
+# Has the row's branch turned towards its end? COMP leaves its rail there: below 0.9 VAON on the
+# released branch, above 0.05 VAON on the asserted one.
+proc static::turned {row state vdd} {
+    set comp [cell $row comp]
+    if {$state eq "released"} { return [expr {$comp < 0.9 * $vdd}] }
+    return [expr {$comp > 0.05 * $vdd}]
+}
+
+# Sweep a branch through its plan. runner is called with the branch's name and the rest of the
+# plan, and returns the rows of one ngspice run. A run that stops on its branch with COMP still at
+# its rail (a point where Newton failed away from the branch's end) is started again at the point
+# where it stopped, from the snapshot's nodesets. Returns the rows, indexed along the whole plan.
+proc static::sweep_branch {name plan vdd runner} {
+    variable restarts
+    set rows {}
+    set tries 0
+    while 1 {
+        set offset [llength $rows]
+        set got [{*}$runner $name [lrange $plan $offset end]]
+        foreach row $got {
+            lset row 0 [expr {[lindex $row 0] + $offset}]
+            lappend rows $row
+        }
+        if {[llength $got] == 0 || [llength $rows] >= [llength $plan]} break
+        set last [lindex $rows end]
+        if {![in_state $last $name $vdd] || [turned $last $name $vdd]} break
+        if {[incr tries] > $restarts} break
+        puts "  the $name sweep stopped at [lindex $plan [llength $rows]] V away from its end: started again there"
+    }
+    return $rows
+}
+
 # Planned core rail values from from to to in steps of step (V, six decimals).
 proc static::plan {from to step} {
     set n [expr {int(round(($to - $from) / $step))}]
@@ -124,7 +159,8 @@ proc static::plan {from to step} {
     return $out
 }
 
-# The tables of a sweep run's log, as a dict name -> list of rows {sweep value, then the columns}.
+# The tables of a sweep run's log, as a dict name -> list of rows {index, then the columns}.
+# ngspice prints a sweep of one point as "name = value" lines instead of a table.
 proc static::parse_sweeps {text} {
     variable columns
     set tables [dict create]
@@ -133,27 +169,39 @@ proc static::parse_sweeps {text} {
         if {[regexp {^sweep (\S+)$} $line -> n]} {
             if {[dict exists $tables $n]} { error "sweep $n printed twice" }
             set name $n
+            set scalars {}
             dict set tables $name {}
             continue
         }
         if {[regexp {^end (\S+)$} $line -> n]} {
             if {$n ne $name} { error "sweep $n ends where $name was open" }
+            if {[llength $scalars] > 0} {
+                if {[llength $scalars] != [llength $columns] || [llength [dict get $tables $name]] > 0} {
+                    error "sweep $name has [llength $scalars] single values"
+                }
+                dict set tables $name [list [concat 0 $scalars]]
+            }
             set name ""
             continue
         }
-        if {$name eq "" || ![regexp {^\d+\t} $line]} continue
+        if {$name eq ""} continue
+        if {[regexp {^\S+ = (\S+)$} $line -> x]} {
+            if {![string is double -strict $x]} { error "garbled value in sweep $name: '$line'" }
+            lappend scalars [expr {double($x)}]
+            continue
+        }
+        if {![regexp {^\d+\t} $line]} continue
         set fields [split [string trimright $line] \t]
         set row {}
         foreach x [lrange $fields 1 end] {
-            if {$x eq ""} { lappend row {} ; continue }
             if {![string is double -strict $x]} { error "garbled row in sweep $name: '$line'" }
             lappend row [expr {double($x)}]
         }
+        if {[llength $row] != [llength $columns] + 1} {
+            error "row [lindex $fields 0] of sweep $name has [llength $row] values"
+        }
         if {[lindex $fields 0] != [llength [dict get $tables $name]]} {
             error "row [lindex $fields 0] out of order in sweep $name"
-        }
-        if {[llength $row] < [llength $columns] + 1} {
-            set row [concat $row [lrepeat [expr {[llength $columns] + 1 - [llength $row]}] {}]]
         }
         dict lappend tables $name $row
     }
@@ -273,9 +321,9 @@ proc static::fine_sweeps {fall_from fall rise_from rise} {
 proc static::fmt {v} { return [format %.6f $v] }
 
 # Judge a pair of fine sweeps: the falling trip at the released branch's end, the release at the
-# asserted branch's end. Near its end each branch has left its rail: COMP below 0.9 VAON on the
-# released branch, above 0.02 VAON on the asserted one (a branch cut short by anything else keeps
-# COMP at its rail). Returns a dict with trip_v, rel_v, hyst_mv and the rows judged.
+# asserted branch's end. Each branch must have turned at its last point (a branch cut short by
+# anything else keeps COMP at its rail). Returns a dict with trip_v, rel_v, hyst_mv and the rows
+# judged.
 proc static::thresholds {tables sweeps vdd} {
     set out [dict create]
     foreach sweep $sweeps {
@@ -286,12 +334,9 @@ proc static::thresholds {tables sweeps vdd} {
         if {$step > $static::fine + 1e-9} {
             error "the $name branch ends in a coarse step ([dict get $end last] V)"
         }
-        set comp [cell [dict get $end row] comp]
-        if {$name eq "released" && $comp >= 0.9 * $vdd} {
-            error "the released branch stops at [dict get $end last] V with COMP still at $comp V"
-        }
-        if {$name eq "asserted" && $comp <= 0.02 * $vdd} {
-            error "the asserted branch stops at [dict get $end last] V with COMP still at $comp V"
+        if {![turned [dict get $end row] $name $vdd]} {
+            error "the $name branch stops at [dict get $end last] V with COMP still at\
+                [cell [dict get $end row] comp] V"
         }
         dict set out $name $end
     }
