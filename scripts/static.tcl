@@ -9,7 +9,7 @@ namespace eval static {
     variable fine_past 4e-3
     # a sweep that stops short of its branch's end (COMP still at its rail) is started again from
     # the point where it stopped, at most this often
-    variable restarts 4
+    variable restarts 8
     # a branch's start must show the reference running (IU = 50 nA) and the ladder's IR (100 nA)
     variable iref_range {25e-9 100e-9}
     variable ir_range {50e-9 200e-9}
@@ -44,7 +44,7 @@ proc static::raw_last {path} {
     foreach line [split $header \n] {
         if {$line eq "Variables:"} { set in 1; continue }
         if {!$in || $line eq ""} continue
-        if {![regexp {^\t(\d+)\t(\S+)\t(\S+)$} $line -> i name type]} {
+        if {![regexp {^\t(\d+)\t(\S+)\t(\S+)( dims=\d+)?$} $line -> i name type]} {
             error "garbled variable line in $path: '$line'"
         }
         if {$i != [llength $names]} { error "variable $i out of order in $path" }
@@ -124,26 +124,40 @@ proc static::turned {row state vdd} {
     return [expr {$comp > 0.05 * $vdd}]
 }
 
+# Is COMP still at its rail (well before the branch's end)?
+proc static::at_rail {row state vdd} {
+    set comp [cell $row comp]
+    if {$state eq "released"} { return [expr {$comp > 0.97 * $vdd}] }
+    return [expr {$comp < 0.005 * $vdd}]
+}
+
 # Sweep a branch through its plan. runner is called with the branch's name and the rest of the
 # plan, and returns the rows of one ngspice run. A run that stops on its branch with COMP still at
-# its rail (a point where Newton failed away from the branch's end) is started again at the point
-# where it stopped, from the snapshot's nodesets. Returns the rows, indexed along the whole plan.
+# its rail (within 3 % of VAON released, 0.5 % asserted: a point where Newton failed away from the
+# branch's end) is started again at the point
+# where it stopped, from the snapshot's nodesets, and a point where that start fails too is left
+# out. Returns the rows, each indexed by its place in the plan.
 proc static::sweep_branch {name plan vdd runner} {
     variable restarts
     set rows {}
+    set offset 0
     set tries 0
     while 1 {
-        set offset [llength $rows]
         set got [{*}$runner $name [lrange $plan $offset end]]
         foreach row $got {
             lset row 0 [expr {[lindex $row 0] + $offset}]
             lappend rows $row
         }
-        if {[llength $got] == 0 || [llength $rows] >= [llength $plan]} break
-        set last [lindex $rows end]
-        if {![in_state $last $name $vdd] || [turned $last $name $vdd]} break
-        if {[incr tries] > $restarts} break
-        puts "  the $name sweep stopped at [lindex $plan [llength $rows]] V away from its end: started again there"
+        if {[llength $rows] == 0} break
+        if {[llength $got] > 0} {
+            set last [lindex $rows end]
+            set offset [expr {int([lindex $last 0]) + 1}]
+            if {![in_state $last $name $vdd] || ![at_rail $last $name $vdd]} break
+        } else {
+            incr offset
+        }
+        if {$offset >= [llength $plan] || [incr tries] > $restarts} break
+        puts "  the $name sweep stopped short of its end: started again at [lindex $plan $offset] V"
     }
     return $rows
 }
@@ -228,8 +242,8 @@ proc static::in_state {row state vdd} {
     return [expr {$rst < 0.1 * $vdd && $hyst > 0.9 * $vdd}]
 }
 
-# The end of a branch from one sweep's rows, the sweep planned through the core rail values
-# plan: its first row in state, and the branch ends between its last row in state and the next
+# The end of a branch from one sweep's rows, each indexed by its place in the plan of core rail
+# values: its first row in state, and the branch ends between its last row in state and the next
 # planned value, where Newton found no point of that branch (the sweep stops there) or found the
 # other state. Returns a dict: last, next (core rail values), at (their mean), row (the last row
 # in state) and first (the first row).
@@ -237,14 +251,19 @@ proc static::branch_end {rows state plan vdd} {
     if {[llength $rows] == 0} { error "the $state sweep has no point: its start did not converge" }
     set other [expr {$state eq "released" ? "asserted" : "released"}]
     set last -1
+    set previous -1
     foreach row $rows {
-        set i [expr {$last + 1}]
-        if {$i >= [llength $plan]} { error "the $state sweep has more points than planned" }
-        if {abs([lindex $row 0] - $i) > 1e-6 || abs([cell $row vcore] - [lindex $plan $i]) > 1e-5} {
+        set i [lindex $row 0]
+        if {$i != int($i) || $i <= $previous || $i >= [llength $plan]} {
+            error "the $state sweep has a point out of its plan (index $i)"
+        }
+        set i [expr {int($i)}]
+        set previous $i
+        if {abs([cell $row vcore] - [lindex $plan $i]) > 1e-5} {
             error "the $state sweep's point $i is at VCORE [cell $row vcore] V, not [lindex $plan $i] V"
         }
         if {![in_state $row $state $vdd]} {
-            if {$i == 0} {
+            if {$last < 0} {
                 error "the $state sweep starts in the other state (RST_N [cell $row rst_n] V)"
             }
             if {![in_state $row $other $vdd]} {
@@ -253,16 +272,17 @@ proc static::branch_end {rows state plan vdd} {
             break
         }
         set last $i
+        set lastrow $row
     }
     if {$last == [llength $plan] - 1} {
         error "the $state branch runs to the sweep's end ([lindex $plan end] V)"
     }
     check_currents [lindex $rows 0] $state
-    check_currents [lindex $rows $last] $state
+    check_currents $lastrow $state
     set v [lindex $plan $last]
     set next [lindex $plan [expr {$last + 1}]]
     return [dict create last $v next $next at [expr {($v + $next) / 2.0}] \
-        row [lindex $rows $last] first [lindex $rows 0]]
+        row $lastrow first [lindex $rows 0]]
 }
 
 # The reference's current and IR at a row, each within its range.
@@ -307,6 +327,9 @@ proc static::fine_sweeps {fall_from fall rise_from rise} {
     foreach {name from end sign} [list released $fall_from $fall -1 asserted $rise_from $rise 1] {
         set last [dict get $end last]
         set turn [expr {$last - $sign * $fine_back}]
+        if {$sign * ($turn - $from) < 0} {
+            error "the $name branch ends at $last V, within [expr {$fine_back * 1000}] mV of its start"
+        }
         set n [expr {int(floor(abs($turn - $from) / $coarse + 1e-9))}]
         set plan {}
         for {set i 0} {$i < $n} {incr i} {
@@ -361,13 +384,18 @@ proc static::describe {name end} {
         [cell $row lin] [dict get $end next]]
 }
 
-# Run ngspice on a deck in its folder, stdout and stderr apart; returns the log's text.
-proc static::ngspice {deck} {
+# Run ngspice on a deck in its folder; returns the log's text. The log is stdout alone, or stdout
+# and stderr merged.
+proc static::ngspice {deck {merge 0}} {
     set log [file rootname $deck].log
     set err [file rootname $deck].err
     set here [pwd]
     cd [file dirname $deck]
-    set failed [catch {exec ngspice -b [file tail $deck] > $log 2> $err} msg]
+    if {$merge} {
+        set failed [catch {exec ngspice -b [file tail $deck] >& $log} msg]
+    } else {
+        set failed [catch {exec ngspice -b [file tail $deck] > $log 2> $err} msg]
+    }
     cd $here
     if {$failed && ![file exists $log]} { error "ngspice did not run on $deck: $msg" }
     set f [open $log]

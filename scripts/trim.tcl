@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # trim search and trimmed trip
 
+source [file join [file dirname [file normalize [info script]]] static.tcl]
+
 namespace eval trim {
     # Trim conditions and timing (s).
     variable vtrim 1.080
@@ -12,15 +14,17 @@ namespace eval trim {
     # a trial: the logic's wait (WAIT + 1 = 101 cycles at 1 MHz), DET averaged over its last 2 us
     variable twait 101e-6
     variable tavg 2e-6
-    # measurement: VCORE at 1.2 V from 2 tramp, RST_N checked 50 us later at tcheck, held to
-    # tsettle, then the window from twin (1.100 V) to tlast (1.060 V) at 0.1 mV/us
-    variable tcheck 70e-6
-    variable twin [expr {$tsettle + 10e-6}]
-    variable tlast [expr {$tsettle + 410e-6}]
+    # snapshots after the search, at the kept code with TRIM_EN low: VCORE to 1.2 V, then held at
+    # v_released (released) and, after a dip to 1.040 V, at v_asserted (asserted)
+    variable v_released 1.100
+    variable v_asserted 1.070
+    # coarse sweeps at the point: down from the released state, up from the asserted one
+    variable fall_to 1.020
+    variable rise_to 1.160
+    variable runs 0
     # largest time step
     variable tmax 0.5e-6
-    # the tap may drift by this much (mV at the rail) over the 100 us before the search and before
-    # the trip window
+    # the tap may drift by this much (mV at the rail) over the 100 us before the search
     variable drift_max 0.3
 }
 
@@ -94,15 +98,15 @@ proc trim::number {what s} {
     return [expr {double($s)}]
 }
 
-# Parse the ngspice log. Returns a dict: drifts (the tap's drift before the search and before the
-# trip window, at the rail), drift_mv (the larger),
-# trials ({k det} list), temps (analysis temperatures in order), vaon_trials (VAON at each trial's
-# end), k, fail (the search's own result), vaon, trip_v, release_ok, and hyst_mv where the log has the
-# release (main requires it). Errors on an ngspice error, a failed measure, or anything missing or garbled.
+# Parse the search's ngspice log. Returns a dict: drift_mv (the tap's drift before the search, at
+# the rail), trials ({k det} list), temps (analysis temperatures in order), vaon_trials (VAON at
+# each trial's end), k and fail (the search's own result). Errors on an ngspice error, a failed
+# measure, or anything missing or garbled.
 proc trim::parse_log {text} {
     set trials {}
     set vaons {}
     set temps {}
+    set drifts {}
     set got [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -131,28 +135,16 @@ proc trim::parse_log {text} {
             dict set got fail $f
         } elseif {[string match "settle *" $line]} {
             if {![regexp {^settle drift_mv=(\S+)$} $line -> dr]} { error "garbled settle line: $line" }
-            dict lappend got drifts [number "drift" $dr]
-        } elseif {[string match "measure *" $line]} {
-            if {![regexp {^measure vaon=(\S+) release_ok=(\S+)$} $line -> va rel] || $rel ni {0 1}} {
-                error "garbled measure line: $line"
-            }
-            dict set got vaon [number "VAON" $va]
-            dict set got release_ok $rel
-        } elseif {[string match "hysteresis *" $line]} {
-            if {![regexp {^hysteresis hyst_mv=(\S+)$} $line -> h]} { error "garbled hysteresis line: $line" }
-            dict set got hyst_mv [number "hysteresis" $h]
-        } elseif {[regexp {^trip_v\s*=\s*(\S+)} $line -> v]} {
-            if {[dict exists $got trip_v]} { error "trip_v measured twice" }
-            dict set got trip_v [number "trip_v" $v]
+            lappend drifts [number "drift" $dr]
         }
     }
-    foreach key {drifts k fail vaon release_ok trip_v} {
+    foreach key {k fail} {
         if {![dict exists $got $key]} { error "the log has no $key" }
     }
-    if {[llength [dict get $got drifts]] != 2} {
-        error "[llength [dict get $got drifts]] settling checks, not the search's and the measurement's"
+    if {[llength $drifts] != 1} {
+        error "[llength $drifts] settling checks, not the search's one"
     }
-    dict set got drift_mv [tcl::mathfunc::max {*}[dict get $got drifts]]
+    dict set got drift_mv [lindex $drifts 0]
     if {[llength $trials] == 0} { error "the log has no search trials" }
     dict set got trials $trials
     dict set got vaon_trials $vaons
@@ -170,14 +162,14 @@ proc trim::read_log {path} {
     return $text
 }
 
-# Check a parsed run: the detector had settled, the search replays, and every analysis ran where it
-# was meant to.
-proc trim::check {run temp vdd} {
+# Check a parsed search: the detector had settled, the search replays, and every analysis of the
+# search and its snapshots ran at the trim conditions.
+proc trim::check {run} {
     variable temp_trim
     variable vdd_trim
     variable drift_max
     if {[dict get $run drift_mv] > $drift_max} {
-        error "the detector had not settled before the search or the window:\
+        error "the detector had not settled before the search:\
                the tap drifted [dict get $run drift_mv] mV (at the rail) in 100 us"
     }
     set r [replay [dict get $run trials]]
@@ -185,26 +177,33 @@ proc trim::check {run temp vdd} {
         error "the search ended at code [dict get $run k] fail [dict get $run fail],\
                its trials lead to [dict get $r k] fail [dict get $r fail]"
     }
-    # the search's transient reports once at its start and once at each resumption (a trial); the
-    # measurement once, and once more where it resumes for the release
+    # the transient reports once at its start, once at each resumption (a trial) and once at each
+    # of the two snapshots
     set temps [dict get $run temps]
     set n [llength [dict get $run trials]]
-    if {[llength $temps] != $n + 2 && [llength $temps] != $n + 3} {
-        error "[llength $temps] analyses for the search's start, $n trials and the measurement"
+    if {[llength $temps] != $n + 3} {
+        error "[llength $temps] analyses for the search's start, $n trials and two snapshots"
     }
-    foreach t [lrange $temps 0 $n] {
+    foreach t $temps {
         if {abs($t - $temp_trim) > 1e-6} { error "the search ran at $t C, not $temp_trim C" }
-    }
-    foreach t [lrange $temps [expr {$n + 1}] end] {
-        if {abs($t - $temp) > 1e-6} { error "the measurement ran at $t C, not $temp C" }
     }
     foreach va [dict get $run vaon_trials] {
         if {abs($va - $vdd_trim) > 1e-3} { error "a search trial ran at VAON = $va V, not $vdd_trim V" }
     }
-    if {abs([dict get $run vaon] - $vdd) > 1e-3} {
-        error "the measurement ran at VAON = [dict get $run vaon] V, not $vdd V"
-    }
     return $r
+}
+
+# Check that a sweep's analysis ran at the point's temperature and its rows at the point's supply.
+proc trim::check_point {log rows temp vdd} {
+    set temps [static::temps $log]
+    if {[llength $temps] != 1} { error "[llength $temps] analyses in one sweep's run" }
+    if {abs([lindex $temps 0] - $temp) > 1e-6} {
+        error "the measurement ran at [lindex $temps 0] C, not $temp C"
+    }
+    foreach row $rows {
+        set va [static::cell $row vaon]
+        if {abs($va - $vdd) > 1e-3} { error "the measurement ran at VAON = $va V, not $vdd V" }
+    }
 }
 
 # The control lines of one trial at code vector k: the pins from k, the transient resumed for the
@@ -239,28 +238,31 @@ echo "trial k=$&k det=$&decision vdet=$&vdet vaon=$&vaont"
 }]
 }
 
-# The whole deck.
-proc trim::deck {header netlist root temp vdd} {
+# The search's deck. nodes are the circuit's nodes, saved for the snapshots.
+proc trim::deck {header netlist root nodes} {
     variable vtrim
     variable vdd_trim
     variable temp_trim
     variable tramp
     variable tsettle
     variable twait
-    variable tcheck
-    variable twin
-    variable tlast
     variable tmax
+    variable v_released
+    variable v_asserted
     set trial [trial_lines]
     # the search's transient is paused after each trial; its end leaves room for the longest
-    # search (six bits, 64 trials down and 63 up)
-    set search_stop [expr {$tsettle + (6 + 64 + 63 + 2) * $twait}]
-    # after the trip: the release window (5 us up, then up to 500 us at 0.1 mV/us)
-    set stop [expr {$tlast + 520e-6}]
+    # search (six bits, 64 trials down and 63 up) and the snapshots
+    set search_stop [expr {$tsettle + (6 + 64 + 63 + 2) * $twait + 300e-6}]
+    set saves {}
+    foreach chunk [static::chunks $nodes 8] {
+        set vs {}
+        foreach n $chunk { lappend vs "v($n)" }
+        lappend saves ".save [join $vs]"
+    }
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VTRIM@ $vtrim \
         @VDDTRIM@ $vdd_trim @TEMPTRIM@ $temp_trim @TRAMP@ $tramp @TSETTLE@ $tsettle \
-        @SEARCHSTOP@ $search_stop @TCHECK@ $tcheck @TWIN@ $twin @TLAST@ $tlast @TRIAL@ $trial \
-        @TEMP@ $temp @VDD@ $vdd @STOP@ $stop @TMAX@ $tmax] {* trim: search at 27 C and 3.3 V on the transistors, then the trimmed falling trip
+        @SEARCHSTOP@ $search_stop @TRIAL@ $trial @TMAX@ $tmax @SAVES@ [join $saves \n] \
+        @VR@ $v_released @VA@ $v_asserted] {* trim: search at 27 C and 3.3 V on the transistors, then the kept code's settled states
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/fixture.inc
@@ -291,30 +293,23 @@ cc1 c1 0 100p
 cc0 c0 0 100p
 vcten cten 0 {ten}
 
-* the phase: mode 0 search, 1 measurement
-.param mode = 0
-.param vtrim = @VTRIM@
-.param vc1 = {mode ? 1.2 : vtrim}
-.param vc2 = {mode ? 1.100 : vtrim}
-.param vc3 = {mode ? 1.060 : vtrim}
-
 * always-on rail (10 us ramp), threshold 0.6 V (the fixture adds 10 kohm)
 vaon_s vaon_s 0 pwl(0 0 @TRAMP@ {vdd})
 vref_s vref_s 0 pwl(0 0 @TRAMP@ 0.6)
-* core rail: up in 10 us to vc1, then (measurement) down through the trip window
-vcore_s vcore_s 0 pwl(0 0 @TRAMP@ 0 {2 * @TRAMP@} {vc1} @TWIN@ {vc1} {@TWIN@ + 10u} {vc2} @TLAST@ {vc3})
+* core rail: up in 10 us to the trim level; the snapshots move it after the search
+vcore_s vcore_s 0 pwl(0 0 @TRAMP@ 0 {2 * @TRAMP@} @VTRIM@)
 
 * abstol: the detector's currents are nA (an LSB branch 1.6 nA); with the default 1 pA the power-up
 * at 0 C stalls. trtol = 7 (the configuration has 1) takes a quarter fewer time points for the same
 * code and trip within 0.01 mV (separate runs at ss_cold, 0 C, 3.0 V).
 .options method = gear reltol = 1e-4 chgtol = 1e-16 abstol = 1e-15 trtol = 7
 .save v(vaon) v(vcore) v(rst_n) v(det) v(xdut.tap)
+@SAVES@
 
 .control
 set noinit
 * the search: power up at 27 C and 3.3 V with pins at k = 32 and TRIM_EN high, settle
 alterparam vdd = @VDDTRIM@
-alterparam mode = 0
 alterparam code = 32
 alterparam ten = 1
 reset
@@ -379,55 +374,131 @@ end
 end
 end
 echo "search k=$&k fail=$&fail"
-set kept = "$&k"
+* the kept code with TRIM_EN low: VCORE to 1.2 V (released), down to the released snapshot's
+* level, then through a dip to 1.040 V (asserted) to the asserted snapshot's level
+let p5 = 1 - floor(k / 32)
+let p4 = floor(k / 16) - 2 * floor(k / 32)
+let p3 = floor(k / 8) - 2 * floor(k / 16)
+let p2 = floor(k / 4) - 2 * floor(k / 8)
+let p1 = floor(k / 2) - 2 * floor(k / 4)
+let p0 = k - 2 * floor(k / 2)
+alter vc5 dc = $&p5
+alter vc4 dc = $&p4
+alter vc3 dc = $&p3
+alter vc2 dc = $&p2
+alter vc1 dc = $&p1
+alter vc0 dc = $&p0
+alter vcten dc = 0
+let tsnap1 = tnow + 10u
+let tsnap2 = tnow + 60u
+let tsnap3 = tnow + 65u
+let tsnapr = tnow + 110u
+let tsnap4 = tnow + 115u
+let tsnap5 = tnow + 140u
+let tsnap6 = tnow + 145u
+let tsnapa = tnow + 190u
+alter @vcore_s[pwl] = [ 0 0 $&tnow @VTRIM@ $&tsnap1 1.2 $&tsnap2 1.2 $&tsnap3 @VR@ $&tsnap4 @VR@ $&tsnap5 1.040 $&tsnap6 @VA@ 1 @VA@ ]
+set filetype = binary
 delete all
-* the kept code at the point's temperature and supply, TRIM_EN low
-alterparam code = $kept
-alterparam ten = 0
-alterparam vdd = @VDD@
-alterparam mode = 1
-reset
-option temp = @TEMP@
-* nothing after the trip is measured: stop once RST_N is low in the window
-stop when time > @TWIN@ when v(rst_n) < 0.2
-tran 0.1u @STOP@ 0 @TMAX@
-* settled? the tap's drift over the 100 us before the window, at the rail, in mV
-let tq1 = @TWIN@ - 110u
-let tq2 = @TWIN@ - 100u
-let tq3 = @TWIN@ - 10u
-let tq4 = @TWIN@
-meas tran tapa avg v(xdut.tap) from = $&tq1 to = $&tq2
-meas tran tapb avg v(xdut.tap) from = $&tq3 to = $&tq4
-let drift = 1800 * abs(tapb - tapa)
-echo "settle drift_mv=$&drift"
-meas tran vaonm find v(vaon) at = @TCHECK@
-meas tran rstm find v(rst_n) at = @TCHECK@
-let release_ok = rstm ge 0.9 * vaonm
-echo "measure vaon=$&vaonm release_ok=$&release_ok"
-let vhalf = vaonm / 2
-meas tran trip_v find v(vcore) when v(rst_n) = $&vhalf fall = 1 td = @TWIN@
-* the release at the kept code: VCORE up in 5 us to 10 mV above the trip, then 0.1 mV/us through a
-* +-20 mV window about the expected release (trip + 30 mV); stop once RST_N has risen
-let tn = time[length(time) - 1]
-let vn = v(vcore)[length(time) - 1]
-let th1 = tn + 5u
-let vh1 = trip_v + 0.010
-let th2 = th1 + 500u
-let vh2 = vh1 + 0.050
-alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&th1 $&vh1 $&th2 $&vh2 1 $&vh2 ]
-delete all
-stop when time > $&th1 when v(rst_n) > $&vhalf
+stop when time > $&tsnapr
 resume
-meas tran rel_v find v(vcore) when v(rst_n) = $&vhalf rise = 1 td = $&th1
-let hyst = (rel_v - trip_v) * 1000
-echo "hysteresis hyst_mv=$&hyst"
+write released.raw
+delete all
+stop when time > $&tsnapa
+resume
+write asserted.raw
+echo "snapshots released=$&tsnapr asserted=$&tsnapa"
 .endc
 .end
 }]
 }
 
+# A sweep deck at the point's temperature and supply, the kept code on the pins and TRIM_EN low,
+# Newton started from a snapshot's nodesets.
+proc trim::sweep_deck {header netlist root temp vdd code name plan} {
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @NAME@ $name \
+        @TEMP@ $temp @VDD@ $vdd @CODE@ $code \
+        @SOURCE@ [static::source_lines $plan] @CONTROL@ [static::sweep_lines $name $plan]] {* trim: the @NAME@ branch at code @CODE@, @TEMP@ C, @VDD@ V
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/fixture.inc
+.include @ROOT@/benches/code.inc
+.include @ROOT@/spice/guetrim.spice
+.include nodesets_@NAME@.inc
+.param vdd = @VDD@ code = @CODE@ ten = 0
+.temp @TEMP@
+vaon_s vaon_s 0 {vdd}
+vref_s vref_s 0 0.6
+@SOURCE@
+.options itl1 = 60 itl2 = 40
+.control
+@CONTROL@
+.endc
+.end
+}]
+}
+
+# The circuit's nodes, from a run of a few time steps without an operating point.
+proc trim::nodes_deck {header netlist root} {
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {* trim: the circuit's nodes
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/fixture.inc
+.include @ROOT@/benches/code.inc
+.include @ROOT@/spice/guetrim.spice
+vaon_s vaon_s 0 0
+vref_s vref_s 0 0
+vcore_s vcore_s 0 0
+.control
+set filetype = binary
+tran 1n 2n uic
+write nodes.raw
+.endc
+.end
+}]
+}
+
+# Run one sweep in its own ngspice, checked for the point's temperature and supply; returns its rows.
+proc trim::run {dir stage header netlist root temp vdd code name plan} {
+    variable runs
+    set deck [file join $dir ${stage}_${name}_[incr runs].sp]
+    write $deck [sweep_deck $header $netlist $root $temp $vdd $code $name $plan]
+    set log [static::ngspice $deck]
+    set tables [static::parse_sweeps $log]
+    if {![dict exists $tables $name]} { error "the $stage run has no $name sweep" }
+    set rows [dict get $tables $name]
+    if {[llength $rows] > 0} { check_point $log $rows $temp $vdd }
+    return $rows
+}
+
+proc trim::write {path text} {
+    set f [open $path w]
+    puts $f $text
+    close $f
+}
+
+# Check a snapshot's state.
+proc trim::check_snapshot {snap state vdd} {
+    foreach node {rst_n xdut.hyst} {
+        if {![dict exists $snap $node]} { error "the $state snapshot has no $node" }
+    }
+    set rst [dict get $snap rst_n]
+    set hyst [dict get $snap xdut.hyst]
+    if {$state eq "released"} {
+        set ok [expr {$rst > 0.9 * $vdd && $hyst < 0.1 * $vdd}]
+    } else {
+        set ok [expr {$rst < 0.1 * $vdd && $hyst > 0.9 * $vdd}]
+    }
+    if {!$ok} { error "the kept code is not $state at its snapshot (RST_N $rst V, HYST $hyst V)" }
+}
+
 # Run at the point signoff gives; returns the exit code.
 proc trim::main {} {
+    variable vdd_trim
+    variable v_released
+    variable v_asserted
+    variable fall_to
+    variable rise_to
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
         if {![info exists ::env($v)] || $::env($v) eq ""} {
             puts stderr "trim: $v is not set (signoff runs this script)"
@@ -436,44 +507,68 @@ proc trim::main {} {
     }
     set dir $::env(SIGNOFF_DIR)
     set root [pwd]
-    foreach f {spice/guetrim.spice benches/fixture.inc} {
+    foreach f {spice/guetrim.spice benches/fixture.inc benches/code.inc} {
         if {![file exists [file join $root $f]]} {
             puts stderr "trim: no $f in [pwd]"
             return 1
         }
     }
-    set temp [number SIGNOFF_TEMP $::env(SIGNOFF_TEMP)]
-    set vdd [number SIGNOFF_VDD $::env(SIGNOFF_VDD)]
-    set deck [file join $dir trim.sp]
-    set log [file join $dir trim.log]
-    set f [open $deck w]
-    puts $f [deck [file normalize $::env(SIGNOFF_HEADER)] [file normalize $::env(SIGNOFF_NETLIST)] \
-        $root $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)]
-    close $f
-    cd $dir
-    if {[catch {exec -ignorestderr ngspice -b $deck >& $log} msg opts]} {
-        puts stderr "trim: ngspice failed ($msg); see $log"
-        return 1
-    }
+    set header [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     if {[catch {
-        set run [parse_log [read_log $log]]
-        set r [check $run $temp $vdd]
+        set temp [number SIGNOFF_TEMP $::env(SIGNOFF_TEMP)]
+        set vdd [number SIGNOFF_VDD $::env(SIGNOFF_VDD)]
+
+        puts "trim: the circuit's nodes"
+        set deck [file join $dir nodes.sp]
+        write $deck [nodes_deck $header $netlist $root]
+        static::ngspice $deck
+        set nodes [lsort [dict keys [static::raw_last [file join $dir nodes.raw]]]]
+
+        puts "trim: the search at 27 C and 3.3 V, then the kept code's settled states"
+        set deck [file join $dir trim.sp]
+        write $deck [deck $header $netlist $root $nodes]
+        set run [parse_log [static::ngspice $deck 1]]
+        set r [check $run]
+        set k [dict get $r k]
+        set released [static::raw_last [file join $dir released.raw]]
+        set asserted [static::raw_last [file join $dir asserted.raw]]
+        check_snapshot $released released $vdd_trim
+        check_snapshot $asserted asserted $vdd_trim
+        write [file join $dir nodesets_released.inc] [static::nodesets $released]
+        write [file join $dir nodesets_asserted.inc] [static::nodesets $asserted]
+
+        puts "trim: coarse sweeps at $temp C and $vdd V, code $k"
+        set runner [list trim::run $dir coarse $header $netlist $root $temp $vdd $k]
+        set ends {}
+        foreach {name from to sign} [list released $v_released $fall_to -1 asserted $v_asserted $rise_to 1] {
+            set plan [static::plan $from $to [expr {$sign * $static::coarse}]]
+            lappend ends [static::branch_end [static::sweep_branch $name $plan $vdd $runner] $name $plan $vdd]
+        }
+
+        puts "trim: fine sweeps about the branches' ends"
+        lassign $ends fall rise
+        set fine [static::fine_sweeps $v_released $fall $v_asserted $rise]
+        set runner [list trim::run $dir fine $header $netlist $root $temp $vdd $k]
+        set tables [dict create]
+        foreach s $fine {
+            lassign $s name plan
+            dict set tables $name [static::sweep_branch $name $plan $vdd $runner]
+        }
+        set result [static::thresholds $tables $fine $vdd]
     } msg]} {
-        puts stderr "trim: $msg; see $log"
+        puts stderr "trim: $msg (run folder $dir)"
         return 1
     }
-    set k [dict get $r k]
+    puts [static::describe released [dict get $result released]]
+    puts [static::describe asserted [dict get $result asserted]]
     puts "code = [expr {$k ^ 32}]"
     puts "code_k = $k"
     puts "fail = [dict get $r fail]"
-    puts "release_ok = [dict get $run release_ok]"
     puts "settle_drift_mv = [format %.4f [dict get $run drift_mv]]"
-    puts "trip_v = [format %.6f [dict get $run trip_v]]"
-    if {![dict exists $run hyst_mv]} {
-        puts stderr "trim: the log has no hysteresis at the kept code; see $log"
-        return 1
-    }
-    puts "hyst_mv = [format %.3f [dict get $run hyst_mv]]"
+    puts "trip_v = [format %.5f [dict get $result trip_v]]"
+    puts "rel_v = [format %.5f [dict get $result rel_v]]"
+    puts "hyst_mv = [format %.2f [dict get $result hyst_mv]]"
     return 0
 }
 

@@ -61,27 +61,36 @@ proc run_deck {name params {mutations {}}} {
     return [figures $log]
 }
 
-# Run scripts/trim.tcl on the stand-in, at temp and vdd.
-proc run_trim {params temp vdd {mutations {}}} {
-    set dir [file join $::workdir trim-[clock clicks]]
+# The stand-in has no devices to probe: its currents are node voltages.
+set standin_probes {{@n.xdut.xref.xm1.nsg13_hv_nmos[ids] @n.xdut.xctl.xmpir1.nsg13_hv_pmos[ids]
+        @n.xdut.xctl.xmpir2.nsg13_hv_pmos[ids]} {v(xdut.iref) v(xdut.ir1) v(xdut.ir2)}}
+
+# Run a script of scripts/ (with static.tcl beside it) on the stand-in, at temp and vdd; the
+# mutations apply to the script, static_mutations to static.tcl.
+proc run_script {name params temp vdd {mutations {}} {static_mutations {}}} {
+    set dir [file join $::workdir $name-[clock clicks]]
     file mkdir [file join $dir benches] [file join $dir spice] [file join $dir run]
-    file copy [file join $::root benches fixture.inc] [file join $dir benches fixture.inc]
+    foreach inc {fixture.inc code.inc} {
+        file copy [file join $::root benches $inc] [file join $dir benches $inc]
+    }
     file rename [standin_file $dir $params] [file join $dir spice guetrim.spice]
     set f [open [file join $dir header.spice] w]
     puts $f ".param vdd = $vdd vcore = 1.2\n.temp $temp"
     close $f
     close [open [file join $dir cells.spice] w]
-    set f [open [file join $::root scripts trim.tcl]]; set text [read $f]; close $f
-    set f [open [file join $dir trim.tcl] w]; puts $f [mutate $text $mutations]; close $f
-    puts "  running trim.tcl on the stand-in ($params, $temp C, $vdd V)"
+    set f [open [file join $::root scripts $name.tcl]]; set text [read $f]; close $f
+    set f [open [file join $dir $name.tcl] w]; puts $f [mutate $text $mutations]; close $f
+    set f [open [file join $::root scripts static.tcl]]; set text [read $f]; close $f
+    set text [mutate $text [concat $::standin_probes $static_mutations]]
+    set f [open [file join $dir static.tcl] w]; puts $f $text; close $f
+    puts "  running $name.tcl on the stand-in ($params, $temp C, $vdd V)"
     set saved [pwd]
     cd $dir
-    set env {}
     foreach {k v} [list SIGNOFF_DIR [file join $dir run] SIGNOFF_HEADER [file join $dir header.spice] \
                        SIGNOFF_NETLIST [file join $dir cells.spice] SIGNOFF_TEMP $temp SIGNOFF_VDD $vdd] {
         set ::env($k) $v
     }
-    catch {exec [info nameofexecutable] [file join $dir trim.tcl] 2>@1} log
+    catch {exec [info nameofexecutable] [file join $dir $name.tcl] 2>@1} log
     cd $saved
     return [figures $log]
 }
@@ -98,25 +107,25 @@ proc known {figs expect} {
 set plain {sioff -7m silsb 2.344m sihyst 30m sikbad 99}
 set detect_answer {trip_v 1.0730 0.0003 hyst_mv 30.0 0.5}
 
-# ---- detect: falling trip and hysteresis at code 32 ----
+# ---- detect: static falling trip and release at code 32 ----
 test detect-known {detect finds the stand-in's trip (1.0730 V) and hysteresis (30 mV)} -body {
-    known [run_deck detect $plain] $detect_answer
+    known [run_script detect $plain 27 3.3] $detect_answer
 } -result 1
 
 test detect-other {a second stand-in: trip 1.0920 V, hysteresis 22 mV} -body {
-    known [run_deck detect {sioff 12m silsb 2.344m sihyst 22m sikbad 99}] {trip_v 1.0920 0.0003 hyst_mv 22.0 0.5}
+    known [run_script detect {sioff 12m silsb 2.344m sihyst 22m sikbad 99} 27 3.3] {trip_v 1.0920 0.0003 hyst_mv 22.0 0.5}
 } -result 1
 
-test detect-edge {the known answer refuses detect with the falling edge read as rising} -body {
-    known [run_deck detect $plain {{fall=1 from=100u} {rise=1 from=100u}}] $detect_answer
+test detect-branch {the known answer refuses the trip read at the asserted branch's end} -body {
+    known [run_script detect $plain 27 3.3 {} {{set trip [dict get $out released at]} {set trip [dict get $out asserted at]}}] $detect_answer
 } -result 0
 
 test detect-sign {the known answer refuses a swapped hysteresis sign} -body {
-    known [run_deck detect $plain {{(rel - trip_v)} {(trip_v - rel)}}] $detect_answer
+    known [run_script detect $plain 27 3.3 {} {{($rel - $trip) * 1000} {($trip - $rel) * 1000}}] $detect_answer
 } -result 0
 
 test detect-factor {the known answer refuses a hysteresis scaled by 2} -body {
-    known [run_deck detect $plain {{(rel - trip_v)*1000} {(rel - trip_v)*2000}}] $detect_answer
+    known [run_script detect $plain 27 3.3 {} {{($rel - $trip) * 1000} {($rel - $trip) * 2000}}] $detect_answer
 } -result 0
 
 # ---- trimrange: trips at 64 codes ----
@@ -155,19 +164,19 @@ test trimrange-edge {the known answer refuses trips read on DET's rising edge} -
 set trim_plain {sioff 10m silsb 2.344m sihyst 30m sikbad 99}
 set trim_answer {code_k 36 0 trip_v 1.080624 0.0003 hyst_mv 30.0 0.5}
 test trim-known {trim.tcl keeps code 36 and finds trip 1.080624 V, hysteresis 30 mV} -body {
-    known [run_trim $trim_plain 70 3.6] $trim_answer
+    known [run_script trim $trim_plain 70 3.6] $trim_answer
 } -result 1
 
-test trim-edge {the known answer refuses trim.tcl with the trip read on a rising edge} -body {
-    known [run_trim $trim_plain 70 3.6 {{fall = 1 td = @TWIN@} {rise = 1 td = @TWIN@}}] $trim_answer
+test trim-branch {the known answer refuses the trip read at the asserted branch's end} -body {
+    known [run_script trim $trim_plain 70 3.6 {} {{set trip [dict get $out released at]} {set trip [dict get $out asserted at]}}] $trim_answer
 } -result 0
 
 test trim-sign {the known answer refuses a swapped hysteresis sign} -body {
-    known [run_trim $trim_plain 70 3.6 {{(rel_v - trip_v) * 1000} {(trip_v - rel_v) * 1000}}] $trim_answer
+    known [run_script trim $trim_plain 70 3.6 {} {{($rel - $trip) * 1000} {($trip - $rel) * 1000}}] $trim_answer
 } -result 0
 
 test trim-factor {the known answer refuses a hysteresis scaled by 2} -body {
-    known [run_trim $trim_plain 70 3.6 {{(rel_v - trip_v) * 1000} {(rel_v - trip_v) * 2000}}] $trim_answer
+    known [run_script trim $trim_plain 70 3.6 {} {{($rel - $trip) * 1000} {($rel - $trip) * 2000}}] $trim_answer
 } -result 0
 
 test mutate-missing {a mutation that no longer matches the deck fails} -body {

@@ -126,9 +126,42 @@ test thresholds-no-start {a sweep whose start did not converge fails} -body {
 } -returnCodes error -result {the released sweep has no point: its start did not converge}
 test thresholds-to-end {a branch that runs to the sweep's end fails} -body {
     lassign $fine r a
+    set lines {}
+    foreach line [split [text static_fine_released.log] \n] {
+        if {[regexp {^(\d+)\t} $line -> i] && $i > 22} continue
+        lappend lines $line
+    }
+    set short [list [list released [lrange [lindex $r 1] 0 22]] $a]
+    static::thresholds [tables [join $lines \n]] $short 3.3
+} -returnCodes error -result {the released branch runs to the sweep's end (1.081600 V)}
+test thresholds-past-plan {rows beyond the plan fail} -body {
+    lassign $fine r a
     set short [list [list released [lrange [lindex $r 1] 0 22]] $a]
     static::thresholds [tables] $short 3.3
-} -returnCodes error -match glob -result {the released sweep has more points than planned}
+} -returnCodes error -result {the released sweep has a point out of its plan (index 23.0)}
+test branch-restart {a run stopped away from the end is started again; a point that fails twice is left out} -body {
+    set rows [lrange [dict get [tables] released] 0 end]
+    proc runner {name plan} {
+        # the first run stops at point 5, its restart there fails, the next from point 6 runs on
+        global rows calls
+        incr calls
+        set n [expr {[llength $::plan_all] - [llength $plan]}]
+        switch $calls {
+            1 { return [lrange $rows 0 4] }
+            2 { return {} }
+            default {
+                set out {}
+                foreach row [lrange $rows $n end] { lset row 0 [expr {[lindex $row 0] - $n}]; lappend out $row }
+                return $out
+            }
+        }
+    }
+    set ::calls 0
+    set ::plan_all [lindex $fine 0 1]
+    set got [static::sweep_branch released $::plan_all 3.3 runner]
+    set end [static::branch_end $got released $::plan_all 3.3]
+    list $::calls [llength $got] [lindex $got 4 0] [lindex $got 5 0] [dict get $end last]
+} -result {3 40 4.0 6.0 1.079800}
 test thresholds-other-plan {rows of another plan fail} -body {
     lassign $fine r a
     set shifted [list [list released [lrange [lindex $r 1] 1 end]] $a]

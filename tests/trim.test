@@ -100,48 +100,52 @@ test replay-short {a search that stops early is refused} -body {
     trim::replay {{32 0} {48 0} {56 0}}
 } -returnCodes error -match glob -result {search ends early*}
 
-# ---- logs ----
-test log-ok {known answer: code 36, trip 1.080667 V at 70 C and 3.6 V} -body {
-    set run [trim::parse_log [case trim_ok_70C_3v6.log]]
-    set r [trim::check $run 70 3.6]
-    list [dict get $r k] [dict get $r fail] [dict get $run trip_v] [dict get $run release_ok] \
-        [llength [dict get $run trials]] [lindex [dict get $run temps] end]
-} -result {36 0 1.080667 1 8 70.0}
+# ---- search logs ----
+test log-ok {known answer: code 36 after 8 trials, every analysis at 27 C} -body {
+    set run [trim::parse_log [case trim_ok.log]]
+    set r [trim::check $run]
+    list [dict get $r k] [dict get $r fail] [llength [dict get $run trials]] [lsort -unique [dict get $run temps]]
+} -result {36 0 8 27.0}
 test log-ok-trials {the trials of the known answer} -body {
-    dict get [trim::parse_log [case trim_ok_70C_3v6.log]] trials
+    dict get [trim::parse_log [case trim_ok.log]] trials
 } -result {{32 0} {48 1} {40 1} {36 0} {38 1} {37 1} {36 0} {37 1}}
-test log-ok-wrong-temp {the same run does not pass for 27 C} -body {
-    trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 27 3.6
-} -returnCodes error -match glob -result {the measurement ran at 70.0 C, not 27 C}
-test log-ok-wrong-vdd {the same run does not pass for 3.0 V} -body {
-    trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 70 3.0
-} -returnCodes error -match glob -result {the measurement ran at VAON = 3.6 V, not 3.0 V}
-test log-stuck1 {DET stuck at 1: code 0 with fail, trip measured at 0 C and 3.0 V} -body {
-    set run [trim::parse_log [case trim_stuck1_0C_3v0.log]]
-    set r [trim::check $run 0 3.0]
-    list [dict get $r k] [dict get $r fail] [dict get $run trip_v]
-} -result {0 1 1.16042}
+test log-snapshot-temp {a snapshot taken at another temperature fails} -body {
+    set text [case trim_ok.log]
+    regsub {(snapshots)} $text "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\n\\1" text
+    regsub {Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nDoing} $text {Doing} text
+    trim::check [trim::parse_log $text]
+} -returnCodes error -result {the search ran at 70.0 C, not 27 C}
+test log-no-snapshot {a search log without the snapshots' analyses fails} -body {
+    set text [case trim_ok.log]
+    regsub {Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\nsnapshots} $text {snapshots} text
+    trim::check [trim::parse_log $text]
+} -returnCodes error -result {9 analyses for the search's start, 8 trials and two snapshots}
+test log-trial-vdd {a trial at another always-on rail fails} -body {
+    set text [string map {{trial k=38 det=1 vdet=1.08 vaon=3.3} {trial k=38 det=1 vdet=1.08 vaon=3.6}} [case trim_ok.log]]
+    trim::check [trim::parse_log $text]
+} -returnCodes error -result {a search trial ran at VAON = 3.6 V, not 3.3 V}
+test log-stuck1 {DET stuck at 1: code 0 with fail} -body {
+    set r [trim::check [trim::parse_log [case trim_stuck1.log]]]
+    list [dict get $r k] [dict get $r fail]
+} -result {0 1}
 test log-swapped {a run whose control section kept the bit on DET = 1 fails} -body {
-    trim::check [trim::parse_log [case trim_swapped_sign.log]] 70 3.6
+    trim::check [trim::parse_log [case trim_swapped_sign.log]]
 } -returnCodes error -match glob -result {trial 2 tests code 16, the search wants 48}
-test log-temp-not-applied {a measurement left at the deck's temperature fails} -body {
-    trim::check [trim::parse_log [case trim_temp_not_applied.log]] 70 3.6
-} -returnCodes error -match glob -result {the measurement ran at 27.0 C, not 70 C}
-test log-meas-failed {a failed trip measure fails} -body {
+test log-meas-failed {a failed measure fails} -body {
     trim::parse_log [case trim_meas_failed.log]
-} -returnCodes error -match glob -result {ngspice: Error: measure*trip_v*}
+} -returnCodes error -match glob -result {ngspice: Error: measure*}
 test log-unsettled {a detector still settling when the search starts fails} -body {
     set run [trim::parse_log [case trim_unsettled.log]]
-    list [dict get $run drifts] [catch {trim::check $run 27 3.3} msg] $msg
-} -match glob -result {{23.5012 25.0807} 1 {the detector had not settled*25.0807 mV*}}
-test log-settled {the known answer's drifts} -body {
-    dict get [trim::parse_log [case trim_ok_70C_3v6.log]] drifts
-} -result {0.0 0.0}
-test log-one-settle {a log with one settling check fails} -body {
-    set text [case trim_ok_70C_3v6.log]
-    regsub {settle drift_mv=0\n} $text {} text
+    list [dict get $run drift_mv] [catch {trim::check $run} msg] $msg
+} -match glob -result {23.5012 1 {the detector had not settled*23.5012 mV*}}
+test log-settled {the known answer's drift} -body {
+    dict get [trim::parse_log [case trim_ok.log]] drift_mv
+} -result 0.0
+test log-two-settles {a log with two settling checks fails} -body {
+    set text [case trim_ok.log]
+    regsub {search k=36} $text "settle drift_mv=0\nsearch k=36" text
     trim::parse_log $text
-} -returnCodes error -result {1 settling checks, not the search's and the measurement's}
+} -returnCodes error -result {2 settling checks, not the search's one}
 test log-truncated {a log cut short fails} -body {
     trim::parse_log [case trim_truncated.log]
 } -returnCodes error -match glob -result {garbled trial line*}
@@ -158,49 +162,64 @@ test log-empty {an empty log fails} -setup {
 } -cleanup {
     removeFile trim_empty.log
 } -returnCodes error -match glob -result {empty log *}
-test log-no-trip {a log without trip_v fails} -body {
-    set text [case trim_ok_70C_3v6.log]
-    regsub -line {^trip_v.*$} $text {} text
+test log-no-search {a log without the search's end fails} -body {
+    set text [case trim_ok.log]
+    regsub -line {^search.*$} $text {} text
     trim::parse_log $text
-} -returnCodes error -result {the log has no trip_v}
+} -returnCodes error -result {the log has no k}
 test log-error-line {any ngspice error line fails} -body {
-    trim::parse_log "[case trim_ok_70C_3v6.log]\nError: unknown subckt: xdut\n"
+    trim::parse_log "[case trim_ok.log]\nError: unknown subckt: xdut\n"
 } -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
 
-# ---- the deck carries the point's temperature and supply after the search's ----
-test deck-point {the measurement's reset precedes its temperature, the supply is the point's} -body {
-    set d [trim::deck H N R 70 3.6]
-    list [regexp {alterparam code = \$kept\nalterparam ten = 0\nalterparam vdd = 3.6\nalterparam mode = 1\nreset\noption temp = 70\n} $d] \
-        [regexp {alterparam vdd = 3.3\nalterparam mode = 0\nalterparam code = 32\nalterparam ten = 1\nreset\noption temp = 27\n} $d] \
-        [regexp {if decision eq 1\nlet k = k - 2 \^ bit} $d] [regexp {\.include R/spice/guetrim.spice} $d]
-} -result {1 1 1 1}
+# ---- the sweeps at the point: temperature and supply ----
+proc point_log {temp} {
+    return "Doing analysis at TEMP = $temp and TNOM = 27.000000\n[case static_fine_released.log]"
+}
+proc point_rows {} {
+    return [dict get [static::parse_sweeps [case static_fine_released.log]] released]
+}
+test point-ok {a sweep at 27 C and 3.3 V passes its point's check} -body {
+    trim::check_point [point_log 27.000000] [point_rows] 27 3.3
+} -result {}
+test point-temp {a sweep at 27 C fails for a point at 70 C} -body {
+    trim::check_point [point_log 27.000000] [point_rows] 70 3.3
+} -returnCodes error -result {the measurement ran at 27.0 C, not 70 C}
+test point-vdd {a sweep at 3.3 V fails for a point at 3.6 V} -body {
+    trim::check_point [point_log 27.000000] [point_rows] 27 3.6
+} -returnCodes error -match glob -result {the measurement ran at VAON = 3.29999* V, not 3.6 V}
+test point-no-analysis {a sweep log without its analysis line fails} -body {
+    trim::check_point [case static_fine_released.log] [point_rows] 27 3.3
+} -returnCodes error -result {0 analyses in one sweep's run}
 
+# ---- snapshots ----
+test snapshot-released {a released snapshot passes, an asserted one fails as released} -body {
+    list [trim::check_snapshot {rst_n 3.3 xdut.hyst 1e-9} released 3.3] \
+        [catch {trim::check_snapshot {rst_n 1e-9 xdut.hyst 3.3} released 3.3} msg] $msg
+} -result {{} 1 {the kept code is not released at its snapshot (RST_N 1e-9 V, HYST 3.3 V)}}
+test snapshot-asserted {an asserted snapshot passes, a released one fails as asserted} -body {
+    list [trim::check_snapshot {rst_n 1e-9 xdut.hyst 3.3} asserted 3.3] \
+        [catch {trim::check_snapshot {rst_n 3.3 xdut.hyst 1e-9} asserted 3.3} msg] $msg
+} -result {{} 1 {the kept code is not asserted at its snapshot (RST_N 3.3 V, HYST 1e-9 V)}}
+
+# ---- the decks ----
+test deck-search {the search runs at 27 C and 3.3 V, and its snapshots follow at the kept code with TRIM_EN low} -body {
+    set d [trim::deck H N R {a b}]
+    list [regexp {alterparam vdd = 3.3\nalterparam code = 32\nalterparam ten = 1\nreset\noption temp = 27\n} $d] \
+        [regexp {if decision eq 1\nlet k = k - 2 \^ bit} $d] [regexp {\.include R/spice/guetrim.spice} $d] \
+        [regexp {alter vcten dc = 0\n} $d] [regexp {\.save v\(a\) v\(b\)\n} $d] \
+        [regexp {write released.raw\n.*write asserted.raw\n} $d]
+} -result {1 1 1 1 1 1}
 test deck-up-check {the deck reads k + 1 after the kept code and steps back on DET = 1} -body {
-    set d [trim::deck H N R 70 3.6]
+    set d [trim::deck H N R {a b}]
     list [regexp {dowhile vdone eq 0\nlet k = k \+ 1\n} $d] \
         [regexp {if decision eq 1\nlet k = k - 1\nlet vdone = 1\n} $d] \
         [regexp {if k eq 63\nlet fail = 1\n} $d]
 } -result {1 1 1}
-
-# ---- the release at the kept code (hysteresis) ----
-test hyst-known {the hysteresis line of a log is read as its value, in mV} -body {
-    dict get [trim::parse_log [case trim_hyst_ok.log]] hyst_mv
-} -result 31.25
-test hyst-absent {a log without the release has no hyst_mv (trim::main then fails)} -body {
-    dict exists [trim::parse_log [case trim_ok_70C_3v6.log]] hyst_mv
-} -result 0
-test hyst-garbled {a garbled hysteresis line fails} -body {
-    trim::parse_log [case trim_hyst_garbled.log]
-} -returnCodes error -match glob -result {*hysteresis*}
-
-test hyst-release-temp {the release's analysis must run at the measurement's temperature too} -body {
-    set text "[case trim_ok_70C_3v6.log]\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\nhysteresis hyst_mv=30.0\n"
-    trim::check [trim::parse_log $text] 70 3.6
-} -returnCodes error -result {the measurement ran at 27.0 C, not 70 C}
-test hyst-release-ok {a release analysis at the measurement's temperature passes the check} -body {
-    set text "[case trim_ok_70C_3v6.log]\nDoing analysis at TEMP = 70.000000 and TNOM = 27.000000\nhysteresis hyst_mv=30.0\n"
-    dict get [trim::check [trim::parse_log $text] 70 3.6] k
-} -result [dict get [trim::check [trim::parse_log [case trim_ok_70C_3v6.log]] 70 3.6] k]
+test deck-point {a sweep deck carries the point's temperature and supply and the kept code} -body {
+    set d [trim::sweep_deck H N R 70 3.6 36 released {1.100000 1.099000}]
+    list [regexp {\n\.param vdd = 3\.6 code = 36 ten = 0\n\.temp 70\n} $d] \
+        [regexp {\.include nodesets_released\.inc\n} $d] [regexp {dc vsw 0 1 1\n} $d]
+} -result {1 1 1}
 
 # cleanupTests clears the counts: read them first
 set failed $::tcltest::numTests(Failed)

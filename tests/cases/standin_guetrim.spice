@@ -6,6 +6,9 @@
 *                 plus silsb/2 while TRIM_EN is high (the trim offset)
 *   release       trip(k) + sihyst while TRIM_EN is low, trip(k) while it is high
 *   RST_N = VAON x ok x not TRIM_EN, DET = VCORE x ok, ok delayed by an RC of sitau; TAP divides VCORE
+*   HYST = VAON while the release threshold is in force, COMP = VAON x a decision 2 mV wide (outside
+*   the loop, so it leaves its rail only near a threshold), LIN and NB at fixed levels, and IU and
+*   the two halves of IR as node voltages (50 nA reads 50n V) for the scripts' current checks
 .param sioff = 0 silsb = 2.344m sihyst = 30m sikbad = 99 sitau = 1u
 .subckt guetrim VAON VCORE VSS VREF T5 T4 T3 T2 T1 T0 TRIM_EN RST_N DET
 * code and mode from the pins
@@ -23,6 +26,14 @@ cdec okd VSS {sitau*1e-3}
 * a resistive tap, for the settling checks
 rtapt VCORE TAP 1.5meg
 rtapb TAP VSS 1.875meg
+* the nodes the static scripts read
+bhyst hyst VSS v = v(VAON)*(1 - v(okd))*(1 - v(ten))
+bcomp comp VSS v = v(VAON)*0.5*(1 + tanh((v(VCORE) - v(th))/2m))
+blin lin VSS v = 2.2
+bnb nb VSS v = 0.6
+biref iref VSS v = 50n
+bir1 ir1 VSS v = 50n
+bir2 ir2 VSS v = 50n
 * outputs
 brst RST_N VSS v = v(VAON)*v(okd)*(1 - v(ten))
 bdet DET VSS v = v(VCORE)*v(okd)

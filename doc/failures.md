@@ -474,3 +474,62 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: chgtol = 1e-15 in the deck. A copy of the failing run's deck with it ran through at ss_cold and
   kept k = 33 with a trip of 1.0767 V. A copy with xtrtol = 1 gave no figures, and copies with
   100 ns logic edges or a 0.2 us largest step were stopped before they had finished.
+
+## detect and trim: the hysteresis rows carried the comparator's lag twice (design review R25)
+- Symptom: detect read the falling trip and the release on 0.1 mV/us ramps, so each edge lagged its
+  static threshold by some 2 mV at the rail and hyst_mv read high (29.58 mV at tt, 32.72 mV at
+  ff_hot in the CI run of commit 7a5a3d2).
+- Cause: the comparator's decision time at small overdrive, met on both edges.
+- Fix: static thresholds. A power-up transient leaves the detector settled, released at 1.100 V and
+  asserted at 1.070 V, and its node voltages there start Newton (as nodesets) for DC sweeps of the
+  core rail from each state. Each sweep follows its branch until the branch ends, where Newton finds
+  no point of it, first in 1 mV steps, then in 0.1 mV steps from 2 mV before that end. `signoff
+  sim signoff/guetrim.toml detect` (schematic blocks, extracted array): trip 1.07975, 1.07975 and
+  1.07955 V, hysteresis 25.80, 23.80 and 29.10 mV at tt, ss_cold and ff_hot.
+
+## Whole-circuit operating point from scratch: ngspice lands in another state
+- Symptom: `op` of the whole detector at 1.100 V, code 32, tt: the iterated point, gmin stepping
+  and source stepping failed, and the transient fallback (10 us) ended in 43 to 52 s on a point
+  with RST_N low, the trim sink's switch nodes at 0.35 V instead of 3 mV and comparator nodes at
+  -0.17 V. A DC sweep of VCORE from such a point went through the same fallback at every point
+  (520 s for four points, then "timestep too small").
+- Cause: the fallback starts from zero, and 10 us does not settle the nA loops (the ladder's LIN
+  alone takes some 300 us), so it hands Newton a point far from the settled one.
+- Fix: Newton from a settled transient's node voltages, given as nodesets, with gmin and source
+  stepping and the fallback off: 16 iterations (0.75 s) at 1.100 V, and 17 at 70 C and 3.6 V and at
+  0 C and 3.0 V from the same 27 C, 3.3 V state. A nodeset of some 50 key nodes (reference lines,
+  ladder switch lines, RST_N's loop) written from the design's levels did not do: Newton left it
+  for a point with TAP at 1.28 V and 9 uA from VAON. A snapshot taken 60 us into the power-up,
+  still settling, did not converge either.
+
+## A static trim search is out of reach here
+- Symptom: Newton from the settled released state at code 32 (TRIM_EN low, 1.100 V) did not
+  converge at code 48 with TRIM_EN high at 1.080 V, nor at code 32 at 1.070 V (below the trip):
+  130 and 114 s of gmin and source stepping, then the transient fallback stopped on "timestep too
+  small" (tt).
+- Cause: a code change flips the control's pin level shifters, latches whose flip is a fold of the
+  DC solution, and the trip is a fold of the whole detector. Newton does not cross a fold, and a DC
+  continuation in the pin voltages would meet one at every flipped bit.
+- Fix: the search stays a transient, each DET read after the logic's wait as trim_sar reads it.
+  After the search the same transient puts the kept code on the pins with TRIM_EN low and takes the
+  released and asserted snapshots at 27 C and 3.3 V, and the trip and hysteresis at the point come
+  from DC sweeps started from them, as detect's.
+
+## Static sweeps: device probes empty after a reset
+- Symptom: in a deck that switched between the released and the asserted nodesets by `alterparam`
+  and `reset`, the probes of the reference's and IR's currents (`@n.xdut.xref.xm1.nsg13_hv_nmos[ids]`)
+  printed NaN, or only at a sweep's first point.
+- Fix: each sweep runs in an ngspice of its own with one state's nodesets, and prints the currents
+  at every point.
+
+## Static sweeps: Newton fails on the asserted branch near 1.070 V at ss_cold
+- Symptom: at ss_cold the asserted branch's sweep stopped at 1.070 V, 1 mV or 0.1 mV steps, up
+  from 1.060 V or from 1.070 V; down from 1.070 V and up from 1.075 V it ran on. The point converged
+  as an `op` from the snapshot. gmin = 1e-13, KLU and itl2 = 200 did not help.
+- Cause: not found. The branch does not end there (COMP is at its rail, 6.7 nV, and the branch
+  continues from 1.075 V to its end at 1.1036 V).
+- Fix: a sweep that stops with COMP still at its rail is started again at the point where it
+  stopped, from the snapshot's nodesets, and a point where that start fails too is left out (at
+  most eight times a sweep; the ss_cold run of detect took four, at 1.071 to 1.074 V). A threshold is read only where COMP has left its rail at the branch's
+  last point (below 0.9 VAON released, above 0.05 VAON asserted), so such a stop is never read as
+  one.

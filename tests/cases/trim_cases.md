@@ -20,14 +20,20 @@ run's trim.log with its first two comment lines as above, cut to the lines that 
 after the first trip_v line (so the release that follows is left out). The other logs still replay as
 they did: their runs end in FAIL at code 0 or are refused before the verify step.
 
+The search's log ends with the kept code's two snapshots (two more analyses at 27 C and a
+"snapshots" line), and the trimmed trip and hysteresis come from separate sweep runs. The logs of
+the search that the tests read were cut from the logs above at their "search" line, with those
+three lines appended: trim_ok.log from trim_ok_70C_3v6.log, trim_stuck1.log from
+trim_stuck1_0C_3v0.log, and trim_swapped_sign.log and trim_unsettled.log from their own earlier
+forms. The measurement's lines are gone with the measurement, and with them the cases that read
+them (trim_temp_not_applied.log and the two trim_hyst logs). tests/static.test reads the sweeps.
+
 | file | run | expected |
 |---|---|---|
-| trim_ok_70C_3v6.log | the script as it is, SIGNOFF_TEMP = 70, SIGNOFF_VDD = 3.6 (remade) | code 36 (8 trials: 36 reads DET = 0, 37 reads DET = 1), trip_v 1.080667, release_ok 1 |
-| trim_stuck1_0C_3v0.log | stand-in with DET tied to VCORE (stuck at 1), 0 C, 3.0 V | code 0, fail 1: no wrap; trip_v 1.16042 |
+| trim_ok.log | the script as it is (cut at the search's end) | code 36 (8 trials: 36 reads DET = 0, 37 reads DET = 1), every analysis at 27 C, drift 0 |
+| trim_stuck1.log | stand-in with DET tied to VCORE (stuck at 1) | code 0, fail 1: no wrap |
 | trim_swapped_sign.log | the script with its control section's decision swapped (DET = 0 clears) | refused by the replay: trial 2 tests 16, the search wants 48 |
-| trim_temp_not_applied.log | the script with `option temp` before `reset` (the reset restores the deck's .temp) (remade) | refused: measurement at 27 C, not 70 C |
-| trim_meas_failed.log | stand-in with RST_N held low | refused: the trip measure failed |
-| trim_unsettled.log | stand-in with 300 pF on its tap (250 us), 27 C, 3.3 V | refused: the tap drifted 23.5 and 25.1 mV in the 100 us before the search and the window |
+| trim_meas_failed.log | stand-in with RST_N held low | refused: an ngspice error line |
+| trim_unsettled.log | stand-in with 300 pF on its tap (250 us), 27 C, 3.3 V | refused: the tap drifted 23.5 mV in the 100 us before the search |
 | trim_truncated.log | the first trim_ok cut after the third trial, its last line cut short | refused: garbled trial line |
 | trim_garbled.log | the first trim_ok with one VAON figure garbled ("3.3V?") | refused: VAON is not a number |
-- trim_hyst_ok.log, trim_hyst_garbled.log: trim_ok_70C_3v6.log with a hysteresis line appended (31.250 mV, and one with no value).
