@@ -28,6 +28,9 @@ proc detect::tran_deck {header netlist root} {
 vaon_s vaon_s 0 pwl(0 0 10u {vdd})
 vref_s vref_s 0 pwl(0 0 10u 0.6)
 vcore_s vcore_s 0 pwl(0 0 10u 0 20u {vcore} 100u {vcore} 105u @VR@ 150u @VR@ 155u 1.040 185u 1.040 190u @VA@)
+* trtol = 7 (the configuration has 1): the snapshots only start Newton, and the DC sweeps from those
+* of a run with trtol = 7 give the same thresholds at tt in half the transient's time
+.options trtol = 7
 .control
 set filetype = binary
 stop when time > 150u

@@ -6,6 +6,9 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts static.tcl]
 set cases [file join $here cases]
+set scratch [file join $here .. build tests static]
+file mkdir $scratch
+configure -tmpdir $scratch
 
 proc text {name} {
     set f [open [file join $::cases $name]]
@@ -183,6 +186,8 @@ test parse-no-end {a table without its end fails} -body {
 test temps-known {the analyses' temperatures} -body {
     static::temps "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\nx\nDoing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
 } -result {70.0 0.0}
+
+foreach f {model.raw short.raw garbled.raw} { file delete [file join $scratch $f] }
 
 # cleanupTests clears the counts: read them first
 set failed $::tcltest::numTests(Failed)
