@@ -269,9 +269,9 @@ proc trim::deck {header netlist root nodes} {
 .include @ROOT@/spice/guetrim.spice
 
 * the fixture's control nodes c5..c0 (T pins) and cten (TRIM_EN), 0 or 1 V, from the ladder code
-* k = code (T = k xor 32) and ten. The search alters the DC values of vc5..vc0 between trials: the
-* 10 kohm and 100 pF give each change a 1 us edge, as a tester's driver would (a step in a paused
-* transient stalls the solver).
+* k = code (T = k xor 32) and ten. The search alters the DC values of vc5..vc0 between trials, and
+* of vcten after it: the 10 kohm and 100 pF give each change a 1 us edge, as a tester's driver
+* would (a step in a paused transient stalls the solver).
 .param code = 32 ten = 0
 vc5 c5s 0 {code < 32 ? 1 : 0}
 vc4 c4s 0 {floor(code / 16) - 2 * floor(code / 32)}
@@ -291,7 +291,9 @@ cc3 c3 0 100p
 cc2 c2 0 100p
 cc1 c1 0 100p
 cc0 c0 0 100p
-vcten cten 0 {ten}
+vcten ctens 0 {ten}
+rcten ctens cten 10k
+ccten cten 0 100p
 
 * always-on rail (10 us ramp), threshold 0.6 V (the fixture adds 10 kohm)
 vaon_s vaon_s 0 pwl(0 0 @TRAMP@ {vdd})
@@ -374,8 +376,9 @@ end
 end
 end
 echo "search k=$&k fail=$&fail"
-* the kept code with TRIM_EN low: VCORE to 1.2 V (released), down to the released snapshot's
-* level, then through a dip to 1.040 V (asserted) to the asserted snapshot's level
+* the kept code with TRIM_EN low, then (20 us later, apart from those edges) VCORE to 1.2 V
+* (released), down to the released snapshot's level, and through a dip to 1.040 V (asserted) to
+* the asserted snapshot's level
 let p5 = 1 - floor(k / 32)
 let p4 = floor(k / 16) - 2 * floor(k / 32)
 let p3 = floor(k / 8) - 2 * floor(k / 16)
@@ -389,15 +392,16 @@ alter vc2 dc = $&p2
 alter vc1 dc = $&p1
 alter vc0 dc = $&p0
 alter vcten dc = 0
-let tsnap1 = tnow + 10u
-let tsnap2 = tnow + 60u
-let tsnap3 = tnow + 65u
-let tsnapr = tnow + 110u
-let tsnap4 = tnow + 115u
-let tsnap5 = tnow + 140u
-let tsnap6 = tnow + 145u
-let tsnapa = tnow + 190u
-alter @vcore_s[pwl] = [ 0 0 $&tnow @VTRIM@ $&tsnap1 1.2 $&tsnap2 1.2 $&tsnap3 @VR@ $&tsnap4 @VR@ $&tsnap5 1.040 $&tsnap6 @VA@ 1 @VA@ ]
+let tsnap0 = tnow + 20u
+let tsnap1 = tnow + 30u
+let tsnap2 = tnow + 80u
+let tsnap3 = tnow + 85u
+let tsnapr = tnow + 130u
+let tsnap4 = tnow + 135u
+let tsnap5 = tnow + 160u
+let tsnap6 = tnow + 165u
+let tsnapa = tnow + 210u
+alter @vcore_s[pwl] = [ 0 0 $&tnow @VTRIM@ $&tsnap0 @VTRIM@ $&tsnap1 1.2 $&tsnap2 1.2 $&tsnap3 @VR@ $&tsnap4 @VR@ $&tsnap5 1.040 $&tsnap6 @VA@ 1 @VA@ ]
 set filetype = binary
 delete all
 stop when time > $&tsnapr
