@@ -1,7 +1,8 @@
 * guetrim stand-in with a known trip and hysteresis (test input, not the IP)
 * Written for tests/benches.test, which runs the project's own decks and scripts on it in
 * place of spice/guetrim.spice. Behaviour, from the parameters:
-*   k = T xor 32, each pin read against half the core rail
+*   k = T xor 32, each pin read against half the core rail; TRIM_EN read the same way, smoothly
+*   over 10 mV so that its 1 us edge in scripts/trim.tcl gives the step control no jump
 *   falling trip  trip(k) = 1.8 VREF + sioff - (k - 32) silsb + (k > sikbad ? 2 silsb : 0)
 *                 plus silsb/2 while TRIM_EN is high (the trim offset)
 *   release       trip(k) + sihyst while TRIM_EN is low, trip(k) while it is high
@@ -14,7 +15,7 @@
 * code and mode from the pins
 bk k VSS v = 32*(1 - u(v(T5) - v(VCORE)/2)) + 16*u(v(T4) - v(VCORE)/2) + 8*u(v(T3) - v(VCORE)/2)
 + + 4*u(v(T2) - v(VCORE)/2) + 2*u(v(T1) - v(VCORE)/2) + u(v(T0) - v(VCORE)/2)
-bten ten VSS v = u(v(TRIM_EN) - v(VCORE)/2)
+bten ten VSS v = 0.5*(1 + tanh((v(TRIM_EN) - v(VCORE)/2)/10m))
 * falling trip and the threshold in force
 btrip trip VSS v = 1.8*v(VREF) + sioff - (v(k) - 32)*silsb + 2*silsb*u(v(k) - sikbad - 0.5)
 + + v(ten)*silsb/2
