@@ -183,6 +183,16 @@ test parse-garbled {a garbled row fails} -body {
 test parse-no-end {a table without its end fails} -body {
     static::parse_sweeps [string map {{end released} {}} [text static_fine_released.log]]
 } -returnCodes error -result {sweep released has no end}
+test parse-one-point {a sweep of one point, which ngspice prints as single values, is one row} -body {
+    set values {1.07 6.8e-10 3.3 7.7e-4 1.5e-10 2.2325 0.59 3.3 5.0e-8 4.9e-8 4.9e-8}
+    set text "sweep asserted\n"
+    foreach probe [join $static::probes] v $values { append text "$probe = $v\n" }
+    append text "end asserted\n"
+    dict get [static::parse_sweeps $text] asserted
+} -result {{0 1.07 6.8e-10 3.3 0.00077 1.5e-10 2.2325 0.59 3.3 5e-8 4.9e-8 4.9e-8}}
+test parse-one-point-short {a single-point sweep short of a value fails} -body {
+    static::parse_sweeps "sweep asserted\nv(vcore) = 1.07\nv(rst_n) = 6.8e-10\nend asserted\n"
+} -returnCodes error -result {sweep asserted has 2 single values}
 test temps-known {the analyses' temperatures} -body {
     static::temps "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\nx\nDoing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
 } -result {70.0 0.0}
