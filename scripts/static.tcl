@@ -134,9 +134,9 @@ proc static::at_rail {row state vdd} {
 # Sweep a branch through its plan. runner is called with the branch's name and the rest of the
 # plan, and returns the rows of one ngspice run. A run that stops on its branch with COMP still at
 # its rail (within 3 % of VAON released, 0.5 % asserted: a point where Newton failed away from the
-# branch's end) is started again at the point
-# where it stopped, from the snapshot's nodesets, and a point where that start fails too is left
-# out. Returns the rows, each indexed by its place in the plan.
+# branch's end) is started again at the point where it stopped, from the snapshot's nodesets, and
+# a point where a start fails (the sweep's first one too) is left out. Returns the rows, each
+# indexed by its place in the plan.
 proc static::sweep_branch {name plan vdd runner} {
     variable restarts
     set rows {}
@@ -148,7 +148,6 @@ proc static::sweep_branch {name plan vdd runner} {
             lset row 0 [expr {[lindex $row 0] + $offset}]
             lappend rows $row
         }
-        if {[llength $rows] == 0} break
         if {[llength $got] > 0} {
             set last [lindex $rows end]
             set offset [expr {int([lindex $last 0]) + 1}]
