@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# trim search and trimmed trip
+# trim search and static trimmed trip
 
 source [file join [file dirname [file normalize [info script]]] static.tcl]
 
@@ -9,7 +9,7 @@ namespace eval trim {
     variable vdd_trim 3.3
     variable temp_trim 27
     variable tramp 10e-6
-    # settling after power-up, before the search and before the trip window
+    # settling after power-up, before the search
     variable tsettle 0.8e-3
     # a trial: the logic's wait (WAIT + 1 = 101 cycles at 1 MHz), DET averaged over its last 2 us
     variable twait 101e-6
