@@ -1,9 +1,11 @@
 # static thresholds from settled states
 
 namespace eval static {
-    # Sweep steps (V): coarse to find each branch's end, fine to read it. The fine sweep starts
-    # fine_back before the coarse end and runs fine_past beyond it.
+    # Sweep steps (V): coarse to find each branch's end, fine to read it. The fine sweep runs from
+    # the snapshot in steps of lead to fine_back before the coarse end, and on in fine steps to
+    # fine_past beyond it.
     variable coarse 1e-3
+    variable lead 1e-3
     variable fine 1e-4
     variable fine_back 2e-3
     variable fine_past 4e-3
@@ -315,13 +317,14 @@ proc static::temps {text} {
     return $out
 }
 
-# The fine sweeps after two coarse ones, each {name plan}: from the coarse sweep's start in coarse
-# steps to fine_back before the branch's coarse end, then in fine steps to fine_past beyond it.
-proc static::fine_sweeps {fall_from fall rise_from rise} {
-    variable coarse
+# The fine sweeps after two coarse ones, each {name plan}: from the coarse sweep's start in steps
+# of lead (the variable, unless given) to fine_back before the branch's coarse end, then in fine
+# steps to fine_past beyond it.
+proc static::fine_sweeps {fall_from fall rise_from rise {lead ""}} {
     variable fine
     variable fine_back
     variable fine_past
+    if {$lead eq ""} { set lead $static::lead }
     set out {}
     foreach {name from end sign} [list released $fall_from $fall -1 asserted $rise_from $rise 1] {
         set last [dict get $end last]
@@ -329,10 +332,9 @@ proc static::fine_sweeps {fall_from fall rise_from rise} {
         if {$sign * ($turn - $from) < 0} {
             error "the $name branch ends at $last V, within [expr {$fine_back * 1000}] mV of its start"
         }
-        set n [expr {int(floor(abs($turn - $from) / $coarse + 1e-9))}]
         set plan {}
-        for {set i 0} {$i < $n} {incr i} {
-            lappend plan [fmt [expr {$from + $sign * $i * $coarse}]]
+        for {set v $from} {$sign * ($turn - $v) > 1e-9} {set v [expr {$v + $sign * $lead}]} {
+            lappend plan [fmt $v]
         }
         set plan [concat $plan [plan $turn [expr {$last + $sign * $fine_past}] [expr {$sign * $fine}]]]
         lappend out [list $name $plan]

@@ -31,8 +31,9 @@ proc raw {name variables values {extra 0}} {
     return $path
 }
 
-# The fine sweeps of the tt run in tests/cases: coarse ends at 1.080 V (falling) and 1.105 V (rising).
-set fine [static::fine_sweeps 1.100 {last 1.080000} 1.070 {last 1.105000}]
+# The fine sweeps of the tt run in tests/cases: coarse ends at 1.080 V (falling) and 1.105 V (rising),
+# reached in 1 mV steps as that run's were.
+set fine [static::fine_sweeps 1.100 {last 1.080000} 1.070 {last 1.105000} 1e-3]
 proc tables {{released {}} {asserted {}}} {
     if {$released eq ""} { set released [text static_fine_released.log] }
     if {$asserted eq ""} { set asserted [text static_fine_asserted.log] }
@@ -77,7 +78,7 @@ test plan-known {a falling plan in 1 mV steps} -body {
 test plan-empty {a plan without a step fails} -body {
     static::plan 1.100 1.100 -0.001
 } -returnCodes error -match glob -result {*has no step}
-test fine-known {fine plans: coarse to 2 mV short of each end, then 0.1 mV to 4 mV past it} -body {
+test fine-known {fine plans: 1 mV steps to 2 mV short of each end, then 0.1 mV to 4 mV past it} -body {
     lassign $fine r a
     list [lindex $r 0] [llength [lindex $r 1]] [lrange [lindex $r 1] 17 19] [lindex $r 1 end] \
         [lindex $a 0] [llength [lindex $a 1]] [lrange [lindex $a 1] 32 34] [lindex $a 1 end]

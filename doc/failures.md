@@ -530,6 +530,8 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   continues from 1.075 V to its end at 1.1036 V).
 - Fix: a sweep that stops with COMP still at its rail is started again at the point where it
   stopped, from the snapshot's nodesets, and a point where that start fails too is left out (at
-  most eight times a sweep; the ss_cold run of detect took four, at 1.071 to 1.074 V). A threshold is read only where COMP has left its rail at the branch's
+  most eight times a sweep; the ss_cold run of detect took four, at 1.071 to 1.074 V). Steps of
+  5 mV on the fine sweep's way to its window (to save points) failed at ss_cold from 1.080 V on,
+  and no restart from the snapshot converged beyond 1.085 V, so that way is walked in 1 mV steps. A threshold is read only where COMP has left its rail at the branch's
   last point (below 0.9 VAON released, above 0.05 VAON asserted), so such a stop is never read as
   one.
