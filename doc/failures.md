@@ -601,3 +601,11 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   and no restart from the snapshot converged beyond 1.085 V, so that way is walked in 1 mV steps. A threshold is read only where COMP has left its rail at the branch's
   last point (below 0.9 VAON released, above 0.05 VAON asserted), so such a stop is never read as
   one.
+
+## trim: a 10 us largest step in the search's transient
+- Symptom: with the search's largest step raised from 0.5 to 10 us and DET read at the end of each
+  wait, `signoff sim signoff/guetrim.toml trim --corner tt` stopped on "timestep too small" at node PB
+  at 1.003 ms, the second trial's code change, at all six points (136 s for the six, two at a time).
+- Cause: the code's step on the pins, taken with the step control at a 10 us step, and the
+  comparator's slow decision near its threshold, which the looser steps follow less closely.
+- State: the step stays at 0.5 us.
