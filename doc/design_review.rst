@@ -217,8 +217,8 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
    * - R25
      - The hysteresis rows read both thresholds on 0.1 mV/us ramps, so the comparator's lag entered hyst_mv twice, and the static hysteresis was 23.7 mV at the rail at ss_cold, too close to 20 mV once temperature and mismatch were added.
      - medium
-     - A switched sink of 0.7 IU/4 on INP across the divider's rhigh, nearly flat over temperature, carries half of the hysteresis, and the cross-coupled pair was made smaller (0.8/40 um, still wide enough to hold COMP low through a fast VAON ramp at ff_hot; Design failures). @R25STATIC@
-     - hysteresis, hysteresis_mismatch, hysteresis_trimmed; compdc prints the block's static hysteresis
+     - A switched sink of 0.7 IU/4 on INP across the divider's rhigh, nearly flat over temperature, carries half of the hysteresis, and the cross-coupled pair was made smaller (0.8/40 um, still wide enough to hold COMP low through a fast VAON ramp at ff_hot; Design failures). detect and trim read the falling trip and the release threshold from DC sweeps of the whole circuit, each started from a settled snapshot of its state and followed to the end of its branch, so hyst_mv is the static release less the static falling trip.
+     - hysteresis, hysteresis_mismatch, hysteresis_trimmed; tests/static.test; compdc prints the block's static hysteresis
    * - R26
      - vref_threshold was judged at tt alone, from slow transient ramps.
      - medium

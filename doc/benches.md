@@ -10,9 +10,9 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 
 | bench | configuration | circuit | rows | runs in CI |
 |---|---|---|---|---|
-| detect | guetrim | whole detector, code 32 | main_typical, hysteresis, hysteresis_mismatch | 3 corners, 10 samples at tt |
+| detect | guetrim | whole detector, code 32: a power-up's settled states, then DC sweeps of the core rail from each (scripts/detect.tcl, scripts/static.tcl) | main_typical, hysteresis, hysteresis_mismatch | 3 corners, 10 samples at tt |
 | trimsearch | guetrim | whole detector with trim_top through d_cosim, the fuse shadow a bench register | main_corners, trim_done, trim_code_held, trim_release | 3 corners |
-| trim | guetrim | whole detector, the search replayed in the deck (scripts/trim.tcl) | trip_trimmed, trip_trimmed_mismatch, trip_trimmed_stretch, hysteresis_trimmed | 6 points at 3 corners, 4 points for 10 samples at tt |
+| trim | guetrim | whole detector, the search replayed in a transient, then the kept code's settled states and DC sweeps at the point (scripts/trim.tcl) | trip_trimmed, trip_trimmed_mismatch, trip_trimmed_stretch, hysteresis_trimmed | 6 points at 3 corners, 4 points for 10 samples at tt |
 | trimrange | guetrim | whole detector, all 64 codes, TRIM_EN high | trim_range_up, trim_range_down, trim_monotonic | 3 corners |
 | model | guetrim | blocks alone (divider; comparator and output stage with the reference; ladder control and array with the reference), the model in Icarus, and the whole detector at codes 0, 32 and 63 (scripts/model.tcl) | model_agreement | 3 corners |
 | ladder | guetrim | bod_ladder_array alone, 64 settled codes (benches/array.sp, scripts/dnl.tcl) | ladder_dnl, ladder_balance | 20 samples at each of 3 corners |
@@ -48,9 +48,21 @@ core rail follows from 10 to 20 us, the code is 32 and the detector must be rele
 anything is measured. A figure whose condition can't be decided (a crossing not found, a window with no
 time point) is not printed, so its row fails.
 
-**detect.** VCORE falls fast to 1.100 V and on at 0.1 mV/us, and the run stops once RST_N has fallen
-through VAON/2: the core rail there is the falling trip (`trip_v`). VCORE then rises fast to 10 mV above
-the trip and on at 0.1 mV/us, and the release threshold less the trip is `hyst_mv`.
+**detect.** scripts/detect.tcl finds the static falling trip and release threshold at code 32. Because
+RST_N's state returns through HYST into the comparator, the whole detector is bistable between its
+thresholds, and each threshold is the end (a fold) of one state's DC branch. A power-up transient
+(VCORE at 1.2 V, then held at 1.100 V, pulled to 1.040 V and held at 1.070 V, with trtol = 7) leaves the
+detector settled, released at 150 us and asserted at 250 us. Its node voltages there start Newton, as
+nodesets, for DC sweeps of the core rail, each in an ngspice of its own. Newton runs alone (gmin and
+source stepping and ngspice's transient fallback are off), so a sweep stops where its branch ends.
+The released branch is swept down from 1.100 V and the asserted one up from 1.070 V, first in 1 mV
+steps and then, from 2 mV before that end, in 0.1 mV steps. A sweep that stops with COMP still at its
+rail is started again there. `trip_v` and `rel_v` are the means of each branch's last point and the
+next planned one, and `hyst_mv` is their difference. For each branch the run prints IU (the
+reference's NB diode), IR (LIN's two sources) and LIN at its start, and RST_N, HYST, COMP, DET and LIN
+at its last point. A figure is printed only when each sweep starts in its state, IU is within 25 to
+100 nA and IR within 50 to 200 nA at both ends, every point is in one of the two states, and COMP has
+left its rail at the last point (below 0.9 VAON released, above 0.05 VAON asserted).
 
 **trimsearch.** The datasheet's trim procedure around trim_top in Icarus through d_cosim. VCORE is
 forced to 1.080 V and settles for 0.8 ms with CLK running, TRIM_RST_N is released and TRIM_EN raised.
@@ -63,13 +75,18 @@ DONE, FAIL or T moves from there to the trip (each node's largest and smallest v
 interval are compared). `done_end` and `fail_end` are DONE and FAIL at the trip. `settle_drift_mv` is
 the tap's drift over the 100 us before the search, at the rail.
 
-**trim.** scripts/trim.tcl writes one deck a run, so one mismatch sample serves the search and the
-measurement. The search runs at 27 C and 3.3 V with the corner's process: the deck pauses and resumes
-one transient, sets each bit on the T-pin sources, runs on for the logic's wait and reads DET, as
-trim_sar does. The kept code then goes on the pins, and at the point's temperature and supply the deck
-powers up again and measures the trip as detect does (`trip_v`, `hyst_mv`). The script replays the
-search from the log and checks that the tap had settled and that each analysis ran at the temperature
-and supply meant.
+**trim.** scripts/trim.tcl writes and runs its decks in the run folder, so one mismatch sample serves
+the search and the measurement. The search runs at 27 C and 3.3 V with the corner's process: the deck
+pauses and resumes one transient, sets each bit on the T-pin sources, runs on for the logic's wait and
+reads DET, as trim_sar does. The same transient then puts the kept code on the pins with TRIM_EN low
+(1 us edges), raises VCORE to 1.2 V and takes the released (1.100 V) and asserted (1.070 V) snapshots.
+The nodes it saves for them come from a 2 ns run without an operating point. At the point's
+temperature and supply, the trip and the release at the kept code come from the sweeps of detect,
+started from those snapshots (`trip_v`, `rel_v`, `hyst_mv`). The script replays the search from the
+log and checks that the tap had settled, that the search and its snapshots ran at 27 C and 3.3 V, and
+that each sweep ran at the point's temperature and supply. The search itself stays a transient: a
+code change flips the pin level shifters, whose flip is a fold of the DC solution that Newton does
+not cross (Design failures).
 
 **trimrange.** TRIM_EN is high, so RST_N stays low and the trip is read on DET. Code 0's trip is found by
 a coarse ramp (2 mV/us) and a fine one (0.5 mV/us). Then, code by code, the code steps up by one and
