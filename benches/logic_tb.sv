@@ -12,7 +12,8 @@ module logic_tb;
   localparam real IR = 100e-9;
   localparam real ISINK = IR / 2.0;
   localparam real ISINK_TRIM = IR / 128.0;
-  localparam real VSHIFT = 16.7e-3;
+  localparam real VSHIFT = 6.4e-3;
+  localparam real IHYST = 12.5e-9;
   localparam real TDELAY = 3e-6;
   localparam real VREF = 0.6;
   localparam real VTRIM = 1.080;
@@ -150,6 +151,7 @@ module logic_tb;
         .ISINK_TRIM(ISINK_TRIM),
         .VOS       (vos_of(g)),
         .VSHIFT    (VSHIFT),
+        .IHYST     (IHYST),
         .TDELAY    (tdelay_of(g))
     ) model (
         .VCORE  (VCORE),

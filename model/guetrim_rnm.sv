@@ -10,7 +10,8 @@ module guetrim_rnm #(
     parameter real   ISINK      = 50e-9,     // fixed sink from TAP (A)
     parameter real   ISINK_TRIM = 0.78e-9,   // added to the sink while TRIM_EN is high (A)
     parameter real   VOS        = 0.0,       // comparator offset, TAP against VREF (V)
-    parameter real   VSHIFT     = 16.7e-3,   // release shift of the positive-feedback pair, at TAP (V)
+    parameter real   VSHIFT     = 6.4e-3,    // release shift of the positive-feedback pair, at TAP (V)
+    parameter real   IHYST      = 12.5e-9,   // hysteresis sink from TAP while reset is asserted (A)
     parameter real   TDELAY     = 3.0e-6,    // comparator and output stage (s)
     parameter real   VREF_OK    = 0.35       // VREF level below which vref_ok holds reset (V)
 ) (
@@ -53,6 +54,11 @@ module guetrim_rnm #(
     return ISINK + (trim === 1'b1 ? ISINK_TRIM : 0.0);
   endfunction
 
+  // HYST: reset asserted with TRIM_EN low
+  function automatic logic hyst(input logic rst_n, input logic trim);
+    return rst_n !== 1'b1 && trim !== 1'b1;
+  endfunction
+
   // falling trip at the rail, for a code and trim state
   function automatic real trip(input int code, input logic trim);
     return (VREF + VOS) * (1.0 + RT / RB) - RT * (i_ladder[code] - sink(trim));
@@ -60,8 +66,9 @@ module guetrim_rnm #(
 
   // tap: the divider's Thevenin voltage plus the net injected current through Rt || Rb
   always @(VCORE, VREF, T, TRIM_EN, RST_N) begin
-    v_tap = (VCORE / RT + i_ladder[code_of(T)] - sink(TRIM_EN)) * (RT * RB / (RT + RB));
-    v_threshold = VREF + VOS + ((RST_N !== 1'b1 && TRIM_EN !== 1'b1) ? VSHIFT : 0.0);
+    v_tap = (VCORE / RT + i_ladder[code_of(T)] - sink(TRIM_EN) - (hyst(RST_N, TRIM_EN) ? IHYST : 0.0))
+        * (RT * RB / (RT + RB));
+    v_threshold = VREF + VOS + (hyst(RST_N, TRIM_EN) ? VSHIFT : 0.0);
     above = (v_tap > v_threshold) && (VREF > VREF_OK);
   end
 

@@ -9,12 +9,13 @@ module guetrim_rnm_tb #(
     parameter real ISINK      = 50e-9,
     parameter real ISINK_TRIM = 0.78e-9,
     parameter real VOS        = 0.0,
-    parameter real VSHIFT     = 16.7e-3,
+    parameter real VSHIFT     = 6.4e-3,
+    parameter real IHYST      = 12.5e-9,
     parameter real TDELAY     = 3.0e-6,
     parameter real VREF_V     = 0.6,       // threshold (V)
     parameter real SLOPE      = 100.0,     // the window's ramp (V/s)
     parameter real TFAST      = 5e-6,      // to the window's start (s)
-    parameter real ABOVE      = 0.020,     // the rail's least level over a window's start at a code change (V)
+    parameter real ABOVE      = 0.050,     // the rail's least level over a window's start at a code change (V)
     parameter real DROP       = 0.060,     // the window's length below its start (V)
     parameter real TSETTLE    = 50e-6,     // after a code change, before the window (s)
     parameter real STEP       = 10e-9      // of the ramp (s)
@@ -30,7 +31,7 @@ module guetrim_rnm_tb #(
   // ladder currents: ladder_currents.txt in the run's folder (Icarus binds only a literal to a string parameter)
   guetrim_rnm #(
       .RT(RT), .RB(RB), .IR(IR), .LADDER("ladder_currents.txt"), .ISINK(ISINK), .ISINK_TRIM(ISINK_TRIM),
-      .VOS(VOS), .VSHIFT(VSHIFT), .TDELAY(TDELAY)
+      .VOS(VOS), .VSHIFT(VSHIFT), .IHYST(IHYST), .TDELAY(TDELAY)
   ) dut (
       .VCORE(vcore), .VREF(vref), .T(t), .TRIM_EN(trim_en), .RST_N(rst_n), .DET(det)
   );

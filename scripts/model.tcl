@@ -5,8 +5,10 @@ namespace eval model {
     # threshold and divider point (V)
     variable vref 0.6
     variable vdiv 1.080
-    # the trip windows: fast to 20 mV above the model's trip, then 0.1 mV/us for at most 60 mV
-    variable above 0.020
+    # the trip windows: fast to 5 mV above the model's trip, then 0.1 mV/us for at most 60 mV
+    variable above 0.005
+    # at a code change the rail is raised to at least 50 mV over the window's start, above the release
+    variable clear 0.050
     variable slope 100.0
     variable tfast 5e-6
     variable drop 0.060
@@ -104,11 +106,14 @@ proc model::one {text tag keys} {
 
 # comparator block: offset, release shift, delay, its own trip; the divider
 proc model::parse_comp {text} {
-    set c [one $text comp {vos vshift tdelay tap_slope trip release t_fall t_slow released}]
+    set c [one $text comp {vos vshift ihyst tdelay tap_slope trip release t_fall t_slow released}]
     set d [one $text divider {rt rb}]
     if {[dict get $c released] != 1} { error "the comparator block had not released RST_N before its ramp or its step" }
     if {[dict get $c t_fall] < [dict get $c t_slow]} { error "the comparator block tripped before its ramp" }
     if {[dict get $c tdelay] <= 0} { error "the comparator block's delay is [dict get $c tdelay] s" }
+    if {[dict get $c ihyst] < 0} {
+        error "the comparator's INP sources [format %.4g [expr {-1e9 * [dict get $c ihyst]}]] nA while reset is asserted"
+    }
     foreach k {rt rb} {
         if {[dict get $d $k] <= 0} { error "the divider's $k is [dict get $d $k] ohm" }
     }
@@ -256,7 +261,9 @@ proc model::comp_deck {header netlist} {
 .include @NETLIST@
 xref vaon 0 pb nb bod_ref
 xdiv vcore tap 0 bod_div
-xcomp vaon 0 pb tap vref hyst comp bod_comp
+* the comparator's input current, its hysteresis sink while HYST is high
+vinp tap inp 0
+xcomp vaon 0 pb inp vref hyst comp bod_comp
 xout vaon 0 vcore pb nb comp vref trim_en rst_n hyst det bod_out
 
 * the ladder control's loads on PB and NB
@@ -282,7 +289,7 @@ vtm tapm 0 @VREF@
 
 .control
 set noinit
-save v(vcore) v(tap) v(rst_n) v(half) v(vaon) i(vcm) i(vtm)
+save v(vcore) v(tap) v(rst_n) v(half) v(vaon) i(vcm) i(vtm) i(vinp)
 * falling ramp
 stop when time > @TW@ when v(rst_n) < v(half)
 tran 0.1u @STOP@ 0 @TMAX@
@@ -326,7 +333,8 @@ resume
 meas tran rstd find v(rst_n) at = $&t2
 let released = released * (rstd ge 0.9 * vaonw)
 meas tran td when v(rst_n) = v(half) fall = 1 from = $&t2
-* offset: the tap tdelay before RST_N falls on the ramp; tdelay: from the tap's step through vref + vos
+* offset: the tap tdelay before RST_N falls on the ramp; tdelay: from the tap's step through vref + vos;
+* the release shift and the sink: the tap and INP's current tdelay before RST_N rises
 meas tran tapf find v(tap) at = $&tf
 meas tran tx when v(tap) = $&tapf fall = 1 from = $&t2
 let tdel = td - tx
@@ -339,6 +347,7 @@ meas tran tapq find v(tap) at = $&tq
 let vos = tapq - @VREF@
 let tq = tr - tdel
 meas tran taprq find v(tap) at = $&tq
+meas tran ihyst find i(vinp) at = $&tq
 let vshift = taprq - tapq
 * tap slope over the ramp before the fall
 let ts1 = tf - 60u
@@ -347,7 +356,7 @@ meas tran taps1 find v(tap) at = $&ts1
 meas tran taps2 find v(tap) at = $&ts2
 let tap_slope = (taps2 - taps1) / (ts2 - ts1)
 let tslow = @TW1@
-echo "comp vos=$&vos vshift=$&vshift tdelay=$&tdel tap_slope=$&tap_slope trip=$&vcf release=$&vcr t_fall=$&tf t_slow=$&tslow released=$&released"
+echo "comp vos=$&vos vshift=$&vshift ihyst=$&ihyst tdelay=$&tdel tap_slope=$&tap_slope trip=$&vcf release=$&vcr t_fall=$&tf t_slow=$&tslow released=$&released"
 * divider at the trip
 let itop = -i(vcm)[length(time) - 1]
 let imid = i(vtm)[length(time) - 1]
@@ -616,10 +625,10 @@ echo "window k=@K@ released=$&released t_slow=$&t1 t_fall=$&tf trip=$&trip tap_s
 }
 
 # control lines: a new code on the pins (1 us edges); the core rail held where it is, or raised in tfast to
-# 20 mV above the window's start (above the release) where it is lower
+# clear above the window's start (above the release) where it is lower
 proc model::code_lines {from to w} {
     variable tfast
-    variable above
+    variable clear
     set a [pins $from]
     set b [pins $to]
     set s "let tn = time\[length(time) - 1\]\nlet vn = v(vcore)\[length(time) - 1\]\nlet te = tn + 1u\n"
@@ -627,7 +636,7 @@ proc model::code_lines {from to w} {
         set bit [expr {5 - $i}]
         append s "alter @vc$bit\[pwl\] = \[ 0 [lindex $a $i] \$&tn [lindex $a $i] \$&te [lindex $b $i] \]\n"
     }
-    set vh [fmt [expr {$w + $above}]]
+    set vh [fmt [expr {$w + $clear}]]
     append s "let vh = vn\nif vn lt $vh\n  let vh = $vh\nend\nlet th = tn + $tfast\n"
     append s "alter @vcore_s\[pwl\] = \[ 0 0 \$&tn \$&vn \$&th \$&vh 1 \$&vh \]\n"
     return $s
@@ -692,6 +701,7 @@ tran 0.1u 50m 0 @TMAX@
 
 # the model's bench (model/guetrim_rnm_tb.sv) with the parameters, in dir
 proc model::run_rnm {root dir p windows log} {
+    variable clear
     set f [open [file join $dir windows.txt] w]
     foreach {k w} $windows { puts $f "$k [format %.6f $w]" }
     close $f
@@ -699,9 +709,11 @@ proc model::run_rnm {root dir p windows log} {
     foreach i [dict get $p currents] { puts $f [format %.6e $i] }
     close $f
     set args {}
-    foreach {name key} {RT rt RB rb IR ir ISINK isink ISINK_TRIM isink_trim VOS vos VSHIFT vshift TDELAY tdelay} {
+    foreach {name key} {RT rt RB rb IR ir ISINK isink ISINK_TRIM isink_trim VOS vos VSHIFT vshift IHYST ihyst
+            TDELAY tdelay} {
         lappend args -Pguetrim_rnm_tb.$name=[format %.9g [dict get $p $key]]
     }
+    lappend args -Pguetrim_rnm_tb.ABOVE=$clear
     set vvp [file join $dir guetrim_rnm_tb.vvp]
     exec iverilog -g2012 -Wall -s guetrim_rnm_tb {*}$args -o $vvp \
         [file join $root model guetrim_rnm.sv] [file join $root model guetrim_rnm_tb.sv] >& $log
@@ -780,6 +792,16 @@ proc model::measure {header netlist root dir codes} {
     return $p
 }
 
+# hysteresis at the rail on the comparator block's ramps: the block's own, and the model's from its
+# parameters with the delay on both ramps
+proc model::hysteresis {p} {
+    variable slope
+    set static [expr {[dict get $p vshift] * (1.0 + [dict get $p rt] / [dict get $p rb]) \
+        + [dict get $p ihyst] * [dict get $p rt]}]
+    return [dict create circuit [expr {[dict get $p release] - [dict get $p trip]}] \
+        model [expr {$static + 2.0 * $slope * [dict get $p tdelay]}]]
+}
+
 # the comparator block's ramp at the tap against the whole circuit's (the same lag)
 proc model::check_slopes {comp slopes} {
     variable slope_tol
@@ -799,6 +821,7 @@ proc model::figures_params {p} {
     lappend out isink_trim_na [format %.4f [expr {[dict get $p isink_trim] * 1e9}]]
     lappend out vos_mv [format %.4f [expr {[dict get $p vos] * 1e3}]]
     lappend out vshift_mv [format %.4f [expr {[dict get $p vshift] * 1e3}]]
+    lappend out ihyst_na [format %.4f [expr {[dict get $p ihyst] * 1e9}]]
     lappend out tdelay_us [format %.4f [expr {[dict get $p tdelay] * 1e6}]]
     return $out
 }
@@ -815,13 +838,16 @@ proc model::figures {p codes} {
         lappend out trip_k${k}_v [format %.5f [dict get $p trips $k]]
     }
     lappend out trip_err_mv [format %.3f [dict get $p worst err_mv]]
+    set h [hysteresis $p]
+    lappend out hyst_mv [format %.3f [expr {[dict get $h circuit] * 1e3}]]
+    lappend out model_hyst_mv [format %.3f [expr {[dict get $h model] * 1e3}]]
     return $out
 }
 
 # the parameters for make model-table
 proc model::save_params {path p} {
     set f [open $path w]
-    foreach key {rt rb ir isink isink_trim vos vshift tdelay} { puts $f "$key [dict get $p $key]" }
+    foreach key {rt rb ir isink isink_trim vos vshift ihyst tdelay} { puts $f "$key [dict get $p $key]" }
     puts $f "currents [dict get $p currents]"
     close $f
 }
@@ -839,7 +865,7 @@ proc model::read_params {path} {
             dict set p $key [number $key [lindex $line 1]]
         }
     }
-    foreach key {rt rb ir isink isink_trim vos vshift tdelay currents} {
+    foreach key {rt rb ir isink isink_trim vos vshift ihyst tdelay currents} {
         if {![dict exists $p $key]} { error "$path has no $key" }
     }
     return $p
@@ -890,7 +916,7 @@ proc model::table {src {only {}}} {
     puts $f "The figures are the model (model/guetrim_rnm.sv in Icarus, with the parameters below from that bench run's"
     puts $f "block runs) against the schematic blocks with the extracted ladder array: one whole-circuit run"
     puts $f "(benches/fixture.inc and spice/guetrim.spice) that steps the code with TRIM_EN low, each falling trip"
-    puts $f "read where RST_N falls through VAON/2 while VCORE falls at 0.1 mV/us from 20 mV above the model's"
+    puts $f "read where RST_N falls through VAON/2 while VCORE falls at 0.1 mV/us from [format %.0f [expr {$above * 1e3}]] mV above the model's"
     puts $f "static trip; the model sees the same core-rail ramp. Both have the comparator's lag at that ramp rate.\n"
     puts $f "| parameter | value |"
     puts $f "|---|---|"

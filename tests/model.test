@@ -26,21 +26,45 @@ test gray-all {every code once, from 0, one bit a step} -body {
 } -result {64 64 0 {}}
 
 # ---- comparator block and divider ----
-test comp-known {known answer: the tt log's offset, shift, delay and divider} -body {
+test comp-known {known answer: the tt log's offset, shift, sink, delay and divider} -body {
     set c [model::parse_comp [case model_comp_tt.log]]
     list {*}[f %.4f [expr {[dict get $c vos] * 1e3}] [expr {[dict get $c vshift] * 1e3}] \
-        [expr {[dict get $c tdelay] * 1e6}]] {*}[f %.5f [expr {[dict get $c rt] / 1e6}] [expr {[dict get $c rb] / 1e6}]]
-} -result {-1.2792 16.1702 2.6661 1.64234 2.05292}
+        [expr {[dict get $c ihyst] * 1e9}] [expr {[dict get $c tdelay] * 1e6}]] \
+        {*}[f %.5f [expr {[dict get $c rt] / 1e6}] [expr {[dict get $c rb] / 1e6}]]
+} -result {-1.2914 6.4012 12.6553 2.5532 1.64234 2.05292}
 test comp-unreleased {RST_N low before the ramp fails} -body {
     model::parse_comp [string map {released=1 released=0} [case model_comp_tt.log]]
 } -returnCodes error -match glob -result {the comparator block had not released*}
 test comp-early {a fall before the slow ramp fails} -body {
-    model::parse_comp [string map {t_fall=0.000380783 t_fall=0.000150} [case model_comp_tt.log]]
+    model::parse_comp [string map {t_fall=0.000380891 t_fall=0.000150} [case model_comp_tt.log]]
 } -returnCodes error -result {the comparator block tripped before its ramp}
+test comp-no-sink {a comp line without the sink fails} -body {
+    model::parse_comp [string map {{ihyst=1.26553E-08 } {}} [case model_comp_tt.log]]
+} -returnCodes error -match glob -result {garbled comp line: comp vos=*}
+test comp-sink-garbled {a sink with no value (its measure failed) fails} -body {
+    model::parse_comp [string map {ihyst=1.26553E-08 ihyst=} [case model_comp_tt.log]]
+} -returnCodes error -match glob -result {garbled comp line: comp vos=*}
+test comp-sink-text {a sink that is not a number fails} -body {
+    model::parse_comp [string map {ihyst=1.26553E-08 ihyst=1.2x} [case model_comp_tt.log]]
+} -returnCodes error -result {comp ihyst is not a number: '1.2x'}
+test comp-sink-source {a current out of INP (a source, not a sink) fails} -body {
+    model::parse_comp [string map {ihyst=1.26553E-08 ihyst=-1.26553E-08} [case model_comp_tt.log]]
+} -returnCodes error -result {the comparator's INP sources 12.66 nA while reset is asserted}
 test comp-no-divider {a log without the divider line fails} -body {
     regsub -line {^divider .*$} [case model_comp_tt.log] {} text
     model::parse_comp $text
 } -returnCodes error -result {the log has 0 divider lines, not one}
+
+# ---- hysteresis: the comparator block's and the model's ----
+test hyst-known {known answer: the tt block, 32.830 mV, and the model from its parameters, 32.817 mV} -body {
+    set h [model::hysteresis [model::parse_comp [case model_comp_tt.log]]]
+    f %.3f [expr {[dict get $h circuit] * 1e3}] [expr {[dict get $h model] * 1e3}]
+} -result {32.830 32.817}
+test hyst-terms {the pair's shift through the divider's gain, the sink through Rt, the delay on both ramps} -body {
+    set p [dict create vshift 0.010 ihyst 10e-9 rt 1.5e6 rb 1.875e6 tdelay 2e-6 trip 1.080 release 1.100]
+    set h [model::hysteresis $p]
+    f %.4f [expr {[dict get $h circuit] * 1e3}] [expr {[dict get $h model] * 1e3}]
+} -result {20.0000 33.4000}
 
 # ---- ladder block ----
 test ladder-known {known answer: the tt currents, IR and the sinks} -body {
