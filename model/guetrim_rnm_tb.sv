@@ -65,7 +65,7 @@ module guetrim_rnm_tb #(
       if (count != 2) break;
       // code on the pins; the rail held, or raised to ABOVE over the window's start (above the release)
       t = 6'(code) ^ 6'b100000;
-      if (!first && vcore < start + ABOVE) move(start + ABOVE, TFAST);
+      if (vcore < start + ABOVE) move(start + ABOVE, TFAST);
       #((first ? 2.0 * TDELAY + TSETTLE : TSETTLE) * 1.0e9);
       first = 0;
       if (rst_n !== 1'b1) begin

@@ -2,15 +2,16 @@
 # bench run times
 
 # Take a run's time as the span of its folder's file times, from the netlist signoff writes first to
-# the log written last.
+# the log written last. A link counts by its own time: trimsearch's link to the logic's build would
+# otherwise date the run from that build.
 
 namespace eval benchtimes {}
 
 # seconds of one run folder
 proc benchtimes::seconds {dir} {
-    set files [glob -nocomplain -types f -directory $dir *]
+    set files [glob -nocomplain -types {f l} -directory $dir *]
     if {[llength $files] < 2} { error "run folder $dir holds fewer than two files" }
-    set times [lmap f $files {file mtime $f}]
+    set times [lmap f $files {file lstat $f st; set st(mtime)}]
     expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}
 }
 

@@ -558,6 +558,13 @@ echo "settle k=@K@ t=$&tnow drift_mv=$&drift"
 }]
 }
 
+# the core rail's level while a code settles: 1.2 V, or clear over the window's start where that is
+# higher, so that RST_N is released (the release at code 0 lies above 1.2 V at ss_cold)
+proc model::high {w} {
+    variable clear
+    return [fmt [expr {max(1.2, $w + $clear)}]]
+}
+
 # control lines: one window; a trip above the window's start (or in its first lead) is sought again from
 # 50 mV above it
 proc model::window_lines {k w} {
@@ -568,7 +575,7 @@ proc model::window_lines {k w} {
     set vend [fmt [expr {$w - $drop}]]
     set tslow [fmt [expr {$drop / $slope}]]
     return [string map [list @K@ $k @W@ [fmt $w] @VEND@ $vend @TF@ $tfast @TS@ $tslow \
-        @SLOPE@ $slope @LEAD@ $lead] {let tn = time[length(time) - 1]
+        @SLOPE@ $slope @LEAD@ $lead @HIGH@ [high $w]] {let tn = time[length(time) - 1]
 let vn = v(vcore)[length(time) - 1]
 let released = v(rst_n)[length(time) - 1] ge 0.9 * v(vaon)[length(time) - 1]
 let t1 = tn + @TF@
@@ -585,25 +592,25 @@ resume
 meas tran tf when v(rst_n) = v(half) fall = 1 from = $&tn
 meas tran trip find v(vcore) at = $&tf
 if tf lt (t1 + @LEAD@)
-  * above the window: back to 1.2 V until released, then from 50 mV above where it fell
+  * above the window: back to the settling level until released, then from 50 mV above where it fell
   echo "window k=@K@ released=$&released t_slow=$&t1 t_fall=$&tf trip=$&trip tap_slope=0"
   let tn = time[length(time) - 1]
   let vn = v(vcore)[length(time) - 1]
   let t1 = tn + @TF@
   let t2 = t1 + 100u
-  alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&t1 1.2 1 1.2 ]
+  alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&t1 @HIGH@ 1 @HIGH@ ]
   delete all
   stop when time > $&t2
   resume
   let released = v(rst_n)[length(time) - 1] ge 0.9 * v(vaon)[length(time) - 1]
   let w = trip + 0.050
-  if w gt 1.2
-    let w = 1.2
+  if w gt @HIGH@
+    let w = @HIGH@
   end
   let tn = time[length(time) - 1]
   let t1 = tn + @TF@
   let t2 = t1 + (w - 0.9) / @SLOPE@
-  alter @vcore_s[pwl] = [ 0 0 $&tn 1.2 $&t1 $&w $&t2 0.9 1 0.9 ]
+  alter @vcore_s[pwl] = [ 0 0 $&tn @HIGH@ $&t1 $&w $&t2 0.9 1 0.9 ]
   delete all
   stop when time > $&tn when v(rst_n) < v(half)
   stop when time > $&t2
@@ -672,7 +679,8 @@ proc model::whole_deck {header netlist root windows gain {trtol 7}} {
     }
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VREF@ $vref \
         @C5@ [lindex $p 0] @C4@ [lindex $p 1] @C3@ [lindex $p 2] @C2@ [lindex $p 3] \
-        @C1@ [lindex $p 4] @C0@ [lindex $p 5] @CTL@ $ctl @TMAX@ $whole_tmax @TRTOL@ $opt] {* model: the whole circuit, TRIM_EN low, falling trip at each code in turn
+        @C1@ [lindex $p 4] @C0@ [lindex $p 5] @CTL@ $ctl @TMAX@ $whole_tmax @TRTOL@ $opt \
+        @HIGH@ [high [lindex $windows 1]]] {* model: the whole circuit, TRIM_EN low, falling trip at each code in turn
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/fixture.inc
@@ -686,7 +694,7 @@ vc0 c0 0 pwl(0 @C0@)
 vcten cten 0 0
 vaon_s vaon_s 0 pwl(0 0 10u {vdd})
 vref_s vref_s 0 pwl(0 0 10u @VREF@)
-vcore_s vcore_s 0 pwl(0 0 10u 0 20u 1.2 1 1.2)
+vcore_s vcore_s 0 pwl(0 0 10u 0 20u @HIGH@ 1 @HIGH@)
 vhalf half 0 {vdd/2}
 
 .control

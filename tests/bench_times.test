@@ -34,6 +34,16 @@ test seconds-span {a run's time is its last file less its first} -body {
     benchtimes::seconds [file join [make_spec {{detect tt 95}}] detect tt]
 } -result 95
 
+test seconds-link {a link to an older file counts by its own time, not its target's} -body {
+    set dir [file join [make_spec {{trimsearch tt 130}}] trimsearch tt]
+    set old [makeFile {} old_build.vvp]
+    file mtime $old 1799999000
+    set link [file join $dir cosim1]
+    file link -symbolic $link $old
+    exec touch -h -d @1800000000 $link
+    benchtimes::seconds $dir
+} -result 130
+
 test corner-names {sample and at-point folders belong to their corner} -body {
     lmap r {tt tt_sample_3 ss_cold ss_cold_temp_0_vdd_3.0 ff_hot_temp_70_vdd_3.6_sample_2} {benchtimes::corner $r}
 } -result {tt tt ss_cold ss_cold ff_hot}

@@ -168,5 +168,12 @@ test deck-whole-codes {the whole deck: power-up at code 0's pins, then 32 and 63
         [regexp -all -inline -line {^echo "window k=\d+ released} $d] \
         [regexp {alter @vc5\[pwl\] = \[ 0 1 \$&tn 1 \$&te 0 \]} $d]
 } -result {1 1 {{echo "window k=0 released} {echo "window k=32 released} {echo "window k=63 released}} 1}
+test deck-whole-high {the power-up level: 50 mV over a first window above 1.15 V, else 1.2 V} -body {
+    list [regexp {vcore_s vcore_s 0 pwl\(0 0 10u 0 20u 1.23 1 1.23\)} [model::whole_deck H N R {0 1.18 32 1.10} 1.8]] \
+        [regexp {vcore_s vcore_s 0 pwl\(0 0 10u 0 20u 1.2 1 1.2\)} [model::whole_deck H N R {32 1.10 63 1.02} 1.8]]
+} -result {1 1}
+test deck-code-raise {a code change raises the rail to 50 mV over the next window where it is lower} -body {
+    regexp -inline {if vn lt \S+} [model::code_lines 32 63 1.02]
+} -result {{if vn lt 1.07}}
 
 cleanupTests

@@ -142,13 +142,20 @@ both ways, with HYST low as in trim. `decide_us` is the longer of the two times 
 **model.** scripts/model.tcl takes the model's parameters from block runs at the corner. The divider
 alone, at 1.080 V with its tap held at 0.6 V, gives Rt and Rb. The reference, comparator and output
 stage, with VREF through 10 kohm and the divider's tap ramped at the whole circuit's slope, give the
-offset (the tap one delay before RST_N falls), the release shift and the delay on the delay bench's
-step. The reference, ladder control and extracted array, with the tap held at its level at the trip,
+offset (the tap one delay before RST_N falls), the release shift VSHIFT (the tap one delay before RST_N
+rises, less the tap one delay before it falls), the hysteresis sink IHYST and the delay on the delay
+bench's step. IHYST is the comparator's INP current one delay before RST_N rises, read through a 0 V
+source between the divider's tap and INP, so it is the sink that HYST switches on while reset is
+asserted. The reference, ladder control and extracted array, with the tap held at its level at the trip,
 give IR, the 64 ladder currents and the sink with TRIM_EN low and high. In that block run the array's
 switch lines are driven from VAON-level sources through 10 kohm, the levels the control's shifters hold,
 because each flip of a shifter costs hundreds of time steps. Icarus then runs model/guetrim_rnm.sv with
-those parameters, and one whole-circuit transient gives the falling trips at codes 0, 32 and 63 under
-the same ramp (0.1 mV/us from 20 mV above the model's trip). `trip_err_mv` is the largest difference.
+those parameters, and one whole-circuit transient gives the falling trips at codes 0, 32 and 63 under the
+same ramp (0.1 mV/us from 5 mV above the model's static trip). At each code change the core rail is
+raised to at least 50 mV over the next window's start, above the release, in both runs. `trip_err_mv` is
+the largest difference. `hyst_mv` is the comparator block's own hysteresis at the rail (release less trip
+on its 0.1 mV/us ramps), and `model_hyst_mv` is the model's on the same ramps, VSHIFT (1 + Rt/Rb) + IHYST
+Rt plus the delay on both ramps. They are printed for the record and judged by no row.
 
 **flow.** scripts/flow.tcl runs the stock OpenROAD flow on trim_top in the run folder, reads the
 detailed router's report for `route_violations`, and times the routed design at the slow and at the

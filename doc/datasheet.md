@@ -180,8 +180,9 @@ current (iq_aon at tt, iq_aon_corners at the other corners), at each corner.
 model/guetrim_rnm.sv is a real-valued SystemVerilog model of the macro for your system simulation
 (Icarus with -g2012). VCORE and VREF are reals, T, TRIM_EN, RST_N and DET are logic. It computes the
 tap from the divider's Thevenin equivalent and the ladder's net current, compares it with VREF plus
-the offset (plus the release shift while reset is asserted and TRIM_EN is low), and passes the decision
-to RST_N and DET through an inertial delay. The decision is held low while VREF is below its vref_ok
+the offset, and passes the decision to RST_N and DET through an inertial delay. While reset is asserted
+and TRIM_EN is low, the hysteresis sink IHYST is added to the tap's sink and the release shift to the
+threshold, so the release lies VSHIFT (1 + RT/RB) + IHYST RT above the falling trip. The decision is held low while VREF is below its vref_ok
 level. The reference's start and the VAON level are not modelled, so the model assumes both are valid.
 
 Its parameters at each corner come from the model bench's block runs in the same CI run (LADDER is the
