@@ -12,8 +12,10 @@ namespace eval model {
     variable slope 100.0
     variable tfast 5e-6
     variable drop 0.060
-    # a fall in the first 20 us of the ramp (2 mV) is taken as above the window: sought again from higher up
+    # a fall in the first 20 us of the ramp (2 mV) is taken as above the window: sought again from 25 mV
+    # above where it fell (a second early fall leaves the code without a trip)
     variable lead 20e-6
+    variable reseek 0.025
     variable codes {0 32 63}
     # comparator block: ramp from 1.100 V at tw (released and settled by then)
     variable comp_tw 150e-6
@@ -566,16 +568,17 @@ proc model::high {w} {
 }
 
 # control lines: one window; a trip above the window's start (or in its first lead) is sought again from
-# 50 mV above it
+# reseek above it
 proc model::window_lines {k w} {
     variable tfast
     variable slope
     variable drop
     variable lead
+    variable reseek
     set vend [fmt [expr {$w - $drop}]]
     set tslow [fmt [expr {$drop / $slope}]]
     return [string map [list @K@ $k @W@ [fmt $w] @VEND@ $vend @TF@ $tfast @TS@ $tslow \
-        @SLOPE@ $slope @LEAD@ $lead @HIGH@ [high $w]] {let tn = time[length(time) - 1]
+        @SLOPE@ $slope @LEAD@ $lead @HIGH@ [high $w] @RESEEK@ $reseek] {let tn = time[length(time) - 1]
 let vn = v(vcore)[length(time) - 1]
 let released = v(rst_n)[length(time) - 1] ge 0.9 * v(vaon)[length(time) - 1]
 let t1 = tn + @TF@
@@ -592,7 +595,7 @@ resume
 meas tran tf when v(rst_n) = v(half) fall = 1 from = $&tn
 meas tran trip find v(vcore) at = $&tf
 if tf lt (t1 + @LEAD@)
-  * above the window: back to the settling level until released, then from 50 mV above where it fell
+  * above the window: back to the settling level until released, then from @RESEEK@ V above where it fell
   echo "window k=@K@ released=$&released t_slow=$&t1 t_fall=$&tf trip=$&trip tap_slope=0"
   let tn = time[length(time) - 1]
   let vn = v(vcore)[length(time) - 1]
@@ -603,7 +606,7 @@ if tf lt (t1 + @LEAD@)
   stop when time > $&t2
   resume
   let released = v(rst_n)[length(time) - 1] ge 0.9 * v(vaon)[length(time) - 1]
-  let w = trip + 0.050
+  let w = trip + @RESEEK@
   if w gt @HIGH@
     let w = @HIGH@
   end

@@ -175,5 +175,9 @@ test deck-whole-high {the power-up level: 50 mV over a first window above 1.15 V
 test deck-code-raise {a code change raises the rail to 50 mV over the next window where it is lower} -body {
     regexp -inline {if vn lt \S+} [model::code_lines 32 63 1.02]
 } -result {{if vn lt 1.07}}
+test deck-window-reseek {a fall above the window is sought again from 25 mV over it, at most the settling level} -body {
+    set d [model::window_lines 63 1.0033]
+    list [regexp -inline {let w = trip \+ \S+} $d] [regexp -inline {if w gt \S+} $d]
+} -result {{{let w = trip + 0.025}} {{if w gt 1.2}}}
 
 cleanupTests

@@ -178,15 +178,17 @@ current (iq_aon at tt, iq_aon_corners at the other corners), at each corner.
 ## Model
 
 model/guetrim_rnm.sv is a real-valued SystemVerilog model of the macro for your system simulation
-(Icarus with -g2012). VCORE and VREF are reals, T, TRIM_EN, RST_N and DET are logic. It computes the
-tap from the divider's Thevenin equivalent and the ladder's net current, compares it with VREF plus
-the offset, and passes the decision to RST_N and DET through an inertial delay. While reset is asserted
-and TRIM_EN is low, the hysteresis sink IHYST is added to the tap's sink and the release shift to the
-threshold, so the release lies VSHIFT (1 + RT/RB) + IHYST RT above the falling trip. The decision is held low while VREF is below its vref_ok
-level. The reference's start and the VAON level are not modelled, so the model assumes both are valid.
+(Icarus with -g2012). VCORE and VREF are reals, T, TRIM_EN, RST_N and DET are logic. It computes the tap
+from the divider's Thevenin equivalent and the ladder's net current, compares it with VREF plus the
+offset, and passes the decision to RST_N and DET through an inertial delay. While reset is asserted and
+TRIM_EN is low, the hysteresis sink IHYST is added to the tap's sink and the release shift to the
+threshold, so the release lies VSHIFT (1 + RT/RB) + IHYST RT above the falling trip. The decision is
+held low while VREF is below its vref_ok level. The reference's start and the VAON level are not
+modelled, so the model assumes both are valid.
 
-Its parameters at each corner come from the model bench's block runs in the same CI run (LADDER is the
-file of the 64 ladder currents, which the bench writes).
+Its parameters at each corner come from the model bench's block runs (LADDER is the file of the 64
+ladder currents, which the bench writes). The table gives the runs of `signoff sim signoff/guetrim.toml
+model` at commit 06a1db7 on the schematic blocks with the extracted ladder array, one run at each corner.
 
 | parameter | what it is | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
@@ -195,13 +197,16 @@ file of the 64 ladder currents, which the bench writes).
 | IR | ladder input | 99.9664 | 82.9471 | 126.3730 | nA |
 | ISINK | fixed sink | 50.0611 | 41.4987 | 63.3829 | nA |
 | ISINK_TRIM | sink added while TRIM_EN is high | 0.7841 | 0.6480 | 0.9961 | nA |
-| VOS | comparator offset at TAP | -1.2792 | -1.2652 | -1.3546 | mV |
-| VSHIFT | release shift at TAP | 16.1702 | 15.1488 | 17.9208 | mV |
-| TDELAY | comparator and output stage | 2.6661 | 2.8155 | 2.5232 | us |
-| LADDER (k = 63) | ladder current at code 63 | 98.4091 | 81.6562 | 124.3630 | nA |
+| VOS | comparator offset at TAP | -1.2914 | -1.2756 | -1.3701 | mV |
+| VSHIFT | release shift at TAP | 6.4012 | 6.1099 | 6.9223 | mV |
+| IHYST | hysteresis sink from TAP while reset is asserted | 12.6553 | 10.5094 | 16.0021 | nA |
+| TDELAY | comparator and output stage | 2.5532 | 2.6930 | 2.4194 | us |
+| LADDER (k = 63) | ladder current at code 63 | 98.4091 | 81.6561 | 124.3630 | nA |
 
-The model's falling trip agrees with the transistors' within 0.029 mV at codes 0, 32 and 63 at every
-corner (model_agreement).
+In those runs the model's falling trip agrees with the transistors' within 0.032 mV at codes 0, 32 and 63
+at every corner (model_agreement), and its hysteresis on the comparator block's 0.1 mV/us ramps with the
+block's own within 0.023 mV (32.817 against 32.830 mV at tt, 34.477 against 34.500 at ss_cold, 30.791
+against 30.800 at ff_hot).
 
 ## Layout
 

@@ -495,3 +495,25 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: one sweep that takes VREF down and back up (a bench B source on the sweep variable), so a single
   operating point is solved, and itl1 = itl2 = 500 in the deck. All 30 runs (10 samples at each of three
   corners) then ran through in 5 to 7 s each.
+
+## model bench: no model trip at code 0 at ss_cold after the hysteresis sink
+- Symptom: with IHYST in the model, `signoff sim signoff/guetrim.toml model --corner ss_cold` stopped on
+  "no model trip at code 0": the model's bench printed "window k=0 released=0".
+- Cause: the bench settled each code at 1.2 V. At ss_cold the model's release at code 0 lies some 34 mV
+  above its trip of 1.168 V, at about 1.202 V, so the model held reset at 1.2 V.
+- Fix: the whole circuit and the model settle each code at 1.2 V or 50 mV over its window's start,
+  whichever is higher (1.223 V for code 0 at ss_cold). model_agreement was then met at tt, ss_cold and
+  ff_hot (0.028, 0.032 and 0.017 mV).
+
+## model bench: the ladder block's operating point is not its settled state (open)
+- Symptom: an `op` of the model bench's ladder block at tt (code 0, tap at 0.5987 V) gave IR 112.69 nA and
+  a sink of 63.86 nA, against 99.97 and 50.06 nA after the block's 800 us power-up. The same result came
+  with abstol = 1e-15 and itl1 = itl2 = 500. A transient started from that operating point returned to
+  99.97 nA within 600 us. A DC sweep over the 64 codes failed Newton at every point and fell back to
+  gmin stepping, source stepping and a transient operating point, also with .nodeset on every node from
+  the end of the power-up ("singular matrix: check nodes xref.nr1 and xref.nr4").
+- Cause: not found. The operating point that ngspice finds is a DC solution that the transient leaves,
+  so it is not the state the block settles to, and .nodeset from the settled state did not lead Newton
+  there.
+- Fix: none. The ladder block stays a transient, with its 80 us windows (with 40 us a current still moved
+  0.27 nA in the last 20 us, against the bench's 0.05 nA).
