@@ -188,7 +188,7 @@ modelled, so the model assumes both are valid.
 
 Its parameters at each corner come from the model bench's block runs (LADDER is the file of the 64
 ladder currents, which the bench writes). The table gives the runs of `signoff sim signoff/guetrim.toml
-model` at commit 06a1db7 on the schematic blocks with the extracted ladder array, one run at each corner.
+model` at commit 8387fb3 on the schematic blocks with the extracted ladder array, one run at each corner.
 
 | parameter | what it is | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
