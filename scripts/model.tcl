@@ -849,9 +849,15 @@ proc model::figures {p codes} {
         lappend out trip_k${k}_v [format %.5f [dict get $p trips $k]]
     }
     lappend out trip_err_mv [format %.3f [dict get $p worst err_mv]]
+    return [concat $out [figures_hyst $p]]
+}
+
+proc model::figures_hyst {p} {
     set h [hysteresis $p]
+    set out {}
     lappend out hyst_mv [format %.3f [expr {[dict get $h circuit] * 1e3}]]
     lappend out model_hyst_mv [format %.3f [expr {[dict get $h model] * 1e3}]]
+    lappend out hyst_err_mv [format %.3f [expr {abs([dict get $h model] - [dict get $h circuit]) * 1e3}]]
     return $out
 }
 

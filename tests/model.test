@@ -65,6 +65,12 @@ test hyst-terms {the pair's shift through the divider's gain, the sink through R
     set h [model::hysteresis $p]
     f %.4f [expr {[dict get $h circuit] * 1e3}] [expr {[dict get $h model] * 1e3}]
 } -result {20.0000 33.4000}
+test hyst-figures {the printed figures: both hysteresis values and their difference, model below or above} -body {
+    set p [dict create vshift 0.010 ihyst 10e-9 rt 1.5e6 rb 1.875e6 tdelay 2e-6 trip 1.080 release 1.100]
+    set below [model::figures_hyst $p]
+    dict set p release 1.120
+    list $below [dict get [model::figures_hyst $p] hyst_err_mv]
+} -result {{hyst_mv 20.000 model_hyst_mv 33.400 hyst_err_mv 13.400} 6.600}
 
 # ---- ladder block ----
 test ladder-known {known answer: the tt currents, IR and the sinks} -body {

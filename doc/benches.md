@@ -155,7 +155,8 @@ same ramp (0.1 mV/us from 5 mV above the model's static trip). At each code chan
 raised to at least 50 mV over the next window's start, above the release, in both runs. `trip_err_mv` is
 the largest difference. `hyst_mv` is the comparator block's own hysteresis at the rail (release less trip
 on its 0.1 mV/us ramps), and `model_hyst_mv` is the model's on the same ramps, VSHIFT (1 + Rt/Rb) + IHYST
-Rt plus the delay on both ramps. They are printed for the record and judged by no row.
+Rt plus the delay on both ramps. `hyst_err_mv` is the size of their difference. The three are printed for
+the record and judged by no row.
 
 **flow.** scripts/flow.tcl runs the stock OpenROAD flow on trim_top in the run folder, reads the
 detailed router's report for `route_violations`, and times the routed design at the slow and at the
@@ -275,8 +276,8 @@ which cuts its whole-circuit run at tt from 104 to 78 s with the same trips with
 other ngspice process, the model bench took 152 s at tt (comparator block 21 s, ladder block 53 s, whole
 circuit 78 s), 213 s at ss_cold and 143 s at ff_hot (commit 8387fb3), against 185 s at tt before. At
 ss_cold the whole circuit stopped on the step with trtol = 7 and ran again with the configuration's 1.
-coreup took 186 s at tt (commit 901d64a). With eight runs side by side in CI, both are likely to stay over
-3 minutes at tt, for these reasons:
+coreup took 186 s at tt (commit 901d64a). With eight runs side by side in CI, the model, coreup and
+trimsearch are likely to stay over 3 minutes at tt, for these reasons:
 
 - model: the ladder block gives 64 settled currents and must stay a transient. Its operating point is
   not the settled state (doc/failures.md), and each code needs its 80 us (with 40 us a current still
