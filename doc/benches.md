@@ -292,5 +292,6 @@ trimsearch are likely to stay over 3 minutes at tt, for these reasons:
 - trimsearch: the trim procedure of the datasheet in real time, 2.1 ms of the whole circuit with the
   logic through d_cosim (0.8 ms of settling with CLK running, ten trials of 101 cycles, the release
   check and the trip window from 1.100 V, above the row's 1.095 V). The run takes some 12,900 time
-  points. Holding CLK until 20 us before TRIM_RST_N is released did not change that count, so the
-  clock's events do not set the step.
+  points at tt: 2,000 in the first 100 us (the power-up), 200 in each later 100 us of settling and of
+  the trip window (the 0.5 us limit, which CLK's edges also set), and 500 to 750 in each 100 us of the
+  search, where the logic changes the code and DET toggles.
