@@ -17,7 +17,8 @@ ehalf vhalfa 0 vaon 0 0.5
 save v(vcore) v(rst_n) v(vaon) v(xdut.nb) v(xdut.comp) v(vddn) v(vcoren) v(vhalfa)
 
 * ---- run 1: 10 us ramp
-tran 0.5u 111u 0 0.5u
+stop when time > 111u
+tran 0.5u 1 0 0.5u
 let vdd = v(vddn)[0]
 let vcn = v(vcoren)[0]
 set vdds = "$&vdd"
@@ -49,7 +50,73 @@ else
   echo "coreup $r: the hold window holds no time point; coreup_fast_ok is not printed"
 end
 
-* ---- run 2: slow ramp, slow through the reference's start and the release
+* ---- run 2: the lowest VAON at which the code-32 trip is within its limits
+* It continues run 1 with TRIM_EN raised and 100 us to settle, which saves a power-up of its own.
+alter vcten dc = 1
+let s0 = time[length(time)-1] + 100u
+delete all
+stop when time > $&s0
+resume
+let vprev = vdd
+let lo = 1.8
+let hi = vdd
+let passed = 0
+let k = 0
+while k lt 7
+  if k eq 0
+    let vk = vdd
+  else
+    let vk = (lo + hi)/2
+  end
+  let sa = s0 + 2u
+  let sb = s0 + 40u
+  let sc = sb + 2u
+  let sd = sc + 10u
+  let se = sd + 2u
+  let sf = se + 10u
+  let sg = sf + 2u
+  alter @vaon_s[pwl] = [ 0 $&vprev $&s0 $&vprev $&sa $&vk 1 $&vk ]
+  alter @vcore_s[pwl] = [ 0 $&vcn $&sb $&vcn $&sc 1.0955 $&sd 1.0955 $&se 1.0645 $&sf 1.0645 $&sg $&vcn 1 $&vcn ]
+  delete all
+  stop when time > $&sg
+  resume
+  let tm1 = sd - 1u
+  let tm2 = sf - 1u
+  meas tran comp_hi avg v(xdut.comp) from=$&tm1 to=$&sd
+  meas tran comp_lo avg v(xdut.comp) from=$&tm2 to=$&sf
+  let okk = (comp_hi gt vk/2) and (comp_lo lt vk/2)
+  echo "coreup trip search: VAON $&vk V, COMP $&comp_hi V at 1.0955 V and $&comp_lo V at 1.0645 V, within limits $&okk"
+  if k eq 0
+    let passed = okk
+    if okk eq 0
+      break
+    end
+  else
+    if okk eq 1
+      let hi = vk
+    else
+      let lo = vk
+    end
+  end
+  let vprev = vk
+  let s0 = sg
+  let k = k + 1
+end
+set tripok = 0
+if passed eq 1
+  let aon_tripok_v = hi
+  echo "aon_tripok_v = $&aon_tripok_v"
+  set tripok = 1
+  set tripv = "$&aon_tripok_v"
+else
+  echo "coreup trip search: the trip is out of limits at VAON = {vdd}; aon_tripok_v is not printed"
+end
+
+* ---- run 3: slow ramp, slow through the reference's start and the release
+* TRIM_EN and the core rail back to their netlist values, and run 2's stop conditions cleared
+alter vcten dc = 0
+alter @vcore_s[pwl] = [ 0 0 1u $&vcn 1 $&vcn ]
+delete all
 let slope = vdd/10m
 let sa = 20u
 let sb = sa + (2.0 - 0.9)/slope
@@ -109,69 +176,12 @@ else
   echo "coreup slow: RST_N was not held in the dip; aon_release_v is not printed"
 end
 
-* ---- run 3: the lowest VAON at which the code-32 trip is within its limits
-alterparam ten=1
-reset
-alter @vaon_s[pwl] = [ 0 0 10u $vdds 1 $vdds ]
-stop when time > 100u
-tran 0.5u 1 0 0.5u
-let vdd = v(vddn)[0]
-let vcn = v(vcoren)[0]
-let s0 = 100u
-let vprev = vdd
-let lo = 1.8
-let hi = vdd
-let passed = 0
-let k = 0
-while k lt 7
-  if k eq 0
-    let vk = vdd
-  else
-    let vk = (lo + hi)/2
-  end
-  let sa = s0 + 2u
-  let sb = s0 + 40u
-  let sc = sb + 2u
-  let sd = sc + 10u
-  let se = sd + 2u
-  let sf = se + 10u
-  let sg = sf + 2u
-  alter @vaon_s[pwl] = [ 0 $&vprev $&s0 $&vprev $&sa $&vk 1 $&vk ]
-  alter @vcore_s[pwl] = [ 0 $&vcn $&sb $&vcn $&sc 1.0955 $&sd 1.0955 $&se 1.0645 $&sf 1.0645 $&sg $&vcn 1 $&vcn ]
-  delete all
-  stop when time > $&sg
-  resume
-  let tm1 = sd - 1u
-  let tm2 = sf - 1u
-  meas tran comp_hi avg v(xdut.comp) from=$&tm1 to=$&sd
-  meas tran comp_lo avg v(xdut.comp) from=$&tm2 to=$&sf
-  let okk = (comp_hi gt vk/2) and (comp_lo lt vk/2)
-  echo "coreup trip search: VAON $&vk V, COMP $&comp_hi V at 1.0955 V and $&comp_lo V at 1.0645 V, within limits $&okk"
-  if k eq 0
-    let passed = okk
-    if okk eq 0
-      break
-    end
-  else
-    if okk eq 1
-      let hi = vk
-    else
-      let lo = vk
-    end
-  end
-  let vprev = vk
-  let s0 = sg
-  let k = k + 1
-end
-if passed eq 1
-  let aon_tripok_v = hi
-  echo "aon_tripok_v = $&aon_tripok_v"
+* ---- margin
+if $tripok eq 1
   if $relok eq 1
-    let aon_margin_v = $relv - aon_tripok_v
+    let aon_margin_v = $relv - $tripv
     echo "aon_margin_v = $&aon_margin_v"
   end
-else
-  echo "coreup trip search: the trip is out of limits at VAON = {vdd}; aon_tripok_v is not printed"
 end
 .endc
 .end

@@ -120,13 +120,14 @@ high from 50 us after VCORE is back at 1.2 V.
 
 **coreup.** VREF and the core rail are valid before the always-on rail ramps. The core rail rises in the
 first 1 us, while VAON is still below 0.35 V, because an operating point with VAON at 0 V and the core
-rail up has no solution at ss_cold. The first run ramps VAON in 10 us. The second moves at the slope of a
-10 ms ramp wherever something happens (0.9 to 2.0 V, where the reference starts, and through the
-release) and fast elsewhere, and `aon_release_v` is VAON where RST_N releases. The third holds TRIM_EN
-high so that COMP shows the comparator's own trip, and bisects the lowest VAON at which the code-32 trip
-lies within 1.065 to 1.095 V (`aon_tripok_v`). The reference counts as started when NB is within 25 mV
-of its final value. `coreup_fast_ok` and `coreup_slow_ok` check RST_N low before that and high at the
-end, and `aon_margin_v` is the release level less the trip's lowest good level.
+rail up has no solution at ss_cold. The first run ramps VAON in 10 us. The second continues the first
+with TRIM_EN raised, so that COMP shows the comparator's own trip, and after 100 us bisects the lowest
+VAON at which the code-32 trip lies within 1.065 to 1.095 V (`aon_tripok_v`). The third starts again and
+moves at the slope of a 10 ms ramp wherever something happens (0.9 to 2.0 V, where the reference starts,
+and through the release) and fast elsewhere, and `aon_release_v` is VAON where RST_N releases. The
+reference counts as started when NB is within 25 mV of its final value. `coreup_fast_ok` and
+`coreup_slow_ok` check RST_N low before that and high at the end, and `aon_margin_v` is the release level
+less the trip's lowest good level.
 
 **refzero.** With every rail steady, bench switches pull PB to VAON and NB to VSS through 1 kohm from
 200 to 230 us. `assert_us` runs from the knock to RST_N below 0.1 VAON. `restart_ok` checks that RST_N
