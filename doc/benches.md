@@ -277,19 +277,23 @@ which cuts its whole-circuit run at tt from 104 to 78 s with the same trips with
 other ngspice process, the model bench took 152 s at tt (comparator block 21 s, ladder block 53 s, whole
 circuit 78 s), 213 s at ss_cold and 143 s at ff_hot (commit 8387fb3), against 185 s at tt before. At
 ss_cold the whole circuit stopped on the step with trtol = 7 and ran again with the configuration's 1.
-coreup took 186 s at tt (commit 901d64a). With eight runs side by side in CI, the model, coreup and
-trimsearch are likely to stay over 3 minutes at tt, for these reasons:
+coreup's trip-floor search now continues its 10 us run with TRIM_EN raised instead of powering up on its
+own, and gives the same decisions at every VAON level and the same figures at the three corners. Each
+pair of runs side by side (commit b81bef1 against the deck before it), coreup took 157 against 195 s at
+ss_cold and 142 against 197 s at ff_hot. At tt it took 151 s alone, against 186 s beside one other run
+before. With eight runs side by side in CI, the model, coreup and trimsearch are likely to stay over 3
+minutes at tt, for these reasons:
 
 - model: the ladder block gives 64 settled currents and must stay a transient. Its operating point is
   not the settled state (doc/failures.md), and each code needs its 80 us (with 40 us a current still
   moved 0.27 nA in the last 20 us). The whole circuit needs 420 us to settle after power-up, and its
   steps cannot be longer than 0.5 us (with 1 us the run stopped on "timestep too small" at the first
   trip).
-- coreup: three transients, each from its own power-up of the whole circuit: the 10 us ramp (41 s), the
-  slow ramp through the reference's start and the release (55 s), and the trip-floor bisection with
-  TRIM_EN high at seven VAON levels (90 s). Each level needs the reference to settle after the VAON step
-  and the comparator to decide at two core-rail levels. A static search would need operating points of
-  the whole circuit, and the ladder block's alone is already a false state.
+- coreup: two power-ups of the whole circuit, the 10 us ramp (41 s at tt before the change) and the slow
+  ramp through the reference's start and the release (55 s), and the trip-floor bisection with TRIM_EN
+  high at seven VAON levels. Each level needs the reference to settle after the VAON step and the
+  comparator to decide at two core-rail levels. A static search would need operating points of the
+  whole circuit, and the ladder block's alone is already a false state.
 - trimsearch: the trim procedure of the datasheet in real time, 2.1 ms of the whole circuit with the
   logic through d_cosim (0.8 ms of settling with CLK running, ten trials of 101 cycles, the release
   check and the trip window from 1.100 V, above the row's 1.095 V). The run takes some 12,900 time
