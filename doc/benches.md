@@ -153,13 +153,14 @@ code 32. `collapse_ok` checks RST_N low while VCORE is below 1.0 V on the fall (
 
 **coreup.** VREF and the core rail are valid before the always-on rail ramps. The core rail rises in the
 first 1 us, while VAON is still below 0.35 V, because an operating point with VAON at 0 V and the core
-rail up has no solution at ss_cold. The first run ramps VAON in 10 us. The second moves at the slope of a
-10 ms ramp wherever something happens (0.9 to 2.0 V, where the reference starts, and through the
-release) and fast elsewhere, and `aon_release_v` is VAON where RST_N releases. The third holds TRIM_EN
-high so that COMP shows the comparator's own trip, and bisects the lowest VAON at which the code-32 trip
-lies within 1.065 to 1.095 V (`aon_tripok_v`). The reference counts as started when NB is within 25 mV
-of its final value. `coreup_fast_ok` and `coreup_slow_ok` check RST_N low before that and high at the
-end, and `aon_margin_v` is the release level less the trip's lowest good level.
+rail up has no solution at ss_cold. The first run ramps VAON in 10 us. The second continues the first
+with TRIM_EN raised, so that COMP shows the comparator's own trip, and after 100 us bisects the lowest
+VAON at which the code-32 trip lies within 1.065 to 1.095 V (`aon_tripok_v`). The third starts again and
+moves at the slope of a 10 ms ramp wherever something happens (0.9 to 2.0 V, where the reference starts,
+and through the release) and fast elsewhere, and `aon_release_v` is VAON where RST_N releases. The
+reference counts as started when NB is within 25 mV of its final value. `coreup_fast_ok` and
+`coreup_slow_ok` check RST_N low before that and high at the end, and `aon_margin_v` is the release level
+less the trip's lowest good level.
 
 **refzero.** With every rail steady, bench switches pull PB to VAON and NB to VSS through 1 kohm from
 200 to 230 us. `assert_us` runs from the knock to RST_N below 0.1 VAON. `restart_ok` checks that RST_N
@@ -178,13 +179,21 @@ latching pair. A transient then holds the rail 9 mV on one side of the static th
 **model.** scripts/model.tcl takes the model's parameters from block runs at the corner. The divider
 alone, at 1.080 V with its tap held at 0.6 V, gives Rt and Rb. The reference, comparator and output
 stage, with VREF through 10 kohm and the divider's tap ramped at the whole circuit's slope, give the
-offset (the tap one delay before RST_N falls), the release shift and the delay on the delay bench's
-step. The reference, ladder control and extracted array, with the tap held at its level at the trip,
+offset (the tap one delay before RST_N falls), the release shift VSHIFT (the tap one delay before RST_N
+rises, less the tap one delay before it falls), the hysteresis sink IHYST and the delay on the delay
+bench's step. IHYST is the comparator's INP current one delay before RST_N rises, read through a 0 V
+source between the divider's tap and INP, so it is the sink that HYST switches on while reset is
+asserted. The reference, ladder control and extracted array, with the tap held at its level at the trip,
 give IR, the 64 ladder currents and the sink with TRIM_EN low and high. In that block run the array's
 switch lines are driven from VAON-level sources through 10 kohm, the levels the control's shifters hold,
 because each flip of a shifter costs hundreds of time steps. Icarus then runs model/guetrim_rnm.sv with
-those parameters, and one whole-circuit transient gives the falling trips at codes 0, 32 and 63 under
-the same ramp (0.1 mV/us from 20 mV above the model's trip). `trip_err_mv` is the largest difference.
+those parameters, and one whole-circuit transient gives the falling trips at codes 0, 32 and 63 under the
+same ramp (0.1 mV/us from 5 mV above the model's static trip). At each code change the core rail is
+raised to at least 50 mV over the next window's start, above the release, in both runs. `trip_err_mv` is
+the largest difference. `hyst_mv` is the comparator block's own hysteresis at the rail (release less trip
+on its 0.1 mV/us ramps), and `model_hyst_mv` is the model's on the same ramps, VSHIFT (1 + Rt/Rb) + IHYST
+Rt plus the delay on both ramps. `hyst_err_mv` is the size of their difference. The three are printed for
+the record and judged by no row.
 
 **flow.** scripts/flow.tcl runs the stock OpenROAD flow on trim_top in the run folder, reads the
 detailed router's report for `route_violations`, and times the routed design at the slow and at the
@@ -292,3 +301,38 @@ signoff/guetrim.toml:
 The review's budget of 3 core-minutes a run at tt (R12) is missed by trimrange (1,434 s), trim (up to
 249 s), trimsearch (241 s), model (234 s) and coreup, and CI's 30 minutes (R21) by the sum. Both stand in
 signoff/pending (bench_budget).
+
+The trimsearch times in the table are too long. Its run folder holds a link to the logic's Icarus build,
+and bench_times.tcl took the link's time from its target, the build at the start of CI, so it dated
+the run from there. The script now takes a link's own time. Run beside one other ngspice process,
+`signoff sim signoff/guetrim.toml trimsearch --corner tt` took 132 s (commit 901d64a, schematic blocks
+with the extracted ladder array).
+
+Since that CI run, the model bench's trip windows start 5 mV above the model's trip instead of 20 mV,
+which cuts its whole-circuit run at tt from 104 to 78 s with the same trips within 0.01 mV. Run beside one
+other ngspice process, the model bench took 152 s at tt (comparator block 21 s, ladder block 53 s, whole
+circuit 78 s), 213 s at ss_cold and 143 s at ff_hot (commit 8387fb3), against 185 s at tt before. At
+ss_cold the whole circuit stopped on the step with trtol = 7 and ran again with the configuration's 1.
+coreup's trip-floor search now continues its 10 us run with TRIM_EN raised instead of powering up on its
+own, and gives the same decisions at every VAON level and the same figures at the three corners. Each
+pair of runs side by side (commit b81bef1 against the deck before it), coreup took 157 against 195 s at
+ss_cold and 142 against 197 s at ff_hot. At tt it took 151 s alone, against 186 s beside one other run
+before. With eight runs side by side in CI, the model, coreup and trimsearch are likely to stay over 3
+minutes at tt, for these reasons:
+
+- model: the ladder block gives 64 settled currents and must stay a transient. Its operating point is
+  not the settled state (doc/failures.md), and each code needs its 80 us (with 40 us a current still
+  moved 0.27 nA in the last 20 us). The whole circuit needs 420 us to settle after power-up, and its
+  steps cannot be longer than 0.5 us (with 1 us the run stopped on "timestep too small" at the first
+  trip).
+- coreup: two power-ups of the whole circuit, the 10 us ramp (41 s at tt before the change) and the slow
+  ramp through the reference's start and the release (55 s), and the trip-floor bisection with TRIM_EN
+  high at seven VAON levels. Each level needs the reference to settle after the VAON step and the
+  comparator to decide at two core-rail levels. A static search would need operating points of the
+  whole circuit, and the ladder block's alone is already a false state.
+- trimsearch: the trim procedure of the datasheet in real time, 2.1 ms of the whole circuit with the
+  logic through d_cosim (0.8 ms of settling with CLK running, ten trials of 101 cycles, the release
+  check and the trip window from 1.100 V, above the row's 1.095 V). The run takes some 12,900 time
+  points at tt: 2,000 in the first 100 us (the power-up), 200 in each later 100 us of settling and of
+  the trip window (the 0.5 us limit, which CLK's edges also set), and 500 to 750 in each 100 us of the
+  search, where the logic changes the code and DET toggles.
