@@ -28,9 +28,6 @@ proc detect::tran_deck {header netlist root} {
 vaon_s vaon_s 0 pwl(0 0 10u {vdd})
 vref_s vref_s 0 pwl(0 0 10u 0.6)
 vcore_s vcore_s 0 pwl(0 0 10u 0 20u {vcore} 100u {vcore} 105u @VR@ 150u @VR@ 155u 1.040 185u 1.040 190u @VA@)
-* trtol = 7 (the configuration has 1): the snapshots only start Newton, and the DC sweeps from those
-* of a run with trtol = 7 give the same thresholds at tt in half the transient's time
-.options trtol = 7
 .control
 set filetype = binary
 stop when time > 150u
@@ -93,6 +90,20 @@ proc detect::header_vdd {header} {
     return $vdd
 }
 
+# Fail on a transient that ngspice stopped early. The configuration's trtol of 1 is kept: with 7,
+# the dip's edge stopped the power-up on "timestep too small" at x_ss_3v0_0c (Design failures).
+proc detect::check_tran {err} {
+    if {![file exists $err]} { error "no $err" }
+    set f [open $err]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {timestep too small|simulation aborted|^error} [string trim $line]]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+}
+
 # Check a snapshot's state.
 proc detect::check_snapshot {snap state vdd} {
     foreach node {rst_n xdut.hyst} {
@@ -130,6 +141,7 @@ proc detect::main {} {
         set deck [file join $dir tran.sp]
         write $deck [tran_deck $header $netlist $root]
         static::ngspice $deck
+        check_tran [file join $dir tran.err]
         set released [static::raw_last [file join $dir released.raw]]
         set asserted [static::raw_last [file join $dir asserted.raw]]
         check_snapshot $released released $vdd

@@ -532,7 +532,13 @@ proc trim::main {} {
         puts "trim: the search at 27 C and 3.3 V, then the kept code's settled states"
         set deck [file join $dir trim.sp]
         write $deck [deck $header $netlist $root $nodes]
-        set run [parse_log [static::ngspice $deck 1]]
+        set text [static::ngspice $deck 1]
+        if {[regexp -nocase {timestep too small} $text]} {
+            puts "trim: the transient stopped on its time step with trtol = 7; again with trtol = 1"
+            write $deck [string map {"trtol = 7" "trtol = 1"} [deck $header $netlist $root $nodes]]
+            set text [static::ngspice $deck 1]
+        }
+        set run [parse_log $text]
         set r [check $run]
         set k [dict get $r k]
         set released [static::raw_last [file join $dir released.raw]]

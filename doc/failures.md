@@ -631,3 +631,14 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   there.
 - Fix: none. The ladder block stays a transient, with its 80 us windows (with 40 us a current still moved
   0.27 nA in the last 20 us, against the bench's 0.05 nA).
+
+## detect: the power-up stopped at the dip's edge at x_ss_3v0_0c (crossing run)
+- Symptom: `make crossings` gave no detect figure at x_ss_3v0_0c: "the power-up is not asserted at
+  its snapshot". The transient had stopped on "timestep too small" at node PB at 154.7 us, as RST_N
+  fell on the dip to 1.040 V, and the snapshot was read from the stopped run. A copy of the deck with
+  fewer saved nodes and no stop ran through, so the failure hangs on the step sequence.
+- Cause: detect's power-up ran with trtol = 7, as trim's search does. The same looser step control
+  stopped other benches at RST_N's edges (the entry on trtol above).
+- Fix: detect's power-up keeps the configuration's trtol = 1, and the script fails at once on a
+  transient that ngspice stopped early. trim's search keeps trtol = 7 and, when its transient stops on
+  a time step, runs again with trtol = 1, as the model bench does.
