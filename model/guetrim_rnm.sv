@@ -10,8 +10,8 @@ module guetrim_rnm #(
     parameter real   ISINK      = 50e-9,     // fixed sink from TAP (A)
     parameter real   ISINK_TRIM = 0.78e-9,   // added to the sink while TRIM_EN is high (A)
     parameter real   VOS        = 0.0,       // comparator offset, TAP against VREF (V)
-    parameter real   VSHIFT     = 6.4e-3,    // release shift of the positive-feedback pair, at TAP (V)
-    parameter real   IHYST      = 12.5e-9,   // hysteresis sink from TAP while reset is asserted (A)
+    parameter real   VSHIFT     = 10.1e-3,   // release shift of the positive-feedback pair, at TAP (V)
+    parameter real   IHYST      = 8.6e-9,    // hysteresis sink from TAP while reset is asserted (A)
     parameter real   TDELAY     = 3.0e-6,    // comparator and output stage (s)
     parameter real   VREF_OK    = 0.35       // VREF level below which vref_ok holds reset (V)
 ) (

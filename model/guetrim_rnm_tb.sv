@@ -9,8 +9,8 @@ module guetrim_rnm_tb #(
     parameter real ISINK      = 50e-9,
     parameter real ISINK_TRIM = 0.78e-9,
     parameter real VOS        = 0.0,
-    parameter real VSHIFT     = 6.4e-3,
-    parameter real IHYST      = 12.5e-9,
+    parameter real VSHIFT     = 10.1e-3,
+    parameter real IHYST      = 8.6e-9,
     parameter real TDELAY     = 3.0e-6,
     parameter real VREF_V     = 0.6,       // threshold (V)
     parameter real SLOPE      = 100.0,     // the window's ramp (V/s)

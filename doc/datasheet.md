@@ -192,7 +192,7 @@ modelled, so the model assumes both are valid.
 
 Its parameters at each corner come from the model bench's block runs (LADDER is the file of the 64
 ladder currents, which the bench writes). The table gives the runs of `signoff sim signoff/guetrim.toml
-model` at commit 8387fb3 on the schematic blocks with the extracted ladder array, one run at each corner.
+model` at commit 164281b on the schematic blocks with the extracted ladder array, one run at each corner.
 
 | parameter | what it is | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
@@ -201,16 +201,17 @@ model` at commit 8387fb3 on the schematic blocks with the extracted ladder array
 | IR | ladder input | 99.9664 | 82.9471 | 126.3730 | nA |
 | ISINK | fixed sink | 50.0611 | 41.4987 | 63.3829 | nA |
 | ISINK_TRIM | sink added while TRIM_EN is high | 0.7841 | 0.6480 | 0.9961 | nA |
-| VOS | comparator offset at TAP | -1.2914 | -1.2756 | -1.3701 | mV |
-| VSHIFT | release shift at TAP | 6.4012 | 6.1099 | 6.9223 | mV |
-| IHYST | hysteresis sink from TAP while reset is asserted | 12.6553 | 10.5094 | 16.0021 | nA |
-| TDELAY | comparator and output stage | 2.5532 | 2.6930 | 2.4194 | us |
-| LADDER (k = 63) | ladder current at code 63 | 98.4091 | 81.6561 | 124.3630 | nA |
+| VOS | comparator offset at TAP | -1.2905 | -1.2746 | -1.3692 | mV |
+| VSHIFT | release shift at TAP | 10.091 | 9.5257 | 11.072 | mV |
+| IHYST | hysteresis sink from TAP while reset is asserted | 8.5972 | 7.1177 | 10.918 | nA |
+| TDELAY | comparator and output stage | 2.5945 | 2.7381 | 2.4578 | us |
+| LADDER (k = 63) | ladder current at code 63 | 98.4090 | 81.6561 | 124.3630 | nA |
 
-In those runs the model's falling trip agrees with the transistors' within 0.032 mV at codes 0, 32 and 63
+In those runs the model's falling trip agrees with the transistors' within 0.030 mV at codes 0, 32 and 63
 at every corner (model_agreement), and its hysteresis on the comparator block's 0.1 mV/us ramps with the
-block's own within 0.023 mV (32.817 against 32.830 mV at tt, 34.477 against 34.500 at ss_cold, 30.791
-against 30.800 at ff_hot).
+block's own within 0.019 mV (32.803 against 32.810 mV at tt, 33.231 against 33.250 at ss_cold, 32.599
+against 32.600 at ff_hot). Those ramp figures carry the comparator's lag on both edges; the static
+hysteresis is in the characteristics above.
 
 ## Layout
 
