@@ -68,11 +68,17 @@ proc ::dnl::balance_pct {table} {
     return $worst
 }
 
+# Upper median of a list of numbers.
+proc ::dnl::median {values} {
+    if {[llength $values] == 0} { error "median: empty list" }
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
+}
+
 # LIN of every code within `tol` (V) of the others; lin: list of {code volts}.
 proc ::dnl::check_lin {file lin {tol 0.05}} {
     if {[llength $lin] == 0} return
-    set vs [lsort -real [lmap p $lin {lindex $p 1}]]
-    set med [lindex $vs [expr {[llength $vs] / 2}]]
+    set med [median [lmap p $lin {lindex $p 1}]]
     foreach p $lin {
         lassign $p c v
         if {abs($v - $med) > $tol} {
@@ -126,6 +132,12 @@ proc ::dnl::main {argv} {
     puts "dnl_code = $c"
     puts [format "lsb_na = %.5f" [expr {[lsb $cur] * 1e9}]]
     foreach k {0 32 63} { puts [format "iout%d_na = %.4f" $k [expr {[lindex $cur $k] * 1e9}]] }
+    if {[dict exists $table vlin_v]} {
+        puts [format "lin_v = %.4f" [median [dict get $table vlin_v]]]
+    }
+    if {[dict exists $table iin_a]} {
+        puts [format "iin_na = %.4f" [expr {[median [dict get $table iin_a]] * 1e9}]]
+    }
     if {[dict exists $table idump_a]} {
         puts [format "balance_pct = %.4f" [balance_pct $table]]
     }

@@ -118,4 +118,30 @@ test balance-5 {the script prints balance_pct from a file with dump and input cu
     exec [info nameofexecutable] $script $f
 } -match glob -result {*balance_pct = 0.5000}
 
+# A switch line off its rail at a read point: the deck writes code -1 there.
+test fail-8 {a code read from a switch line off its rail fails} -body {
+    ::dnl::read_currents [file join $cases dnl_line_off_rail.txt]
+} -returnCodes error -match glob -result {*bad code '-1'*}
+
+test median-1 {upper median of unequal values, both orders} -body {
+    list [::dnl::median {3.0 1.0 2.0 4.0}] [::dnl::median {4.0 2.0 1.0 3.0}] [::dnl::median {2.5}]
+} -result {3.0 3.0 2.5}
+
+test median-2 {an empty list fails} -body {
+    ::dnl::median {}
+} -returnCodes error -match glob -result {*empty*}
+
+# LIN rises 0.1 mV a code from 2.2 V and the input current 1 pA a code from 100 nA, so the upper
+# medians are code 32's: 2.2032 V and 100.0320 nA.
+test state-1 {the script prints LIN and the input current at their medians} -body {
+    set text "code iout_a idump_a vlin_v iin_a\n"
+    for {set c 63} {$c >= 0} {incr c -1} {
+        set i [expr {1e-7 + $c * 1e-12}]
+        set o [expr {$c * 1.5e-9}]
+        append text "$c $o [expr {$i - $o}] [expr {2.2 + $c * 1e-4}] $i\n"
+    }
+    set f [makeFile $text dnl_state.txt]
+    exec [info nameofexecutable] $script $f
+} -match glob -result {*lin_v = 2.2032*iin_na = 100.0320*balance_pct = 0.0000}
+
 cleanupTests
