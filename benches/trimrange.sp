@@ -20,6 +20,7 @@ save v(vcore) v(det)
 stop when time > 80u
 tran 0.2u 30m 0 1u
 let trips = vector(64)
+let missed = 0
 let o5 = 1
 let o4 = 0
 let o3 = 0
@@ -73,34 +74,46 @@ while k < 64
     let t4 = t3 + (vs - 0.9)/rate
     alter @vcore_s[pwl] = [ 0 0 $&tn $&vn $&t3 $&vs $&t4 0.9 1 0.9 ]
   end
+  * DET must rise within 40 us of the code change and then fall; a window where it does not holds no
+  * trip, so the walk stops there and prints no figure
   let tg = tn + 40u
   delete all
   stop when v(det) > 0.55
   stop when time > $&tg
   resume
   let tr = time[length(time)-1]
+  let crossed = 0
   if tr lt tg
     delete all
     stop when v(det) < 0.55
     resume
-    meas tran tv find v(vcore) when v(det)=0.55 fall=1 from=$&tr
+    if v(det)[length(time)-1] lt 0.55
+      meas tran tv find v(vcore) when v(det)=0.55 fall=1 from=$&tr
+      let crossed = 1
+    end
+  end
+  if crossed eq 0
+    echo "trimrange: DET did not cross in the window of code $&kc (pass $&k), no figure"
+    let missed = 1
+    let k = 64
   else
-    let tv = vs
+    if k ge 0
+      let trips[k] = tv
+    end
+    let vs = tv + 0.025
+    let k = k + 1
   end
-  if k ge 0
-    let trips[k] = tv
-  end
-  let vs = tv + 0.025
-  let k = k + 1
 end
-let up_mv = (trips[0] - trips[32])*1000
-let down_mv = (trips[32] - trips[63])*1000
-let steps = (trips[0,62] - trips[1,63])*1000
-let min_step_mv = vecmin(steps)
-let trip_k0 = trips[0]
-let trip_k32 = trips[32]
-let trip_k63 = trips[63]
-print trip_k0 trip_k32 trip_k63
-print up_mv down_mv min_step_mv
+if missed eq 0
+  let up_mv = (trips[0] - trips[32])*1000
+  let down_mv = (trips[32] - trips[63])*1000
+  let steps = (trips[0,62] - trips[1,63])*1000
+  let min_step_mv = vecmin(steps)
+  let trip_k0 = trips[0]
+  let trip_k32 = trips[32]
+  let trip_k63 = trips[63]
+  print trip_k0 trip_k32 trip_k63
+  print up_mv down_mv min_step_mv
+end
 .endc
 .end

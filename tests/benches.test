@@ -15,6 +15,7 @@ proc standin_file {dir params} {
     set f [open $::standin]; set text [read $f]; close $f
     set line ".param sioff = [dict get $params sioff] silsb = [dict get $params silsb]"
     append line " sihyst = [dict get $params sihyst] sikbad = [dict get $params sikbad]"
+    append line " sibad = [expr {[dict exists $params sibad] ? [dict get $params sibad] : 2}]"
     append line " sitau = [expr {[dict exists $params sitau] ? [dict get $params sitau] : {1u}}]"
     if {![regsub -line {^\.param sioff = .*$} $text $line text]} { error "stand-in has no .param line" }
     set path [file join $dir standin.spice]
@@ -148,6 +149,21 @@ test trimrange-factor {the known answer refuses a range scaled by 2} -body {
 test trimrange-edge {the known answer refuses trips read on DET's rising edge} -body {
     known [run_deck trimrange $range_plain {{when v(det)=0.55 fall=1} {when v(det)=0.55 rise=1}}] $range_answer
 } -result 0
+
+# A code whose trip lies out of its window (R28): 15 LSB up at code 41 puts it 32.8 mV above code
+# 40's, so DET never rises 25 mV above the last trip; 80 LSB down puts it below the ramp's 0.9 V end,
+# so DET never falls. Neither run may print a range or a step.
+proc range_figures {figs} {
+    lmap name {up_mv down_mv min_step_mv trip_k0} { expr {[dict exists $figs $name] ? $name : [continue]} }
+}
+
+test trimrange-norise {a code whose DET never rises in its window prints no figure (R28)} -body {
+    range_figures [run_deck trimrange {sioff 0 silsb 2.344m sihyst 30m sikbad 40 sibad 15}]
+} -result {}
+
+test trimrange-nofall {a code whose DET never falls in its window prints no figure (R28)} -body {
+    range_figures [run_deck trimrange {sioff 0 silsb 2.344m sihyst 30m sikbad 40 sibad -80}]
+} -result {}
 
 # ---- trim.tcl: the search and the trimmed trip ----
 # 10 mV high at code 32: the search keeps k = 36 (37 would trip below 1.080 V with the trim offset),

@@ -2,18 +2,18 @@
 * Written for tests/benches.test, which runs the project's own decks and scripts on it in
 * place of spice/guetrim.spice. Behaviour, from the parameters:
 *   k = T xor 32, each pin read against half the core rail
-*   falling trip  trip(k) = 1.8 VREF + sioff - (k - 32) silsb + (k > sikbad ? 2 silsb : 0)
+*   falling trip  trip(k) = 1.8 VREF + sioff - (k - 32) silsb + (k > sikbad ? sibad silsb : 0)
 *                 plus silsb/2 while TRIM_EN is high (the trim offset)
 *   release       trip(k) + sihyst while TRIM_EN is low, trip(k) while it is high
 *   RST_N = VAON x ok x not TRIM_EN, DET = VCORE x ok, ok delayed by an RC of sitau; TAP divides VCORE
-.param sioff = 0 silsb = 2.344m sihyst = 30m sikbad = 99 sitau = 1u
+.param sioff = 0 silsb = 2.344m sihyst = 30m sikbad = 99 sibad = 2 sitau = 1u
 .subckt guetrim VAON VCORE VSS VREF T5 T4 T3 T2 T1 T0 TRIM_EN RST_N DET
 * code and mode from the pins
 bk k VSS v = 32*(1 - u(v(T5) - v(VCORE)/2)) + 16*u(v(T4) - v(VCORE)/2) + 8*u(v(T3) - v(VCORE)/2)
 + + 4*u(v(T2) - v(VCORE)/2) + 2*u(v(T1) - v(VCORE)/2) + u(v(T0) - v(VCORE)/2)
 bten ten VSS v = u(v(TRIM_EN) - v(VCORE)/2)
 * falling trip and the threshold in force
-btrip trip VSS v = 1.8*v(VREF) + sioff - (v(k) - 32)*silsb + 2*silsb*u(v(k) - sikbad - 0.5)
+btrip trip VSS v = 1.8*v(VREF) + sioff - (v(k) - 32)*silsb + sibad*silsb*u(v(k) - sikbad - 0.5)
 + + v(ten)*silsb/2
 bth th VSS v = v(trip) + sihyst*(1 - v(ten))*(1 - v(okd))
 * decision, delayed by an RC of sitau
