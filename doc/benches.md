@@ -15,7 +15,7 @@ extracted ladder array; the ladder benches simulate the extracted array alone.
 | trim | guetrim | whole detector, the search replayed in the deck (scripts/trim.tcl) | trip_trimmed, trip_trimmed_mismatch, trip_trimmed_stretch, hysteresis_trimmed | 6 points at 3 corners, 4 points for 10 samples at tt |
 | trimrange | guetrim | whole detector, all 64 codes, TRIM_EN high | trim_range_up, trim_range_down, trim_monotonic | 3 corners |
 | model | guetrim | blocks alone (divider; comparator and output stage with the reference; ladder control and array with the reference), the model in Icarus, and the whole detector at codes 0, 32 and 63 (scripts/model.tcl) | model_agreement | 3 corners |
-| ladder | guetrim | bod_ladder_array alone, 64 settled codes (benches/array.sp, scripts/dnl.tcl) | ladder_dnl, ladder_balance | 20 samples at each of 3 corners |
+| ladder | guetrim | bod_ladder_array alone, 64 codes on one DC sweep (benches/array.sp, scripts/dnl.tcl) | ladder_dnl, ladder_balance | 20 samples at each of 3 corners |
 | delay | guetrim | whole detector, 1.2 V to 1.0 V step | delay | 3 corners |
 | iq | guetrim | whole detector, released and asserted | iq_aon | tt |
 | powerup_fast | guetrim | whole detector, 10 us always-on ramp | reset_ramp_10us | 3 corners |
@@ -76,12 +76,21 @@ VCORE rises to 25 mV above the last trip and falls on at 0.5 mV/us until DET fal
 clear the comparator's lag at 0.5 mV/us, which reached 10 mV at the crossing corners with res bcs at
 0 C. The rows are differences of trips taken at one ramp rate, so the lag cancels in them, and so does
 the trim mode's extra IR/128. `up_mv` is trip(0) less trip(32), `down_mv` trip(32) less trip(63), and
-`min_step_mv` the smallest step between neighbouring codes.
+`min_step_mv` the smallest step between neighbouring codes. A window where DET does not rise within
+40 us of the code change, or does not fall after it, stops the walk, and the deck prints no figure.
 
-**ladder and array.** The extracted array alone, at 64 operating points. A bench current IR enters
-LIN, OUT sits at the tap's 0.6 V, and DUMP is held by a diode-connected NMOS of the control block's
-size, so its voltage moves with the dump current as it does in the detector. scripts/dnl.tcl computes
-the DNL against the end-point LSB and the balance of OUT and DUMP against LIN.
+**ladder and array.** The extracted array alone. A bench current IR enters LIN through a 0 V source
+that measures it, OUT sits at the tap's 0.6 V, and DUMP is held by a diode-connected NMOS of the control
+block's size, so its voltage moves with the dump current as it does in the detector. The 64 codes are
+points of one DC sweep of a bench source x. The switch lines are driven at VAON levels through 10 kohm
+and walk the codes in Gray order, so one bit changes between neighbouring integers of x, and each point
+starts Newton from its neighbour a sixteenth of a code away. The array's operating point from rest
+fails at ss_cold, so the sweep begins with LIN held near 2.3 V by a conductance that falls to exactly
+zero before code 0, which is then solved sixteen times before it is read. Each code is read from the
+switch lines at an integer of x, and the deck writes no row for a line off its rail or for a sweep that
+stops short. scripts/dnl.tcl computes the DNL against the end-point LSB and the balance of OUT and DUMP
+against LIN, refuses a code whose LIN is off the others', and prints LIN (`lin_v`) and the input
+current (`iin_na`) at their medians. A run takes 7 s at tt and ff_hot and 15 s at ss_cold.
 
 **delay.** At 150 us the core rail falls from 1.2 V to 1.0 V in 0.2 us. `delay_us` runs from the start
 of the fall to RST_N falling through VAON/2.

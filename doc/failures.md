@@ -474,3 +474,71 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Fix: chgtol = 1e-15 in the deck. A copy of the failing run's deck with it ran through at ss_cold and
   kept k = 33 with a trip of 1.0767 V. A copy with xtrtol = 1 gave no figures, and copies with
   100 ns logic edges or a 0.2 us largest step were stopped before they had finished.
+
+## ladder bench: 64 transients of 500 us where one DC sweep serves (bench budget)
+- Symptom: each run of benches/array.sp took about 100 s (97 s at tt, `signoff sim signoff/guetrim.toml
+  ladder --corner tt --samples 0`, extracted array), for 60 runs in guetrim's CI and 20 in ladder's.
+- Cause: each code was the end of a 500 us transient, chosen when the array's operating point failed at
+  ss_cold (its entry above).
+- Tried: a DC sweep of one bench source x that moves the switch lines in Gray order, the bit of each
+  step over its middle half, the codes read at the integers (separate runs of copies of the deck). At tt,
+  8 points a code took 9.6 s and gave the transient's currents within 2 pA. At ss_cold (samples 1 and 2),
+  8 points a code sent 7 points through gmin and source stepping (79 and 98 s), 16 a code only the first
+  (12 s). `optran 0 0 0 5u 1m 20u` before the sweep gave all zeros, and without the ramp the transient
+  fallback stopped on "timestep too small". With 16 points a code as the bench, 3 of 20 samples at
+  ss_cold (15, 17 and 18) failed source stepping at the first point, ngspice's transient fallback left
+  LIN at 0.11 V, every later point at code 0 went the same way, and dnl.tcl refused the table.
+- Fix: the sweep starts at x = -3 with a start-up aid, a conductance from LIN to 2.3 V that falls from
+  1 mS to 1 pS by x = -1 and is exactly zero from there, and code 0 is solved sixteen more times before it
+  is read. The deck reads the code from the switch lines, measures the current into LIN with a 0 V source
+  and writes no row when the sweep stops short; dnl.tcl prints LIN and the input current. `signoff sim
+  signoff/guetrim.toml ladder --samples 20` at tt, ss_cold and ff_hot: all 60 samples met, DNL at most
+  0.3356, 0.3488 and 0.3116 LSB (the transient bench's worst at ss_cold was 0.3488), balance at most
+  0.0023 %. A nominal run alone takes 7 s at tt and ff_hot and 15 s at ss_cold.
+
+## array bench: KLU met a singular matrix in the DC sweep
+- Symptom: `signoff sim signoff/ladder.toml array --corner tt --samples 20` with the configuration's KLU:
+  6 of the first 18 samples went through gmin stepping ("singular matrix: check node
+  n.xarr.x158.nsg13_hv_pmos#GP") into ngspice's transient fallback, and sample 13 ran 6.8 minutes before
+  the run was stopped.
+- Cause: KLU on the DC solve at a steering PMOS's internal gate node; Sparse solves the same decks.
+- Fix: signoff/ladder.toml uses Sparse, as signoff/guetrim.toml does. All 20 samples met (DNL at most
+  0.3356 LSB), some 6.5 s a sample.
+
+## trimrange bench: the whole circuit's trips as DC sweeps (not kept)
+- Symptom: trimrange takes 1,434 s at tt (the clean-clone CI run of commit 7a5a3d2), 64 code changes of
+  the whole circuit in one transient, where the bench budget allows 3 minutes.
+- Tried, on copies of the tt deck (schematic blocks, extracted array, the configuration's options), code
+  0, TRIM_EN high, VCORE 1.2 V:
+  (1) `op` from rest: gmin and source stepping failed, and the transient fallback gave LIN 2.01 V
+  against 2.23 V settled, with DET low (60 s). With `.option rshunt=1e15`, or with bench conductances
+  holding PB, NB and LIN near their levels, the solution came out nan after 2.5 minutes.
+  (2) A power-up transient of 80 us from rest (uic, 45 s), its node voltages written by `wrnodev` and
+  loaded as nodesets into a copy of the deck: the copy's `op` converged at once to the settled state
+  (LIN 2.2326 V, TAP 0.62025 V, DET high, 0.51 uA from VAON), in under a second.
+  (3) From there, DC sweeps of VCORE at code 0: at 0.5 mV a point no point failed, both ways (401 points
+  in 4 s), and COMP crossed VAON/2 at 1.16322 V and DET its half level at 1.16326 V both ways, so the trip
+  carries no lag and no hysteresis. At 1 mV and at 0.25 mV a point some points went through gmin
+  stepping; at 0.1 and 0.05 mV points at COMP's edge went through the whole fallback chain (66 s), or
+  stopped the sweep on "timestep too small".
+  (4) A code change inside a DC sweep (bit 5, code 0 to 32, at VCORE 1.26 V): Newton failed at the level
+  shifter's flip with the T pin moved in one step or in five, and ngspice's fallbacks then reported
+  convergence to a state that is no solution (D5 and DB5 both near 0 V, LIN 3 mV, a bench node 1.0 V
+  where its equation gives 0.4 V). A bench conductance of up to 0.1 mS pulling D5 and DB5 to the new
+  code's levels while the bit moved did not help (five fallback chains, stopped after 5 minutes).
+- Cause: the flip of a latch-type level shifter is a fold of the DC solution, which Newton does not cross
+  from the old branch, and after a failed point ngspice's fallbacks start from rest and can end in a
+  state that is not a solution. COMP's edge does the same at some step sizes.
+- State: trimrange keeps its transient walk, with R28 repaired (next entry). A form still to try: each
+  code change as a short transient from the last DC state, its node voltages written again as nodesets,
+  then a DC window of 0.5 mV points both ways; at the measured costs that is some 7 s a code, over the
+  3 minutes at tt.
+
+## trimrange bench: a window without a crossing gave a trip (R28)
+- Symptom: when DET did not rise within 40 us of a code change, the code's trip was set to the window's
+  start and up_mv, down_mv and min_step_mv were still printed; when DET did not fall, the failed measure
+  kept the last code's trip.
+- Fix: a window where DET does not rise, or does not fall before the run ends, stops the walk with a
+  message naming the code, and the deck prints no figure. tests/benches.test runs the deck on the
+  stand-in with a step 15 LSB up at code 41 (DET never rises in its window) and 80 LSB down (the trip
+  below the ramp's 0.9 V end): neither prints a range figure, and the deck before the fix printed them.
