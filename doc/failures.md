@@ -511,8 +511,9 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Tried, on copies of the tt deck (schematic blocks, extracted array, the configuration's options), code
   0, TRIM_EN high, VCORE 1.2 V:
   (1) `op` from rest: gmin and source stepping failed, and the transient fallback gave LIN 2.01 V
-  against 2.23 V settled, with DET low (60 s). With `.option rshunt=1e15`, or with bench conductances
-  holding PB, NB and LIN near their levels, the solution came out nan after 2.5 minutes.
+  against 2.23 V settled, with DET low (60 s). With `.option rshunt=1e15` every node came out nan
+  (2.5 minutes); with bench conductances holding PB, NB and LIN near their levels the transient fallback
+  stopped on "timestep too small" at xdut.pb (2.2 minutes).
   (2) A power-up transient of 80 us from rest (uic, 45 s), its node voltages written by `wrnodev` and
   loaded as nodesets into a copy of the deck: the copy's `op` converged at once to the settled state
   (LIN 2.2326 V, TAP 0.62025 V, DET high, 0.51 uA from VAON), in under a second.
