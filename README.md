@@ -10,9 +10,10 @@ taken through the stock OpenROAD flow. A real-number model of the detector, with
 block runs at each corner, runs the logic's self-checking bench. The ladder's core, bod_ladder_array, is
 drawn in Magic as a common-centroid array, and every whole-circuit bench simulates its extracted netlist.
 
-Every part of the specification is built. What is not met stands in signoff/pending, which CI prints,
-and the macro is signed off only by a CI run that ends in SIGNOFF PASS on every configuration. The
-Results section gives the last whole CI run.
+Every part of the specification is built except the always-on power-on reset (bod_por, its output
+POR_N and its rows), which comes next. What is not built or not met stands in signoff/pending, which CI
+prints, and the macro is signed off only by a CI run that ends in SIGNOFF PASS on every configuration.
+The Results section gives the last whole CI run.
 
 ## Block diagram
 
@@ -66,8 +67,8 @@ Run every target from the project's root:
 | target | what it does |
 |---|---|
 | `make` | netlists, the logic's Icarus build and the drawn array |
-| `make test` | everything CI runs before signoff: netlists, lint and synthesis read-in of the logic, the d_cosim smoke deck, the tcltest cases of every measurement the project writes, the kit rules on the drawn array |
-| `make sim` | the detector at tt: falling trip and hysteresis at code 32 |
+| `make sim` | the detector at tt: its static falling trip and hysteresis at code 32, from a fresh clone |
+| `make test` | everything CI runs before signoff: the generated schematics typed out again and compared, netlists, lint and synthesis read-in of the logic, the d_cosim smoke deck, the tcltest cases of every measurement the project writes, the kit rules on the drawn array |
 | `make logic-tb` | the logic's self-checking bench and reset test in Icarus, into build/logic_tb/ |
 | `make flow` | the logic through the stock OpenROAD flow, into build/flow/ |
 | `make model-table` | the model's trip at all 64 codes against the transistors' at tt, into doc/model_table.md (outside CI, some 30 minutes) |
@@ -80,8 +81,8 @@ Run every target from the project's root:
 While you work on one bench, run it at one corner, for example
 `signoff sim signoff/guetrim.toml detect --corner tt`.
 
-CI (.ci/run) installs what it needs, builds everything from source, runs `make test`, then `signoff run`
-whole on each configuration in signoff/ (guetrim.toml, the whole detector; ladder.toml, the drawn ladder
+CI (.ci/run) installs what it needs, builds everything from source, runs `make test` and `make sim`,
+then `signoff run` whole on each configuration in signoff/ (guetrim.toml, the whole detector; ladder.toml, the drawn ladder
 core alone), and prints signoff/pending and its own run time.
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). It judges every row of the
