@@ -543,3 +543,6 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   message naming the code, and the deck prints no figure. tests/benches.test runs the deck on the
   stand-in with a step 15 LSB up at code 41 (DET never rises in its window) and 80 LSB down (the trip
   below the ramp's 0.9 V end): neither prints a range figure, and the deck before the fix printed them.
+  `signoff sim signoff/guetrim.toml trimrange` (schematic blocks, extracted array), each run one
+  process: tt up 82.073 mV, down 79.522 mV, smallest step 2.479 mV (1,040 s, as before the fix); ss_cold
+  90.511, 87.696 and 2.729 mV; ff_hot 70.432, 68.228 and 2.138 mV (some 1,000 s each, side by side).
