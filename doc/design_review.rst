@@ -230,10 +230,10 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - The three benches hold RST_N low until VCORE passes the falling trip at the pins' code plus 20 mV (1.100 V at code 32, 1.137 V at code 16).
      - reset_ramp_10us, reset_ramp_10ms, core_collapse
    * - R28
-     - trimrange gave a code whose DET never fell the window's start as its trip and still printed up_mv and down_mv.
+     - trimrange printed figures from trips it did not find: a code whose DET never rose in its window took the window's start as its trip, and one whose DET never fell kept the last code's trip.
      - medium
-     - @R28FIX@
-     - @R28COV@
+     - A window where DET does not rise within 40 us of the code change, or does not fall, stops the walk, and the deck prints no figure.
+     - tests/benches.test (trimrange-norise, trimrange-nofall on the stand-in); trim_range_up, trim_range_down, trim_monotonic
    * - R29
      - The README's results table named a CI run older than a change to compdc, and called compdc's source the whole circuit.
      - low
