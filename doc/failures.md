@@ -714,3 +714,14 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   `signoff sim signoff/guetrim.toml trimrange` (schematic blocks, extracted array), each run one
   process: tt up 82.073 mV, down 79.522 mV, smallest step 2.479 mV (1,040 s, as before the fix); ss_cold
   90.511, 87.696 and 2.729 mV; ff_hot 70.432, 68.228 and 2.138 mV (some 1,000 s each, side by side).
+
+## refstart: the operating point landed on the zero state at x_ss_rcbcs_0c (crossing run, open)
+- Symptom: `make crossings` printed iref_ratio 0 at x_ss_rcbcs_0c. The bench's first `op` (with its
+  nodeset hint on PB, NB and NC) gave the reference's zero state (86 fA in the PMOS copy), while both
+  ramps started the reference (53.4 nA at the end of the 10 ms ramp) and the op at 3.0 V that followed
+  found the running state. The bench printed 0, as it does for an op that is not the running state.
+- Tried: `optran 0 0 0 50n 200u 100u` and `optran 0 0 0 50n 200u 0` before the op, on a copy of the
+  run's deck: every op then gave zero (the ramp's zeros, as the tool notes describe, and a fallback
+  that did not start the reference from a step).
+- State: open (signoff/pending, crossing_refstart). The operating point at the crossing corner needs a
+  fuller hint or the ramp's settled state as its reference.
