@@ -113,8 +113,10 @@ xmn dmn nb 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 vmn bmn dmn 0
 ebn bmn 0 nb 0 1
 
-* start-up hint for the .op only (the transients use uic and start at 0 V everywhere)
-.nodeset v(pb)={vdd-0.8} v(nb)=0.6 v(xref.nc)=1.3
+* start-up hint for the .op only (the transients use uic and start at 0 V everywhere). Every node of
+* the loop is hinted: with PB, NB and NC alone, Newton failed at x_ss_rcbcs_0c, and ngspice's transient
+* fallback evaluates the supply's ramp at its start and returns the all-zero state as converged.
+.nodeset v(pb)={vdd-0.8} v(nb)=0.65 v(xref.nc)=1.45 v(xref.nd)=0.65 v(xref.ns)=0.065 v(xref.x)=0
 
 .control
 save i(vmp) i(vmn) i(vdut) v(vaon) v(pb) v(nb)

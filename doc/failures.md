@@ -715,7 +715,7 @@ Each design failure met while building guetrim: what was seen, why, and what cha
   process: tt up 82.073 mV, down 79.522 mV, smallest step 2.479 mV (1,040 s, as before the fix); ss_cold
   90.511, 87.696 and 2.729 mV; ff_hot 70.432, 68.228 and 2.138 mV (some 1,000 s each, side by side).
 
-## refstart: the operating point landed on the zero state at x_ss_rcbcs_0c (crossing run, open)
+## refstart: the operating point landed on the zero state at x_ss_rcbcs_0c (crossing run)
 - Symptom: `make crossings` printed iref_ratio 0 at x_ss_rcbcs_0c. The bench's first `op` (with its
   nodeset hint on PB, NB and NC) gave the reference's zero state (86 fA in the PMOS copy), while both
   ramps started the reference (53.4 nA at the end of the 10 ms ramp) and the op at 3.0 V that followed
@@ -723,5 +723,10 @@ Each design failure met while building guetrim: what was seen, why, and what cha
 - Tried: `optran 0 0 0 50n 200u 100u` and `optran 0 0 0 50n 200u 0` before the op, on a copy of the
   run's deck: every op then gave zero (the ramp's zeros, as the tool notes describe, and a fallback
   that did not start the reference from a step).
-- State: open (signoff/pending, crossing_refstart). The operating point at the crossing corner needs a
-  fuller hint or the ramp's settled state as its reference.
+- Cause: with PB, NB and NC hinted, Newton failed, gmin and source stepping failed, and ngspice's
+  transient fallback, which evaluates the supply's ramp at its start, returned the all-zero state (the
+  supply at 0 V) as converged.
+- Fix: the hint names every node of the loop (PB, NB, NC, ND, NS and the start-up node X). Newton then
+  converged at once to 53.375 nA, the 10 ms ramp's final current, and refstart met ref_startup at tt,
+  ss_cold, ff_hot and the five crossing corners. The planted fault ref_startup_open is still caught
+  (iref_ratio 6e-6 at tt on a patched copy).
