@@ -156,6 +156,7 @@ CHARACTERISTICS = [
     ("detection delay, 1.2 V to 1.0 V in 0.2 us", ["delay"], "us", 1.0),
     ("always-on current", ["iq_aon", "iq_aon_corners"], "uA", 1.0),
     ("VREF level that holds reset", ["vref_threshold"], "V", 1.0),
+    ("reset after VREF is left open (1 pF, 100 pA)", ["vref_open"], "us", 1.0),
     ("model against transistors, trip", ["model_agreement"], "mV", 1.0),
 ]
 

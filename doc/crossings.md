@@ -24,41 +24,43 @@ trim range is least (res bcs at 0 C, the design review's R10); trimsearch runs a
 
 ## Results
 
-Every figure below is from the schematic blocks with the extracted ladder array
-(Magic), one `signoff sim` run a bench and corner with no mismatch samples: refloop to ladder from
-`make crossings` on commit 7410732, trimsearch and trimrange from `signoff sim` on commit c968b62 (the
-blocks did not change between the two), and compdc's decision time from `signoff sim` on commit
-8fcb706. The ladder rows are of the extracted array alone; a blank is a bench not run at that corner.
-
-Since these runs bod_out has gained the start-up capacitor on vref_ok's node (commit e9f63db,
-doc/failures.md), which acts while VREF is absent or VAON ramps, and the estimated n-well loads of its
-three MOS capacitors (commit 2b0be2e); the crossing runs were not repeated with them.
+Every figure below is from the schematic blocks with the extracted ladder array (Magic), one `signoff
+sim` run a bench and corner with no mismatch samples, on the circuit of commit 861a348 (bod_comp with its
+hysteresis sink, bod_out with its VREF sink; no circuit file changed after it). The runs were made with
+`make crossings` and `signoff sim signoff/crossings/crossings.toml` between commits 438ca70 and 1479985,
+each with the bench as it stands in 1479985: refstart at 1479985, trimrange in two runs side by side, the
+others by `make crossings`. The ladder rows are of the extracted array alone, and detect and compdc give
+the static thresholds; a blank is a bench not run at that corner.
 
 | row (figure) | limit | x_ss_3v0_0c | x_ff_3v0_70c | x_ss_rcbcs_0c | x_ff_rcbcs_0c | x_ff_rcwcs_70c |
 |---|---|---|---|---|---|---|
-| ref_loop (refloop.loop_gain) | at most 1.0 | 0.4312 | 0.4188 | 0.4374 | 0.4323 | 0.4129 |
-| ref_startup (refstart.iref_ratio) | 0.95 to 1.05 | 0.99999 to 1.0 | 0.99999 to 1.0 | 0.99999 to 1.0 | 0.99999 to 1.0 | 0.99999 to 1.0 |
-| delay (delay.delay_us) | at most 10 us | 2.7721 | 2.7900 | 2.5144 | 2.5784 | 3.1948 |
-| falling trip at code 32 (detect, V) | none here (main_typical is judged at tt) | 1.077772 | 1.077952 | 1.077913 | 1.077954 | 1.077401 |
-| hysteresis (detect, mV) | 20 to 40 | 27.465 | 32.546 | 27.196 | 27.108 | 33.245 |
+| ref_loop (refloop.loop_gain) | at most 1.0 | 0.43118 | 0.41877 | 0.43745 | 0.43232 | 0.41294 |
+| ref_startup (refstart.iref_ratio) | 0.95 to 1.05 | 1 | 0.99998 | 1 | 1 | 1 |
+| delay (delay.delay_us) | at most 10 us | 2.7118 | 2.7364 | 2.4563 | 2.5189 | 3.1393 |
+| falling trip at code 32 (detect, V) | none here (main_typical is judged at tt) | 1.07975 | 1.07995 | 1.07975 | 1.07985 | 1.07955 |
+| hysteresis (detect, mV) | 20 to 40 | 27.8 | 30.8 | 25.8 | 25.4 | 32.8 |
+| comparator's hysteresis at the rail (compdc, mV) | none (for the record) | 27.66 | 30.75 | 25.67 | 25.35 | 32.63 |
+| decision_time (compdc.decide_us, us) | at most 31.5 | 21.616 | 22.948 | 18.655 | 19.473 | 30.824 |
 | reset_ramp_10us (powerup_fast.reset_ok) | 1 | 1 | 1 | 1 | 1 | 1 |
 | ladder_dnl (ladder, LSB) | at most 0.5 | 0.0005 | 0.0008 | 0.0005 | 0.0003 | 0.0009 |
-| ladder_balance (ladder, %) | at most 0.1 | 0.0002 | 0.0012 | 0.0002 | 0.0002 | 0.0012 |
-| main_corners (trimsearch, V) | 1.065 to 1.095 | | | 1.079067 | 1.078919 | |
+| ladder_balance (ladder, %) | at most 0.1 | 0.0022 | 0.0013 | 0.0022 | 0.0002 | 0.0013 |
+| main_corners (trimsearch, V) | 1.065 to 1.095 | | | 1.079045 | 1.078899 | |
 | trim_done, trim_code_held, trim_release (trimsearch) | 1 | | | 1, 1, 1 | 1, 1, 1 | |
-| trim_range_up (trimrange, mV) | at least 50 | | | 69.879 | 68.63 | |
-| trim_range_down (trimrange, mV) | at least 50 | | | 67.698 | 66.49 | |
-| trim_monotonic (trimrange, smallest step, mV) | above 0 | | | 2.114 | 2.075 | |
-| decision_time (compdc.decide_us, us) | at most 31.5 | 21.655 | 23.043 | 18.651 | 19.442 | 30.841 |
+| trim_range_up (trimrange, mV) | at least 50 | | | @TRU1@ | @TRU2@ | |
+| trim_range_down (trimrange, mV) | at least 50 | | | @TRD1@ | @TRD2@ | |
+| trim_monotonic (trimrange, smallest step, mV) | above 0 | | | @TRM1@ | @TRM2@ | |
 
 ## What the runs found
 
-Two design failures, both in benches, each in doc/failures.md:
+- refstart's operating point landed on the reference's zero state at x_ss_rcbcs_0c, so it printed
+  iref_ratio 0, although both ramps started the reference. Its hint now names every node of the loop,
+  and every corner meets the row (doc/failures.md).
+- detect's power-up stopped on "timestep too small" at the dip's edge at x_ss_3v0_0c while it ran with
+  trtol = 7; it now keeps the configuration's trtol (doc/failures.md).
+- The static hysteresis is lowest where the resistors are bcs at 0 C (25.4 and 25.8 mV), since the sink's
+  part tracks rhigh over rppd and the pair's part is PTAT. Those corners lie outside the specification's
+  three; the rows' own points keep 5 mV from both ends of 20 to 40 mV.
 
-- refloop found no operating point at x_ss_3v0_0c: its start-up hints were given to one of its three
-  copies only. With the hints on all three it gives the figures above.
-- trimrange stepped the core rail only 5 mV above the last trip at each code; at res bcs and 0 C the
-  comparator lags a 0.5 mV/us ramp by up to 10 mV, so DET never rose again and the bench read a step
-  of -5 mV. It now steps 25 mV. With that step its deck's own trtol=7 stopped on "timestep too small"
-  at all three corners it was run at; it now keeps the configuration's trtol=1 and runs through (some
-  17 minutes a run).
+Earlier runs of this table found two failures in benches, each in doc/failures.md: refloop's start-up
+hints given to one of its three copies only, and trimrange's step too small for the comparator's lag at
+res bcs and 0 C.
