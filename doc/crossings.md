@@ -46,9 +46,9 @@ the static thresholds; a blank is a bench not run at that corner.
 | ladder_balance (ladder, %) | at most 0.1 | 0.0022 | 0.0013 | 0.0022 | 0.0002 | 0.0013 |
 | main_corners (trimsearch, V) | 1.065 to 1.095 | | | 1.079045 | 1.078899 | |
 | trim_done, trim_code_held, trim_release (trimsearch) | 1 | | | 1, 1, 1 | 1, 1, 1 | |
-| trim_range_up (trimrange, mV) | at least 50 | | | @TRU1@ | @TRU2@ | |
-| trim_range_down (trimrange, mV) | at least 50 | | | @TRD1@ | @TRD2@ | |
-| trim_monotonic (trimrange, smallest step, mV) | above 0 | | | @TRM1@ | @TRM2@ | |
+| trim_range_up (trimrange, mV) | at least 50 | | | 69.881 | 68.632 | |
+| trim_range_down (trimrange, mV) | at least 50 | | | 67.698 | 66.492 | |
+| trim_monotonic (trimrange, smallest step, mV) | above 0 | | | 2.115 | 2.075 | |
 
 ## What the runs found
 
