@@ -102,9 +102,12 @@ def plot_hysteresis(rows, out):
         if chosen:
             axes.plot(*zip(*chosen), marker, linestyle="none", markersize=3, alpha=0.7,
                       label=f"tt, trimmed, 10 samples, VAON {vdd:.1f} V")
+    # each corner at its own temperature and supply
+    conditions = {"tt": (27, 3.3), "ss_cold": (0, 3.0), "ff_hot": (70, 3.6)}
     for point, colour in zip(corners, ["C0", "C3", "C2"]):
-        axes.plot([27], [point["value"]], "D", color=colour, markersize=6,
-                  label=f"{point['corner']}, code 32, 3.3 V")
+        temp, vdd = conditions.get(point["corner"], (27, 3.3))
+        axes.plot([temp], [point["value"]], "D", color=colour, markersize=6,
+                  label=f"{point['corner']}, code 32, {vdd:.1f} V")
     for limit in (20, 40):
         axes.axhline(limit, color="k", linewidth=0.8, linestyle=":")
     axes.set_xlabel("temperature (C)")

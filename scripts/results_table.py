@@ -49,13 +49,15 @@ def main():
     pairs = zip(sys.argv[1::2], sys.argv[2::2])
     for config, table in pairs:
         print(f"results_table: {config} with {table}", file=sys.stderr)
+        # rows may share an about text (the two POR ramps, the two reset ramps), so each text keeps its
+        # rows in the configuration's order, which is the table's
         by_about = {}
         for row in rows_of(config):
-            by_about.setdefault(row.get("about", "").replace("|", "\\|"), row)
+            by_about.setdefault(row.get("about", "").replace("|", "\\|"), []).append(row)
         for about, limit, worst, unit, where, _least, _greatest, status in table_rows(table):
-            row = by_about.get(about)
-            if row is None:
+            if not by_about.get(about):
                 sys.exit(f"results_table: no row of {config} is about '{about}'")
+            row = by_about[about].pop(0)
             bench = row["figure"].split(".")[0]
             source = SOURCES.get(bench, WHOLE)
             limit_text = f"{limit} {unit}".strip()

@@ -103,65 +103,79 @@ doc/model_table.md (generated, the model against the transistors at 64 codes).
 
 ## Results
 
-From the clean-clone CI run of commit 7a5a3d2 on 2026-12-25 (`.ci/run` with an empty HOME, 4,520 s):
+From the clean-clone CI run of commit 1479985 on 2026-12-25 (`.ci/run` with an empty HOME, 2,999 s):
 
-- guetrim: SIGNOFF PASS. All 38 rows are met (spec check 3,771 s), and the planted faults are caught
-  (404 s): ref_startup_open (bod_ref's start-up branch left unconnected) by ref_startup, top_bit2_swap
-  (D2 and DB2 swapped between the ladder's control and array in the top level) by model_agreement, and
-  logic_verify_wrap (the verify step wrapping from k = 0 to 63) by logic_bench.
+- guetrim: SIGNOFF OPEN. 40 of the 46 judged rows are met, and both stretch rows (spec check
+  2,357 s). The 6 open rows are the always-on power-on reset's, which is not built yet and stands in
+  signoff/pending. The planted faults are caught (516 s): ref_startup_open (bod_ref's start-up
+  branch left unconnected) by ref_startup, top_bit2_swap (D2 and DB2 swapped between the ladder's
+  control and array in the top level) by model_agreement, and logic_verify_wrap (the verify step
+  wrapping from k = 0 to 63) by logic_bench.
 - ladder: SIGNOFF PASS (DRC, LVS, extraction, the extracted DNL row); its planted fault ladder_swap
   (two columns of the array wired to the wrong bits in the layout) is caught by LVS.
-- tcltest: 210 passed, 0 failed, no listed misses.
-- Not signed off as a release while signoff/pending holds bench_budget: CI took 75 minutes against 30.
+- make test: tcltest 259 passed, 0 failed, no listed misses; make sim: trip 1.07975 V, hysteresis
+  29 mV at tt.
+- Not signed off: the power-on reset is not built, and CI took 50 minutes against its 30 (bench_budget
+  in signoff/pending).
 
 Each figure is the worst over the row's corners (tt, ss_cold, ff_hot, and the temperature and supply
 points where a row has them) and its fixed-seed mismatch samples, and "where" names the run that gave
 it. The whole-circuit rows simulate the blocks' schematics with the extracted ladder array in place,
-and the ladder rows the extracted array alone. model_agreement compares the model with the whole
-circuit, and the logic and flow rows come from Icarus and OpenROAD.
+the ladder rows the extracted array alone, vref_threshold bod_out with bod_ref, and decision_time
+bod_comp with bod_ref and bod_div. Trips and hysteresis are static, from DC sweeps started from settled
+states. model_agreement compares the model with the whole circuit, and the logic and flow rows come from
+Icarus and OpenROAD.
 
 | row | limit | worst | where | state | source |
 |---|---|---|---|---|---|
-| main_typical | at least 1.065, at most 1.095 V | 1.0777 | tt | met | schematic blocks, extracted array |
+| main_typical | at least 1.065, at most 1.095 V | 1.0797 | tt | met | schematic blocks, extracted array |
 | main_corners | at least 1.065, at most 1.095 V | 1.0767 | ss_cold | met | schematic blocks, extracted array |
-| trip_trimmed | at least 1.065, at most 1.095 V | 1.0771 | ss_cold temp=0 vdd=3.6 | met | schematic blocks, extracted array |
-| trip_trimmed_mismatch | at least 1.065, at most 1.095 V | 1.0764 | tt temp=0 vdd=3.6 sample 10 | met | schematic blocks, extracted array |
-| trip_trimmed_stretch | at least 1.072, at most 1.088 V | 1.0771 | ss_cold temp=0 vdd=3.6 | met (stretch) | schematic blocks, extracted array |
-| trim_range_up | at least 50 mV | 70.432 | ff_hot | met | schematic blocks, extracted array |
+| trip_trimmed | at least 1.065, at most 1.095 V | 1.0795 | ss_cold temp=0 vdd=3.6 | met | schematic blocks, extracted array |
+| trip_trimmed_mismatch | at least 1.065, at most 1.095 V | 1.0822 | tt temp=70 vdd=3.0 sample 9 | met | schematic blocks, extracted array |
+| trip_trimmed_stretch | at least 1.072, at most 1.088 V | 1.0795 | ss_cold temp=0 vdd=3.6 | met (stretch) | schematic blocks, extracted array |
+| trim_range_up | at least 50 mV | 70.435 | ff_hot | met | schematic blocks, extracted array |
 | trim_range_down | at least 50 mV | 68.228 | ff_hot | met | schematic blocks, extracted array |
 | trim_monotonic | at least 0 mV | 2.138 | ff_hot | met | schematic blocks, extracted array |
 | ladder_dnl | at most 0.5 LSB | 0.3488 | ss_cold sample 1 | met | extracted array alone |
-| hysteresis | at least 20, at most 40 mV | 32.722 | ff_hot | met | schematic blocks, extracted array |
-| hysteresis_mismatch | at least 20, at most 40 mV | 28.099 | tt sample 2 | met | schematic blocks, extracted array |
-| delay | at most 10 us | 3.0302 | ss_cold | met | schematic blocks, extracted array |
-| iq_aon | at most 1 uA | 0.48875 | tt | met | schematic blocks, extracted array |
+| hysteresis | at least 20, at most 40 mV | 29 | tt | met | schematic blocks, extracted array |
+| hysteresis_mismatch | at least 20, at most 40 mV | 26.9 | tt sample 4 | met | schematic blocks, extracted array |
+| delay | at most 10 us | 2.969 | ss_cold | met | schematic blocks, extracted array |
+| iq_aon | at most 1 uA | 0.48881 | tt | met | schematic blocks, extracted array |
 | reset_ramp_10us | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | reset_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | ref_startup | at least 0.95, at most 1.05 | 1 | ff_hot | met | bod_ref schematic with its loads |
 | ref_loop | at most 1 | 0.42558 | ss_cold | met | bod_ref schematic with its loads |
-| model_agreement | at most 3 mV | 0.029 | ss_cold | met | model against schematic blocks, extracted array |
+| model_agreement | at most 3 mV | 0.03 | ss_cold | met | model against schematic blocks, extracted array |
 | logic_bench | at most 0 | 0 | tt | met | logic and model in Icarus |
 | logic_checks | at least 64 | 650 | tt | met | logic and model in Icarus |
 | logic_reset | at most 0 | 0 | tt | met | logic and model in Icarus |
 | flow_routed | at most 0 | 0 | tt | met | routed logic, OpenROAD |
 | flow_slack_slow | at least 0 ns | 0.4132 | tt | met | routed logic, OpenROAD |
 | flow_slack_fast | at least 0 ns | 0.113 | tt | met | routed logic, OpenROAD |
+| por_typical | at least 2.55, at most 2.85 V | | | pending: not built | none yet |
+| por_corners | at least 2.55, at most 2.85 V | | | pending: not built | none yet |
+| por_mismatch | at least 2.55, at most 2.85 V | | | pending: not built | none yet |
+| por_release | at most 2.92 V | | | pending: not built | none yet |
+| por_ramp_10us | at least 1 | | | pending: not built | none yet |
+| por_ramp_10ms | at least 1 | | | pending: not built | none yet |
 | trim_done | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | trim_code_held | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | trim_release | at least 1 | 1 | tt | met | schematic blocks, extracted array |
-| hysteresis_trimmed | at least 20, at most 40 mV | 34.504 | tt temp=70 vdd=3.6 sample 9 | met | schematic blocks, extracted array |
-| ladder_balance | at most 0.1 % | 0.0013 | ff_hot sample 1 | met | extracted array alone |
+| hysteresis_trimmed | at least 20, at most 40 mV | 25.4 | tt temp=0 vdd=3.0 sample 4 | met | schematic blocks, extracted array |
+| ladder_balance | at most 0.1 % | 0.0023 | ss_cold sample 3 | met | extracted array alone |
 | vref_zero | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | vref_late | at least 1 | 1 | tt | met | schematic blocks, extracted array |
-| vref_threshold | at least 0.2, at most 0.45 V | 0.35933 | tt sample 8 | met | schematic blocks, extracted array |
-| ref_zero_assert | at most 10 us | 6.1808 | ss_cold | met | schematic blocks, extracted array |
+| vref_threshold | at least 0.2, at most 0.45 V | 0.40912 | ss_cold sample 4 | met | bod_out with bod_ref, schematic |
+| vref_open | at most 1000 us | 567.08 | ss_cold | met | schematic blocks, extracted array |
+| vref_sink_shift | at most 0.05 mV | 0.023915 | ff_hot | met | schematic blocks, extracted array |
+| ref_zero_assert | at most 10 us | 6.1806 | ss_cold | met | schematic blocks, extracted array |
 | ref_zero_restart | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | core_collapse | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | coreup_ramp_10us | at least 1 | 1 | tt | met | schematic blocks, extracted array |
 | coreup_ramp_10ms | at least 1 | 1 | tt | met | schematic blocks, extracted array |
-| coreup_aon_margin | at least 0 V | 0.08397 | ff_hot | met | schematic blocks, extracted array |
-| decision_time | at most 31.5 us | 24.859 | ss_cold | met | schematic blocks, extracted array |
-| iq_aon_corners | at most 1 uA | 0.69537 | ff_hot | met (stretch) | schematic blocks, extracted array |
+| coreup_aon_margin | at least 0 V | 0.08398 | ff_hot | met | schematic blocks, extracted array |
+| decision_time | at most 31.5 us | 24.919 | ss_cold | met | bod_comp with bod_ref and bod_div, schematic |
+| iq_aon_corners | at most 1 uA | 0.69543 | ff_hot | met (stretch) | schematic blocks, extracted array |
 | ladder_dnl_extracted | at most 0.5 LSB | 0.3356 | tt sample 1 | met | extracted array alone |
 
 The crossing corners (outside CI) are in doc/crossings.md, each bench's run time in doc/benches.md.

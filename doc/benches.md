@@ -243,105 +243,111 @@ rises and in each of 8 cycles with random inputs after it.
 
 ## Run times
 
-From the clean-clone CI run of commit 7a5a3d2 (2026-12-25, schematic blocks with the extracted ladder
+From the clean-clone CI run of commit 1479985 (2026-12-25, schematic blocks with the extracted ladder
 array), by `tclsh scripts/bench_times.tcl build/signoff/guetrim/spec`: each run's wall time on its one
-thread, with eight runs side by side (flow uses two threads). signoff's spec check of guetrim took
-3,771 s and its faults check 404 s.
+thread, with eight runs side by side (flow uses two threads). CI took 2,999 s: signoff's spec check
+of guetrim 2,357 s and its faults check 516 s, and `make test`, `make sim` and ladder.toml together
+some 2 minutes. The clean-clone run of commit 7a5a3d2 had taken 4,520 s, its spec check
+3,771 s.
 
 signoff/guetrim.toml:
 
 | bench | corner | runs | median s | longest s |
 |---|---|---|---|---|
-| collapse | ff_hot | 1 | 113 | 113 |
-| collapse | ss_cold | 1 | 126 | 126 |
-| collapse | tt | 1 | 120 | 120 |
-| compdc | ff_hot | 1 | 6 | 6 |
-| compdc | ss_cold | 1 | 8 | 8 |
-| compdc | tt | 1 | 6 | 6 |
-| coreup | ff_hot | 1 | 248 | 248 |
-| coreup | ss_cold | 1 | 272 | 272 |
-| coreup | tt | 1 | 265 | 265 |
-| delay | ff_hot | 1 | 81 | 81 |
-| delay | ss_cold | 1 | 90 | 90 |
-| delay | tt | 1 | 93 | 93 |
-| detect | ff_hot | 1 | 78 | 78 |
-| detect | ss_cold | 1 | 100 | 100 |
-| detect | tt | 11 | 93 | 134 |
-| flow | tt | 1 | 94 | 94 |
-| iq | ff_hot | 1 | 77 | 77 |
-| iq | ss_cold | 1 | 100 | 100 |
-| iq | tt | 1 | 90 | 90 |
-| ladder | ff_hot | 20 | 102.5 | 119 |
-| ladder | ss_cold | 20 | 93.0 | 111 |
-| ladder | tt | 20 | 110.0 | 127 |
+| collapse | ff_hot | 1 | 70 | 70 |
+| collapse | ss_cold | 1 | 75 | 75 |
+| collapse | tt | 1 | 76 | 76 |
+| compdc | ff_hot | 1 | 5 | 5 |
+| compdc | ss_cold | 1 | 11 | 11 |
+| compdc | tt | 1 | 5 | 5 |
+| coreup | ff_hot | 1 | 166 | 166 |
+| coreup | ss_cold | 1 | 171 | 171 |
+| coreup | tt | 1 | 170 | 170 |
+| delay | ff_hot | 1 | 66 | 66 |
+| delay | ss_cold | 1 | 68 | 68 |
+| delay | tt | 1 | 68 | 68 |
+| detect | ff_hot | 1 | 82 | 82 |
+| detect | ss_cold | 1 | 87 | 87 |
+| detect | tt | 11 | 99 | 145 |
+| flow | tt | 1 | 73 | 73 |
+| iq | ff_hot | 1 | 64 | 64 |
+| iq | ss_cold | 1 | 73 | 73 |
+| iq | tt | 1 | 69 | 69 |
+| ladder | ff_hot | 20 | 6.0 | 7 |
+| ladder | ss_cold | 20 | 11.0 | 15 |
+| ladder | tt | 20 | 6.0 | 7 |
 | logic_tb | tt | 1 | 2 | 2 |
-| model | ff_hot | 1 | 204 | 204 |
-| model | ss_cold | 1 | 215 | 215 |
-| model | tt | 1 | 234 | 234 |
-| powerup_fast | ff_hot | 1 | 73 | 73 |
-| powerup_fast | ss_cold | 1 | 90 | 90 |
-| powerup_fast | tt | 1 | 70 | 70 |
-| powerup_slow | ff_hot | 1 | 86 | 86 |
-| powerup_slow | ss_cold | 1 | 98 | 98 |
-| powerup_slow | tt | 1 | 96 | 96 |
+| model | ff_hot | 1 | 141 | 141 |
+| model | ss_cold | 1 | 151 | 151 |
+| model | tt | 1 | 144 | 144 |
+| powerup_fast | ff_hot | 1 | 51 | 51 |
+| powerup_fast | ss_cold | 1 | 58 | 58 |
+| powerup_fast | tt | 1 | 56 | 56 |
+| powerup_slow | ff_hot | 1 | 62 | 62 |
+| powerup_slow | ss_cold | 1 | 68 | 68 |
+| powerup_slow | tt | 1 | 70 | 70 |
 | refloop | ff_hot | 1 | 1 | 1 |
-| refloop | ss_cold | 1 | 5 | 5 |
+| refloop | ss_cold | 1 | 4 | 4 |
 | refloop | tt | 1 | 1 | 1 |
-| refstart | ff_hot | 1 | 7 | 7 |
-| refstart | ss_cold | 1 | 8 | 8 |
-| refstart | tt | 1 | 10 | 10 |
-| refzero | ff_hot | 1 | 102 | 102 |
-| refzero | ss_cold | 1 | 89 | 89 |
-| refzero | tt | 1 | 126 | 126 |
-| trim | ff_hot | 6 | 208.0 | 228 |
-| trim | ss_cold | 6 | 199.0 | 208 |
-| trim | tt | 46 | 205.5 | 249 |
-| trimrange | ff_hot | 1 | 1341 | 1341 |
-| trimrange | ss_cold | 1 | 1434 | 1434 |
-| trimrange | tt | 1 | 1434 | 1434 |
-| trimsearch | ff_hot | 1 | 223 | 223 |
-| trimsearch | ss_cold | 1 | 222 | 222 |
-| trimsearch | tt | 1 | 241 | 241 |
-| vref | ff_hot | 1 | 114 | 114 |
-| vref | ss_cold | 1 | 147 | 147 |
-| vref | tt | 1 | 129 | 129 |
-| vrefth | tt | 10 | 125.5 | 138 |
+| refstart | ff_hot | 1 | 6 | 6 |
+| refstart | ss_cold | 1 | 5 | 5 |
+| refstart | tt | 1 | 7 | 7 |
+| refzero | ff_hot | 1 | 70 | 70 |
+| refzero | ss_cold | 1 | 64 | 64 |
+| refzero | tt | 1 | 90 | 90 |
+| trim | ff_hot | 6 | 184.5 | 205 |
+| trim | ss_cold | 6 | 204.0 | 213 |
+| trim | tt | 46 | 173.5 | 216 |
+| trimrange | ff_hot | 1 | 962 | 962 |
+| trimrange | ss_cold | 1 | 1041 | 1041 |
+| trimrange | tt | 1 | 1043 | 1043 |
+| trimsearch | ff_hot | 1 | 183 | 183 |
+| trimsearch | ss_cold | 1 | 206 | 206 |
+| trimsearch | tt | 1 | 208 | 208 |
+| vref | ff_hot | 1 | 84 | 84 |
+| vref | ss_cold | 1 | 104 | 104 |
+| vref | tt | 1 | 95 | 95 |
+| vrefopen | ff_hot | 1 | 75 | 75 |
+| vrefopen | ss_cold | 1 | 71 | 71 |
+| vrefopen | tt | 1 | 74 | 74 |
+| vrefth | ff_hot | 10 | 5.0 | 5 |
+| vrefth | ss_cold | 10 | 5.0 | 13 |
+| vrefth | tt | 10 | 4.0 | 5 |
 
-The review's budget of 3 core-minutes a run at tt (R12) is missed by trimrange (1,434 s), trim (up to
-249 s), trimsearch (241 s), model (234 s) and coreup, and CI's 30 minutes (R21) by the sum. Both stand in
-signoff/pending (bench_budget).
+signoff/ladder.toml:
 
-The trimsearch times in the table are too long. Its run folder holds a link to the logic's Icarus build,
-and bench_times.tcl took the link's time from its target, the build at the start of CI, so it dated
-the run from there. The script now takes a link's own time. Run beside one other ngspice process,
-`signoff sim signoff/guetrim.toml trimsearch --corner tt` took 132 s (commit 901d64a, schematic blocks
-with the extracted ladder array).
+| bench | corner | runs | median s | longest s |
+|---|---|---|---|---|
+| array | tt | 20 | 6.0 | 10 |
 
-Since that CI run, the model bench's trip windows start 5 mV above the model's trip instead of 20 mV,
-which cuts its whole-circuit run at tt from 104 to 78 s with the same trips within 0.01 mV. Run beside one
-other ngspice process, the model bench took 152 s at tt (comparator block 21 s, ladder block 53 s, whole
-circuit 78 s), 213 s at ss_cold and 143 s at ff_hot (commit 8387fb3), against 185 s at tt before. At
-ss_cold the whole circuit stopped on the step with trtol = 7 and ran again with the configuration's 1.
-coreup's trip-floor search now continues its 10 us run with TRIM_EN raised instead of powering up on its
-own, and gives the same decisions at every VAON level and the same figures at the three corners. Each
-pair of runs side by side (commit b81bef1 against the deck before it), coreup took 157 against 195 s at
-ss_cold and 142 against 197 s at ff_hot. At tt it took 151 s alone, against 186 s beside one other run
-before. With eight runs side by side in CI, the model, coreup and trimsearch are likely to stay over 3
-minutes at tt, for these reasons:
+CI's 30 minutes (R21) are still missed, and three benches take over 3 minutes a run at tt (R12), each
+for a reason of its own (signoff/pending: bench_budget):
 
-- model: the ladder block gives 64 settled currents and must stay a transient. Its operating point is
-  not the settled state (doc/failures.md), and each code needs its 80 us (with 40 us a current still
-  moved 0.27 nA in the last 20 us). The whole circuit needs 420 us to settle after power-up, and its
-  steps cannot be longer than 0.5 us (with 1 us the run stopped on "timestep too small" at the first
-  trip).
-- coreup: two power-ups of the whole circuit, the 10 us ramp (41 s at tt before the change) and the slow
-  ramp through the reference's start and the release (55 s), and the trip-floor bisection with TRIM_EN
-  high at seven VAON levels. Each level needs the reference to settle after the VAON step and the
-  comparator to decide at two core-rail levels. A static search would need operating points of the
-  whole circuit, and the ladder block's alone is already a false state.
-- trimsearch: the trim procedure of the datasheet in real time, 2.1 ms of the whole circuit with the
-  logic through d_cosim (0.8 ms of settling with CLK running, ten trials of 101 cycles, the release
-  check and the trip window from 1.100 V, above the row's 1.095 V). The run takes some 12,900 time
-  points at tt: 2,000 in the first 100 us (the power-up), 200 in each later 100 us of settling and of
-  the trip window (the 0.5 us limit, which CLK's edges also set), and 500 to 750 in each 100 us of the
-  search, where the logic changes the code and DET toggles.
+- trimrange (1,043 s): the 64 trips stay one transient, with TRIM_EN high, each code's trip read on DET
+  as the core rail falls at 0.5 mV/us from 25 mV above the last trip. A DC sweep of the core rail at one
+  code works, but a code change flips the pin level shifters, latches whose flip is a fold that Newton
+  does not cross (Design failures), so each code would still need a transient to settle the ladder.
+- trim (median 174 s, longest 216 s, 58 runs): the search stays a transient for the same reason, with
+  0.8 ms of settling and ten trials of the logic's 101 us wait at steps of at most 0.5 us (a 10 us step
+  stopped on "timestep too small" at a code change). The trip and hysteresis at each point are DC
+  sweeps from the search's own snapshots, some 30 s of the run.
+- trimsearch (up to 208 s): the datasheet's trim procedure in real time with the logic through d_cosim,
+  2.1 ms of the whole circuit, some 12,900 time points at tt: about 2,000 in the power-up, 200 in each
+  100 us of settling and of the trip window (the 0.5 us limit, which CLK's edges also set), and 500 to
+  750 in each 100 us of the search, where the logic changes the code and DET toggles.
+
+The ladder's 64 codes (one DC sweep, 6 to 15 s against some 100 s as transients) and vref_threshold (a
+DC sweep of bod_out with bod_ref, 4 to 13 s, now at all three corners) gave most of the saving. model
+and coreup now stay under 3 minutes: the model's trip windows start 5 mV above the model's trip in
+place of 20 mV, and coreup's trip-floor search continues its 10 us run with TRIM_EN raised in place of a
+power-up of its own. detect takes some 90 s for its power-up (at the configuration's trtol, since trtol 7
+stopped at the dip's edge at a crossing corner) and its DC sweeps.
+
+Operating points that ngspice reached only through its transient fallback, as signoff notes them in
+that run: the ladder's first point on 5 of its 20 samples at ss_cold, refstart's operating point at
+3.0 V at tt (for the line-regulation figures, which the bench then prints as void; ref_startup's own
+operating point converged by Newton), vrefth's sweep on sample 3 at ss_cold, and two points of compdc's
+sweeps with HYST high at ss_cold. Each of these benches checks the state its points land in (the
+ladder's LIN, balance and switch lines, refstart's running current, vrefth's RST_N, COMP and ref_ok,
+compdc's sweeps in both directions) and prints no row figure from a wrong one. The fallback is not yet
+set as the tool notes describe (signoff/pending: fallback_ops).

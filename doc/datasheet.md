@@ -54,7 +54,7 @@ the divider's tap raise the release threshold by the hysteresis. Neither moves t
 
 RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and
 VAON is above the level at which the trip holds. On a slow VAON ramp, RST_N releases at 2.48 V at tt,
-2.78 V at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 2b0be2e, schematic blocks
+2.78 V at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 1479985, schematic blocks
 with the extracted ladder array).
 
 Outside trim, hold the trimmed code on T5..T0 from your fuse shadow. RST_N must not reset the fuse
@@ -117,23 +117,25 @@ TRIM_EN enter through two-flop synchronisers, and k never wraps between 0 and 63
 Over 3.0 to 3.6 V and 0 to 70 C, at the corners tt (27 C, 3.3 V), ss_cold (0 C, 3.0 V) and ff_hot
 (70 C, 3.6 V). Rows with points at 0 and 70 C and at 3.0 and 3.6 V cover those at each corner. Min
 and max are over every corner, point and mismatch run of the rows named. Typical is the median of the
-tt points without mismatch. The figures come from the clean-clone CI run of commit 7a5a3d2, on the
-schematic blocks with the extracted ladder array (the ladder's DNL on the extracted array alone).
+tt points without mismatch. The figures come from the clean-clone CI run of commit 1479985, on the
+schematic blocks with the extracted ladder array (the ladder's DNL on the extracted array alone, the
+VREF level on bod_out with bod_ref). Trips and hysteresis are static: DC sweeps from settled states.
 
-| parameter | min | typical | max | unit | rows |
+| parameter | min | typical | max | unit | rows (points) |
 |---|---|---|---|---|---|
-| falling trip after trim | 1.0764 | 1.0777 | 1.0800 | V | trip_trimmed, trip_trimmed_mismatch (40 runs) |
-| falling trip, trimmed by the logic | 1.0767 | 1.0789 | 1.0789 | V | main_corners |
-| falling trip at code 32, untrimmed | | 1.0777 | | V | main_typical (tt only) |
-| trim range above code 32 | 70.4 | 82.1 | 90.5 | mV | trim_range_up |
-| trim range below code 32 | 68.2 | 79.5 | 87.7 | mV | trim_range_down |
-| smallest trim step | 2.14 | 2.48 | 2.73 | mV | trim_monotonic |
-| ladder DNL, largest | | | 0.35 | LSB | ladder_dnl (60 runs, extracted array alone) |
-| hysteresis | 26.1 | 29.6 | 34.5 | mV | hysteresis, hysteresis_mismatch, hysteresis_trimmed (50 runs) |
-| detection delay, 1.2 V to 1.0 V in 0.2 us | 2.67 | 2.85 | 3.03 | us | delay |
-| always-on current | 0.373 | 0.489 | 0.695 | uA | iq_aon (tt), iq_aon_corners (ss_cold, ff_hot) |
-| VREF level that holds reset | 0.347 | | 0.359 | V | vref_threshold (20 runs) |
-| model against transistors, falling trip | | | 0.029 | mV | model_agreement (model) |
+| falling trip after trim | 1.0785 | 1.0797 | 1.0822 | V | trip_trimmed, trip_trimmed_mismatch (ff_hot, ss_cold, tt, 40 mismatch runs) |
+| falling trip, trimmed by the logic | 1.0767 | 1.0789 | 1.0789 | V | main_corners (ff_hot, ss_cold, tt) |
+| falling trip at code 32, untrimmed | 1.0797 | 1.0797 | 1.0797 | V | main_typical (tt) |
+| trim range above code 32 | 70.435 | 82.079 | 90.519 | mV | trim_range_up (ff_hot, ss_cold, tt) |
+| trim range below code 32 | 68.228 | 79.52 | 87.697 | mV | trim_range_down (ff_hot, ss_cold, tt) |
+| smallest trim step | 2.138 | 2.479 | 2.728 | mV | trim_monotonic (ff_hot, ss_cold, tt) |
+| ladder DNL, largest | 0.0654 |  | 0.3488 | LSB | ladder_dnl, extracted array alone (ff_hot, ss_cold, tt, 60 mismatch runs) |
+| hysteresis | 25.4 | 29 | 32.7 | mV | hysteresis, hysteresis_mismatch, hysteresis_trimmed (ff_hot, ss_cold, tt, 50 mismatch runs) |
+| detection delay, 1.2 V to 1.0 V in 0.2 us | 2.6158 | 2.7912 | 2.969 | us | delay (ff_hot, ss_cold, tt) |
+| always-on current | 0.37299 | 0.48881 | 0.69543 | uA | iq_aon (tt), iq_aon_corners (ff_hot, ss_cold, tt) |
+| VREF level that holds reset | 0.24686 |  | 0.40912 | V | vref_threshold (ff_hot, ss_cold, tt, 30 mismatch runs) |
+| reset after VREF is left open (1 pF, 100 pA) | 333.74 | 350.96 | 567.08 | us | vref_open (ff_hot, ss_cold, tt) |
+| model against transistors, trip | 0.015 | 0.026 | 0.03 | mV | model_agreement, model (ff_hot, ss_cold, tt) |
 
 `python3 scripts/datasheet_plots.py VALUES MODEL_TABLE doc/plots` prints this table from signoff's
 spec/values.csv and draws the plots below (it needs matplotlib).
@@ -153,7 +155,7 @@ spec/values.csv and draws the plots below (it needs matplotlib).
 
 ## Curves
 
-The plots are drawn by `make datasheet` from the clean-clone CI run of commit 7a5a3d2 (signoff's
+The plots are drawn by `make datasheet` from the clean-clone CI run of commit 1479985 (signoff's
 spec/values.csv) and from doc/model_table.md. Every transistor figure is from the schematic blocks with
 the extracted ladder array.
 
@@ -169,8 +171,9 @@ lines are the limits of +-15 mV and the dashed ones the stretch of +-8 mV.
 
 ![trip after trim](plots/trip_trimmed.png)
 
-Hysteresis at the trimmed code over temperature and supply at tt with 10 mismatch runs
-(hysteresis_trimmed), and at code 32 at each corner (hysteresis).
+Static hysteresis (release threshold less falling trip, both from DC sweeps) at the trimmed code over
+temperature and supply at tt with 10 mismatch runs (hysteresis_trimmed), and at code 32 at each corner
+(hysteresis).
 
 ![hysteresis](plots/hysteresis.png)
 
