@@ -106,17 +106,7 @@ proc detect::check_tran {err} {
 
 # Check a snapshot's state.
 proc detect::check_snapshot {snap state vdd} {
-    foreach node {rst_n xdut.hyst} {
-        if {![dict exists $snap $node]} { error "the $state snapshot has no $node" }
-    }
-    set rst [dict get $snap rst_n]
-    set hyst [dict get $snap xdut.hyst]
-    if {$state eq "released"} {
-        set ok [expr {$rst > 0.9 * $vdd && $hyst < 0.1 * $vdd}]
-    } else {
-        set ok [expr {$rst < 0.1 * $vdd && $hyst > 0.9 * $vdd}]
-    }
-    if {!$ok} { error "the power-up is not $state at its snapshot (RST_N $rst V, HYST $hyst V)" }
+    static::check_snapshot $snap $state $vdd "power-up"
 }
 
 proc detect::main {} {

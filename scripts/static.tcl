@@ -385,6 +385,21 @@ proc static::describe {name end} {
         [cell $row lin] [dict get $end next]]
 }
 
+# Check a snapshot's state (released or asserted) from RST_N and HYST; who names the run in the error.
+proc static::check_snapshot {snap state vdd who} {
+    foreach node {rst_n xdut.hyst} {
+        if {![dict exists $snap $node]} { error "the $state snapshot has no $node" }
+    }
+    set rst [dict get $snap rst_n]
+    set hyst [dict get $snap xdut.hyst]
+    if {$state eq "released"} {
+        set ok [expr {$rst > 0.9 * $vdd && $hyst < 0.1 * $vdd}]
+    } else {
+        set ok [expr {$rst < 0.1 * $vdd && $hyst > 0.9 * $vdd}]
+    }
+    if {!$ok} { error "the $who is not $state at its snapshot (RST_N $rst V, HYST $hyst V)" }
+}
+
 # Run ngspice on a deck in its folder; returns the log's text. The log is stdout alone, or stdout
 # and stderr merged.
 proc static::ngspice {deck {merge 0}} {

@@ -206,14 +206,9 @@ proc trim::check_point {log rows temp vdd} {
     }
 }
 
-# The control lines of one trial at code vector k: the pins from k, the transient resumed for the
-# wait, DET read over the wait's last tavg against half the core rail. Control vectors must not
-# take a node's name (det, t1, ...): a let would overwrite the node's vector in the plot.
-proc trim::trial_lines {} {
-    variable twait
-    variable tavg
-    return [string map [list @TWAIT@ $twait @TAVG@ $tavg] {
-let p5 = 1 - floor(k / 32)
+# The control lines that put code vector k on the T-pin sources.
+proc trim::pin_lines {} {
+    return [string trimright {let p5 = 1 - floor(k / 32)
 let p4 = floor(k / 16) - 2 * floor(k / 32)
 let p3 = floor(k / 8) - 2 * floor(k / 16)
 let p2 = floor(k / 4) - 2 * floor(k / 8)
@@ -225,6 +220,17 @@ alter vc3 dc = $&p3
 alter vc2 dc = $&p2
 alter vc1 dc = $&p1
 alter vc0 dc = $&p0
+} \n]
+}
+
+# The control lines of one trial at code vector k: the pins from k, the transient resumed for the
+# wait, DET read over the wait's last tavg against half the core rail. Control vectors must not
+# take a node's name (det, t1, ...): a let would overwrite the node's vector in the plot.
+proc trim::trial_lines {} {
+    variable twait
+    variable tavg
+    return [string map [list @TWAIT@ $twait @TAVG@ $tavg @PINS@ [pin_lines]] {
+@PINS@
 let tnow = tnow + @TWAIT@
 let tfrom = tnow - @TAVG@
 delete all
@@ -261,7 +267,7 @@ proc trim::deck {header netlist root nodes} {
     }
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VTRIM@ $vtrim \
         @VDDTRIM@ $vdd_trim @TEMPTRIM@ $temp_trim @TRAMP@ $tramp @TSETTLE@ $tsettle \
-        @SEARCHSTOP@ $search_stop @TRIAL@ $trial @TMAX@ $tmax @SAVES@ [join $saves \n] \
+        @SEARCHSTOP@ $search_stop @TRIAL@ $trial @PINS@ [pin_lines] @TMAX@ $tmax @SAVES@ [join $saves \n] \
         @VR@ $v_released @VA@ $v_asserted] {* trim: search at 27 C and 3.3 V on the transistors, then the kept code's settled states
 .include @HEADER@
 .include @NETLIST@
@@ -379,18 +385,7 @@ echo "search k=$&k fail=$&fail"
 * the kept code with TRIM_EN low, then (20 us later, apart from those edges) VCORE to 1.2 V
 * (released), down to the released snapshot's level, and through a dip to 1.040 V (asserted) to
 * the asserted snapshot's level
-let p5 = 1 - floor(k / 32)
-let p4 = floor(k / 16) - 2 * floor(k / 32)
-let p3 = floor(k / 8) - 2 * floor(k / 16)
-let p2 = floor(k / 4) - 2 * floor(k / 8)
-let p1 = floor(k / 2) - 2 * floor(k / 4)
-let p0 = k - 2 * floor(k / 2)
-alter vc5 dc = $&p5
-alter vc4 dc = $&p4
-alter vc3 dc = $&p3
-alter vc2 dc = $&p2
-alter vc1 dc = $&p1
-alter vc0 dc = $&p0
+@PINS@
 alter vcten dc = 0
 let tsnap0 = tnow + 20u
 let tsnap1 = tnow + 30u
@@ -483,17 +478,7 @@ proc trim::write {path text} {
 
 # Check a snapshot's state.
 proc trim::check_snapshot {snap state vdd} {
-    foreach node {rst_n xdut.hyst} {
-        if {![dict exists $snap $node]} { error "the $state snapshot has no $node" }
-    }
-    set rst [dict get $snap rst_n]
-    set hyst [dict get $snap xdut.hyst]
-    if {$state eq "released"} {
-        set ok [expr {$rst > 0.9 * $vdd && $hyst < 0.1 * $vdd}]
-    } else {
-        set ok [expr {$rst < 0.1 * $vdd && $hyst > 0.9 * $vdd}]
-    }
-    if {!$ok} { error "the kept code is not $state at its snapshot (RST_N $rst V, HYST $hyst V)" }
+    static::check_snapshot $snap $state $vdd "kept code"
 }
 
 # Run at the point signoff gives; returns the exit code.
