@@ -7,7 +7,7 @@ the real-number model (L1 to L9), and on the signed-off schematic (R22 to R31, R
 Each row gives the failing case that was shown, its severity, the fix (or the reason for none) and the
 row or test that covers it. A state of "met" refers to the run named in the README's table of results;
 a row that is not met stands in signoff/pending. Every row named below was met in the clean-clone CI
-run of commit 1479985, except where a row says open.
+run of commit 34bc8ce, except where a row says open.
 
 Severity: *high* means the macro fails its function in a case that can occur in use; *medium* means a
 limit is missed or a check does not see what it claims; *low* means cost or clarity.
@@ -43,7 +43,7 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - medium
      - The verify step saturates at 0 and raises DONE with FAIL.
      - logic_bench (DET stuck at 0 and at 1, a die out of range, the verify step down to code 0): met
-       in the clean-clone CI run of commit 1479985; the planted fault logic_verify_wrap fails it
+       in the clean-clone CI run of commit 34bc8ce; the planted fault logic_verify_wrap fails it
    * - R5
      - A trim logic reset by RST_N restarted at every kept bit.
      - high
@@ -153,7 +153,7 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - CI took 58 minutes against 30.
      - low
      - The ladder's DNL from 64 settled points of the array alone (benches/array.sp); trtol = 7 in trim (trimrange went back to 1: doc/failures.md); 1 us code edges in trimrange; the coreup slow ramp kept at its slope only where the reference starts and RST_N releases.
-     - CI's time, printed by .ci/run; doc/benches.md: missed, 50 minutes in the clean-clone CI run of commit 1479985 (signoff/pending: bench_budget; R30)
+     - CI's time, printed by .ci/run; doc/benches.md: missed, 44 minutes in the clean-clone CI run of commit 34bc8ce (signoff/pending: bench_budget; R30)
    * - L1
      - DET stuck low (VREF missing, the reference not started, VAON low or VCORE forced too low all give DET = 0 at every code) ended the search at k = 63 with DONE high and FAIL low, a code some 58 mV too low.
      - high
@@ -242,7 +242,7 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
    * - R30
      - CI took 75 minutes against 30, most of it static figures taken from long transients.
      - medium
-     - Static figures now come from DC sweeps: the ladder's 64 codes (6 to 15 s a run against some 100 s), vref_threshold (a block deck of seconds, now at every corner), and detect's and trim's trips and hysteresis (sweeps from settled snapshots). The model's trip windows and coreup's trip-floor search were shortened. CI took 2,999 s against 4,520 s. Not met: trimrange, trim's search and trimsearch stay transients, because a code change flips the pin level shifters, a fold that Newton does not cross.
+     - Static figures now come from DC sweeps: the ladder's 64 codes (6 to 15 s a run against some 100 s), vref_threshold (a block deck of seconds, now at every corner), and detect's and trim's trips and hysteresis (sweeps from settled snapshots). The model's trip windows and coreup's trip-floor search were shortened. CI took 2,653 s against 4,520 s. Not met: CI's 30 minutes, and trimrange (956 s) over 3 minutes; trimrange and trim's search stay transients, because a code change flips the pin level shifters, a fold that Newton does not cross.
      - bench_budget (signoff/pending, open); doc/benches.md (Run times)
    * - R31
      - The schematics are net lists with symbols and no wires, and figures stood in several documents with different values (2.34 against 2.5 mV a code, 38 against 40 rows).

@@ -103,11 +103,11 @@ doc/model_table.md (generated, the model against the transistors at 64 codes).
 
 ## Results
 
-From the clean-clone CI run of commit 1479985 on 2026-12-25 (`.ci/run` with an empty HOME, 2,999 s):
+From the clean-clone CI run of commit 34bc8ce on 2026-12-25 (`.ci/run` with an empty HOME, 2,653 s):
 
 - guetrim: SIGNOFF OPEN. 40 of the 46 judged rows are met, and both stretch rows (spec check
-  2,357 s). The 6 open rows are the always-on power-on reset's, which is not built yet and stands in
-  signoff/pending. The planted faults are caught (516 s): ref_startup_open (bod_ref's start-up
+  2,015 s). The 6 open rows are the always-on power-on reset's, which is not built yet and stands in
+  signoff/pending. The planted faults are caught (511 s): ref_startup_open (bod_ref's start-up
   branch left unconnected) by ref_startup, top_bit2_swap (D2 and DB2 swapped between the ladder's
   control and array in the top level) by model_agreement, and logic_verify_wrap (the verify step
   wrapping from k = 0 to 63) by logic_bench.
@@ -115,7 +115,7 @@ From the clean-clone CI run of commit 1479985 on 2026-12-25 (`.ci/run` with an e
   (two columns of the array wired to the wrong bits in the layout) is caught by LVS.
 - make test: tcltest 259 passed, 0 failed, no listed misses; make sim: trip 1.07975 V, hysteresis
   29 mV at tt.
-- Not signed off: the power-on reset is not built, and CI took 50 minutes against its 30 (bench_budget
+- Not signed off: the power-on reset is not built, and CI took 44 minutes against its 30 (bench_budget
   in signoff/pending).
 
 Each figure is the worst over the row's corners (tt, ss_cold, ff_hot, and the temperature and supply

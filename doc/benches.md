@@ -243,10 +243,10 @@ rises and in each of 8 cycles with random inputs after it.
 
 ## Run times
 
-From the clean-clone CI run of commit 1479985 (2026-12-25, schematic blocks with the extracted ladder
+From the clean-clone CI run of commit 34bc8ce (2026-12-25, schematic blocks with the extracted ladder
 array), by `tclsh scripts/bench_times.tcl build/signoff/guetrim/spec`: each run's wall time on its one
-thread, with eight runs side by side (flow uses two threads). CI took 2,999 s: signoff's spec check
-of guetrim 2,357 s and its faults check 516 s, and `make test`, `make sim` and ladder.toml together
+thread, with eight runs side by side (flow uses two threads). CI took 2,653 s: signoff's spec check
+of guetrim 2,015 s and its faults check 511 s, and `make test`, `make sim` and ladder.toml together
 some 2 minutes. The clean-clone run of commit 7a5a3d2 had taken 4,520 s, its spec check
 3,771 s.
 
@@ -254,87 +254,90 @@ signoff/guetrim.toml:
 
 | bench | corner | runs | median s | longest s |
 |---|---|---|---|---|
-| collapse | ff_hot | 1 | 70 | 70 |
-| collapse | ss_cold | 1 | 75 | 75 |
-| collapse | tt | 1 | 76 | 76 |
+| collapse | ff_hot | 1 | 67 | 67 |
+| collapse | ss_cold | 1 | 82 | 82 |
+| collapse | tt | 1 | 78 | 78 |
 | compdc | ff_hot | 1 | 5 | 5 |
 | compdc | ss_cold | 1 | 11 | 11 |
 | compdc | tt | 1 | 5 | 5 |
-| coreup | ff_hot | 1 | 166 | 166 |
-| coreup | ss_cold | 1 | 171 | 171 |
-| coreup | tt | 1 | 170 | 170 |
-| delay | ff_hot | 1 | 66 | 66 |
-| delay | ss_cold | 1 | 68 | 68 |
-| delay | tt | 1 | 68 | 68 |
-| detect | ff_hot | 1 | 82 | 82 |
-| detect | ss_cold | 1 | 87 | 87 |
-| detect | tt | 11 | 99 | 145 |
-| flow | tt | 1 | 73 | 73 |
-| iq | ff_hot | 1 | 64 | 64 |
-| iq | ss_cold | 1 | 73 | 73 |
-| iq | tt | 1 | 69 | 69 |
+| coreup | ff_hot | 1 | 139 | 139 |
+| coreup | ss_cold | 1 | 154 | 154 |
+| coreup | tt | 1 | 156 | 156 |
+| delay | ff_hot | 1 | 61 | 61 |
+| delay | ss_cold | 1 | 67 | 67 |
+| delay | tt | 1 | 64 | 64 |
+| detect | ff_hot | 1 | 89 | 89 |
+| detect | ss_cold | 1 | 95 | 95 |
+| detect | tt | 11 | 94 | 103 |
+| flow | tt | 1 | 67 | 67 |
+| iq | ff_hot | 1 | 58 | 58 |
+| iq | ss_cold | 1 | 68 | 68 |
+| iq | tt | 1 | 63 | 63 |
 | ladder | ff_hot | 20 | 6.0 | 7 |
-| ladder | ss_cold | 20 | 11.0 | 15 |
-| ladder | tt | 20 | 6.0 | 7 |
+| ladder | ss_cold | 20 | 10.0 | 14 |
+| ladder | tt | 20 | 6.0 | 6 |
 | logic_tb | tt | 1 | 2 | 2 |
-| model | ff_hot | 1 | 141 | 141 |
-| model | ss_cold | 1 | 151 | 151 |
-| model | tt | 1 | 144 | 144 |
-| powerup_fast | ff_hot | 1 | 51 | 51 |
-| powerup_fast | ss_cold | 1 | 58 | 58 |
+| model | ff_hot | 1 | 139 | 139 |
+| model | ss_cold | 1 | 133 | 133 |
+| model | tt | 1 | 142 | 142 |
+| powerup_fast | ff_hot | 1 | 42 | 42 |
+| powerup_fast | ss_cold | 1 | 54 | 54 |
 | powerup_fast | tt | 1 | 56 | 56 |
-| powerup_slow | ff_hot | 1 | 62 | 62 |
-| powerup_slow | ss_cold | 1 | 68 | 68 |
-| powerup_slow | tt | 1 | 70 | 70 |
-| refloop | ff_hot | 1 | 1 | 1 |
-| refloop | ss_cold | 1 | 4 | 4 |
-| refloop | tt | 1 | 1 | 1 |
+| powerup_slow | ff_hot | 1 | 58 | 58 |
+| powerup_slow | ss_cold | 1 | 64 | 64 |
+| powerup_slow | tt | 1 | 62 | 62 |
+| refloop | ff_hot | 1 | 0 | 0 |
+| refloop | ss_cold | 1 | 3 | 3 |
+| refloop | tt | 1 | 0 | 0 |
 | refstart | ff_hot | 1 | 6 | 6 |
-| refstart | ss_cold | 1 | 5 | 5 |
+| refstart | ss_cold | 1 | 6 | 6 |
 | refstart | tt | 1 | 7 | 7 |
-| refzero | ff_hot | 1 | 70 | 70 |
-| refzero | ss_cold | 1 | 64 | 64 |
-| refzero | tt | 1 | 90 | 90 |
-| trim | ff_hot | 6 | 184.5 | 205 |
-| trim | ss_cold | 6 | 204.0 | 213 |
-| trim | tt | 46 | 173.5 | 216 |
-| trimrange | ff_hot | 1 | 962 | 962 |
-| trimrange | ss_cold | 1 | 1041 | 1041 |
-| trimrange | tt | 1 | 1043 | 1043 |
-| trimsearch | ff_hot | 1 | 183 | 183 |
-| trimsearch | ss_cold | 1 | 206 | 206 |
-| trimsearch | tt | 1 | 208 | 208 |
-| vref | ff_hot | 1 | 84 | 84 |
-| vref | ss_cold | 1 | 104 | 104 |
-| vref | tt | 1 | 95 | 95 |
-| vrefopen | ff_hot | 1 | 75 | 75 |
+| refzero | ff_hot | 1 | 63 | 63 |
+| refzero | ss_cold | 1 | 66 | 66 |
+| refzero | tt | 1 | 81 | 81 |
+| trim | ff_hot | 6 | 135.5 | 137 |
+| trim | ss_cold | 6 | 139.0 | 142 |
+| trim | tt | 46 | 143.0 | 156 |
+| trimrange | ff_hot | 1 | 907 | 907 |
+| trimrange | ss_cold | 1 | 973 | 973 |
+| trimrange | tt | 1 | 956 | 956 |
+| trimsearch | ff_hot | 1 | 124 | 124 |
+| trimsearch | ss_cold | 1 | 145 | 145 |
+| trimsearch | tt | 1 | 144 | 144 |
+| vref | ff_hot | 1 | 78 | 78 |
+| vref | ss_cold | 1 | 89 | 89 |
+| vref | tt | 1 | 86 | 86 |
+| vrefopen | ff_hot | 1 | 65 | 65 |
 | vrefopen | ss_cold | 1 | 71 | 71 |
-| vrefopen | tt | 1 | 74 | 74 |
-| vrefth | ff_hot | 10 | 5.0 | 5 |
-| vrefth | ss_cold | 10 | 5.0 | 13 |
-| vrefth | tt | 10 | 4.0 | 5 |
+| vrefopen | tt | 1 | 70 | 70 |
+| vrefth | ff_hot | 10 | 4.0 | 5 |
+| vrefth | ss_cold | 10 | 5.0 | 12 |
+| vrefth | tt | 10 | 4.5 | 5 |
 
 signoff/ladder.toml:
 
 | bench | corner | runs | median s | longest s |
 |---|---|---|---|---|
-| array | tt | 20 | 6.0 | 10 |
+| array | tt | 20 | 6.0 | 11 |
 
-CI's 30 minutes (R21) are still missed, and three benches take over 3 minutes a run at tt (R12), each
-for a reason of its own (signoff/pending: bench_budget):
+CI's 30 minutes (R21) are still missed (signoff/pending: bench_budget). One bench takes over 3 minutes
+a run at tt (R12), and two come close:
 
-- trimrange (1,043 s): the 64 trips stay one transient, with TRIM_EN high, each code's trip read on DET
+- trimrange (956 s): the 64 trips stay one transient, with TRIM_EN high, each code's trip read on DET
   as the core rail falls at 0.5 mV/us from 25 mV above the last trip. A DC sweep of the core rail at one
   code works, but a code change flips the pin level shifters, latches whose flip is a fold that Newton
   does not cross (Design failures), so each code would still need a transient to settle the ladder.
-- trim (median 174 s, longest 216 s, 58 runs): the search stays a transient for the same reason, with
-  0.8 ms of settling and ten trials of the logic's 101 us wait at steps of at most 0.5 us (a 10 us step
-  stopped on "timestep too small" at a code change). The trip and hysteresis at each point are DC
-  sweeps from the search's own snapshots, some 30 s of the run.
-- trimsearch (up to 208 s): the datasheet's trim procedure in real time with the logic through d_cosim,
+- trim (median 143 s, longest 156 s, 58 runs, so the largest share of CI): the search stays a transient
+  for the same reason, with 0.8 ms of settling and ten trials of the logic's 101 us wait at steps of at
+  most 0.5 us (a 10 us step stopped on "timestep too small" at a code change). The trip and hysteresis
+  at each point are DC sweeps from the search's own snapshots, some 30 s of the run.
+- trimsearch (up to 145 s): the datasheet's trim procedure in real time with the logic through d_cosim,
   2.1 ms of the whole circuit, some 12,900 time points at tt: about 2,000 in the power-up, 200 in each
   100 us of settling and of the trip window (the 0.5 us limit, which CLK's edges also set), and 500 to
   750 in each 100 us of the search, where the logic changes the code and DET toggles.
+
+The run times depend on the load beside them: the clean-clone run of commit 1479985, with two crossing
+runs of trimrange beside it, took 2,999 s, trim up to 216 s and trimsearch 208 s at tt.
 
 The ladder's 64 codes (one DC sweep, 6 to 15 s against some 100 s as transients) and vref_threshold (a
 DC sweep of bod_out with bod_ref, 4 to 13 s, now at all three corners) gave most of the saving. model

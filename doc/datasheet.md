@@ -54,7 +54,7 @@ the divider's tap raise the release threshold by the hysteresis. Neither moves t
 
 RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and
 VAON is above the level at which the trip holds. On a slow VAON ramp, RST_N releases at 2.48 V at tt,
-2.78 V at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 1479985, schematic blocks
+2.78 V at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 34bc8ce, schematic blocks
 with the extracted ladder array).
 
 Outside trim, hold the trimmed code on T5..T0 from your fuse shadow. RST_N must not reset the fuse
@@ -117,7 +117,7 @@ TRIM_EN enter through two-flop synchronisers, and k never wraps between 0 and 63
 Over 3.0 to 3.6 V and 0 to 70 C, at the corners tt (27 C, 3.3 V), ss_cold (0 C, 3.0 V) and ff_hot
 (70 C, 3.6 V). Rows with points at 0 and 70 C and at 3.0 and 3.6 V cover those at each corner. Min
 and max are over every corner, point and mismatch run of the rows named. Typical is the median of the
-tt points without mismatch. The figures come from the clean-clone CI run of commit 1479985, on the
+tt points without mismatch. The figures come from the clean-clone CI run of commit 34bc8ce, on the
 schematic blocks with the extracted ladder array (the ladder's DNL on the extracted array alone, the
 VREF level on bod_out with bod_ref). Trips and hysteresis are static: DC sweeps from settled states.
 
@@ -155,7 +155,7 @@ spec/values.csv and draws the plots below (it needs matplotlib).
 
 ## Curves
 
-The plots are drawn by `make datasheet` from the clean-clone CI run of commit 1479985 (signoff's
+The plots are drawn by `make datasheet` from the clean-clone CI run of commit 34bc8ce (signoff's
 spec/values.csv) and from doc/model_table.md. Every transistor figure is from the schematic blocks with
 the extracted ladder array.
 
