@@ -100,7 +100,7 @@ sch::stack MLB $x 200 1 1 B B VSS lb "load B"
 
 # Hysteresis pair and its switches
 sch::note -20 320 "hysteresis pair" 0.2
-set x [sch::stack MXB 0 400 0.8 1 XBD A VSS xb "B side, wider than the A side: some 14 mV of PTAT hysteresis at the rail at 27 C, loop gain below 1, and strong enough to hold COMP low through a 10 us VAON ramp at ff_hot"]
+set x [sch::stack MXB 0 400 0.8 1 XBD A VSS xb "B side, wider than the A side: some 15 mV of PTAT hysteresis at the rail at 27 C, loop gain below 1, and strong enough to hold COMP low through a 10 us VAON ramp at ff_hot"]
 set x [sch::stack MXA $x 400 0.5 1 XAD B VSS xa "A side"]
 sch::device MSB n $x 400 0.5 0.45 1 B HYST XBD VSS "Switches sit at the drains and are small, so turning on moves A and B only toward the held decision."
 sch::device MSA n [expr {$x + 260}] 400 0.5 0.45 1 A HYST XAD VSS
@@ -122,7 +122,7 @@ sch::device MH3 p 520 1000 2 8 1 h3 PB h2 VAON
 sch::device MH4 p 780 1000 2 8 1 HP PB h3 VAON
 sch::device MHS n 1040 1000 0.5 0.45 1 HP HYST HD VSS "on while HYST is high"
 set x [sch::stack MHD 0 1200 4 1 HD HD VSS hd "diode, wide so that the copy matches to some 2 %"]
-set x [sch::stack MHM $x 1200 2.8 1 HM HD VSS hm "copy at 0.7, so 8.9 nA at tt is sunk from INP"]
+set x [sch::stack MHM $x 1200 2.8 1 HM HD VSS hm "copy at 0.7, so some 8.6 nA at tt is sunk from INP"]
 sch::device MHT n $x 1200 0.5 0.45 1 INP HYST HM VSS "Sinks 0.7 IU/4 through the tap's source resistance of rhigh, a term nearly flat over temperature beside the pair's PTAT one."
 
 # Wire loads

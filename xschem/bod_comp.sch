@@ -85,7 +85,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l49 lab=XBD}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=A}
 C {lab_pin.sym} 20 430 0 0 {name=l51 lab=xb1}
 C {lab_pin.sym} 40 400 0 0 {name=l52 lab=VSS}
-T {B side, wider than the A side: some 14 mV of PTAT hysteresis at the rail at 27 C, loop gain below 1, and strong enough to hold COMP low through a 10 us VAON ramp at ff_hot} -20 445 0 0 0.12 0.12 {}
+T {B side, wider than the A side: some 15 mV of PTAT hysteresis at the rail at 27 C, loop gain below 1, and strong enough to hold COMP low through a 10 us VAON ramp at ff_hot} -20 445 0 0 0.12 0.12 {}
 C {nhv.sym} 260 400 0 0 {name=MXB2 w=0.8u l=10u ng=1 m=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 280 370 0 0 {name=l53 lab=xb1}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=A}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 1060 1170 0 0 {name=l173 lab=HM}
 C {lab_pin.sym} 1020 1200 0 0 {name=l174 lab=HD}
 C {lab_pin.sym} 1060 1230 0 0 {name=l175 lab=hm1}
 C {lab_pin.sym} 1080 1200 0 0 {name=l176 lab=VSS}
-T {copy at 0.7, so 8.9 nA at tt is sunk from INP} 1020 1245 0 0 0.12 0.12 {}
+T {copy at 0.7, so some 8.6 nA at tt is sunk from INP} 1020 1245 0 0 0.12 0.12 {}
 C {nhv.sym} 1300 1200 0 0 {name=MHM2 w=2.8u l=10u ng=1 m=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u}
 C {lab_pin.sym} 1320 1170 0 0 {name=l177 lab=hm1}
 C {lab_pin.sym} 1280 1200 0 0 {name=l178 lab=HD}

@@ -131,8 +131,8 @@ extraction gives every net its capacitance.
 bod_comp is the two-stage comparator of the Design review (R15). OUT is high when INP is above INN.
 
 The tail is two PB units, MT1 and MT2. The input pair, M1 (INP, drain A) and M2 (INN, drain B), is 20/2
-um in two fingers and runs near weak inversion. The pair's offset is about 1 mV sigma. Each load on A and B is a diode of four 1/10 um
-units in series (1/40 um). Its gm/I is well below the input pair's, and the loads add 1.1 mV sigma.
+um in two fingers and runs near weak inversion. The pair's offset is about 1 mV sigma. Each load on A
+and B is a diode of four 1/10 um units in series (1/40 um). Its gm/I is well below the input pair's, and the loads add 1.1 mV sigma.
 
 In the second stage, ME copies load B with the same units, so the ratio is exact, into the PMOS diode
 of MP1 and MP2 (two reference units in series). MP3 and MP4, two fingers each, mirror it 1:2 into OUT.
@@ -143,23 +143,25 @@ While HYST is high (reset asserted and TRIM_EN low), two terms raise the release
 off while HYST is low, so neither moves the falling trip or the trim search's decisions.
 
 MSA and MSB connect an unequal cross-coupled pair to the load nodes. MXB (0.8/40 um, gate on A) pulls
-on B, and MXA (0.5/40 um, gate on B) pulls on A. The pair's gain product stays well below 1, so it
-sets a ratio of load currents and cannot latch. Its part of the hysteresis is n UT times the logarithm
-of that ratio, about 14 mV at the rail at 27 C, and it is PTAT. The pair also holds COMP low while the
+on B, and MXA (0.5/40 um, gate on B) pulls on A. The pair's gain product stays well below 1, so it sets
+a ratio of load currents and cannot latch. Its part of the hysteresis is n UT times the logarithm of
+that ratio, about 15 mV at the rail at 27 C, and it is PTAT. The pair also holds COMP low while the
 reference and the input stage come up on a fast VAON ramp: with MXB at 0.66/40 um, COMP stood high
-through most of a 10 us ramp at ff_hot, and RST_N rose with VCORE at 0 V (Design failures). If you change the pair's widths, keep the
-gain product below 1, or the pair will latch.
+through most of a 10 us ramp at ff_hot, and RST_N rose with VCORE at 0 V (Design failures). If you
+change the pair's widths, keep the gain product below 1, or the pair will latch.
 
-MHS and MHT switch on a sink of 0.7 IU/4 out of INP. MH1 to MH4 (four PB units in series) feed IU/4
-to the diode MHD (4/40 um), and MHM (2.8/40 um) copies 0.7 of it out of the tap. The tap's source resistance is the divider's rhigh
-(Rt || Rb), so the sink lowers the tap by its current times Rt || Rb, some 15 mV at the rail at 27 C. IU is PTAT
-over rppd and rhigh falls by 2300 ppm/K, so this term is nearly flat over temperature, and over process
-it tracks rhigh over rppd as the trim range does. The pair alone (MXB 1.05/40 um) gave 23.7 mV at
-ss_cold and 29.0 mV at ff_hot at the rail, which with mismatch filled more than the 10 mV that a 5 mV
-margin at both ends of 20 to 40 mV leaves (Design failures). compdc, which drives INP from the core rail through bod_div, gives 28.93, 29.20 and 28.92 mV
-at tt, ss_cold and ff_hot, and 27.34 to 32.00 mV (sigma 1.52 mV) over its 10 samples at tt (`signoff sim
-signoff/guetrim.toml compdc`, schematic). Most of that sigma follows the reference current's own mismatch,
-which the sink copies.
+MHS and MHT switch on a sink of 0.7 IU/4 out of INP. MH1 to MH4 (four PB units in series) feed IU/4 to
+the diode MHD (4/40 um), and MHM (2.8/40 um) copies 0.7 of it out of the tap. The tap's source
+resistance is the divider's rhigh (Rt || Rb), so the sink lowers the tap by its current times Rt || Rb:
+8.60 nA and 14.1 mV at the rail at tt (the model bench's block run, Rt = 1.642 Mohm), of the 29.0 mV
+that detect reads. IU is PTAT over rppd and rhigh falls by 2300 ppm/K, so this term is nearly flat over
+temperature, and over process it tracks rhigh over rppd as the trim range does. The pair alone (MXB
+1.05/40 um) gave 23.7 mV at ss_cold and 29.0 mV at ff_hot at the rail, which with mismatch filled more
+than the 10 mV that a 5 mV margin at both ends of 20 to 40 mV leaves (Design failures). compdc, which
+drives INP from the core rail through bod_div, gives 28.93, 29.20 and 28.92 mV at tt, ss_cold and
+ff_hot, and 27.34 to 32.00 mV (sigma 1.52 mV) over its 10 samples at tt (`signoff sim
+signoff/guetrim.toml compdc`, schematic). Most of that sigma follows the reference current's own
+mismatch, which the sink copies.
 
 The switches (0.5/0.45 um) are small, to put little charge on A and B, and they sit at the drain end.
 Turning the pair on then shares charge with node B and moves A and B only in the direction of the
