@@ -132,7 +132,8 @@ bod_comp is the two-stage comparator of the Design review (R15). OUT is high whe
 
 The tail is two PB units, MT1 and MT2. The input pair, M1 (INP, drain A) and M2 (INN, drain B), is 20/2
 um in two fingers and runs near weak inversion. The pair's offset is about 1 mV sigma. Each load on A
-and B is a diode of four 1/10 um units in series (1/40 um). Its gm/I is well below the input pair's, and the loads add 1.1 mV sigma.
+and B is a diode of four 1/10 um units in series (1/40 um). Its gm/I is well below the input pair's,
+and the loads add 1.1 mV sigma.
 
 In the second stage, ME copies load B with the same units, so the ratio is exact, into the PMOS diode
 of MP1 and MP2 (two reference units in series). MP3 and MP4, two fingers each, mirror it 1:2 into OUT.
