@@ -3,7 +3,7 @@ Design review
 
 This is the project's one review table. It holds the design-review findings on the architecture (R1
 to R13, and S1 to S3), on the first cut of the circuit (R14 to R21), on the trim logic, its pin mux and
-the real-number model (L1 to L9), and on the signed-off schematic (R22 to R31, R37 and D1).
+the real-number model (L1 to L9), and on the signed-off schematic (R22 to R31, R37, R38 and D1).
 Each row gives the failing case that was shown, its severity, the fix (or the reason for none) and the
 row or test that covers it. A state of "met" refers to the run named in the README's table of results;
 a row that is not met stands in signoff/pending. Every row named below was met in the clean-clone CI
@@ -254,6 +254,11 @@ limit is missed or a check does not see what it claims; *low* means cost or clar
      - medium
      - `make sim` builds the netlists, the logic and the drawn array, and .ci/run runs it after `make test`.
      - .ci/run
+   * - R38
+     - The datasheet gave the release levels with VCORE up first (2.11 to 2.78 V) as intended, and its FAIL table read a missing VAON as DET stuck low.
+     - low
+     - Both stated as they are.
+     - doc/datasheet.md; signoff/pending (por rows)
    * - D1
      - With VAON at 0 V and VCORE up, DET reads high (bod_out's output stage has its gate at 0 V), so DET = 0 whenever VAON is low holds only while VAON is present.
      - low

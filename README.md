@@ -11,8 +11,10 @@ block runs at each corner, runs the logic's self-checking bench. The ladder's co
 drawn in Magic as a common-centroid array, and every whole-circuit bench simulates its extracted netlist.
 
 Every part of the specification is built except the always-on power-on reset (bod_por, its output
-POR_N and its rows), which comes next. What is not built or not met stands in signoff/pending, which CI
-prints, and the macro is signed off only by a CI run that ends in SIGNOFF PASS on every configuration.
+POR_N and its rows), which comes next. Until it is built, RST_N can be released with VAON as low as
+2.11 V (ff_hot) when VCORE comes up first (datasheet, Normal operation). What is not built or not met
+stands in signoff/pending, which CI prints, and the macro is signed off only by a CI run that ends in
+SIGNOFF PASS on every configuration.
 The Results section gives the last whole CI run.
 
 ## Block diagram

@@ -53,9 +53,12 @@ reset is asserted and TRIM_EN is low, the comparator's positive-feedback pair an
 the divider's tap raise the release threshold by the hysteresis. Neither moves the falling trip.
 
 RST_N is released only when VCORE is above the trip, the reference has started, VREF is present and
-VAON is above the level at which the trip holds. On a slow VAON ramp, RST_N releases at 2.48 V at tt,
-2.78 V at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit 34bc8ce, schematic blocks
-with the extracted ladder array).
+VAON is above the level at which the trip holds. On a slow VAON ramp with VCORE already up, RST_N
+releases at 2.48 V at tt, 2.78 V at ss_cold and 2.11 V at ff_hot (coreup, clean-clone CI run of commit
+34bc8ce, schematic blocks with the extracted ladder array). These levels lie below VAON's 3.0 V
+minimum, and at tt and ff_hot below the 2.55 V to which the power-on reset must hold reset, so when
+VCORE is up first RST_N is released before VAON is valid. The power-on reset that holds it is not
+built yet.
 
 Outside trim, hold the trimmed code on T5..T0 from your fuse shadow. RST_N must not reset the fuse
 shadow, because the pins must keep the trimmed code through a brown-out. The pins may read zero (code
@@ -101,8 +104,8 @@ FAIL has two meanings, which CODE tells apart:
 
 | CODE | FAIL | meaning |
 |---|---|---|
-| k = 0 (T = 100000b) | high | DET is high at code 0: every code's trip lies below 1.080 V, or DET is stuck high |
-| k = 63 (T = 011111b) | high | DET is low at code 63: every code's trip lies above 1.080 V, or DET is stuck low (VREF missing, the reference not started, VAON too low, or VCORE forced below 1.080 V) |
+| k = 0 (T = 100000b) | high | DET is high at code 0: every code's trip lies below 1.080 V, or DET is stuck high, or VAON is missing (DET then follows VCORE) |
+| k = 63 (T = 011111b) | high | DET is low at code 63: every code's trip lies above 1.080 V, or DET is stuck low (VREF missing, the reference not started, VAON present but too low, or VCORE forced below 1.080 V) |
 
 Note that a die whose answer is exactly k = 63 is rejected, because no code above it can confirm it.
 
